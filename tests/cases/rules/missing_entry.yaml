@@ -1,0 +1,4 @@
+# Cnt.b left out of the table.
+expect: "Cnt.b is missing"
+rules:
+  Cnt.b: null

@@ -1,0 +1,3 @@
+# A list where the rule table should be a mapping.
+- Cnt.b
+- 0.18
