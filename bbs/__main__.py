@@ -1,0 +1,36 @@
+import argparse
+import sys
+from pathlib import Path
+
+from bbs import build, kit, rules, template
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bbs")
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("template", help="print the template's derived limits")
+    cells = commands.add_parser("cells", help="draw cells and write their views")
+    cells.add_argument("names", nargs="*")
+    cells.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+
+    try:
+        kit.root(args.kit)
+        table = rules.load()
+        if table.kit != args.kit:
+            raise kit.KitError(f"the rule table is for {table.kit}, not {args.kit}")
+        plan = template.load(table=table)
+        if args.command == "template":
+            for key, value in plan.limits().items():
+                print(f"{key:28} {value}")
+        else:
+            build.build_all(plan, Path(args.out), args.names)
+    except (kit.KitError, ValueError, FileNotFoundError, KeyError) as error:
+        print(f"bbs: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,11 @@
+VERSION 5.8 ;
+
+MACRO case
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 3.365 ;
+  SYMMETRY X Y ;
+  SITE bbs8t ;
+END case
+
+END LIBRARY
