@@ -1,0 +1,260 @@
+Design review findings
+======================
+
+This page tracks what the reviews of our plan, "Architecture of the branch-based cell
+library", found and where each fix stands. The first table carries the seventeen findings
+of "Design review of the architecture" with the case that fails, its severity, the fix, the
+test or run that covers it and its status. The second table holds four cases from a second
+review of the plan, each with the rule that its part must keep.
+
+Findings of the first review
+----------------------------
+
+The work is split into parts. This first part builds the template, the rule table,
+bbs_inv_1 and bbs_tap through layout and ``signoff run`` in CI. Each later part is filed as
+its own issue, and the 16-bit adders and the study come after them without an issue yet.
+
+.. list-table:: Parts of the work
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Part
+     - Content
+   * - This part
+     - Template, rule table, bbs_inv_1 and bbs_tap through layout and ``signoff run`` in CI
+   * - Issue 3
+     - Branch generator with bbs_csc0_1 and bbs_ha0_1
+   * - Issue 4
+     - Characterisation, with Liberty at tt and ss
+   * - Issue 5
+     - Routing of ripple8 through OpenROAD, with signoff's routed check
+   * - Issue 6
+     - Sizing loop, bounds from the kit's cells, the cross-check and the first planted
+       faults
+   * - Later
+     - The 16-bit adders and the study
+
+A status of "now" means that the fix is in this part and that the check named for it runs
+in CI. The table states what covers each finding. It does not record results, and the CI
+run whose results show each check is named on the page of measured run times. Section
+numbers of the reference paper refer to "Design of a Branch-Based Carry-Select Adder IP
+Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
+
+.. list-table:: Findings of "Design review of the architecture"
+   :header-rows: 1
+   :widths: 4 26 10 22 16 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The loop extracted with its own Magic script, which left devices at
+       ``pre_layout=1`` and tapless wells floating. A csc1-like cell then simulated 6 to
+       32% slower than on the netlist of ``signoff extract``, so no record would meet the
+       cross-check and no bound taken from kit netlists could be met.
+     - Blocks the mission
+     - The loop runs ``signoff extract`` for every candidate in its own run folder, so
+       every netlist we simulate is of one kind.
+     - The cross-check on a clean build in CI
+     - Later, issue 6
+   * - 2
+     - NWell and pSD stopped at the side edges. A cell at a row end broke NW.c (0.105
+       against 0.31 µm) and pSD.c, a one-site gap broke NW.b, and a one-site tap had no
+       room for a contact.
+     - Breaks a requirement
+     - NWell extends 0.24 µm and pSD 0.075 µm past the side edges. A one-site gap closes
+       by this overlap and bbs_tap fills wider gaps.
+     - Signoff's drc, abutment and routed checks, and ripple8 routed with its four cells
+       alone
+     - In part now. The template draws both extensions. Signoff's drc, with each cell
+       between two bbs_tap, and its abutment check, over every pair and flip, run on
+       bbs_inv_1 and bbs_tap in CI. The one-site gap and a routed row come with ripple8 in
+       issue 5.
+   * - 3
+     - The views were written straight into the committed folders, so signoff's rebuilt
+       check had no fresh build to compare them with.
+     - Breaks a requirement
+     - Builds go under build/, ``make views`` copies them into the committed folders, and
+       the rebuilt check compares the two.
+     - Signoff's rebuilt check in CI
+     - Now
+   * - 4
+     - The branch adder took C15 from a bbs_csc0_1, so its carry-out came out inverted.
+       With A = 0xFFFF and B = 0x0001 the carry-out was 0.
+     - Costs a rework
+     - The carry-out passes through a bbs_inv_1, which the adder's figures count.
+     - tb/adder16_tb.v, which includes that vector
+     - Later, with the 16-bit adders
+   * - 5
+     - bbs_inv_1 was sized in a bench that it drove and loaded itself, where its delay
+       hardly depends on its size. No inverter smaller than the kit's met the bound, and
+       any resize would make every other record stale.
+     - Breaks a requirement
+     - bbs_inv_1 is sized first in a bench built from sg13g2_inv_1 and then frozen as the
+       bench inverter. Every record holds its widths.
+     - The run that sets the bounds, and the cross-check of the bench inverter
+     - Later, issue 6
+   * - 6
+     - Widths are vertical, so one site count holds 1,000 to 2,700 candidates, and a cap
+       of 120 saw only the first few percent. The choice depended on the order of
+       enumeration, and a miss had no defined record.
+     - Breaks a requirement
+     - The widest candidate settles feasibility, bisection finds the least widths for each
+       r and s, and at most 200 candidates are evaluated. A cell that reaches the limit or
+       has no feasible size is recorded as ``misses_bound`` and listed. Cases 1 and 4 of
+       the second review amend this fix.
+     - tests/test_walk.py in both orders of enumeration
+     - Later, issue 6
+   * - 7
+     - The sweep included r = 1.0, which is the fastest once the rail device reaches the
+       row limit. Reversing a chain without taper changes nothing, so the planted taper
+       fault would not be caught and CI would fail.
+     - Breaks a requirement
+     - The sweep starts at r = 1.25, since the sizing procedure of Section 4.2 of the
+       reference paper tapers, and the patch reverses a named chain of two devices.
+     - The fault entry taper_reversed, and a test that its widths differ
+     - Later, issue 6
+   * - 8
+     - Scaling by s = 0.5 gave widths of 0.075 µm, below Act.a and the model's least
+       width, and the loop never ran DRC.
+     - Costs a rework
+     - Widths are clamped to Act.a and snapped to the 5 nm grid. The selected candidate
+       must pass the kit's DRC deck before its record is written.
+     - A sizing unit test, and signoff's drc
+     - Later. Clamping comes in issue 3 and DRC of the selected candidate in issue 6.
+   * - 9
+     - Characterisation at three corners, four flow runs and a 200-vector ngspice power run
+       took CI to 78 minutes at the least, against a limit of 60 minutes on two cores.
+     - Breaks a requirement
+     - CI routes one block and characterises tt and ss at a 10 ps step. The adder study
+       and its power transients run only from ``make study``.
+     - The step times of the CI run, on the page of measured run times
+     - In part now. That page gives the measured step times of this part's CI run. The
+       finding is covered in full once every CI step exists.
+   * - 10
+     - In one finger the branch half adder misses its bound by about 10% at tt (123.8
+       against 113.0 ps for S), while the conventional half adder, which has the kit's
+       topology, meets it.
+     - Costs a rework
+     - bbs_ha0_1 is planned to fold, expected to come out larger, and listed as the
+       expected miss. The one-finger bench of every function is recorded with the bounds.
+     - The sizing run and the cell's row in signoff/pending
+     - Later, issue 6
+   * - 11
+     - The tolerances of the second method were tighter than the two methods differ. A
+       side state other than the Liberty arc's moves one CS-C1 stage by up to 115 ps, and
+       activity from a zero-delay simulation missed 20% of the toggles.
+     - Costs a rework
+     - The path is simulated again with each arc's Liberty side state, within 10%. The
+       power comparison takes activity from a timed simulation of one 4-bit group over 20
+       vectors, within 30%.
+     - The study's comparison tests
+     - Later, the study
+   * - 12
+     - The kit's PDN ring needs a core of about 100 µm. ripple8, with about 440 µm² of
+       cells, fails at floorplan, and the adders would sit at 4 to 16% utilisation with
+       long port wires.
+     - Costs a rework
+     - We use our own PDN of Metal1 followpins strapped by Metal2 and Metal3, without a
+       ring. Both adders are placed at one stated utilisation, and the share of the port
+       wires is reported apart.
+     - The ripple8 run and the study runs
+     - Later, issue 5 and the study
+   * - 13
+     - With 0.28 µm rails, a Via1 pad on track 1 or 7 lies 0.175 µm from the rail, below
+       M1.b (0.185 µm).
+     - Costs a rework
+     - Rails are 0.26 µm wide.
+     - tests/test_template.py, and routed DRC
+     - Now in the template and its test. The test checks that a Via1 landing on track 1 or
+       7 keeps M1.b from the rail and that a 0.28 µm rail would not. Routed DRC comes with
+       ripple8 in issue 5.
+   * - 14
+     - bbs_ha0_1 and bbs_ha0_conv_1 share function and pins, so repair could put one style
+       in place of the other inside an adder.
+     - Costs a rework
+     - The other style is DONT_USE in each adder, and the report counts cells by master.
+     - The master counts in the study report
+     - Later, the study
+   * - 15
+     - The cross-check test set the delay 6% off. For a 29 ps inverter that is 1.7 ps,
+       inside the 2 ps floor, so the cross-check would accept it and the test would fail
+       for the wrong reason.
+     - Costs a rework
+     - The test's case sits just past the larger of 5% and 2 ps.
+     - tests/test_crosscheck.py
+     - Later, issue 6
+   * - 16
+     - A folded device extracts as one device per finger, so a one-to-one match would fail
+       a correct folded cell.
+     - Costs a rework
+     - The cross-check sums the fingers of each chain and position.
+     - tests/test_crosscheck.py
+     - Later. The record's finger count comes in issue 3 and the cross-check in issue 6.
+   * - 17
+     - A tap whose substrate tie sits under the VSS rail, as in the kit's cells, carries
+       pSD across the rail and pushes the next row's NMOS gates 0.48 µm from the edge.
+     - Costs a rework
+     - bbs_tap keeps its ties inside its own rows.
+     - Signoff's abutment check
+     - Now. bbs_tap keeps its ties inside its own rows, and the abutment check runs every
+       pair and flip with bbs_inv_1 in CI.
+
+Cases of the second review
+--------------------------
+
+A second review read the plan again and found four cases in which the plan as written goes
+wrong. They come from reading the plan alone, and nothing was simulated for them. None of
+the parts they concern exists yet, so each case is not built yet and stands on the
+project's pending list.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 32 38 12 14
+
+   * - No.
+     - Case
+     - Rule that the part keeps
+     - Part
+     - Status
+   * - 1
+     - The walk rejects a site count on its widest candidate, which need not be the
+       fastest. A wide gate slows the fixed bench inverter that drives it, and a lighter
+       output node with s = 0.5 may be faster.
+     - A site count is rejected only when a coarse search over r, s, total width and the
+       NMOS/PMOS split finds no passing candidate. Bisection runs only between a failing
+       and a passing point. tests/test_walk.py includes a delay model with an interior
+       minimum.
+     - Issue 6
+     - Not built yet, on the pending list
+   * - 2
+     - The energy drawn when an input switches and no output does is never characterised,
+       which favours the conventional adder. In bbs_csc0_conv_1 with G0 = T0 = 1, a toggle
+       of CI swings NAND2(T0, CI) from rail to rail while X stays at 1.
+     - The characteriser also measures input transitions that leave every output
+       unchanged, for each side state, and writes them as input-pin internal_power. The
+       study runs its transient power comparison on the same 4-bit group in both styles
+       and reports both errors.
+     - Issue 4 and the study
+     - Not built yet, on the pending list
+   * - 3
+     - After sizing, no check compares a cell's delay with its bound again. A record at
+       49.8 ps against a bound of 50.0 ps can drift to 51.7 ps and still lie within the
+       cross-check's 5% or 2 ps.
+     - The cross-check also fails when the fresh worst delay exceeds the bound at tt or
+       ss, with no tolerance, unless the cell is listed in signoff/pending.
+     - Issue 6
+     - Not built yet, on the pending list
+   * - 4
+     - A cell that reaches the limit of 200 candidates loses its passing candidate and is
+       marked ``misses_bound``. Twelve pairs of r and s, about eight bisection steps and
+       two top widths come to about 192 runs for one stage and 384 for two.
+     - At the limit the loop keeps the smallest passing candidate and marks it
+       ``search_incomplete``. The mark ``misses_bound`` is used only when no candidate
+       meets the bound. The limit is set from the number of independent widths, and the
+       sweep's time budget follows from it.
+     - Issue 6
+     - Not built yet, on the pending list

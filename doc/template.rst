@@ -1,0 +1,183 @@
+The bbs8t template
+==================
+
+This page explains the template on which we draw every cell of the library. The plan
+behind it is "Architecture of the branch-based cell library", section "The template".
+
+Design
+------
+
+A cell is eight Metal1 tracks of 0.42 µm, so 3.36 µm high. The kit's own cells are
+nine tracks high, so each of our cells starts smaller in height. Cells are placed on our own
+site, bbs8t, of 0.48 µm by 3.36 µm, and a cell is a whole number of sites wide.
+
+Every cell has one row of NMOS at the bottom and one row of PMOS at the top. The VSS rail
+runs along the bottom edge and the VDD rail along the top edge, both centred on the edge so
+that neighbouring rows, mirrored about the rail, share it. Between the two rows lies the
+middle band, which holds the gate contacts and the edge of the NWell. Pins sit where the
+Metal1 tracks cross the centre line of a site, so that Metal2 tracks above them reach every
+pin.
+
+Logic cells hold no well or substrate ties. The tap cell bbs_tap ties the NWell to VDD and
+the substrate to VSS, and a block places taps often enough that every NMOS lies within
+LU.b (20 µm) of a tie.
+
+The policy choices live in template/bbs8t.yaml. The module bbs.template derives every
+coordinate from them and from the rule table, which tools/rules_from_deck.py takes from the
+kit's KLayout DRC deck.
+
+Policy
+------
+
+.. list-table:: Policy values of the template
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Item
+     - Value
+     - Reason
+   * - site
+     - bbs8t
+     - Our own site, since the kit's site has the nine-track height.
+   * - site_width
+     - 0.48 µm
+     - The kit's Metal2 pitch, so that a Metal2 track runs over every column of pins.
+   * - tracks
+     - 8
+     - One track fewer than the kit's cells, for a smaller cell height.
+   * - track_pitch
+     - 0.42 µm
+     - The track pitch of the kit's cells.
+   * - rail_width
+     - 0.26 µm
+     - Narrow enough that a Via1 landing on track 1 or 7, with its long side along the
+       rail, keeps M1.b to the rail.
+   * - nmos_share
+     - 0.4
+     - The part of one finger's width that goes to the NMOS row. PMOS takes the larger
+       part for a similar drive. The starting widths of bbs_inv_1 are those of the
+       kit's sg13g2_inv_1 and fit this split.
+   * - layers
+     - GDS layer and datatype
+     - The kit's numbers for Activ, GatPoly, Cont, Metal1 with its pin and text purposes,
+       pSD, NWell and prBoundary.
+
+Derived limits
+--------------
+
+The first two columns of the table below are the output of ``python3 -m bbs template``
+on the current tree, as printed, in µm. All lengths are on the kit's grid.
+
+.. list-table:: Derived limits printed by ``python3 -m bbs template``
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Limit
+     - Value
+     - Derivation
+   * - height_um
+     - 3.36
+     - tracks times track_pitch
+   * - site_um
+     - 0.48 x 3.36
+     - site_width by height
+   * - rail_width_um
+     - 0.26
+     - The policy value
+   * - one_finger_width_um
+     - 2.2
+     - The height less twice the active end margin and less the middle band. NMOS and
+       PMOS of one finger share this width.
+   * - nmos_max_um
+     - 0.88
+     - nmos_share of one finger, on the grid
+   * - pmos_max_um
+     - 1.32
+     - The rest of one finger
+   * - band_um
+     - 1.15 to 1.77
+     - From the top of the widest NMOS to the bottom of the widest PMOS. The band is
+       the largest of NW.c plus NW.d (0.31 µm each), pSD.i plus pSD.j (0.30 µm each) and
+       two Cnt.e (0.14 µm) plus Cnt.a (0.16 µm) for a gate contact between the rows.
+   * - well_edge_um
+     - 1.46
+     - The bottom edge of the NWell and of pSD, at NW.c below the widest PMOS
+   * - nwell_overhang_um
+     - 0.24
+     - Half a site, how far NWell reaches past the left and right edges
+   * - psd_overhang_um
+     - 0.075
+     - pSD.c (0.18 µm) less half of Act.b (0.21 µm), how far pSD reaches past the left
+       and right edges
+   * - poly_end_margin_um
+     - 0.09
+     - Half of Gat.b (0.18 µm), from the top and bottom edges to the end of any poly
+   * - active_end_margin_um
+     - 0.27
+     - The poly end margin plus Gat.c (0.18 µm), from the top and bottom edges to active
+   * - pin_tracks_y_um
+     - [0.84, 1.26, 1.68, 2.1, 2.52]
+     - The tracks j = 2 to 6, on which a Via1 landing with its long side across the rail
+       keeps M1.b (0.18 µm) to both rails. The landing is V1.a (0.19 µm) plus V1.c
+       (0.01 µm) on each side wide, and V1.a plus V1.c1 (0.05 µm) on each end long.
+   * - pin_tracks_x_um
+     - 0.24 + 0.48 k
+     - The centre of each site
+   * - rail_to_track1_landing_um
+     - 0.185
+     - The space to the rail from a Via1 landing on track 1 with its long side along
+       the rail. Tracks 1 and 7 take a landing only in that direction.
+
+How cells abut
+--------------
+
+Any two cells abut side by side in either orientation. Inside each cell, active keeps half of Act.b and Metal1
+keeps half of M1.b from the left and right edges, so two neighbours keep the full spacing.
+
+NWell reaches half a site past the left and right edges. A PMOS near a side edge then keeps
+NW.c inside its own cell, even at the end of a row. Two cells with a one-site gap between
+them meet in the middle of the gap, so the NWell of the row stays continuous and no notch
+narrower than NW.b remains.
+
+pSD reaches past the left and right edges by pSD.c less half of Act.b. A PMOS next to a side
+edge is then enclosed by pSD.c within its own cell, and the pSD of two neighbouring logic
+cells overlaps into one band.
+
+Poly ends half of Gat.b inside the top and bottom edges. The poly of the mirrored row across
+the rail then keeps Gat.b, and active keeps Gat.c beyond that so that every gate has its end
+cap. NWell reaches as far past the top edge as past the sides and merges with the NWell of
+the mirrored row above.
+
+The tap and its rows
+--------------------
+
+The tap bbs_tap is two sites wide. It keeps its ties inside its own NMOS and PMOS rows. The
+NWell tie is N+ active at the top of the PMOS row under a row of contacts to VDD, and the
+tap draws no pSD there. The substrate tie is P+ active at the bottom of the NMOS row under a
+column of as many contacts, tied to VSS. Its pSD keeps pSD.d from the NMOS of a neighbour
+and half of pSD.b from the side edges, so that two taps side by side keep pSD.b.
+
+With its ties in its rows, the tap keeps every margin of the template and abuts any cell
+like a logic cell does. A tie under a rail would cross the top or bottom edge and meet the
+mirrored row, against the end margins of poly and active. A tie in the middle band would
+widen the band, since it would need room of its own from the NWell edge (NW.e or NW.f). Signoff
+places each cell between two taps for its DRC run. In a block, taps go in a checkerboard
+every 30 µm, and bbs_tap fills any gap in a row wider than one site.
+
+The inverter
+------------
+
+.. figure:: bbs_inv_1.png
+   :alt: Layout of bbs_inv_1 on the bbs8t template
+
+   The layout of bbs_inv_1, three sites wide. ``python3 -m bbs cells --out build`` drew
+   build/gds/bbs_inv_1.gds on the current tree, and
+   ``$PYTHON_EXE tools/cell_picture.py build/gds/bbs_inv_1.gds bbs_inv_1 doc/bbs_inv_1.png``
+   rendered it with the kit's KLayout layer properties, showing only the layers the cell
+   uses. The grey lines are the pin tracks. The PNG file names its generator and source in
+   a text chunk.
+
+The inverter has its source column on the left and its drain column on the right, with
+the gate between them. The input A runs on the left pin track and reaches the gate contact
+in the middle band. The output Y joins both drains on the right pin track. Each column of
+source contacts is strapped to its rail.
