@@ -31,12 +31,14 @@ pending:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: install
+test:
+	$(TIMED) install $(MAKE) --no-print-directory install
 	$(TIMED) cells $(MAKE) --no-print-directory cells
 	$(TIMED) unit $(MAKE) --no-print-directory unit
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 
-library: install
+library:
+	$(TIMED) install $(MAKE) --no-print-directory install
 	$(TIMED) cells $(MAKE) --no-print-directory cells
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
