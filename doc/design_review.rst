@@ -36,7 +36,7 @@ its own issue, and the 16-bit adders and the study come after them without an is
 
 A status of "now" means that the fix is in this part and that the check named for it runs
 in CI. The table states what covers each finding. It does not record results, and the CI
-run whose results show each check is named on the page of measured run times. Section
+run whose results show each check is named on the page "Run times". Section
 numbers of the reference paper refer to "Design of a Branch-Based Carry-Select Adder IP
 Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
 
@@ -131,7 +131,7 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - Breaks a requirement
      - CI routes one block and characterises tt and ss at a 10 ps step. The adder study
        and its power transients run only from ``make study``.
-     - The step times of the CI run, on the page of measured run times
+     - The step times of the CI run, on the page "Run times"
      - In part now. That page gives the measured step times of this part's CI run. The
        finding is covered in full once every CI step exists.
    * - 10

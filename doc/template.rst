@@ -161,8 +161,13 @@ With its ties in its rows, the tap keeps every margin of the template and abuts 
 like a logic cell does. A tie under a rail would cross the top or bottom edge and meet the
 mirrored row, against the end margins of poly and active. A tie in the middle band would
 widen the band, since it would need room of its own from the NWell edge (NW.e or NW.f). Signoff
-places each cell between two taps for its DRC run. In a block, taps go in a checkerboard
-every 30 µm, and bbs_tap fills any gap in a row wider than one site.
+places each cell between two taps for its DRC run. The plan puts taps in a checkerboard
+every 30 µm in a block and fills any gap in a row wider than one site with bbs_tap. That
+comes with the first routed block.
+
+The tap draws no pSD in its PMOS row, so the pSD of a row of logic cells stops 0.075 µm
+into each tap. The substrate tie holds its contacts in a column because a row of two does
+not fit between its inset pSD edges. Its contacts keep Cnt.b, like those of the NWell tie.
 
 The inverter
 ------------
