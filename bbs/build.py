@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import yaml
 
 from bbs import layout, views
@@ -23,11 +21,7 @@ def names():
 def widths(sizing, template):
     """Record widths in nm by (type, chain, position), snapped to the grid and held to Act.a."""
     result = {}
-    for device in sizing["devices"]:
-        key = (device["type"], device["chain"], device["position"])
-        if key in result:
-            raise ValueError(f"{sizing['cell']}: two devices for {key[0]} chain {key[1]} "
-                             f"position {key[2]}")
+    for key, device in views.records(sizing, sizing["cell"]).items():
         width = round(device["width"] * NM_PER_UM / template.grid) * template.grid
         if width < template.rules["Act.a"]:
             raise ValueError(f"{sizing['cell']}: {device['name']} is narrower than Act.a")

@@ -19,3 +19,11 @@ def root(name):
     if not folder.is_dir():
         raise KitError(f"kit {name!r} is not on this machine (no {folder})")
     return folder
+
+
+def path(name, *parts):
+    """A file or folder of the kit, or a clear refusal when it is missing."""
+    found = root(name).joinpath(*parts)
+    if not found.exists():
+        raise KitError(f"kit {name!r} has no {found}")
+    return found

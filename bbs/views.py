@@ -1,5 +1,4 @@
 import re
-from pathlib import Path
 
 import gdstk
 
@@ -19,15 +18,21 @@ def ports(description):
     return list(description["pins"]) + ["VDD", "VSS"]
 
 
-def devices(description, sizing):
-    """Transistors of each stage's chains, from the output towards the rail."""
-    widths = {}
+def records(sizing, name):
+    """The sizing record's devices by (type, chain, position)."""
+    found = {}
     for device in sizing["devices"]:
         key = (device["type"], device["chain"], device["position"])
-        if key in widths:
-            raise ValueError(f"{description['name']}: sizing record has two devices for "
+        if key in found:
+            raise ValueError(f"{name}: sizing record has two devices for "
                              f"{key[0]} chain {key[1]} position {key[2]}")
-        widths[key] = device
+        found[key] = device
+    return found
+
+
+def devices(description, sizing):
+    """Transistors of each stage's chains, from the output towards the rail."""
+    widths = records(sizing, description["name"])
     rows = []
     for stage in description.get("stages", []):
         for kind in ("nmos", "pmos"):

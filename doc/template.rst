@@ -165,8 +165,8 @@ places each cell between two taps for its DRC run. The plan puts taps in a check
 every 30 µm in a block and fills any gap in a row wider than one site with bbs_tap. That
 comes with the first routed block.
 
-The tap draws no pSD in its PMOS row, so the pSD of a row of logic cells stops 0.075 µm
-into each tap. The substrate tie holds its contacts in a column because a row of two does
+The tap draws no pSD in its PMOS row, so the pSD of a row of logic cells stops one pSD
+overhang into each tap. The substrate tie holds its contacts in a column because a row of two does
 not fit between its inset pSD edges. Its contacts keep Cnt.b, like those of the NWell tie.
 
 The inverter

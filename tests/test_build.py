@@ -23,7 +23,7 @@ def test_width_at_act_a_passes_and_one_step_below_fails():
 
 
 def test_two_records_for_one_device_fail():
-    with pytest.raises(ValueError, match="two devices for nmos chain 0 position 0"):
+    with pytest.raises(ValueError, match="sizing record has two devices for nmos chain 0 position 0"):
         build.widths(record(("N0", "nmos", 0.74), ("N1", "nmos", 0.5)), PLAN)
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import struct
 import sys
 import zlib
@@ -13,9 +12,9 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bbs import template  # noqa: E402
+from bbs import kit, template  # noqa: E402
 
-LAYER_PROPERTIES = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+LAYER_PROPERTIES = ("libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 HEIGHT = 500
 MARGIN = 0.15
@@ -28,13 +27,10 @@ class PictureError(Exception):
 
 
 def layer_properties():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise PictureError("PDK_ROOT is not set; it must name the directory that holds the kit")
-    path = Path(pdk_root) / LAYER_PROPERTIES
-    if not path.is_file():
-        raise PictureError(f"no layer properties at {path}")
-    return path
+    try:
+        return kit.path("ihp-sg13g2", *LAYER_PROPERTIES)
+    except kit.KitError as error:
+        raise PictureError(str(error)) from None
 
 
 def frame_box(cell):
