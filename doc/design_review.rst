@@ -164,8 +164,8 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - The ripple8 run and the study runs
      - Later, issue 5 and the study
    * - 13
-     - With 0.28 µm rails, a Via1 pad on track 1 or 7 lies 0.175 µm from the rail, below
-       M1.b (0.185 µm).
+     - With 0.28 µm rails, a Via1 pad on track 1 or 7 lies 0.175 µm from the rail, closer
+       than M1.b allows.
      - Costs a rework
      - Rails are 0.26 µm wide.
      - tests/test_template.py, and routed DRC
