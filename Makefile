@@ -3,7 +3,7 @@ BBS = $(PYTHON) -m bbs
 TIMED = sh tools/timed
 VIEWS = spice lef verilog
 
-.PHONY: install cells views signoff pending unit test library template
+.PHONY: install cells views signoff widths pending unit test library template
 
 # Debian's own Python refuses plain pip installs, so fall back to its override there.
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
@@ -24,6 +24,13 @@ views: cells
 signoff:
 	signoff run signoff/bbs.toml
 
+# bbs_inv_1 at the edges of its rows, drawn by the library's code and never committed.
+# It needs the tap from `make cells`.
+widths:
+	rm -rf build/widths
+	$(BBS) variants tests/cases/widths.yaml --out build/widths
+	signoff run signoff/widths.toml --only drc,lvs,pex,lef,logic
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -36,6 +43,7 @@ test:
 	$(TIMED) cells $(MAKE) --no-print-directory cells
 	$(TIMED) unit $(MAKE) --no-print-directory unit
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	$(TIMED) widths $(MAKE) --no-print-directory widths
 	@$(MAKE) --no-print-directory pending
 
 library:

@@ -13,6 +13,9 @@ def main(argv=None):
     cells = commands.add_parser("cells", help="draw cells and write their views")
     cells.add_argument("names", nargs="*")
     cells.add_argument("--out", default="build")
+    variants = commands.add_parser("variants", help="draw a library cell at other widths")
+    variants.add_argument("list", help="YAML list of variants, as in tests/cases/widths/")
+    variants.add_argument("--out", default="build/widths")
     args = parser.parse_args(argv)
 
     try:
@@ -24,6 +27,8 @@ def main(argv=None):
         if args.command == "template":
             for key, value in plan.limits().items():
                 print(f"{key:28} {value}")
+        elif args.command == "variants":
+            build.build_variants(Path(args.list).resolve(), plan, Path(args.out))
         else:
             build.build_all(plan, Path(args.out), args.names)
     except (kit.KitError, ValueError, FileNotFoundError, KeyError) as error:

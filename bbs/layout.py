@@ -89,6 +89,74 @@ def contacts(drawing, centre, low, high, vertical=True):
     return placed
 
 
+def diffusion(drawing, kind, width):
+    """Bottom and top of a device's diffusion, held to its rail's edge of the row."""
+    t = drawing.template
+    least, most = t.rules["Act.a"], t.nmos_max if kind == "nmos" else t.pmos_max
+    said = f"{drawing.name}: {kind} width {t.micron(width)[0]} um is"
+    if width % t.grid:
+        raise ValueError(f"{said} off the {t.micron(t.grid)[0]} um grid")
+    if width < least:
+        raise ValueError(f"{said} under Act.a ({t.micron(least)[0]} um)")
+    if width > most:
+        raise ValueError(f"{said} over the {kind} row's one-finger maximum of "
+                         f"{t.micron(most)[0]} um")
+    if kind == "nmos":
+        return t.nmos_bottom, t.nmos_bottom + width
+    return t.pmos_top - width, t.pmos_top
+
+
+def row(template, kind):
+    if kind == "nmos":
+        return template.nmos_bottom, template.nmos_top
+    return template.pmos_bottom, template.pmos_top
+
+
+class Span(NamedTuple):
+    low: int
+    high: int
+    widened: tuple = None
+
+
+def contact_span(drawing, kind, device, low, high):
+    """Where a column of contacts sits on a device's diffusion, given the window that
+    the column's Metal1 allows. Where the diffusion is too narrow for a contact, one
+    contact sits in the window and the diffusion widens under it, inside the row."""
+    t = drawing.template
+    r = t.rules
+    enclosure, size = r["Cnt.c"], r["Cnt.a"]
+    bottom, top = row(t, kind)
+    low, high = max(low, bottom + enclosure), min(high, top - enclosure)
+    if min(high, device[1] - enclosure) - max(low, device[0] + enclosure) >= size:
+        return Span(max(low, device[0] + enclosure), min(high, device[1] - enclosure))
+    if high - low < size:
+        raise ValueError(f"{drawing.name}: no room for a {kind} contact in {low}..{high}")
+
+    # One contact nearest the middle of the device
+    middle = (device[0] + device[1] - size) // 2
+    start = t.snap_down(min(max(middle, low), high - size))
+    widened = start - enclosure, start + size + enclosure
+    if widened[0] >= device[1] or widened[1] <= device[0]:
+        raise ValueError(f"{drawing.name}: widened {kind} diffusion does not meet its device")
+    return Span(start, start + size, widened)
+
+
+def gate_space(template, *spans):
+    """Centre spacing of a gate and a contact column, wider where any row widens."""
+    if any(span.widened for span in spans):
+        return template.gate_to_widened_contact
+    return template.gate_to_contact
+
+
+def column(drawing, centre, span):
+    """Contacts of one column, and the widened diffusion under them where needed."""
+    r = drawing.template.rules
+    if span.widened:
+        reach = r["Cnt.a"] // 2 + r["Cnt.c"]
+        drawing.box("Activ", centre - reach, span.widened[0], centre + reach, span.widened[1])
+    return contacts(drawing, centre, span.low, span.high)
+
+
 def inverter(drawing, nmos_width, pmos_width):
     t = drawing.template
     r = t.rules
@@ -96,22 +164,28 @@ def inverter(drawing, nmos_width, pmos_width):
     endcap = r["M1.c1"]
     frame(drawing)
 
+    # Contact windows. Drains keep M1.b from the rails, sources the input in the band.
+    nmos = diffusion(drawing, "nmos", nmos_width)
+    pmos = diffusion(drawing, "pmos", pmos_width)
+    keep = t.rail_half + r["M1.b"] + endcap
+    band_keep = half + r["M1.b"] + endcap
+    nmos_source = contact_span(drawing, "nmos", nmos, t.nmos_bottom, t.band_centre - band_keep)
+    nmos_drain = contact_span(drawing, "nmos", nmos, keep, t.nmos_top)
+    pmos_source = contact_span(drawing, "pmos", pmos, t.band_centre + band_keep, t.pmos_top)
+    pmos_drain = contact_span(drawing, "pmos", pmos, t.pmos_bottom, t.height - keep)
+
     # Columns from the right edge: drain, gate, source.
     drain = drawing.width - t.side_active - r["Cnt.c"] - half
-    gate = drain - t.gate_to_contact
-    source = gate - t.gate_to_contact
+    gate = drain - gate_space(t, nmos_drain, pmos_drain)
+    source = gate - gate_space(t, nmos_source, pmos_source)
     left = source - half - r["Cnt.c"]
     right = drain + half + r["Cnt.c"]
     input_x = t.track_x(0)
     output_x = t.track_x(drawing.sites - 1)
 
     # Diffusion
-    nmos_top = t.nmos_bottom + nmos_width
-    pmos_bottom = t.pmos_top - pmos_width
-    if nmos_width > t.nmos_max or pmos_width > t.pmos_max:
-        raise ValueError(f"{drawing.name}: device wider than one finger")
-    drawing.box("Activ", left, t.nmos_bottom, right, nmos_top)
-    drawing.box("Activ", left, pmos_bottom, right, t.pmos_top)
+    drawing.box("Activ", left, nmos[0], right, nmos[1])
+    drawing.box("Activ", left, pmos[0], right, pmos[1])
 
     # Gate and its contact in the band
     gate_half = r["Gat.a"] // 2
@@ -122,16 +196,10 @@ def inverter(drawing, nmos_width, pmos_width):
     contacts(drawing, t.band_centre, source - half, source + half, vertical=False)
 
     # Source and drain contacts
-    keep = t.rail_half + r["M1.b"] + endcap
-    band_keep = half + r["M1.b"] + endcap
-    nmos_source = contacts(drawing, source, t.nmos_bottom + r["Cnt.c"],
-                           min(nmos_top - r["Cnt.c"], t.band_centre - band_keep))
-    nmos_drain = contacts(drawing, drain, max(t.nmos_bottom + r["Cnt.c"], keep),
-                          nmos_top - r["Cnt.c"])
-    pmos_source = contacts(drawing, source, max(pmos_bottom + r["Cnt.c"], t.band_centre + band_keep),
-                           t.pmos_top - r["Cnt.c"])
-    pmos_drain = contacts(drawing, drain, pmos_bottom + r["Cnt.c"],
-                          min(t.pmos_top - r["Cnt.c"], t.height - keep))
+    nmos_source = column(drawing, source, nmos_source)
+    nmos_drain = column(drawing, drain, nmos_drain)
+    pmos_source = column(drawing, source, pmos_source)
+    pmos_drain = column(drawing, drain, pmos_drain)
 
     # Rails to sources
     drawing.metal("VSS", source - half, 0, source + half, nmos_source[-1].top + endcap)

@@ -53,6 +53,7 @@ class Template:
     psd_overhang: int = 0
     contact_pitch: int = 0
     gate_to_contact: int = 0
+    gate_to_widened_contact: int = 0
     pad_width: int = 0
     pad_length: int = 0
     first_pin_track: int = 0
@@ -81,6 +82,7 @@ class Template:
             "site_um": f"{self.site_width / NM_PER_UM} x {self.height / NM_PER_UM}",
             "rail_width_um": 2 * self.rail_half / NM_PER_UM,
             "one_finger_width_um": self.finger / NM_PER_UM,
+            "least_width_um": self.rules["Act.a"] / NM_PER_UM,
             "nmos_max_um": self.nmos_max / NM_PER_UM,
             "pmos_max_um": self.pmos_max / NM_PER_UM,
             "band_um": f"{self.nmos_top / NM_PER_UM} to {self.pmos_bottom / NM_PER_UM}",
@@ -89,6 +91,8 @@ class Template:
             "psd_overhang_um": self.psd_overhang / NM_PER_UM,
             "poly_end_margin_um": self.poly_margin / NM_PER_UM,
             "active_end_margin_um": self.active_margin / NM_PER_UM,
+            "gate_to_contact_um": self.gate_to_contact / NM_PER_UM,
+            "gate_to_widened_contact_um": self.gate_to_widened_contact / NM_PER_UM,
             "pin_tracks_y_um": [self.track_y(j) / NM_PER_UM
                                 for j in range(self.first_pin_track, self.last_pin_track + 1)],
             "pin_tracks_x_um": f"{self.track_x(0) / NM_PER_UM} + {self.site_width / NM_PER_UM} k",
@@ -147,6 +151,8 @@ def derive(policy, table):
         psd_overhang=r["pSD.c"] - side_active,
         contact_pitch=r["Cnt.a"] + r["Cnt.b"],
         gate_to_contact=r["Cnt.f"] + (r["Cnt.a"] + r["Gat.a"]) // 2,
+        # Widened diffusion beside a gate is field Activ facing the gate's poly.
+        gate_to_widened_contact=max(r["Cnt.f"], r["Gat.d"] + r["Cnt.c"]) + (r["Cnt.a"] + r["Gat.a"]) // 2,
         pad_width=pad_width, pad_length=pad_length,
         first_pin_track=first_pin_track, last_pin_track=last_pin_track,
     )

@@ -54,9 +54,10 @@ def devices(description, sizing):
     return rows
 
 
-def schematic(description, sizing, length_um):
+def schematic(description, sizing, length_um, source=None):
     name = description["name"]
-    lines = [header("*", f"cells/{name}.yaml and sizing/{name}.yaml").rstrip(),
+    source = source or f"cells/{name}.yaml and sizing/{name}.yaml"
+    lines = [header("*", source).rstrip(),
              f".subckt {name} {' '.join(ports(description))}"]
     for device, drain, gate, source, body, model, width, fingers in devices(description, sizing):
         lines.append(f"X{device} {drain} {gate} {source} {body} {model} "
@@ -65,10 +66,10 @@ def schematic(description, sizing, length_um):
     return "\n".join(lines) + "\n"
 
 
-def verilog(description):
+def verilog(description, source=None):
     name = description["name"]
     pins = description["pins"]
-    lines = [header("//", f"cells/{name}.yaml").rstrip()]
+    lines = [header("//", source or f"cells/{name}.yaml").rstrip()]
     if not pins:
         lines += [f"module {name} ();", "endmodule"]
         return "\n".join(lines) + "\n"
@@ -186,7 +187,7 @@ def metal_groups(cell, template):
     return groups
 
 
-def lef(gds_path, description, template):
+def lef(gds_path, description, template, source=None):
     name = description["name"]
     library = gdstk.read_gds(str(gds_path))
     cell = next((c for c in library.cells if c.name == name), None)
@@ -203,7 +204,7 @@ def lef(gds_path, description, template):
         raise ValueError(f"{name}: no labelled Metal1 for {', '.join(missing)}")
 
     tap = description.get("kind") == "tap"
-    lines = [header("#", f"build/gds/{name}.gds").rstrip(),
+    lines = [header("#", source or f"build/gds/{name}.gds").rstrip(),
              "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}",
              f"  CLASS {'CORE WELLTAP' if tap else 'CORE'} ;",

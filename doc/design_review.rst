@@ -31,6 +31,9 @@ its own issue, and the 16-bit adders and the study come after them without an is
    * - Issue 6
      - Sizing loop, bounds from the kit's cells, the cross-check and the first planted
        faults
+   * - Issue 10
+     - Repair of the drawing, so that every width from Act.a to the row maximum draws in
+       one finger, done before issue 3
    * - Later
      - The 16-bit adders and the study
 
@@ -124,7 +127,10 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - Widths are clamped to Act.a and snapped to the 5 nm grid. The selected candidate
        must pass the kit's DRC deck before its record is written.
      - A sizing unit test, and signoff's drc
-     - Later. Clamping comes in issue 3 and DRC of the selected candidate in issue 6.
+     - In part now. Every width from Act.a to the row maximum draws in one finger, and
+       signoff's drc, lvs, pex, lef and logic run in CI on bbs_inv_1 drawn at the edges of
+       its rows (signoff/widths.toml). Clamping comes in issue 3 and DRC of the selected
+       candidate in issue 6.
    * - 9
      - Characterisation at three corners, four flow runs and a 200-vector ngspice power run
        took CI to 78 minutes at the least, against a limit of 60 minutes on two cores.

@@ -88,6 +88,9 @@ on the current tree, as printed, in µm. All lengths are on the kit's grid.
      - 2.2
      - The height less twice the active end margin and less the middle band. NMOS and
        PMOS of one finger share this width.
+   * - least_width_um
+     - 0.15
+     - Act.a, the least device width that the drawing takes in either row
    * - nmos_max_um
      - 0.88
      - nmos_share of one finger, on the grid
@@ -115,6 +118,15 @@ on the current tree, as printed, in µm. All lengths are on the kit's grid.
    * - active_end_margin_um
      - 0.27
      - The poly end margin plus Gat.c (0.18 µm), from the top and bottom edges to active
+   * - gate_to_contact_um
+     - 0.255
+     - Centre of a gate to the centre of a source or drain contact column, Cnt.f
+       (0.11 µm) plus half of Cnt.a (0.16 µm) and half of Gat.a (0.13 µm)
+   * - gate_to_widened_contact_um
+     - 0.285
+     - The same where the diffusion widens under the column's contact. The widened
+       diffusion then faces the gate's poly outside the device and keeps Gat.d (0.07 µm)
+       from it, so the contact sits Gat.d plus Cnt.c (0.07 µm) from the poly.
    * - pin_tracks_y_um
      - [0.84, 1.26, 1.68, 2.1, 2.52]
      - The tracks j = 2 to 6, on which a Via1 landing with its long side across the rail
@@ -186,3 +198,79 @@ The inverter has its source column on the left and its drain column on the right
 the gate between them. The input A runs on the left pin track and reaches the gate contact
 in the middle band. The output Y joins both drains on the right pin track. Each column of
 source contacts is strapped to its rail.
+
+Device widths
+-------------
+
+Every device width from Act.a (0.15 µm) to its row's one-finger maximum draws in one
+finger, on the 5 nm grid, in NMOS and PMOS alike. A device's diffusion starts at the edge of
+its row nearest the rail, the bottom of the NMOS row or the top of the PMOS row. A width under
+Act.a, over the row's maximum or off the grid is refused with a message that names the
+cell, the device type and the limit.
+
+A contact needs Cnt.a plus twice Cnt.c of diffusion, 0.30 µm, and a drain contact must also
+keep its Metal1 M1.b from the rail. Where a device is too narrow for both, the diffusion
+widens under one contact to that 0.30 µm, inside the device's row, and the contact sits as
+near the middle of the device as its Metal1 allows. The widened diffusion lies outside the
+gate, so the extracted width stays the drawn width. A column with widened diffusion in
+either row stands gate_to_widened_contact from its gate, 0.03 µm further than a plain
+column, because of Gat.d. Before this rule the drawing could not put a drain contact on a
+device narrower than 0.32 µm.
+
+We chose widened diffusion over diffusion aligned to the band side of each row. Aligning
+keeps drain contacts away from the rails, but no contact fits on a device under 0.30 µm,
+so narrow devices would need widened diffusion all the same. Widened diffusion alone
+serves every width, and it leaves the drawing of any device of 0.32 µm or more as it was,
+bbs_inv_1 included. The functions diffusion, contact_span, gate_space and column of
+bbs.layout hold the rule, and the chain drawing of later cells uses them too.
+
+.. figure:: bbs_inv_n150_p150.png
+   :alt: Layout of bbs_inv_1 drawn with both devices at Act.a
+
+   bbs_inv_1 drawn with both devices at Act.a, as the variant bbs_inv_n150_p150. Each
+   source and drain contact sits on diffusion widened to 0.30 µm. ``python3 -m bbs
+   variants tests/cases/widths.yaml --out build/widths`` drew it on the current tree, and
+   tools/cell_picture.py rendered it as for the figure above.
+
+The width cases
+---------------
+
+``make widths`` draws bbs_inv_1 at five pairs of widths with the library's own code and
+runs ``signoff run signoff/widths.toml --only drc,lvs,pex,lef,logic`` on them, with bbs_tap
+as their tap. ``make test`` runs it after the library's whole run. The variants are built
+under build/widths and never committed. They are drawing cases, so Liberty, arcs, abutment
+and routed are not asked of them, and the run ends SIGNOFF PARTIAL when the five checks
+pass.
+
+.. list-table:: Width cases of bbs_inv_1, listed in tests/cases/widths.yaml
+   :header-rows: 1
+   :widths: 30 15 15 40
+
+   * - Variant
+     - NMOS
+     - PMOS
+     - Case
+   * - bbs_inv_n150_p150
+     - 0.15 µm
+     - 0.15 µm
+     - both at Act.a, all four contacts on widened diffusion
+   * - bbs_inv_n315_p315
+     - 0.315 µm
+     - 0.315 µm
+     - one grid step under the old limit, the drains widen by 5 nm
+   * - bbs_inv_n320_p320
+     - 0.32 µm
+     - 0.32 µm
+     - the old limit, no widened diffusion
+   * - bbs_inv_n880_p1320
+     - 0.88 µm
+     - 1.32 µm
+     - both at their row maxima
+   * - bbs_inv_n150_p1320
+     - 0.15 µm
+     - 1.32 µm
+     - NMOS at Act.a beside PMOS at its maximum
+
+We also drew the variants once with widened columns at the plain gate spacing, as a probe
+that CI does not repeat. The deck then reported Gat.d on the three variants that widen. At
+that spacing the widened diffusion lies Cnt.f less Cnt.c, 0.04 µm, from the poly.

@@ -1,8 +1,18 @@
+import tomllib
+from pathlib import Path
+
 import pytest
+import yaml
 
 from bbs import build, layout, rules, template
+from bbs.__main__ import main
 
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+WIDTHS = CASES / "widths.yaml"
 PLAN = template.load(table=rules.load())
+LEAST = PLAN.rules["Act.a"]
+MOST = {"nmos": PLAN.nmos_max, "pmos": PLAN.pmos_max}
 
 
 def record(*devices):
@@ -11,15 +21,20 @@ def record(*devices):
         for name, kind, width in devices]}
 
 
+def inverter(nmos, pmos):
+    drawing = layout.Drawing("bbs_inv_1", PLAN, 3)
+    layout.inverter(drawing, nmos, pmos)
+    return drawing
+
+
+def widened(drawing):
+    """Activ boxes of a drawing beyond its two device strips."""
+    return [box for layer, box in drawing.boxes if layer == "Activ"][2:]
+
+
 def test_widths_snap_to_the_grid():
     assert build.widths(record(("N0", "nmos", 0.7412), ("P0", "pmos", 1.12)), PLAN) == {
         ("nmos", 0, 0): 740, ("pmos", 0, 0): 1120}
-
-
-def test_width_at_act_a_passes_and_one_step_below_fails():
-    assert build.widths(record(("N0", "nmos", 0.15)), PLAN) == {("nmos", 0, 0): 150}
-    with pytest.raises(ValueError, match="N0 is narrower than Act.a"):
-        build.widths(record(("N0", "nmos", 0.145)), PLAN)
 
 
 def test_two_records_for_one_device_fail():
@@ -32,24 +47,141 @@ def test_missing_description_fails():
         build.description("bbs_absent_1")
 
 
-@pytest.mark.parametrize("nmos, pmos", [(PLAN.nmos_max, PLAN.pmos_max), (320, 320)])
-def test_inverter_draws_up_to_one_finger(nmos, pmos):
-    drawing = layout.Drawing("bbs_inv_1", PLAN, 3)
-    layout.inverter(drawing, nmos, pmos)
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_every_width_of_a_row_draws(kind):
+    for width in range(LEAST, MOST[kind] + 1, PLAN.grid):
+        widths = dict(MOST, **{kind: width})
+        inverter(widths["nmos"], widths["pmos"])
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="a drain contact needs 0.32 um of diffusion clear of the rail, and "
-                          "the drawing has no widened diffusion under contacts yet, so a device "
-                          "between Act.a and 0.32 um cannot be drawn")
 def test_inverter_draws_at_act_a():
-    drawing = layout.Drawing("bbs_inv_1", PLAN, 3)
-    layout.inverter(drawing, PLAN.rules["Act.a"], PLAN.rules["Act.a"])
+    drawing = inverter(LEAST, LEAST)
+    assert len(widened(drawing)) == 4
 
 
-@pytest.mark.parametrize("nmos, pmos", [(PLAN.nmos_max + PLAN.grid, PLAN.pmos_max),
-                                        (PLAN.nmos_max, PLAN.pmos_max + PLAN.grid)])
-def test_inverter_one_step_past_one_finger_fails(nmos, pmos):
+@pytest.mark.parametrize("width, count", [(315, 2), (320, 0)])
+def test_drains_widen_up_to_one_step_under_the_old_limit(width, count):
+    assert len(widened(inverter(width, width))) == count
+
+
+def test_widened_diffusion_moves_the_gate_off_the_drain():
+    plain, wide = inverter(PLAN.nmos_max, PLAN.pmos_max), inverter(LEAST, PLAN.pmos_max)
+    gates = [[box for layer, box in drawing.boxes if layer == "GatPoly"][0]
+             for drawing in (plain, wide)]
+    assert gates[0][0] - gates[1][0] == 30
+    assert PLAN.gate_to_widened_contact - PLAN.gate_to_contact == 30
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("step, message", [(-1, "under Act.a \\(0.15 um\\)"),
+                                           (1, "over the {kind} row's one-finger maximum")])
+def test_one_step_past_a_limit_is_refused(kind, step, message):
+    width = LEAST - PLAN.grid if step < 0 else MOST[kind] + PLAN.grid
+    widths = dict(MOST, **{kind: width})
+    with pytest.raises(ValueError, match=f"^bbs_inv_1: {kind} width {width / 1000} um is "
+                                         + message.format(kind=kind)):
+        inverter(widths["nmos"], widths["pmos"])
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_width_off_the_grid_is_refused(kind):
+    widths = {"nmos": 400, "pmos": 400, kind: 402}
+    with pytest.raises(ValueError, match=f"{kind} width 0.402 um is off the 0.005 um grid"):
+        inverter(widths["nmos"], widths["pmos"])
+
+
+def test_contact_window_too_small_is_refused():
     drawing = layout.Drawing("bbs_inv_1", PLAN, 3)
-    with pytest.raises(ValueError, match="device wider than one finger"):
-        layout.inverter(drawing, nmos, pmos)
+    device = layout.diffusion(drawing, "nmos", LEAST)
+    with pytest.raises(ValueError, match="no room for a nmos contact"):
+        layout.contact_span(drawing, "nmos", device, 400, 555)
+
+
+def test_widened_diffusion_away_from_its_device_is_refused():
+    drawing = layout.Drawing("bbs_inv_1", PLAN, 3)
+    device = layout.diffusion(drawing, "nmos", LEAST)
+    with pytest.raises(ValueError, match="widened nmos diffusion does not meet its device"):
+        layout.contact_span(drawing, "nmos", device, 700, 900)
+
+
+def test_variants_of_the_list():
+    base, found = build.variants(WIDTHS)
+    widths = {cell["name"]: [device["width"] for device in sizing["devices"]]
+              for cell, sizing in found}
+    assert base == "bbs_inv_1"
+    assert widths == {"bbs_inv_n150_p150": [0.15, 0.15], "bbs_inv_n315_p315": [0.315, 0.315],
+                      "bbs_inv_n320_p320": [0.32, 0.32], "bbs_inv_n880_p1320": [0.88, 1.32],
+                      "bbs_inv_n150_p1320": [0.15, 1.32]}
+
+
+def test_signoff_configuration_names_every_variant():
+    configuration = tomllib.loads((ROOT / "signoff" / "widths.toml").read_text())
+    _, found = build.variants(WIDTHS)
+    assert sorted(configuration["library"]["cells"]) == sorted(cell["name"] for cell, _ in found)
+
+
+def test_variant_keeps_its_base_untouched():
+    cell, sizing = build.variant("bbs_inv_n400_p400", "bbs_inv_1", {"N0": 0.4, "P0": 0.4})
+    assert cell["name"] == sizing["cell"] == "bbs_inv_n400_p400"
+    assert build.description("bbs_inv_1")["name"] == "bbs_inv_1"
+    assert [d["width"] for d in build.sizing_record("bbs_inv_1")["devices"]] == [0.74, 1.12]
+
+
+@pytest.mark.parametrize("name, base, device_widths, message", [
+    ("bbs_inv_1", "bbs_inv_1", {"N0": 0.4}, "a variant takes no library cell's name"),
+    ("bbs inv", "bbs_inv_1", {"N0": 0.4}, "is not a cell name"),
+    ("bbs_inv_x", "bbs_tap", {"N0": 0.4}, "bbs_tap is a tap"),
+    ("bbs_inv_x", "bbs_inv_1", {"N7": 0.4}, "bbs_inv_1 has no device N7"),
+    ("bbs_inv_x", "bbs_inv_1", {"N0": "wide"}, "width 'wide' of N0 is not a number"),
+])
+def test_variant_refuses(name, base, device_widths, message):
+    with pytest.raises(ValueError, match=message):
+        build.variant(name, base, device_widths)
+
+
+def test_variant_of_a_missing_cell_fails():
+    with pytest.raises(FileNotFoundError, match="no cell description cells/bbs_absent_1.yaml"):
+        build.variant("bbs_absent_x", "bbs_absent_1", {"N0": 0.4})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("base: bbs_inv_1\nvariants: {bbs_inv_x: {N0: 0.4}\n", "cannot read the list of variants"),
+    ("- bbs_inv_1\n", "we expect a mapping with base and variants"),
+    ("base: bbs_inv_1\nvariants: {}\n", "we expect a mapping with base and variants"),
+    ("variants: {bbs_inv_x: {N0: 0.4}}\n", "base None is not a cell name"),
+    ("base: bbs_inv_1\nvariants: {bbs_inv_x: 0.4}\n", "bbs_inv_x gives no device widths"),
+])
+def test_garbled_list_is_refused(tmp_path, text, message):
+    path = tmp_path / "widths.yaml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        build.variants(path)
+
+
+def test_missing_list_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="cannot read the list of variants"):
+        build.variants(tmp_path / "absent.yaml")
+
+
+def test_command_draws_the_variants(tmp_path):
+    assert main(["variants", str(WIDTHS), "--out", str(tmp_path)]) == 0
+    assert sorted(path.stem for path in (tmp_path / "gds").iterdir()) == sorted(
+        yaml.safe_load(WIDTHS.read_text())["variants"])
+    header = (tmp_path / "spice" / "bbs_inv_n150_p150.spice").read_text().splitlines()[0]
+    assert header == ("* Generated by bbs.views from cells/bbs_inv_1.yaml, sizing/bbs_inv_1.yaml "
+                      "and tests/cases/widths.yaml. Do not edit.")
+    assert "w=0.150u" in (tmp_path / "spice" / "bbs_inv_n150_p150.spice").read_text()
+
+
+def test_command_refuses_a_width_past_the_row(tmp_path, capsys):
+    path = tmp_path / "widths.yaml"
+    path.write_text("base: bbs_inv_1\nvariants: {bbs_inv_n885: {N0: 0.885}}\n")
+    assert main(["variants", str(path), "--out", str(tmp_path / "out")]) == 1
+    assert "bbs_inv_n885: nmos width 0.885 um is over the nmos row's" in capsys.readouterr().err
+
+
+def test_gate_space_widens_for_either_row():
+    plain, wide = layout.Span(0, 160), layout.Span(0, 160, (-70, 230))
+    assert layout.gate_space(PLAN, plain, plain) == PLAN.gate_to_contact
+    assert layout.gate_space(PLAN, plain, wide) == PLAN.gate_to_widened_contact
+    assert layout.gate_space(PLAN, wide, plain) == PLAN.gate_to_widened_contact
