@@ -8,8 +8,10 @@ whether branch-based carry cells come out smaller than conventional NAND/NOR cel
 are laid out, extracted and routed.
 
 All cells sit on our own template of eight 0.42 µm tracks (3.36 µm high, site `bbs8t`),
-described in doc/template.rst. The first release holds bbs_inv_1 and the tap cell bbs_tap;
-every other cell, block and fault of the plan stands in signoff/pending until it is built.
+which the page "The bbs8t template" in doc/ describes. Every device width from Act.a to its
+row's one-finger maximum draws in one finger. The first release holds bbs_inv_1 and the tap
+cell bbs_tap. Every other cell, block and fault of the plan stands in signoff/pending until
+it is built.
 
 ## Set-up and use
 
