@@ -220,8 +220,8 @@ device narrower than 0.32 µm.
 We chose widened diffusion over diffusion aligned to the band side of each row. Aligning
 keeps drain contacts away from the rails, but no contact fits on a device under 0.30 µm,
 so narrow devices would need widened diffusion all the same. Widened diffusion alone
-serves every width, and it leaves the drawing of any device of 0.32 µm or more as it was,
-bbs_inv_1 included. The functions diffusion, contact_span, gate_space and column of
+reaches down to Act.a, and it leaves a cell whose devices are all 0.32 µm or wider drawn
+as it was, bbs_inv_1 included. The functions diffusion, contact_span, gate_space and column of
 bbs.layout hold the rule, and the chain drawing of later cells uses them too.
 
 .. figure:: bbs_inv_n150_p150.png
@@ -240,7 +240,9 @@ runs ``signoff run signoff/widths.toml --only drc,lvs,pex,lef,logic`` on them, w
 as their tap. ``make test`` runs it after the library's whole run. The variants are built
 under build/widths and never committed. They are drawing cases, so Liberty, arcs, abutment
 and routed are not asked of them, and the run ends SIGNOFF PARTIAL when the five checks
-pass.
+pass. Signoff judges these five pairs only. A unit test draws
+every width on the grid in each row, which shows that the drawing takes it, not that the
+result is clean.
 
 .. list-table:: Width cases of bbs_inv_1, listed in tests/cases/widths.yaml
    :header-rows: 1
