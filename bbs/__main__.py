@@ -14,7 +14,7 @@ def main(argv=None):
     cells.add_argument("names", nargs="*")
     cells.add_argument("--out", default="build")
     variants = commands.add_parser("variants", help="draw a library cell at other widths")
-    variants.add_argument("list", help="YAML list of variants, as in tests/cases/widths/")
+    variants.add_argument("list", help="YAML list of variants, as tests/cases/widths.yaml")
     variants.add_argument("--out", default="build/widths")
     args = parser.parse_args(argv)
 

@@ -3,7 +3,7 @@ import re
 
 import yaml
 
-from bbs import layout, rules, views
+from bbs import area, layout, rules, views
 from bbs.template import NM_PER_UM, ROOT
 
 CELLS = ROOT / "cells"
@@ -28,11 +28,16 @@ def names():
     return sorted(path.stem for path in CELLS.glob("*.yaml"))
 
 
-def widths(sizing, template):
-    """Record widths in nm by (type, chain, position), snapped to the grid."""
+def widths(sizing):
+    """Record widths in whole nm by (type, chain, position). The drawing refuses a
+    width off the grid, so that layout and schematic never differ by a rounding."""
     result = {}
     for key, device in views.records(sizing, sizing["cell"]).items():
-        result[key] = round(device["width"] * NM_PER_UM / template.grid) * template.grid
+        width = area.nanometres(str(device["width"]))
+        if width is None:
+            raise ValueError(f"{sizing['cell']}: {device['name']} width {device['width']} um "
+                             f"is not a whole number of nm")
+        result[key] = width
     return result
 
 
@@ -49,7 +54,7 @@ def draw(name, template):
 def draw_sized(cell, sizing, template):
     name = cell["name"]
     drawing = layout.Drawing(name, template, sizing["sites"])
-    width = widths(sizing, template)
+    width = widths(sizing)
     if set(width) != {("nmos", 0, 0), ("pmos", 0, 0)}:
         raise ValueError(f"{name}: the inverter takes one NMOS and one PMOS, "
                          f"its record has {sorted(width)}")
@@ -112,7 +117,7 @@ def write(cell, sizing, drawing, template, out, source=None):
     (out / "spice" / f"{name}.spice").write_text(
         views.schematic(cell, sizing or {"devices": []}, length, source))
     (out / "lef" / f"{name}.lef").write_text(
-        views.lef(gds, cell, template, source and f"{gds}, drawn from {source}"))
+        views.lef(gds, cell, template, source))
     (out / "verilog" / f"{name}.v").write_text(views.verilog(cell, source))
 
 
@@ -120,10 +125,15 @@ def build(name, template, out):
     write(*draw(name, template), template, out)
 
 
+def write_site(template, out):
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    (out / "lef" / f"{template.site}_site.lef").write_text(views.site_lef(template))
+
+
 def build_all(template, out, selected=None):
     for name in selected or names():
         build(name, template, out)
-    (out / "lef" / f"{template.site}_site.lef").write_text(views.site_lef(template))
+    write_site(template, out)
 
 
 def build_variants(path, template, out):
@@ -132,4 +142,4 @@ def build_variants(path, template, out):
     source = f"cells/{base}.yaml, sizing/{base}.yaml and {shown}"
     for cell, sizing in found:
         write(cell, sizing, draw_sized(cell, sizing, template), template, out, source)
-    (out / "lef" / f"{template.site}_site.lef").write_text(views.site_lef(template))
+    write_site(template, out)

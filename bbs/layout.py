@@ -127,8 +127,9 @@ def contact_span(drawing, kind, device, low, high):
     enclosure, size = r["Cnt.c"], r["Cnt.a"]
     bottom, top = row(t, kind)
     low, high = max(low, bottom + enclosure), min(high, top - enclosure)
-    if min(high, device[1] - enclosure) - max(low, device[0] + enclosure) >= size:
-        return Span(max(low, device[0] + enclosure), min(high, device[1] - enclosure))
+    on_device = Span(max(low, device[0] + enclosure), min(high, device[1] - enclosure))
+    if on_device.high - on_device.low >= size:
+        return on_device
     if high - low < size:
         raise ValueError(f"{drawing.name}: no room for a {kind} contact in {low}..{high}")
 

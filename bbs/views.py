@@ -56,8 +56,7 @@ def devices(description, sizing):
 
 def schematic(description, sizing, length_um, source=None):
     name = description["name"]
-    source = source or f"cells/{name}.yaml and sizing/{name}.yaml"
-    lines = [header("*", source).rstrip(),
+    lines = [header("*", source or f"cells/{name}.yaml and sizing/{name}.yaml").rstrip(),
              f".subckt {name} {' '.join(ports(description))}"]
     for device, drain, gate, source, body, model, width, fingers in devices(description, sizing):
         lines.append(f"X{device} {drain} {gate} {source} {body} {model} "
@@ -187,7 +186,7 @@ def metal_groups(cell, template):
     return groups
 
 
-def lef(gds_path, description, template, source=None):
+def lef(gds_path, description, template, drawn_from=None):
     name = description["name"]
     library = gdstk.read_gds(str(gds_path))
     cell = next((c for c in library.cells if c.name == name), None)
@@ -204,7 +203,8 @@ def lef(gds_path, description, template, source=None):
         raise ValueError(f"{name}: no labelled Metal1 for {', '.join(missing)}")
 
     tap = description.get("kind") == "tap"
-    lines = [header("#", source or f"build/gds/{name}.gds").rstrip(),
+    source = f"{gds_path}, drawn from {drawn_from}" if drawn_from else f"{gds_path}"
+    lines = [header("#", source).rstrip(),
              "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}",
              f"  CLASS {'CORE WELLTAP' if tap else 'CORE'} ;",

@@ -32,14 +32,25 @@ def widened(drawing):
     return [box for layer, box in drawing.boxes if layer == "Activ"][2:]
 
 
-def test_widths_snap_to_the_grid():
-    assert build.widths(record(("N0", "nmos", 0.7412), ("P0", "pmos", 1.12)), PLAN) == {
-        ("nmos", 0, 0): 740, ("pmos", 0, 0): 1120}
+def test_widths_in_whole_nanometres():
+    assert build.widths(record(("N0", "nmos", 0.315), ("P0", "pmos", 1.12))) == {
+        ("nmos", 0, 0): 315, ("pmos", 0, 0): 1120}
+
+
+def test_width_under_a_nanometre_is_refused():
+    with pytest.raises(ValueError, match="N0 width 0.7412 um is not a whole number of nm"):
+        build.widths(record(("N0", "nmos", 0.7412)))
+
+
+def test_record_width_off_the_grid_is_refused():
+    sizing = dict(record(("N0", "nmos", 0.741), ("P0", "pmos", 1.12)), sites=3)
+    with pytest.raises(ValueError, match="nmos width 0.741 um is off the 0.005 um grid"):
+        build.draw_sized(build.description("bbs_inv_1"), sizing, PLAN)
 
 
 def test_two_records_for_one_device_fail():
     with pytest.raises(ValueError, match="sizing record has two devices for nmos chain 0 position 0"):
-        build.widths(record(("N0", "nmos", 0.74), ("N1", "nmos", 0.5)), PLAN)
+        build.widths(record(("N0", "nmos", 0.74), ("N1", "nmos", 0.5)))
 
 
 def test_missing_description_fails():
