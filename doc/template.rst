@@ -274,5 +274,5 @@ result is clean.
      - NMOS at Act.a beside PMOS at its maximum
 
 We also drew the variants once with widened columns at the plain gate spacing, as a probe
-that CI does not repeat. The deck then reported Gat.d on the three variants that widen. At
+on the tree of commit c83ba66 that CI does not repeat. The deck then reported Gat.d on the three variants that widen. At
 that spacing the widened diffusion lies Cnt.f less Cnt.c, 0.04 µm, from the poly.
