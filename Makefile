@@ -3,7 +3,7 @@ BBS = $(PYTHON) -m bbs
 TIMED = sh tools/timed
 VIEWS = spice lef verilog
 
-.PHONY: install cells views signoff widths pending unit test library template
+.PHONY: install cells views signoff widths figure3 pending unit test library template
 
 # Debian's own Python refuses plain pip installs, so fall back to its override there.
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
@@ -24,12 +24,19 @@ views: cells
 signoff:
 	signoff run signoff/bbs.toml
 
-# bbs_inv_1 at the edges of its rows, drawn by the library's code and never committed.
-# It needs the tap from `make cells`.
+# bbs_inv_1 and bbs_csc0_1 at the edges of their rows, and bbs_csc0_1 folded, drawn by
+# the library's code and never committed. They need the tap from `make cells`.
 widths:
 	rm -rf build/widths
 	$(BBS) variants tests/cases/widths.yaml --out build/widths
+	$(BBS) variants tests/cases/chains.yaml --out build/widths
 	signoff run signoff/widths.toml --only drc,lvs,pex,lef,logic
+
+# Every input vector of Figure 3's C3 and of the half adder on the committed models.
+figure3:
+	mkdir -p build/tb
+	iverilog -g2012 -o build/tb/figure3 tb/figure3_tb.v verilog/bbs_csc0_1.v verilog/bbs_ha0_1.v
+	vvp -N build/tb/figure3
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -42,6 +49,7 @@ test:
 	$(TIMED) install $(MAKE) --no-print-directory install
 	$(TIMED) cells $(MAKE) --no-print-directory cells
 	$(TIMED) unit $(MAKE) --no-print-directory unit
+	$(TIMED) figure3 $(MAKE) --no-print-directory figure3
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	$(TIMED) widths $(MAKE) --no-print-directory widths
 	@$(MAKE) --no-print-directory pending

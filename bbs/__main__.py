@@ -13,6 +13,8 @@ def main(argv=None):
     cells = commands.add_parser("cells", help="draw cells and write their views")
     cells.add_argument("names", nargs="*")
     cells.add_argument("--out", default="build")
+    start = commands.add_parser("start", help="write a cell's starting sizing record")
+    start.add_argument("name")
     variants = commands.add_parser("variants", help="draw a library cell at other widths")
     variants.add_argument("list", help="YAML list of variants, as tests/cases/widths.yaml")
     variants.add_argument("--out", default="build/widths")
@@ -27,6 +29,8 @@ def main(argv=None):
         if args.command == "template":
             for key, value in plan.limits().items():
                 print(f"{key:28} {value}")
+        elif args.command == "start":
+            (build.SIZING / f"{args.name}.yaml").write_text(build.starting_record(args.name, plan))
         elif args.command == "variants":
             build.build_variants(Path(args.list).resolve(), plan, Path(args.out))
         else:

@@ -2,6 +2,7 @@ import re
 
 import gdstk
 
+from bbs import area, logic
 from bbs.template import NM_PER_UM
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -19,37 +20,64 @@ def ports(description):
 
 
 def records(sizing, name):
-    """The sizing record's devices by (type, chain, position)."""
+    """The sizing record's devices by (stage, type, chain, position)."""
     found = {}
     for device in sizing["devices"]:
-        key = (device["type"], device["chain"], device["position"])
+        key = (device.get("stage"), device["type"], device["chain"], device["position"])
         if key in found:
-            raise ValueError(f"{name}: sizing record has two devices for "
-                             f"{key[0]} chain {key[1]} position {key[2]}")
+            raise ValueError(f"{name}: sizing record has two devices for stage {key[0]} "
+                             f"{key[1]} chain {key[2]} position {key[3]}")
         found[key] = device
     return found
 
 
+def fingers(description, sizing):
+    """Finger count of every chain by (stage, type, chain). The devices of a chain fold
+    together, each finger a copy of the whole chain."""
+    found = {}
+    for key, device in records(sizing, description["name"]).items():
+        chain = key[:3]
+        count = device["fingers"]
+        if not isinstance(count, int) or count < 1:
+            raise ValueError(f"{description['name']}: {device['name']} has {count!r} fingers")
+        if found.setdefault(chain, count) != count:
+            raise ValueError(f"{description['name']}: the devices of {key[1]} chain {key[2]} "
+                             f"of stage {key[0]} have different finger counts")
+    return found
+
+
 def devices(description, sizing):
-    """Transistors of each stage's chains, from the output towards the rail."""
-    widths = records(sizing, description["name"])
+    """Transistors of each stage's chains, from the output towards the rail, a copy of
+    a chain for each finger."""
+    name = description["name"]
+    if description.get("kind") == "tap":
+        return []
+    widths = records(sizing, name)
+    folds = fingers(description, sizing)
     rows = []
-    for stage in description.get("stages", []):
-        for kind in ("nmos", "pmos"):
-            model, rail = MODELS[kind]
-            for chain, gates in enumerate(stage[kind]):
-                for position, gate in enumerate(gates):
-                    key = (kind, chain, position)
-                    if key not in widths:
-                        raise ValueError(f"{description['name']}: no width for {kind} chain "
-                                         f"{chain} position {position} in its sizing record")
-                    record = widths.pop(key)
-                    top = stage["output"] if position == 0 else f"{kind}{chain}_{position}"
-                    bottom = rail if position == len(gates) - 1 else f"{kind}{chain}_{position + 1}"
-                    rows.append((record["name"], top, gate, bottom, rail, model,
-                                 record["width"], record["fingers"]))
+    for device in logic.devices(logic.stages(description)):
+        if device.key not in widths:
+            raise ValueError(f"{name}: no width for stage {device.stage} {device.kind} chain "
+                             f"{device.chain} position {device.position} in its sizing record")
+        record = widths.pop(device.key)
+        if record.get("gate", device.gate) != device.gate:
+            raise ValueError(f"{name}: {record['name']} has gate {record['gate']} in its "
+                             f"record, its chain has {device.gate}")
+        count = folds[device.key[:3]]
+        width = area.nanometres(str(record["width"]))
+        if width is None or width % count:
+            raise ValueError(f"{name}: {record['name']} width {record['width']} um does not "
+                             f"split into {count} fingers of whole nm")
+        model, _ = MODELS[device.kind]
+        for finger in range(count):
+            suffix = f"_f{finger}" if count > 1 else ""
+            inner = (lambda net: net + suffix) if count > 1 else (lambda net: net)
+            drain = device.drain if device.position == 0 else inner(device.drain)
+            source = device.source if device.source in ("VDD", "VSS") else inner(device.source)
+            rows.append((record["name"] + suffix, drain, device.gate, source,
+                         logic.RAILS[device.kind], model, width // count, 1))
     if widths:
-        raise ValueError(f"{description['name']}: sizing record has devices that no chain uses: "
+        raise ValueError(f"{name}: sizing record has devices that no chain uses: "
                          f"{sorted(widths)}")
     return rows
 
@@ -58,9 +86,9 @@ def schematic(description, sizing, length_um, source=None):
     name = description["name"]
     lines = [header("*", source or f"cells/{name}.yaml and sizing/{name}.yaml").rstrip(),
              f".subckt {name} {' '.join(ports(description))}"]
-    for device, drain, gate, source, body, model, width, fingers in devices(description, sizing):
+    for device, drain, gate, source, body, model, width, count in devices(description, sizing):
         lines.append(f"X{device} {drain} {gate} {source} {body} {model} "
-                     f"w={width:.3f}u l={length_um:.3f}u ng={fingers} m=1")
+                     f"w={width / NM_PER_UM:.3f}u l={length_um:.3f}u ng={count} m=1")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

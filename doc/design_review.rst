@@ -10,9 +10,11 @@ review of the plan, each with the rule that its part must keep.
 Findings of the first review
 ----------------------------
 
-The work is split into parts. This first part builds the template, the rule table,
-bbs_inv_1 and bbs_tap through layout and ``signoff run`` in CI. Each later part is filed as
-its own issue, and the 16-bit adders and the study come after them without an issue yet.
+The work is split into parts. The first part built the template, the rule table,
+bbs_inv_1 and bbs_tap through layout and ``signoff run`` in CI, and issue 10 repaired the
+drawing of narrow devices. Issue 3 adds the branch generator and bbs_csc0_1, and leaves
+bbs_ha0_1 undrawn. Each later part is filed as its own issue, and the 16-bit adders and the
+study come after them without an issue yet.
 
 .. list-table:: Parts of the work
    :header-rows: 1
@@ -20,10 +22,12 @@ its own issue, and the 16-bit adders and the study come after them without an is
 
    * - Part
      - Content
-   * - This part
+   * - First part
      - Template, rule table, bbs_inv_1 and bbs_tap through layout and ``signoff run`` in CI
    * - Issue 3
-     - Branch generator with bbs_csc0_1 and bbs_ha0_1
+     - Branch generator with bbs_csc0_1 and bbs_ha0_1. bbs_csc0_1 is drawn and signed off
+       in CI, and bbs_ha0_1 has its chains and model but no layout, as the page "The
+       branch cells" explains
    * - Issue 4
      - Characterisation, with Liberty at tt and ss
    * - Issue 5
@@ -37,7 +41,7 @@ its own issue, and the 16-bit adders and the study come after them without an is
    * - Later
      - The 16-bit adders and the study
 
-A status of "now" means that the fix is in this part and that the check named for it runs
+A status of "now" means that the fix is in the tree and that the check named for it runs
 in CI. The table states what covers each finding. It does not record results, and the CI
 run whose results show each check is named on the page "Run times". Section
 numbers of the reference paper refer to "Design of a Branch-Based Carry-Select Adder IP
@@ -128,9 +132,10 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
        must pass the kit's DRC deck before its record is written.
      - A sizing unit test, and signoff's drc
      - In part now. Every width from Act.a to the row maximum draws in one finger, and
-       signoff's drc, lvs, pex, lef and logic run in CI on bbs_inv_1 drawn at the edges of
-       its rows (signoff/widths.toml). Clamping comes in issue 3 and DRC of the selected
-       candidate in issue 6.
+       signoff's drc, lvs, pex, lef and logic run in CI on bbs_inv_1 and bbs_csc0_1 drawn
+       at the edges of their rows (signoff/widths.toml). The starting sizing clamps every
+       width to Act.a after the taper and snaps it to the grid, and tests/test_sizing.py
+       checks it. DRC of the selected candidate comes in issue 6.
    * - 9
      - Characterisation at three corners, four flow runs and a 200-vector ngspice power run
        took CI to 78 minutes at the least, against a limit of 60 minutes on two cores.
@@ -138,8 +143,8 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - CI routes one block and characterises tt and ss at a 10 ps step. The adder study
        and its power transients run only from ``make study``.
      - The step times of the CI run, on the page "Run times"
-     - In part now. That page gives the measured step times of this part's CI run. The
-       finding is covered in full once every CI step exists.
+     - In part now. That page gives the measured step times of the latest CI run that it
+       names. The finding is covered in full once every CI step exists.
    * - 10
      - In one finger the branch half adder misses its bound by about 10% at tt (123.8
        against 113.0 ps for S), while the conventional half adder, which has the kit's
@@ -199,7 +204,9 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - Costs a rework
      - The cross-check sums the fingers of each chain and position.
      - tests/test_crosscheck.py
-     - Later. The record's finger count comes in issue 3 and the cross-check in issue 6.
+     - In part now. The sizing record gives every device's finger count, a folded chain is
+       drawn and written as one copy per finger, and bbs_csc0_1 with a folded chain
+       passes lvs in ``make widths``. The cross-check comes in issue 6.
    * - 17
      - A tap whose substrate tie sits under the VSS rail, as in the kit's cells, carries
        pSD across the rail and pushes the next row's NMOS gates 0.48 µm from the edge.

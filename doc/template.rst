@@ -14,9 +14,9 @@ site, bbs8t, of 0.48 µm by 3.36 µm, and a cell is a whole number of sites wide
 Every cell has one row of NMOS at the bottom and one row of PMOS at the top. The VSS rail
 runs along the bottom edge and the VDD rail along the top edge, both centred on the edge so
 that neighbouring rows, mirrored about the rail, share it. Between the two rows lies the
-middle band, which holds the gate contacts and the edge of the NWell. Pins sit where the
-Metal1 tracks cross the centre line of a site, so that Metal2 tracks above them reach every
-pin.
+middle band, which holds the gate contacts and the edge of the NWell. Every pin holds a
+Via1 landing where a Metal1 track crosses the centre line of a site, so that Metal2 tracks
+above them reach every pin.
 
 Logic cells hold no well or substrate ties. The tap cell bbs_tap ties the NWell to VDD and
 the substrate to VSS, and a block places taps often enough that every NMOS lies within
@@ -222,7 +222,8 @@ keeps drain contacts away from the rails, but no contact fits on a device under 
 so narrow devices would need widened diffusion all the same. Widened diffusion alone
 reaches down to Act.a, and it leaves a cell whose devices are all 0.32 µm or wider drawn
 as it was, bbs_inv_1 included. The functions diffusion, contact_span, gate_space and column of
-bbs.layout hold the rule, and the chain drawing of later cells uses them too.
+bbs.layout hold the rule for the inverter. The drawing of branch cells keeps the same rule
+in its class Rows, which the page "The branch cells" describes.
 
 .. figure:: bbs_inv_n150_p150.png
    :alt: Layout of bbs_inv_1 drawn with both devices at Act.a

@@ -23,8 +23,8 @@ FAULTS = {
 }
 
 
-def test_every_cell_has_a_lef():
-    assert [path.stem for path in CELLS] == build.names()
+def test_every_drawn_cell_has_a_lef():
+    assert [path.stem for path in CELLS] == [name for name in build.names() if build.drawn(name)]
 
 
 @pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)

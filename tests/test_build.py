@@ -4,12 +4,13 @@ from pathlib import Path
 import pytest
 import yaml
 
-from bbs import build, layout, rules, template
+from bbs import build, layout, rules, template, views
 from bbs.__main__ import main
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 WIDTHS = CASES / "widths.yaml"
+CHAINS = CASES / "chains.yaml"
 PLAN = template.load(table=rules.load())
 LEAST = PLAN.rules["Act.a"]
 MOST = {"nmos": PLAN.nmos_max, "pmos": PLAN.pmos_max}
@@ -17,7 +18,8 @@ MOST = {"nmos": PLAN.nmos_max, "pmos": PLAN.pmos_max}
 
 def record(*devices):
     return {"cell": "bbs_inv_1", "devices": [
-        {"name": name, "type": kind, "chain": 0, "position": 0, "fingers": 1, "width": width}
+        {"name": name, "stage": "Y", "type": kind, "chain": 0, "position": 0, "fingers": 1,
+         "width": width}
         for name, kind, width in devices]}
 
 
@@ -34,7 +36,7 @@ def widened(drawing):
 
 def test_widths_in_whole_nanometres():
     assert build.widths(record(("N0", "nmos", 0.315), ("P0", "pmos", 1.12))) == {
-        ("nmos", 0, 0): 315, ("pmos", 0, 0): 1120}
+        ("Y", "nmos", 0, 0): 315, ("Y", "pmos", 0, 0): 1120}
 
 
 def test_width_under_a_nanometre_is_refused():
@@ -49,7 +51,7 @@ def test_record_width_off_the_grid_is_refused():
 
 
 def test_two_records_for_one_device_fail():
-    with pytest.raises(ValueError, match="sizing record has two devices for nmos chain 0 position 0"):
+    with pytest.raises(ValueError, match="sizing record has two devices for stage Y nmos chain 0 position 0"):
         build.widths(record(("N0", "nmos", 0.74), ("N1", "nmos", 0.5)))
 
 
@@ -127,8 +129,40 @@ def test_variants_of_the_list():
 
 def test_signoff_configuration_names_every_variant():
     configuration = tomllib.loads((ROOT / "signoff" / "widths.toml").read_text())
-    _, found = build.variants(WIDTHS)
+    found = build.variants(WIDTHS)[1] + build.variants(CHAINS)[1]
     assert sorted(configuration["library"]["cells"]) == sorted(cell["name"] for cell, _ in found)
+
+
+def test_chain_variants_fold_and_take_their_own_sites():
+    base, found = build.variants(CHAINS)
+    assert base == "bbs_csc0_1"
+    records = {cell["name"]: sizing for cell, sizing in found}
+    assert all(sizing["sites"] is None for sizing in records.values())
+    folded = {d["name"]: (d["fingers"], d["width"]) for d in records["bbs_csc0_folded"]["devices"]}
+    assert folded["Y_N00"] == (2, 0.59) and folded["Y_N01"] == (2, 0.89)
+    assert folded["Y_N10"] == (1, 0.58)
+
+
+def test_folded_variant_draws_a_copy_of_its_chain_for_each_finger():
+    cell, sizing = build.variant("bbs_csc0_x", "bbs_csc0_1",
+                                 {"Y_N00": {"width": 0.59, "fingers": 2},
+                                  "Y_N01": {"width": 0.89, "fingers": 2}})
+    rows = views.devices(cell, sizing)
+    names = [row[0] for row in rows if row[0].startswith("Y_N0")]
+    assert names == ["Y_N00_f0", "Y_N00_f1", "Y_N01_f0", "Y_N01_f1"]
+    assert {row[1] for row in rows if row[0].startswith("Y_N01")} == {"Y_n0_1_f0", "Y_n0_1_f1"}
+    assert {row[6] for row in rows if row[0].startswith("Y_N00")} == {295}
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"Y_N00": {"width": 0.59, "fingers": 2}}, "different finger counts"),
+    ({"Y_N00": {"width": 0.595, "fingers": 2}, "Y_N01": {"width": 0.89, "fingers": 2}},
+     "does not split into 2 fingers"),
+    ({"Y_N00": {"width": 0.59}}, "takes width and fingers"),
+])
+def test_folding_that_does_not_fit_is_refused(change, message):
+    with pytest.raises(ValueError, match=message):
+        views.devices(*build.variant("bbs_csc0_x", "bbs_csc0_1", change))
 
 
 def test_variant_keeps_its_base_untouched():

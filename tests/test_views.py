@@ -8,7 +8,8 @@ from bbs import build, template, views
 
 ROOT = Path(__file__).resolve().parent.parent
 PLAN = template.load()
-EXTRA = {"name": "N9", "type": "nmos", "chain": 1, "position": 0, "fingers": 1, "width": 0.5}
+EXTRA = {"name": "N9", "stage": "Y", "type": "nmos", "chain": 1, "position": 0, "fingers": 1,
+         "width": 0.5}
 
 
 def inverter():
@@ -94,14 +95,14 @@ def test_devices():
 def test_devices_refuses_a_missing_device():
     description, sizing = inverter()
     sizing["devices"] = [d for d in sizing["devices"] if d["type"] == "nmos"]
-    with pytest.raises(ValueError, match="no width for pmos chain 0 position 0"):
+    with pytest.raises(ValueError, match="no width for stage Y pmos chain 0 position 0"):
         views.devices(description, sizing)
 
 
 def test_devices_refuses_an_extra_device():
     description, sizing = inverter()
     sizing["devices"].append(EXTRA)
-    with pytest.raises(ValueError, match=r"devices that no chain uses: \[\('nmos', 1, 0\)\]"):
+    with pytest.raises(ValueError, match=r"devices that no chain uses: \[\('Y', 'nmos', 1, 0\)\]"):
         views.devices(description, sizing)
 
 

@@ -1,0 +1,56 @@
+from decimal import ROUND_HALF_UP, Decimal
+
+from bbs import logic
+from bbs.template import NM_PER_UM
+
+
+def snap(width_nm, grid):
+    """Nearest grid point, halves away from zero."""
+    steps = (Decimal(width_nm) / grid).quantize(Decimal(1), rounding=ROUND_HALF_UP)
+    return int(steps) * grid
+
+
+def tapered(top_nm, ratio, position, least, grid):
+    """Width of the device position steps from the output, grown by ratio from
+    top_nm, snapped to the grid and clamped to least."""
+    width = Decimal(top_nm) * Decimal(str(ratio)) ** position
+    return max(snap(width, grid), least)
+
+
+def fold(widths, most, least, grid):
+    """Finger count of a chain whose devices have widths, and each device's width
+    split into equal fingers on the grid, none under least. A chain folds as a whole,
+    so each finger is a copy of the chain."""
+    count = max(-(-width // most) for width in widths)
+    return count, [max(snap(Decimal(width) / count, grid), least) * count for width in widths]
+
+
+def start(description, template):
+    """The starting sizing of a cell from the ratio and top widths in its
+    description: every chain tapers from its top device by the ratio."""
+    name = description["name"]
+    plan = description.get("start")
+    if not isinstance(plan, dict) or set(plan) != {"ratio", "nmos", "pmos"}:
+        raise ValueError(f"{name}: start gives ratio, nmos and pmos, not {plan!r}")
+    ratio = plan["ratio"]
+    if not isinstance(ratio, (int, float)) or ratio < 1:
+        raise ValueError(f"{name}: start ratio {ratio!r} is not a number of 1 or more")
+    grid, least = template.grid, template.rules["Act.a"]
+    most = {"nmos": template.nmos_max, "pmos": template.pmos_max}
+    devices = []
+    for stage in logic.stages(description):
+        for kind in ("nmos", "pmos"):
+            top = plan[kind]
+            if not isinstance(top, (int, float)) or top <= 0:
+                raise ValueError(f"{name}: start {kind} width {top!r} is not a positive number")
+            top_nm = Decimal(str(top)) * NM_PER_UM
+            for chain, gates in enumerate(stage.chains(kind)):
+                widths = [tapered(top_nm, ratio, position, least, grid)
+                          for position in range(len(gates))]
+                count, widths = fold(widths, most[kind], least, grid)
+                for position, (gate, width) in enumerate(zip(gates, widths)):
+                    device = logic.Device(stage.output, kind, chain, position, gate, "", "")
+                    devices.append({"name": device.name, "stage": stage.output, "type": kind,
+                                    "chain": chain, "position": position, "gate": gate,
+                                    "fingers": count, "width": float(Decimal(width) / NM_PER_UM)})
+    return devices
