@@ -185,7 +185,8 @@ Area
      - sg13g2_a21o_1, whose delay sets the bound
      - 3.36 × 3.78 µm = 12.70 µm²
 
-Our areas are the figures CELL.area_um2 of RUN. At its starting sizing bbs_csc0_1 is 24%
+Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` in the CI run
+of commit e5d1a72 that the page "Run times" gives. At its starting sizing bbs_csc0_1 is 24%
 larger than the kit's a21oi_1 and 11% smaller than its a21o_1. Its placement takes eleven
 columns, five of them gates at the contacted pitch. T0 takes two gate columns, one in each
 row, with stretched diffusion across from it in the other row. The narrower placements that

@@ -9,11 +9,11 @@ estimate for each step of the finished library.
 Measured steps
 --------------
 
-We ran ``.ci/run`` once in a fresh clone of commit c83ba66, with an empty HOME, a read-only
+We ran ``.ci/run`` once in a fresh clone of commit e5d1a72, with an empty HOME, a read-only
 copy of shared/ beside it and the run held to two of the machine's eight cores by
 ``taskset -c 0,1``. The table gives the times that this run printed.
 
-.. list-table:: Step times of the run of commit c83ba66 on two cores
+.. list-table:: Step times of the run of commit e5d1a72 on two cores
    :header-rows: 1
    :widths: 30 15 55
 
@@ -21,31 +21,37 @@ copy of shared/ beside it and the run held to two of the machine's eight cores b
      - Wall time
      - Content
    * - apt
-     - 4 s
-     - ``apt-get update`` and the install of make, patch and git
+     - 6 s
+     - ``apt-get update`` and the install of make, patch, git and iverilog
    * - install
-     - 10 s
+     - 11 s
      - the package and its Python dependencies from PyPI
    * - cells
      - 0 s
-     - drawing bbs_inv_1 and bbs_tap with their views under build/
+     - drawing bbs_inv_1, bbs_csc0_1 and bbs_tap with their views under build/, and the
+       model of bbs_ha0_1
    * - unit
-     - 4 s
+     - 5 s
      - the unit tests
+   * - figure3
+     - 0 s
+     - tb/figure3_tb.v under Icarus Verilog
    * - signoff
-     - 28 s
+     - 40 s
      - ``signoff run signoff/bbs.toml``, whole
    * - widths
-     - 21 s
-     - drawing the five width cases of bbs_inv_1 and ``signoff run signoff/widths.toml
-       --only drc,lvs,pex,lef,logic``
+     - 76 s
+     - drawing the width cases of bbs_inv_1 and bbs_csc0_1 and ``signoff run
+       signoff/widths.toml --only drc,lvs,pex,lef,logic``
    * - test, in all
-     - 63 s
+     - 132 s
      - ``make test``, from its install to the list of open items
 
-The whole of ``.ci/run`` took 68 s. Within the library's sign-off run, KLayout's DRC of each
-cell between two taps took 22 s and the abutment array 27 s, and they ran side by side.
-Within the run of the width cases, DRC took 19 s.
+The whole of ``.ci/run`` took 138 s. Within the library's sign-off run, KLayout's DRC of
+each cell between two taps took 34 s
+and the abutment array 39 s, and they ran side by side. Within the run of the width cases,
+DRC took 23 s. Drawing the four cases of bbs_csc0_1 alone took 42 s on one core of the same
+tree, most of it the placement search of the folded case, which has no recorded placement.
 
 Steps still to come
 -------------------
