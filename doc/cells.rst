@@ -112,9 +112,9 @@ stay clear of those levels, and an output contact keeps its Metal1 M1.b from the
 moves off its gate by a little, away from a wire beside it, and two neighbouring pads never
 lean towards each other. Pins are the Metal1 of the input and output nets.
 
-The tool searches for a placement: it takes the stages in every order and each stage's
-chains in every order and with either contact first, lays the two rows on common columns,
-and wires the nets by negotiated congestion. It keeps the narrowest placement that wires,
+To find a placement, the tool takes the stages in every order and each stage's chains in
+every order and with either contact first, lays the two rows on common columns, and wires
+the nets by negotiated congestion. It keeps the narrowest placement that wires,
 then the one with the least stretched diffusion. Every search limit is a count, and
 bbs.build names them. The search runs once, from ``python3 -m bbs start NAME``, and the
 sizing record keeps the placement as text. A build reads the placement back, checks it
@@ -200,13 +200,14 @@ Every output net joins its NMOS and its PMOS contacts across the band, and in Me
 join is a wall that no other Metal1 can cross. Another net passes such a wall only on a poly
 track, and a track is closed next to any gate of another net that reaches it. A cell with
 one stage has one wall, and bbs_csc0_1 wires with it. bbs_ha0_1 has four walls, A_n, B_n,
-S and CO, and each of A, A_n and B_n must pass at least one of them. Searches of several
-thousand stage-ordered placements, and of two hand-made placements that pair one stage's
-NMOS chains with another stage's PMOS chains, found none that wires. A two-input
-multiplexer with an inner inverter found none in its first 3,000 placements either. A
+S and CO. In each order of the walls that we worked through by hand, three nets must pass
+one of them. Probes of more than
+55,000 placements, stage by stage and with hand-made pairings of one stage's NMOS chains
+with another stage's PMOS chains, found none that wires. The current search found none in
+the first 3,000 placements of a two-input multiplexer with an inner inverter either. A
 drawing that wires such cells needs more room for crossings than the band gives, for
-instance poly tracks inside the rows above narrow devices, and that is the open item for
-bbs_ha0_1.
+instance Metal2 inside the cell or a taller band. Both change the plan, so bbs_ha0_1 stays
+on the list until one is chosen.
 
 Verification
 ------------

@@ -241,9 +241,10 @@ runs ``signoff run signoff/widths.toml --only drc,lvs,pex,lef,logic`` on them, w
 as their tap. ``make test`` runs it after the library's whole run. The variants are built
 under build/widths and never committed. They are drawing cases, so Liberty, arcs, abutment
 and routed are not asked of them, and the run ends SIGNOFF PARTIAL when the five checks
-pass. Signoff judges these five pairs only. A unit test draws
-every width on the grid in each row, which shows that the drawing takes it, not that the
-result is clean.
+pass. Of bbs_inv_1, signoff judges these five pairs only. A unit test draws every width on
+the grid in each row, which shows that the drawing takes it, not that the result is clean.
+The same run takes the four cases of bbs_csc0_1 in tests/cases/chains.yaml, which the page
+"The branch cells" describes.
 
 .. list-table:: Width cases of bbs_inv_1, listed in tests/cases/widths.yaml
    :header-rows: 1

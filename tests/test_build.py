@@ -230,3 +230,20 @@ def test_gate_space_widens_for_either_row():
     assert layout.gate_space(PLAN, plain, plain) == PLAN.gate_to_contact
     assert layout.gate_space(PLAN, plain, wide) == PLAN.gate_to_widened_contact
     assert layout.gate_space(PLAN, wide, plain) == PLAN.gate_to_widened_contact
+
+
+def test_undrawn_cell_gets_its_model_only(tmp_path):
+    assert not build.drawn("bbs_ha0_1")
+    build.build("bbs_ha0_1", PLAN, tmp_path)
+    assert sorted(str(p.relative_to(tmp_path)) for p in tmp_path.rglob("*.*")) == [
+        "verilog/bbs_ha0_1.v"]
+
+
+def test_every_undrawn_cell_stands_in_pending():
+    rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip()}
+    library = tomllib.loads((ROOT / "signoff" / "bbs.toml").read_text())["library"]["cells"]
+    for name in build.names():
+        if not build.drawn(name):
+            assert f"plan:cell:{name}" in rows
+            assert name not in library

@@ -112,3 +112,4 @@ def test_every_finger_of_a_folded_chain_is_placed():
         assert gates == sorted(itertools.chain(
             ((("Y", "nmos", 0, p), f) for p in range(2) for f in range(2)),
             [(("Y", "nmos", 1, 0), 0)]))
+
