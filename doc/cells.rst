@@ -110,7 +110,8 @@ the track on its side, so the other track may pass over it. Metal1 has one level
 pads and two above them in the taller PMOS row, each M1.b from the next. Contacts of a row
 stay clear of those levels, and an output contact keeps its Metal1 M1.b from the rail. A pad
 moves off its gate by a little, away from a wire beside it, and two neighbouring pads never
-lean towards each other. Pins are the Metal1 of the input and output nets.
+lean towards each other. Pins are the Metal1 of the input and output nets, and each holds
+a Via1 landing where a pin track crosses the centre line of a site.
 
 To find a placement, the tool takes the stages in every order and each stage's chains in
 every order and with either contact first, lays the two rows on common columns, and wires
@@ -118,7 +119,7 @@ the nets by negotiated congestion. It keeps the narrowest placement that wires,
 then the one with the least stretched diffusion. Every search limit is a count, and
 bbs.build names them. The search runs once, from ``python3 -m bbs start NAME``, and the
 sizing record keeps the placement as text. A build reads the placement back, checks it
-against the derived chains, and wires it again, which takes a second.
+against the derived chains, and wires it again, which takes about a second.
 
 .. figure:: bbs_csc0_1.png
    :alt: Layout of bbs_csc0_1 on the bbs8t template
