@@ -198,17 +198,17 @@ Where the band runs out
 -----------------------
 
 Every output net joins its NMOS and its PMOS contacts across the band, and in Metal1 that
-join is a wall that no other Metal1 can cross. Another net passes such a wall only on a poly
-track, and a track is closed next to any gate of another net that reaches it. A cell with
-one stage has one wall, and bbs_csc0_1 wires with it. bbs_ha0_1 has four walls, A_n, B_n,
-S and CO. In each order of the walls that we worked through by hand, three nets must pass
-one of them. Probes of more than
-55,000 placements, stage by stage and with hand-made pairings of one stage's NMOS chains
-with another stage's PMOS chains, found none that wires. The current search found none in
-the first 3,000 placements of a two-input multiplexer with an inner inverter either. A
-drawing that wires such cells needs more room for crossings than the band gives, for
-instance Metal2 inside the cell or a taller band. Both change the plan, so bbs_ha0_1 stays
-on the list until one is chosen.
+join is a wall that no other Metal1 can cross. Another net passes such a wall only on a
+poly track, and a track is closed next to any gate of another net that reaches it. A cell
+with one stage has one wall, and bbs_csc0_1 wires with it. bbs_ha0_1 has four walls, A_n,
+B_n, S and CO. In each order of the walls that we worked through by hand, three nets must
+pass one of them. Probes of more than 60,000 placements found none that wires. They took
+the stages one after another, paired one stage's NMOS chains with another stage's PMOS
+chains by hand, or put single chains in a random order with a fixed seed. The current
+search found none in the first 3,000 placements of a two-input multiplexer with an inner
+inverter either. A drawing that wires such cells needs more room for crossings than the
+band gives, for instance Metal2 inside the cell or a taller band. Both change the plan, so
+bbs_ha0_1 stays on the list until one is chosen.
 
 Verification
 ------------
