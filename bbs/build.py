@@ -3,7 +3,7 @@ import re
 
 import yaml
 
-from bbs import area, layout, logic, placement, rules, sizing, views
+from bbs import layout, logic, placement, rules, sizing, views
 from bbs.template import NM_PER_UM, ROOT
 
 CELLS = ROOT / "cells"
@@ -34,17 +34,7 @@ def names():
 
 
 def widths(sizing):
-    """Record widths in whole nm by (stage, type, chain, position). The drawing
-    refuses a width off the grid, so that layout and schematic never differ by a
-    rounding."""
-    result = {}
-    for key, device in views.records(sizing, sizing["cell"]).items():
-        width = area.nanometres(str(device["width"]))
-        if width is None:
-            raise ValueError(f"{sizing['cell']}: {device['name']} width {device['width']} um "
-                             f"is not a whole number of nm")
-        result[key] = width
-    return result
+    return views.widths(sizing)
 
 
 def draw(name, template):

@@ -1,5 +1,3 @@
-import re
-
 import gdstk
 
 from bbs import area, logic
@@ -31,6 +29,20 @@ def records(sizing, name):
     return found
 
 
+def widths(sizing):
+    """Record widths in whole nm by (stage, type, chain, position). The drawing
+    refuses a width off the grid, so that layout and schematic never differ by a
+    rounding."""
+    result = {}
+    for key, device in records(sizing, sizing["cell"]).items():
+        width = area.nanometres(str(device["width"]))
+        if width is None:
+            raise ValueError(f"{sizing['cell']}: {device['name']} width {device['width']} um "
+                             f"is not a whole number of nm")
+        result[key] = width
+    return result
+
+
 def fingers(description, sizing):
     """Finger count of every chain by (stage, type, chain). The devices of a chain fold
     together, each finger a copy of the whole chain."""
@@ -52,33 +64,33 @@ def devices(description, sizing):
     name = description["name"]
     if description.get("kind") == "tap":
         return []
-    widths = records(sizing, name)
+    found = records(sizing, name)
+    nanometres = widths(sizing)
     folds = fingers(description, sizing)
     rows = []
     for device in logic.devices(logic.stages(description)):
-        if device.key not in widths:
+        if device.key not in found:
             raise ValueError(f"{name}: no width for stage {device.stage} {device.kind} chain "
                              f"{device.chain} position {device.position} in its sizing record")
-        record = widths.pop(device.key)
+        record = found.pop(device.key)
         if record.get("gate", device.gate) != device.gate:
             raise ValueError(f"{name}: {record['name']} has gate {record['gate']} in its "
                              f"record, its chain has {device.gate}")
         count = folds[device.key[:3]]
-        width = area.nanometres(str(record["width"]))
-        if width is None or width % count:
+        width = nanometres[device.key]
+        if width % count:
             raise ValueError(f"{name}: {record['name']} width {record['width']} um does not "
                              f"split into {count} fingers of whole nm")
         model, _ = MODELS[device.kind]
         for finger in range(count):
             suffix = f"_f{finger}" if count > 1 else ""
-            inner = (lambda net: net + suffix) if count > 1 else (lambda net: net)
-            drain = device.drain if device.position == 0 else inner(device.drain)
-            source = device.source if device.source in ("VDD", "VSS") else inner(device.source)
+            drain = device.drain if device.position == 0 else device.drain + suffix
+            source = device.source if device.source in logic.RAILS.values() else device.source + suffix
             rows.append((record["name"] + suffix, drain, device.gate, source,
                          logic.RAILS[device.kind], model, width // count, 1))
-    if widths:
+    if found:
         raise ValueError(f"{name}: sizing record has devices that no chain uses: "
-                         f"{sorted(widths)}")
+                         f"{sorted(found)}")
     return rows
 
 
@@ -111,52 +123,22 @@ def verilog(description, source=None):
 
 
 def verilog_expression(expression, inputs):
-    """Translate ! * + ^ and brackets into Verilog, refusing anything else."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|\S", expression)
-    for token in tokens:
-        if not re.fullmatch(r"[A-Za-z_]\w*|[!()]", token) and token not in dict(OPERATORS):
-            raise ValueError(f"unknown operator {token!r} in function {expression!r}")
-    position = 0
+    """The function in Verilog, read by the parser of bbs.logic, with brackets only
+    where Verilog's precedence needs them."""
+    return verilog_tree(logic.parse(expression, inputs))
 
-    def peek():
-        return tokens[position] if position < len(tokens) else None
 
-    def take():
-        nonlocal position
-        token = peek()
-        if token is None:
-            raise ValueError(f"function {expression!r} ends too early")
-        position += 1
-        return token
-
-    def operand():
-        token = take()
-        if token == "!":
-            return "~" + operand()
-        if token == "(":
-            inner = binary(OPERATORS)
-            if take() != ")":
-                raise ValueError(f"unbalanced brackets in function {expression!r}")
-            return f"({inner})"
-        if token not in inputs:
-            raise ValueError(f"unknown pin {token} in function {expression!r}, "
-                             f"we expect one of the inputs {', '.join(inputs)}")
-        return token
-
-    def binary(levels):
-        if not levels:
-            return operand()
-        symbol, verilog = levels[0]
-        text = binary(levels[1:])
-        while peek() == symbol:
-            take()
-            text = f"{text} {verilog} {binary(levels[1:])}"
-        return text
-
-    result = binary(OPERATORS)
-    if peek() is not None:
-        raise ValueError(f"unexpected {peek()!r} in function {expression!r}")
-    return result
+def verilog_tree(tree, outer=0):
+    kind = tree[0]
+    if kind == "pin":
+        return tree[1]
+    if kind == "not":
+        return "~" + verilog_tree(tree[1], len(OPERATORS) + 1)
+    level = [symbol for symbol, _ in OPERATORS].index(kind) + 1
+    left = verilog_tree(tree[1], level)
+    right = verilog_tree(tree[2], level + 1)
+    text = f"{left} {dict(OPERATORS)[kind]} {right}"
+    return f"({text})" if level < outer else text
 
 
 def site_lef(template):
