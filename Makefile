@@ -3,7 +3,12 @@ BBS = $(PYTHON) -m bbs
 TIMED = sh tools/timed
 VIEWS = spice lef verilog
 
-.PHONY: install cells views signoff widths figure3 pending unit test library template
+.PHONY: install cells lib models views signoff widths figure3 pending unit test library template
+
+JOBS ?= $(shell nproc)
+CORNERS = $(shell $(BBS) corners)
+CHARACTERISED = $(shell $(BBS) characterised)
+PARTS = $(foreach corner,$(CORNERS),$(foreach cell,$(CHARACTERISED),build/lib/$(corner)/$(cell).json))
 
 # Debian's own Python refuses plain pip installs, so fall back to its override there.
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
@@ -18,8 +23,28 @@ cells:
 	rm -rf $(addprefix build/,gds $(VIEWS))
 	$(BBS) cells --out build
 
-views: cells
+# Each cell at each corner is one ngspice run on the netlist of `signoff extract`,
+# and `make lib -j` runs them side by side.
+lib:
+	rm -rf build/lib build/extracted
+	signoff extract signoff/bbs.toml $(CHARACTERISED)
+	$(MAKE) --no-print-directory $(foreach corner,$(CORNERS),build/lib/bbs_$(corner).lib)
+
+build/lib/%.json:
+	$(TIMED) $(notdir $*)-$(patsubst %/,%,$(dir $*)) $(BBS) characterise $(notdir $*) $(patsubst %/,%,$(dir $*))
+
+define corner_rule
+build/lib/bbs_$(1).lib: $(filter build/lib/$(1)/%,$(PARTS))
+	$$(BBS) liberty $(1)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rule,$(corner))))
+
+models:
+	$(BBS) models build/lib/bbs_tt.lib --out build
+
+views: cells lib models
 	for view in $(VIEWS); do rm -f $$view/*; cp build/$$view/* $$view/; done
+	mkdir -p lib && rm -f lib/*.lib && cp build/lib/bbs_*.lib lib/
 
 signoff:
 	signoff run signoff/bbs.toml
@@ -48,6 +73,8 @@ unit:
 test:
 	$(TIMED) install $(MAKE) --no-print-directory install
 	$(TIMED) cells $(MAKE) --no-print-directory cells
+	$(TIMED) lib $(MAKE) --no-print-directory -j$(JOBS) lib
+	$(TIMED) models $(MAKE) --no-print-directory models
 	$(TIMED) unit $(MAKE) --no-print-directory unit
 	$(TIMED) figure3 $(MAKE) --no-print-directory figure3
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
@@ -57,4 +84,6 @@ test:
 library:
 	$(TIMED) install $(MAKE) --no-print-directory install
 	$(TIMED) cells $(MAKE) --no-print-directory cells
+	$(TIMED) lib $(MAKE) --no-print-directory -j$(JOBS) lib
+	$(TIMED) models $(MAKE) --no-print-directory models
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from bbs import build, kit, rules, template
+from bbs import build, kit, liberty, rules, template
 
 
 def main(argv=None):
@@ -18,6 +18,18 @@ def main(argv=None):
     variants = commands.add_parser("variants", help="draw a library cell at other widths")
     variants.add_argument("list", help="YAML list of variants, as tests/cases/widths.yaml")
     variants.add_argument("--out", default="build/widths")
+    characterise = commands.add_parser("characterise", help="characterise one cell at one corner")
+    characterise.add_argument("name")
+    characterise.add_argument("corner")
+    characterise.add_argument("--out", default="build/lib")
+    merged = commands.add_parser("liberty", help="write one corner's Liberty from its characterisations")
+    merged.add_argument("corner")
+    merged.add_argument("--out", default="build/lib")
+    models = commands.add_parser("models", help="write the Verilog models with delays from a Liberty")
+    models.add_argument("liberty")
+    models.add_argument("--out", default="build")
+    commands.add_parser("corners", help="print the corners that the Liberty covers")
+    commands.add_parser("characterised", help="print the cells that the Liberty holds")
     args = parser.parse_args(argv)
 
     try:
@@ -31,11 +43,22 @@ def main(argv=None):
                 print(f"{key:28} {value}")
         elif args.command == "start":
             (build.SIZING / f"{args.name}.yaml").write_text(build.starting_record(args.name, plan))
+        elif args.command == "models":
+            liberty.write_models(Path(args.liberty), Path(args.out), args.liberty)
+        elif args.command == "corners":
+            print(" ".join(liberty.corners()))
+        elif args.command == "characterised":
+            print(" ".join(liberty.characterised()))
+        elif args.command == "characterise":
+            liberty.run_cell(args.name, args.corner, Path(args.out).resolve())
+        elif args.command == "liberty":
+            liberty.merge(args.corner, Path(args.out).resolve(), plan)
         elif args.command == "variants":
             build.build_variants(Path(args.list).resolve(), plan, Path(args.out))
         else:
             build.build_all(plan, Path(args.out), args.names)
-    except (kit.KitError, ValueError, FileNotFoundError, KeyError) as error:
+    except (kit.KitError, liberty.CharacterisationError, ValueError, FileNotFoundError,
+            KeyError) as error:
         print(f"bbs: {error}", file=sys.stderr)
         return 1
     return 0

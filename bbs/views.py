@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import gdstk
 
 from bbs import area, logic
@@ -105,19 +107,31 @@ def schematic(description, sizing, length_um, source=None):
     return "\n".join(lines) + "\n"
 
 
-def verilog(description, source=None):
+def verilog(description, source=None, delays=None, liberty=None):
+    """The cell's model. delays gives (rise, fall) in ns by (input, output), taken from
+    the Liberty file named by liberty."""
     name = description["name"]
     pins = description["pins"]
-    lines = [header("//", source or f"cells/{name}.yaml").rstrip()]
+    origin = source or f"cells/{name}.yaml"
+    if delays:
+        origin += f", with specify delays from {Path(liberty).name}"
+    lines = [header("//", origin).rstrip()]
     if not pins:
         lines += [f"module {name} ();", "endmodule"]
         return "\n".join(lines) + "\n"
+    if delays:
+        lines.append("`timescale 1ns / 1ps")
     lines.append(f"module {name} ({', '.join(pins)});")
     for pin, direction in pins.items():
         lines.append(f"  {direction} {pin};")
     for output, expression in description["function"].items():
         inputs = [pin for pin, direction in pins.items() if direction == "input"]
         lines.append(f"  assign {output} = {verilog_expression(expression, inputs)};")
+    if delays:
+        lines.append("  specify")
+        for (pin, output), (rise, fall) in delays.items():
+            lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
+        lines.append("  endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 

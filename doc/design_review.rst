@@ -13,7 +13,7 @@ Findings of the first review
 The work is split into parts. The first part built the template, the rule table,
 bbs_inv_1 and bbs_tap through layout and ``signoff run`` in CI, and issue 10 repaired the
 drawing of narrow devices. Issue 3 adds the branch generator and bbs_csc0_1, and leaves
-bbs_ha0_1 undrawn. Each later part is filed as its own issue, and the 16-bit adders and the
+bbs_ha0_1 undrawn. Issue 4 characterises the drawn cells at tt and ss. Each later part is filed as its own issue, and the 16-bit adders and the
 study come after them without an issue yet.
 
 .. list-table:: Parts of the work
@@ -29,7 +29,9 @@ study come after them without an issue yet.
        in CI, and bbs_ha0_1 has its chains and model but no layout, as the page "The
        branch cells" explains
    * - Issue 4
-     - Characterisation, with Liberty at tt and ss
+     - Characterisation, with Liberty at tt and ss. bbs_inv_1, bbs_csc0_1 and bbs_tap are
+       characterised and pass signoff's liberty and arcs checks in CI, and bbs_ha0_1 waits
+       for its layout
    * - Issue 5
      - Routing of ripple8 through OpenROAD, with signoff's routed check
    * - Issue 6
@@ -252,7 +254,8 @@ project's pending list.
        study runs its transient power comparison on the same 4-bit group in both styles
        and reports both errors.
      - Issue 4 and the study
-     - Not built yet, on the pending list
+     - The characteriser part is in the tree, and signoff's arcs check compares it. The
+       study's comparison is not built yet and stays on the pending list
    * - 3
      - After sizing, no check compares a cell's delay with its bound again. A record at
        49.8 ps against a bound of 50.0 ps can drift to 51.7 ps and still lie within the
