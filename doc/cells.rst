@@ -204,9 +204,13 @@ with one stage has one wall, and bbs_csc0_1 wires with it. bbs_ha0_1 has four wa
 B_n, S and CO. In each order of the walls that we worked through by hand, three nets must
 pass one of them. Probes of more than 60,000 placements found none that wires. They took
 the stages one after another, paired one stage's NMOS chains with another stage's PMOS
-chains by hand, or put single chains in a random order with a fixed seed. The current
-search found none in the first 3,000 placements of a two-input multiplexer with an inner
-inverter either. A drawing that wires such cells needs more room for crossings than the
+chains by hand, or put single chains in a random order with a fixed seed. A later probe
+also left the order of the literals in each chain free, which the search does not, and
+tried 2,000 random placements with fixed seeds, some with a stage's chains in strips of
+their own and empty columns added. None of them wired either. In each arrangement of the S
+stage's chains that we worked through by hand, one input net must pass the S join where
+every column holds a gate. The current search found none in the first 3,000 placements of
+a two-input multiplexer with an inner inverter either. A drawing that wires such cells needs more room for crossings than the
 band gives, for instance Metal2 inside the cell or a taller band. Both change the plan, so
 bbs_ha0_1 stays on the list until one is chosen.
 
