@@ -3,7 +3,7 @@ BBS = $(PYTHON) -m bbs
 TIMED = sh tools/timed
 VIEWS = spice lef verilog
 
-.PHONY: install cells lib models views signoff widths figure3 pending unit test library template
+.PHONY: install cells lib models bounds views signoff widths figure3 pending unit test library template
 
 JOBS ?= $(shell nproc)
 CORNERS = $(shell $(BBS) corners)
@@ -42,9 +42,24 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rule,$(corner))))
 models:
 	$(BBS) models build/lib/bbs_tt.lib --out build
 
-views: cells lib models
+# The sizing bench on each function's kit reference and on our drawn cells. It needs the
+# netlists that `make lib` extracts.
+SUBJECTS = $(shell $(BBS) subjects)
+RUNS = $(foreach corner,$(CORNERS),$(foreach subject,$(SUBJECTS),build/bench/$(corner)/$(subst :,-,$(subject)).json))
+
+bounds:
+	rm -rf build/bench
+	signoff extract signoff/bbs.toml $(shell $(BBS) kit-cells) --to build/bench/kit
+	$(MAKE) --no-print-directory $(RUNS)
+	$(BBS) bounds --out build/bench
+
+build/bench/%.json:
+	$(TIMED) bench-$(subst /,-,$*) $(BBS) bench $(word 1,$(subst -, ,$(notdir $*))) $(patsubst %/,%,$(dir $*)) --inverter $(word 2,$(subst -, ,$(notdir $*)))
+
+views: cells lib models bounds
 	for view in $(VIEWS); do rm -f $$view/*; cp build/$$view/* $$view/; done
 	mkdir -p lib && rm -f lib/*.lib && cp build/lib/bbs_*.lib lib/
+	cp build/bench/bounds.yaml bench/bounds.yaml
 
 signoff:
 	signoff run signoff/bbs.toml
@@ -75,6 +90,7 @@ test:
 	$(TIMED) cells $(MAKE) --no-print-directory cells
 	$(TIMED) lib $(MAKE) --no-print-directory -j$(JOBS) lib
 	$(TIMED) models $(MAKE) --no-print-directory models
+	$(TIMED) bounds $(MAKE) --no-print-directory -j$(JOBS) bounds
 	$(TIMED) unit $(MAKE) --no-print-directory unit
 	$(TIMED) figure3 $(MAKE) --no-print-directory figure3
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from bbs import build, kit, liberty, rules, template
+from bbs import bench, build, kit, liberty, rules, template
 
 
 def main(argv=None):
@@ -28,6 +28,15 @@ def main(argv=None):
     models = commands.add_parser("models", help="write the Verilog models with delays from a Liberty")
     models.add_argument("liberty")
     models.add_argument("--out", default="build")
+    timed = commands.add_parser("bench", help="time a cell or a kit reference in the sizing bench")
+    timed.add_argument("name")
+    timed.add_argument("corner")
+    timed.add_argument("--inverter", default=bench.BENCH_INVERTER)
+    timed.add_argument("--out", default="build/bench")
+    commands.add_parser("subjects", help="print the bench runs that the bounds need, as NAME:INVERTER")
+    commands.add_parser("kit-cells", help="print the kit cells that the bench needs extracted")
+    limits = commands.add_parser("bounds", help="write the bounds from the bench runs")
+    limits.add_argument("--out", default="build/bench")
     commands.add_parser("corners", help="print the corners that the Liberty covers")
     commands.add_parser("characterised", help="print the cells that the Liberty holds")
     args = parser.parse_args(argv)
@@ -45,6 +54,15 @@ def main(argv=None):
             (build.SIZING / f"{args.name}.yaml").write_text(build.starting_record(args.name, plan))
         elif args.command == "models":
             liberty.write_models(Path(args.liberty), Path(args.out), args.liberty)
+        elif args.command == "bench":
+            bench.write(args.name, args.corner, Path(args.out).resolve(), args.inverter)
+        elif args.command == "subjects":
+            print(" ".join(f"{name}:{inverter}" for name, inverter in bench.subjects()))
+        elif args.command == "kit-cells":
+            print(" ".join(bench.kit_cells()))
+        elif args.command == "bounds":
+            target = Path(args.out) / "bounds.yaml"
+            target.write_text(bench.bounds(Path(args.out).resolve()))
         elif args.command == "corners":
             print(" ".join(liberty.corners()))
         elif args.command == "characterised":
@@ -57,8 +75,8 @@ def main(argv=None):
             build.build_variants(Path(args.list).resolve(), plan, Path(args.out))
         else:
             build.build_all(plan, Path(args.out), args.names)
-    except (kit.KitError, liberty.CharacterisationError, ValueError, FileNotFoundError,
-            KeyError) as error:
+    except (kit.KitError, liberty.CharacterisationError, bench.BenchError, ValueError,
+            FileNotFoundError, KeyError) as error:
         print(f"bbs: {error}", file=sys.stderr)
         return 1
     return 0

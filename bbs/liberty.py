@@ -68,7 +68,8 @@ class Case:
         return "&".join(pin if level else f"!{pin}" for pin, level in self.state)
 
 
-def corners(path=CORNERS):
+def corners(path=None):
+    path = path or CORNERS
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:

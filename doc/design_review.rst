@@ -13,7 +13,8 @@ Findings of the first review
 The work is split into parts. The first part built the template, the rule table,
 bbs_inv_1 and bbs_tap through layout and ``signoff run`` in CI, and issue 10 repaired the
 drawing of narrow devices. Issue 3 adds the branch generator and bbs_csc0_1, and leaves
-bbs_ha0_1 undrawn. Issue 4 characterises the drawn cells at tt and ss. Each later part is filed as its own issue, and the 16-bit adders and the
+bbs_ha0_1 undrawn. Issue 4 characterises the drawn cells at tt and ss, and issue 6 has so
+far its bench and the bounds from the kit's cells. Each later part is filed as its own issue, and the 16-bit adders and the
 study come after them without an issue yet.
 
 .. list-table:: Parts of the work
@@ -105,7 +106,8 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - bbs_inv_1 is sized first in a bench built from sg13g2_inv_1 and then frozen as the
        bench inverter. Every record holds its widths.
      - The run that sets the bounds, and the cross-check of the bench inverter
-     - Later, issue 6
+     - In part. The bench built from sg13g2_inv_1 times bbs_inv_1 against the kit's
+       inverter (page "Delay bounds"), and the loop and the cross-check come with issue 6
    * - 6
      - Widths are vertical, so one site count holds 1,000 to 2,700 candidates, and a cap
        of 120 saw only the first few percent. The choice depended on the order of
@@ -155,7 +157,8 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - bbs_ha0_1 is planned to fold, expected to come out larger, and listed as the
        expected miss. The one-finger bench of every function is recorded with the bounds.
      - The sizing run and the cell's row in signoff/pending
-     - Later, issue 6
+     - In part. The page "Delay bounds" gives the one-finger bench of the drawn cells,
+       and bbs_ha0_1 is not drawn
    * - 11
      - The tolerances of the second method were tighter than the two methods differ. A
        side state other than the Liberty arc's moves one CS-C1 stage by up to 115 ps, and

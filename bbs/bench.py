@@ -1,0 +1,373 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+
+import yaml
+
+from bbs import build, kit, liberty, logic
+from bbs.template import ROOT
+
+REFERENCES = ROOT / "bench" / "references.yaml"
+KIT_LIBERTY = ("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+
+BENCH_INVERTER = "bbs_inv_1"
+LOAD_INVERTERS = 2
+
+# Every input of the cell is driven by a bench inverter, whose own input is a straight
+# ramp of this length from 0 to 100%.
+RAMP_NS = 0.1
+EDGE_NS = 0.1
+SETTLE_NS = 3.0
+STEP_PS = 10
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Subject:
+    """A cell or a chain of kit cells in the bench."""
+    name: str
+    pins: dict
+    function: dict
+    netlists: list
+    instances: list = None     # for a chain: [(cell, {port: net})]
+
+    def description(self):
+        return {"name": self.name, "pins": self.pins, "function": self.function}
+
+
+def references(path=None):
+    path = path or REFERENCES
+    try:
+        data = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("composites", {}), dict):
+        raise BenchError(f"{path}: we expect functions and composites")
+    for function, entry in data.items():
+        if function == "composites":
+            continue
+        if not isinstance(entry, dict) or not isinstance(entry.get("reference"), str) \
+                or not isinstance(entry.get("cells"), list):
+            raise BenchError(f"{path}: function {function} needs a reference and its cells")
+    return data
+
+
+def kit_function(name):
+    """Pins and function of a kit cell from the kit's typical Liberty."""
+    text = kit.path("ihp-sg13g2", *KIT_LIBERTY).read_text()
+    start = text.find(f"cell ({name})")
+    if start < 0:
+        raise BenchError(f"the kit's Liberty has no cell {name}")
+    end = text.find("\n  cell (", start + 1)
+    body = text[start:end if end > 0 else len(text)]
+    pins, function = {}, {}
+    for match in re.finditer(r"pin \((\w+)\) \{\s*direction : \"(\w+)\";(.*?)\n    \}", body, re.S):
+        pin, direction, rest = match.groups()
+        pins[pin] = direction
+        found = re.search(r'function : "([^"]+)";', rest)
+        if found:
+            function[pin] = found.group(1).replace("&", "*").replace("|", "+")
+    if not function:
+        raise BenchError(f"the kit's Liberty gives no function for {name}")
+    return pins, function
+
+
+def subject(name, folder):
+    """A bench subject by name: one of our cells, a kit cell or a composite of the
+    references, with the extracted netlists that it needs from folder."""
+    data = references()
+    composites = data.get("composites", {})
+    if name in composites:
+        entry = composites[name]
+        cells = sorted({instance["cell"] for instance in entry["instances"]})
+        return Subject(name, entry["pins"], entry["function"],
+                       [folder / f"{cell}.spice" for cell in cells],
+                       [(instance["cell"], instance["pins"]) for instance in entry["instances"]])
+    if name.startswith("sg13g2_"):
+        pins, function = kit_function(name)
+        return Subject(name, pins, function, [folder / f"{name}.spice"])
+    cell = build.description(name)
+    return Subject(name, cell["pins"], cell["function"], [folder / f"{name}.spice"])
+
+
+def subckt_ports(path, name):
+    try:
+        text = path.read_text()
+    except OSError:
+        raise BenchError(f"no extracted netlist {liberty.shown(path)}, run `signoff extract` "
+                         f"first") from None
+    return liberty.ports(text, name)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def deck(subject, corner, inverter, inverter_netlist, cases):
+    """The bench of one subject at one corner. Every input has its bench inverter, and
+    every output drives LOAD_INVERTERS of them."""
+    inverter_ports = subckt_ports(inverter_netlist, inverter)
+    if sorted(inverter_ports) != ["A", "VDD", "VSS", "Y"]:
+        raise BenchError(f"{inverter} has ports {inverter_ports}, we expect A, Y, VDD and VSS")
+    names = [pin for pin, direction in subject.pins.items() if direction == "input"]
+    outputs = [pin for pin, direction in subject.pins.items() if direction == "output"]
+    vdd = corner.vdd
+    includes = {str(path.resolve()) for path in subject.netlists} | {str(inverter_netlist.resolve())}
+    lines = [f"* {subject.name} in the sizing bench at {corner.name}, written by bbs.bench",
+             f".lib cornerMOSlv.lib {corner.section}"]
+    lines += [f".include {path}" for path in sorted(includes)]
+    lines += [f".temp {number(corner.temp)}",
+              " ".join([".param"] + [f"begin_{p}=0 end_{p}=0" for p in names]),
+              f"vvdd VDD 0 {number(vdd)}", "vvss VSS 0 0"]
+
+    def inverter_line(label, a, y):
+        nets = {"A": a, "Y": y, "VDD": "VDD", "VSS": "VSS"}
+        return f"x{label} {' '.join(nets[port] for port in inverter_ports)} {inverter}"
+
+    for pin in names:
+        lines.append(f"vdrive_{pin} drive_{pin} 0 PWL(0 {{begin_{pin}}} {number(EDGE_NS)}n "
+                     f"{{begin_{pin}}} {number(EDGE_NS + RAMP_NS)}n {{end_{pin}}})")
+        lines.append(inverter_line(f"drive_{pin}", f"drive_{pin}", pin))
+    for output in outputs:
+        for index in range(LOAD_INVERTERS):
+            lines.append(inverter_line(f"load_{output}_{index}", output, f"load_{output}_{index}"))
+    if subject.instances:
+        for index, (cell, connections) in enumerate(subject.instances):
+            ports = subckt_ports(next(p for p in subject.netlists if p.stem == cell), cell)
+            nets = [connections.get(port, port) for port in ports]
+            lines.append(f"xpart{index} {' '.join(nets)} {cell}")
+    else:
+        ports = subckt_ports(subject.netlists[0], subject.name)
+        lines.append(f"xcell {' '.join(ports)} {subject.name}")
+
+    lines += [".control", "set noaskquit", "set num_threads=1"]
+    middle = vdd / 2
+    stop = EDGE_NS + RAMP_NS + SETTLE_NS
+    end = stop - 2 * STEP_PS / 1000
+    for identity, case in enumerate(cases):
+        levels = dict(case.state)
+        lines.append(f"echo BEGIN {identity}")
+        for pin in names:
+            # The bench inverter turns its own input over.
+            if pin == case.pin:
+                begin, end_level = (vdd, 0) if case.rising else (0, vdd)
+            else:
+                begin = end_level = 0 if levels[pin] else vdd
+            lines.append(f"alterparam begin_{pin}={number(begin)}")
+            lines.append(f"alterparam end_{pin}={number(end_level)}")
+        edge_in = "rise" if case.rising else "fall"
+        edge_out = "rise" if case.output_rising else "fall"
+        lines += ["reset", f"tran {STEP_PS}p {number(stop)}n",
+                  f"meas tran delay trig v({case.pin}) val={number(middle)} {edge_in}=1 "
+                  f"targ v({case.output}) val={number(middle)} {edge_out}=1",
+                  f"meas tran final find v({case.output}) at={number(end)}n",
+                  f"echo POINT {identity} $&delay $&final"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read(output, subject, corner, cases):
+    """Delay in ns of each case. An ngspice error, a missing case, an unreadable line
+    or an output that has not settled fails, naming the subject, case and corner."""
+    def fail(identity, why):
+        where = cases[identity].label() if identity is not None else "the bench"
+        raise BenchError(f"{subject.name} at {corner.name}: {where}: {why}")
+
+    current = None
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] == ["BEGIN"] and len(words) == 2 and words[1].isdigit():
+            current = int(words[1])
+            continue
+        if words[:1] == ["POINT"]:
+            if len(words) < 2 or not words[1].isdigit() or int(words[1]) >= len(cases):
+                raise BenchError(f"{subject.name} at {corner.name}: cannot read {line.strip()!r}")
+            identity = int(words[1])
+            try:
+                delay, final = (float(word) for word in words[2:])
+            except ValueError:
+                fail(identity, f"cannot read the measurement line {line.strip()!r}")
+            if identity in found:
+                fail(identity, "measured twice")
+            target = corner.vdd if cases[identity].output_rising else 0
+            if abs(final - target) > liberty.SETTLED * corner.vdd:
+                fail(identity, "the output has not settled at the end of the run")
+            if not delay > 0:
+                fail(identity, f"the delay {delay} s is not positive")
+            found[identity] = delay * 1e9
+            continue
+        if current is not None and liberty.FAILURES.search(line):
+            fail(current, f"ngspice reports {line.strip()!r}")
+    for identity in range(len(cases)):
+        if identity not in found:
+            fail(identity, "no measurement, ngspice stopped before it")
+    return found
+
+
+def worst(delays):
+    """The index and delay of the slowest case. Ties keep the first."""
+    best = None
+    for index, delay in delays.items():
+        if best is None or delay > best[1]:
+            best = (index, delay)
+    if best is None:
+        raise BenchError("no case to pick the worst of")
+    return best
+
+
+def pattern(cell):
+    """The paper's pattern for a one-stage branch cell, as (pin, state of the other
+    inputs): the top device of the longest PMOS chain switches, the rest of its chain
+    is on and every other PMOS chain has a device off. None where the cell has more
+    than one stage or no input state gives the pattern."""
+    stages = logic.stages(cell)
+    if len(stages) != 1:
+        return None
+    chains = stages[0].pmos
+    critical = max(chains, key=len)
+    top = critical[0]
+
+    # A PMOS conducts on a low gate.
+    levels = {gate: False for gate in critical[1:]}
+    for other in chains:
+        if other is critical:
+            continue
+        free = [gate for gate in other if gate not in levels and gate != top]
+        if not free:
+            return None
+        levels[free[0]] = True
+    names = [pin for pin, direction in cell["pins"].items() if direction == "input"]
+    return top, tuple((name, levels.get(name, False)) for name in names if name != top)
+
+
+def run(name, corner_name, folder, kit_folder, inverter=BENCH_INVERTER):
+    """Run the bench of one subject at one corner, and return its figures."""
+    corner = liberty.corners()[corner_name]
+    source = kit_folder if name.startswith("sg13g2_") else liberty.EXTRACTED
+    item = subject(name, source)
+    inverter_folder = kit_folder if inverter.startswith("sg13g2_") else liberty.EXTRACTED
+    cases = liberty.cases(item.description())
+    if not cases:
+        raise BenchError(f"{name} has no arc to time")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
+    text = deck(item, corner, inverter, inverter_folder / f"{inverter}.spice", cases)
+    (folder / "bench.sp").write_text(text)
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name} at {corner_name}: ngspice exited with {result.returncode}")
+    delays = read(result.stdout + result.stderr, item, corner, cases)
+    index, delay = worst(delays)
+    figures = {"subject": name, "corner": corner_name, "bench_inverter": inverter,
+               "worst_ns": delay, "worst_case": cases[index].label(),
+               "cases": {cases[i].label(): d for i, d in delays.items()}}
+    if not name.startswith("sg13g2_"):
+        found = pattern(build.description(name))
+        if found is not None:
+            top, state = found
+            matches = [i for i, case in enumerate(cases)
+                       if case.pin == top and case.state == state and case.output_rising]
+            if len(matches) != 1:
+                raise BenchError(f"{name}: the paper's pattern is no single case of the bench")
+            figures["pattern_ns"] = delays[matches[0]]
+            figures["pattern_case"] = cases[matches[0]].label()
+    return figures
+
+
+def write(name, corner_name, out, inverter=BENCH_INVERTER):
+    folder = out / "run" / f"{name}-{inverter}-{corner_name}"
+    figures = run(name, corner_name, folder, out / "kit", inverter)
+    target = out / corner_name / f"{name}-{inverter}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(figures, indent=1, sort_keys=True))
+
+
+def subjects():
+    """Every (subject, bench inverter) that the bounds need: each function's kit
+    reference, and each of our drawn cells in the bench of its function."""
+    data = references()
+    found = []
+    for function, entry in data.items():
+        if function == "composites":
+            continue
+        inverter = entry.get("bench_inverter", BENCH_INVERTER)
+        found.append((entry["reference"], inverter))
+        found += [(cell, inverter) for cell in entry["cells"]
+                  if cell in build.names() and build.drawn(cell)]
+    unique = []
+    for item in found:
+        if item not in unique:
+            unique.append(item)
+    return unique
+
+
+def kit_cells():
+    data = references()
+    names = set()
+    for function, entry in data.items():
+        if function == "composites":
+            for composite in entry.values():
+                names |= {instance["cell"] for instance in composite["instances"]}
+            continue
+        for name in (entry["reference"], entry.get("bench_inverter", BENCH_INVERTER)):
+            if name.startswith("sg13g2_") and name not in data.get("composites", {}):
+                names.add(name)
+    return sorted(names)
+
+
+def worst_to(figures, output):
+    """The worst delay of a run, or of its arcs to one output."""
+    if output is None:
+        return figures["worst_ns"]
+    delays = [delay for label, delay in figures["cases"].items() if f" -> {output}," in label]
+    if not delays:
+        raise BenchError(f"{figures['subject']} has no arc to {output}")
+    return max(delays)
+
+
+def bounds(out):
+    """The text of bench/bounds.yaml from the runs under out: each function's bound
+    per corner, and each of our drawn cells' worst delay against it."""
+    data = references()
+    corners = list(liberty.corners())
+
+    def figures(name, inverter, corner):
+        path = out / corner / f"{name}-{inverter}.json"
+        if not path.is_file():
+            raise BenchError(f"no bench run of {name} at {corner} ({liberty.shown(path)})")
+        return json.loads(path.read_text())
+
+    lines = ["# Generated by `python3 -m bbs bounds` from the sizing bench runs of `make bounds`. "
+             "Do not edit.", "functions:"]
+    for function, entry in data.items():
+        if function == "composites":
+            continue
+        inverter = entry.get("bench_inverter", BENCH_INVERTER)
+        lines.append(f"  {function}:")
+        lines.append(f"    reference: {entry['reference']}")
+        lines.append(f"    bench_inverter: {inverter}")
+        bound = {corner: worst_to(figures(entry["reference"], inverter, corner), None)
+                 for corner in corners}
+        lines.append("    bound_ps: {" + ", ".join(f"{c}: {bound[c] * 1000:.1f}" for c in corners) + "}")
+        lines.append("    cells:")
+        for cell in entry["cells"]:
+            if cell not in build.names() or not build.drawn(cell):
+                lines.append(f"      {cell}: not drawn")
+                continue
+            runs = {corner: worst_to(figures(cell, inverter, corner), entry.get("output"))
+                    for corner in corners}
+            worst = ", ".join(f"{c}: {runs[c] * 1000:.1f}" for c in corners)
+            meets = all(runs[c] <= bound[c] for c in corners)
+            lines.append(f"      {cell}: {{worst_ps: {{{worst}}}, meets: {str(meets).lower()}}}")
+    return "\n".join(lines) + "\n"
