@@ -1,0 +1,148 @@
+Delay bounds
+============
+
+Each function of the library has a delay bound, the delay of the kit's own X1 cell for that
+function in our sizing bench. A cell of ours meets its bound when its worst delay in the
+same bench is at or below the bound at both tt and ss. The plan is in "Architecture of the
+branch-based cell library", section "Sizing", and finding 5 of "Design review of the
+architecture" sets how bbs_inv_1 gets its own bound.
+
+The bench
+---------
+
+bbs.bench drives every input of the cell through a bench inverter, whose own input is a
+straight ramp of 0.1 ns from rail to rail, and loads every output with two bench inverters.
+The bench inverter is bbs_inv_1. bbs_inv_1 itself is timed in a bench built from
+sg13g2_inv_1 in its place, against sg13g2_inv_1 in the same bench. Every cell, ours and the
+kit's, is simulated on the netlist that ``signoff extract`` writes for it, at the corners of
+the page "Characterisation", with a fixed 10 ps step and one ngspice session per cell and
+corner.
+
+A delay runs from 50% of the cell's input to 50% of its output. The bench times every input
+edge that moves an output under every state of the other inputs that lets it through, and
+the cell's delay is the worst of them. For a branch cell of one stage the bench also
+reports the paper's pattern on its own: the top device of the longest PMOS chain switches,
+the rest of that chain is on, and every other PMOS chain has a device off. A run fails when
+ngspice reports an error, a case has no measurement, a line does not read as numbers or an
+output has not settled within 1% of its rail.
+
+The kit's references, and the chains of sg13g2_a21o_1 that stand for the wider carry boxes,
+are listed in bench/references.yaml. ``make bounds -j`` extracts the kit's cells, runs the
+bench on every reference and on each of our drawn cells at tt and ss, and writes
+build/bench/bounds.yaml. ``make views`` copies it to bench/bounds.yaml, and signoff's rebuilt
+check compares the two.
+
+Bounds
+------
+
+The figures are those of bench/bounds.yaml at commit b24a6c1, which ``make bounds`` wrote
+again unchanged in the CI run named on the page "Run times".
+
+.. list-table:: Bounds from the kit's cells
+   :header-rows: 1
+   :widths: 18 32 16 17 17
+
+   * - Function
+     - Kit reference
+     - Bench inverter
+     - Bound at tt (ps)
+     - Bound at ss (ps)
+   * - Inverter
+     - sg13g2_inv_1
+     - sg13g2_inv_1
+     - 30.8
+     - 46.3
+   * - CS-C0
+     - sg13g2_a21o_1
+     - bbs_inv_1
+     - 108.5
+     - 169.5
+   * - CS-C1
+     - two sg13g2_a21o_1 in a chain
+     - bbs_inv_1
+     - 210.6
+     - 331.7
+   * - CS-C2
+     - three sg13g2_a21o_1 in a chain
+     - bbs_inv_1
+     - 312.8
+     - 494.0
+   * - Half adder, S
+     - sg13g2_xor2_1
+     - bbs_inv_1
+     - 105.2
+     - 166.0
+   * - Half adder, CO
+     - sg13g2_and2_1
+     - bbs_inv_1
+     - 85.2
+     - 134.9
+   * - Multiplexer
+     - sg13g2_mux2_1
+     - bbs_inv_1
+     - 166.1
+     - 265.4
+   * - Buffer
+     - sg13g2_buf_1
+     - bbs_inv_1
+     - 64.0
+     - 99.1
+
+Our cells in one finger
+-----------------------
+
+Finding 10 asks for the one-finger result of every function. Two of our cells are drawn,
+both in one finger at their starting widths, which have not been swept.
+
+.. list-table:: Worst delay of our drawn cells against their bounds
+   :header-rows: 1
+   :widths: 16 28 14 14 28
+
+   * - Cell
+     - Widths
+     - tt (ps)
+     - ss (ps)
+     - Against the bound
+   * - bbs_inv_1
+     - sg13g2_inv_1's, 0.74 and 1.12 µm
+     - 31.1
+     - 47.3
+     - Misses it by 0.3 ps at tt and 1.0 ps at ss
+   * - bbs_csc0_1
+     - taper r = 1.5 from 0.58 and 0.88 µm
+     - 81.7
+     - 127.1
+     - Meets it with about 25% to spare at both corners
+
+bbs_inv_1 has the kit inverter's widths and is 1% slower than it at tt. The two
+extractions give the same devices with the same diffusion areas. Ours has 0.62 fF of wiring
+capacitance on A against the kit's 0.36 fF, which slows the edge that the bench inverter
+gives it, and about the same on Y. Its worst edge is a rising input at tt and at
+ss. The sizing loop will look for the widths that meet the bound, and until then the miss
+stands in signoff/pending. bbs_csc0_1 inverts in one stage where sg13g2_a21o_1 takes two,
+which the adder absorbs, as the plan describes. Its worst edge is G0 falling with T0 = 1 and
+CI = 0, where Y rises through the PMOS chain CI–G0 with G0 at the rail end. The paper's
+pattern, T0 falling with CI = 1 and G0 = 0, gives 61.4 ps at tt and 93.1 ps at ss. The other
+functions have no drawn cell of ours yet.
+
+Checks
+------
+
+.. list-table:: Checks of the bench
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - What it shows
+   * - tests/test_bench.py
+     - A kit cell's function read from the kit's Liberty, the paper's pattern of
+       bbs_csc0_1 and bbs_inv_1, the worst case picked in both orders, a bench inverter
+       whose ports come in another order, a chain of kit cells, a cell at its bound and one
+       just past it, and failures for a missing case, an unreadable line, a negative delay,
+       an unsettled output, an ngspice error and a missing run
+   * - tests/test_bench.py, second method
+     - bbs_csc0_1's G0 delays in the bench against our tt Liberty, looked up at the
+       transition that the Liberty gives the bench inverter into G0 and at the load of two
+       bench inverters, within 15% for each edge
+   * - ``signoff run signoff/bbs.toml``, rebuilt
+     - bench/bounds.yaml is what ``make bounds`` writes again
