@@ -3,7 +3,7 @@ BBS = $(PYTHON) -m bbs
 TIMED = sh tools/timed
 VIEWS = spice lef verilog
 
-.PHONY: install cells lib models bounds views signoff widths figure3 pending unit test library template
+.PHONY: install cells lib models bounds size crosscheck views signoff widths figure3 pending unit test library template
 
 JOBS ?= $(shell nproc)
 CORNERS = $(shell $(BBS) corners)
@@ -52,17 +52,36 @@ bounds:
 	signoff extract signoff/bbs.toml $(shell $(BBS) kit-cells) --to build/bench/kit
 	$(MAKE) --no-print-directory $(RUNS)
 	$(BBS) bounds --out build/bench
+	$(BBS) spec --out build/bench
+
+# A sweep writes sizing/$(CELL).yaml. It needs `make lib bounds` first, for the bench
+# inverter and the kit's netlists.
+size:
+	$(BBS) size $(CELL) --workers $(JOBS)
 
 build/bench/%.json:
 	$(TIMED) bench-$(subst /,-,$*) $(BBS) bench $(word 1,$(subst -, ,$(notdir $*))) $(patsubst %/,%,$(dir $*)) --inverter $(word 2,$(subst -, ,$(notdir $*)))
 
-views: cells lib models bounds
-	for view in $(VIEWS); do rm -f $$view/*; cp build/$$view/* $$view/; done
+# The steps run one after another, as each reads what the one before wrote. Extraction
+# matches the layout against the committed schematic, so that goes first.
+views:
+	$(MAKE) --no-print-directory cells
+	for view in spice lef; do rm -f $$view/*; cp build/$$view/* $$view/; done
+	$(MAKE) --no-print-directory -j$(JOBS) lib
+	$(MAKE) --no-print-directory models
+	$(MAKE) --no-print-directory -j$(JOBS) bounds
+	rm -f verilog/*; cp build/verilog/* verilog/
 	mkdir -p lib && rm -f lib/*.lib && cp build/lib/bbs_*.lib lib/
 	cp build/bench/bounds.yaml bench/bounds.yaml
+	mkdir -p bench/decks && rm -f bench/decks/*.sp && cp build/bench/decks/*.sp bench/decks/
+	cp build/bench/bounds.toml signoff/bounds.toml
 
 signoff:
 	signoff run signoff/bbs.toml
+
+# Every swept record against the cell as drawn and extracted now.
+crosscheck:
+	$(PYTHON) tools/crosscheck.py
 
 # bbs_inv_1 and bbs_csc0_1 at the edges of their rows, and bbs_csc0_1 folded, drawn by
 # the library's code and never committed. They need the tap from `make cells`.
@@ -94,6 +113,7 @@ test:
 	$(TIMED) unit $(MAKE) --no-print-directory unit
 	$(TIMED) figure3 $(MAKE) --no-print-directory figure3
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	$(TIMED) crosscheck $(MAKE) --no-print-directory crosscheck
 	$(TIMED) widths $(MAKE) --no-print-directory widths
 	@$(MAKE) --no-print-directory pending
 

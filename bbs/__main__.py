@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from bbs import bench, build, kit, liberty, rules, template
+from bbs import bench, build, kit, liberty, rules, sweep, template
 
 
 def main(argv=None):
@@ -37,6 +37,12 @@ def main(argv=None):
     commands.add_parser("kit-cells", help="print the kit cells that the bench needs extracted")
     limits = commands.add_parser("bounds", help="write the bounds from the bench runs")
     limits.add_argument("--out", default="build/bench")
+    rows = commands.add_parser("spec", help="write signoff's bench decks and spec rows from the bounds")
+    rows.add_argument("--out", default="build/bench")
+    size = commands.add_parser("size", help="size a cell against its bound and write its record")
+    size.add_argument("name")
+    size.add_argument("--out", default="build/loop")
+    size.add_argument("--workers", type=int, default=None)
     commands.add_parser("corners", help="print the corners that the Liberty covers")
     commands.add_parser("characterised", help="print the cells that the Liberty holds")
     args = parser.parse_args(argv)
@@ -63,6 +69,13 @@ def main(argv=None):
         elif args.command == "bounds":
             target = Path(args.out) / "bounds.yaml"
             target.write_text(bench.bounds(Path(args.out).resolve()))
+        elif args.command == "spec":
+            out = Path(args.out).resolve()
+            (out / "bounds.toml").write_text(bench.spec_rows(out, bench.ports))
+        elif args.command == "size":
+            folder = Path(args.out).resolve() / args.name
+            text = sweep.sweep(args.name, plan, folder, args.workers)
+            (build.SIZING / f"{args.name}.yaml").write_text(text)
         elif args.command == "corners":
             print(" ".join(liberty.corners()))
         elif args.command == "characterised":
@@ -75,7 +88,7 @@ def main(argv=None):
             build.build_variants(Path(args.list).resolve(), plan, Path(args.out))
         else:
             build.build_all(plan, Path(args.out), args.names)
-    except (kit.KitError, liberty.CharacterisationError, bench.BenchError, ValueError,
+    except (kit.KitError, liberty.CharacterisationError, bench.BenchError, sweep.SweepError, ValueError,
             FileNotFoundError, KeyError) as error:
         print(f"bbs: {error}", file=sys.stderr)
         return 1

@@ -29,7 +29,7 @@ EDGE_NS = 0.1
 # Time after the input ramp for the output to settle: a fixed part and a part per pF
 # of load. Every point checks that its output has settled at the end.
 SETTLE_NS = 2.0
-SETTLE_NS_PER_PF = 40.0
+SETTLE_NS_PER_PF = 100.0
 SETTLED = 0.01
 
 # The point of the tt tables that the Verilog models take as their specify delays.

@@ -140,7 +140,8 @@ def test_chain_variants_fold_and_take_their_own_sites():
     assert all(sizing["sites"] is None for sizing in records.values())
     folded = {d["name"]: (d["fingers"], d["width"]) for d in records["bbs_csc0_folded"]["devices"]}
     assert folded["Y_N00"] == (2, 0.59) and folded["Y_N01"] == (2, 0.89)
-    assert folded["Y_N10"] == (1, 0.58)
+    base_widths = {d["name"]: d["width"] for d in build.sizing_record("bbs_csc0_1")["devices"]}
+    assert folded["Y_N10"] == (1, base_widths["Y_N10"])
 
 
 def test_folded_variant_draws_a_copy_of_its_chain_for_each_finger():
@@ -166,10 +167,11 @@ def test_folding_that_does_not_fit_is_refused(change, message):
 
 
 def test_variant_keeps_its_base_untouched():
+    before = [d["width"] for d in build.sizing_record("bbs_inv_1")["devices"]]
     cell, sizing = build.variant("bbs_inv_n400_p400", "bbs_inv_1", {"N0": 0.4, "P0": 0.4})
     assert cell["name"] == sizing["cell"] == "bbs_inv_n400_p400"
     assert build.description("bbs_inv_1")["name"] == "bbs_inv_1"
-    assert [d["width"] for d in build.sizing_record("bbs_inv_1")["devices"]] == [0.74, 1.12]
+    assert [d["width"] for d in build.sizing_record("bbs_inv_1")["devices"]] == before != [0.4, 0.4]
 
 
 @pytest.mark.parametrize("name, base, device_widths, message", [

@@ -1,0 +1,92 @@
+"""The walk on synthetic delay models, where the optimum is known."""
+
+import itertools
+from decimal import Decimal
+
+import pytest
+
+from bbs import build, logic, rules, sweep, template
+
+PLAN = template.load(table=rules.load())
+STAGES = logic.stages(build.description("bbs_csc0_1"))
+BOUND = {"tt": 1.0, "ss": 1.5}
+PAIRS = list(itertools.product(sweep.RATIOS, sweep.SCALES))
+
+
+def falling(candidates):
+    """Delay falls as the devices of the critical chains widen, and the other chains
+    load the output. The bound is met from a known width on."""
+    results = []
+    for candidate in candidates:
+        critical = sum(w for (stage, kind, chain, position), w in candidate.widths.items()
+                       if chain == sweep.critical(STAGES[0].chains(kind)))
+        others = candidate.total - critical
+        delay = 2000 / critical * (1 + others / 4000)
+        results.append({"tt": delay, "ss": 1.5 * delay})
+    return results
+
+
+def optimum():
+    """The least total width that meets the bound, over every pair and level on a
+    fine grid."""
+    best = None
+    for ratio, scale in PAIRS:
+        low = sweep.least_level(STAGES, ratio, PLAN)
+        for step in range(0, 401):
+            level = low + (1 - low) * Decimal(step) / 400
+            candidate = sweep.at_level(STAGES, ratio, scale, level, PLAN)
+            candidate.delays = falling([candidate])[0]
+            if sweep.meets(candidate, BOUND) and (best is None or candidate.total < best.total):
+                best = candidate
+    return best
+
+
+def test_walk_finds_the_optimum_in_both_orders():
+    best = optimum()
+    found = []
+    for order in (1, -1):
+        chosen, status, count, _ = sweep.walk(STAGES, PLAN, BOUND, falling, pairs=PAIRS[::order])
+        assert status == "meets_bound"
+        assert count <= sweep.LIMIT
+        found.append((chosen.ratio, chosen.scale, chosen.total))
+    assert found[0] == found[1]
+
+    # Bisection stops within a grid step of each top width, which the taper grows.
+    assert found[0][2] >= best.total - PLAN.grid * len(best.widths)
+    assert found[0][2] <= best.total + 2 * PLAN.grid * len(best.widths)
+
+
+def test_limit_is_reported():
+    chosen, status, count, _ = sweep.walk(STAGES, PLAN, BOUND, falling, limit=20)
+    assert count == 20
+    assert status == "search_incomplete"
+    assert sweep.meets(chosen, BOUND)
+
+
+def test_widest_missing_the_bound_gives_the_fastest():
+    def slow(candidates):
+        return [{"tt": 2.0 + 1 / c.total, "ss": 3.0} for c in candidates]
+    chosen, status, count, _ = sweep.walk(STAGES, PLAN, BOUND, slow)
+    assert status == "misses_bound" and count == 1
+
+
+def test_widths_are_clamped_and_snapped():
+    widths = sweep.widths(STAGES, 1.75, 0.5, {"nmos": Decimal(151), "pmos": Decimal(333)}, PLAN)
+    assert all(w >= PLAN.rules["Act.a"] and w % PLAN.grid == 0 for w in widths.values())
+    assert sweep.widths(STAGES, 2.0, 1.0, {"nmos": Decimal(500), "pmos": Decimal(700)}, PLAN) is None
+
+
+@pytest.mark.xfail(strict=True, reason="review2:walk_interior_minimum, the walk rejects a site "
+                                       "count on its widest candidate")
+def test_interior_minimum():
+    """Delay with a minimum inside the range: the widest candidate misses the bound
+    while a narrower one meets it."""
+    def interior(candidates):
+        results = []
+        for candidate in candidates:
+            total = candidate.total
+            delay = 0.8 + ((total - 3000) / 3000) ** 2
+            results.append({"tt": delay, "ss": 1.5 * delay})
+        return results
+    chosen, status, _, _ = sweep.walk(STAGES, PLAN, BOUND, interior)
+    assert status == "meets_bound"

@@ -1,0 +1,149 @@
+"""Every swept sizing record against the cell as drawn now: its devices against the
+netlist of `signoff extract`, its bench inverter against the one in use, and its
+worst delays against a fresh run of the bench."""
+
+import argparse
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bbs import bench, build, liberty, template, views  # noqa: E402
+from bbs.template import ROOT  # noqa: E402
+
+PENDING = ROOT / "signoff" / "pending"
+DELAY_SHARE = 0.05
+DELAY_FLOOR_PS = 2.0
+
+
+class CrossCheckError(RuntimeError):
+    pass
+
+
+def netlist_devices(path):
+    """Width in nm by (model, gate, drain and source) of a netlist's transistors,
+    with devices of one key summed, as the fingers of a folded device are."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise CrossCheckError(f"no extracted netlist {liberty.shown(path)}") from None
+    found = {}
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6:
+            continue
+        model = words[5]
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        match = re.search(r"\bw=([\d.]+)u\b", line)
+        if match is None:
+            raise CrossCheckError(f"{liberty.shown(path)}: cannot read the width of {line.strip()!r}")
+        drain, gate, source = (word.lower() for word in words[1:4])
+        key = (model, gate, frozenset((drain, source)))
+        found[key] = found.get(key, 0) + round(float(match.group(1)) * 1000)
+    return found
+
+
+def expected_devices(cell, record):
+    """Width in nm of each recorded device, with its fingers, by the same keys."""
+    by_device = {}
+    for name, drain, gate, source, _, model, width, _ in views.devices(cell, record):
+        device = re.sub(r"_f\d+$", "", name)
+        key = (model, gate.lower(), frozenset((drain.lower(), source.lower())))
+        by_device.setdefault(device, []).append((key, width))
+    return by_device
+
+
+def check_widths(cell, record, extracted, grid):
+    """Failures where a device is more than one grid step off, is missing, or where
+    the netlist holds a device that the record does not."""
+    failures = []
+    used = set()
+    for device, fingers in expected_devices(cell, record).items():
+        expected = sum(width for _, width in fingers)
+        keys = {key for key, _ in fingers}
+        used |= keys
+        found = sum(extracted.get(key, 0) for key in keys)
+        if abs(found - expected) > grid:
+            failures.append(f"{device} is {found} nm wide in the netlist and {expected} nm in the record")
+    for key in sorted(set(extracted) - used, key=str):
+        failures.append(f"the netlist has a {key[0]} on gate {key[1]} that the record does not describe")
+    return failures
+
+
+def delay_limit_ps(recorded_ps):
+    return max(DELAY_SHARE * recorded_ps, DELAY_FLOOR_PS)
+
+
+def check_delay(recorded_ps, fresh_ps, bound_ps, listed):
+    """Failures of one corner: a fresh worst delay off the record by more than the
+    larger of 5% and 2 ps, or past the bound, unless the cell is listed as pending."""
+    failures = []
+    if abs(fresh_ps - recorded_ps) > delay_limit_ps(recorded_ps):
+        failures.append(f"worst delay {fresh_ps:.1f} ps against {recorded_ps:.1f} ps in the record")
+    if fresh_ps > bound_ps and not listed:
+        failures.append(f"worst delay {fresh_ps:.1f} ps past the bound of {bound_ps:.1f} ps")
+    return failures
+
+
+def listed(name, path=PENDING):
+    keys = [line.split()[0] for line in path.read_text().splitlines() if line.split()]
+    return any(key.startswith(f"bbs:spec:{name}_") for key in keys)
+
+
+def check_cell(name, plan, kit_folder, work):
+    cell = build.description(name)
+    record = build.sizing_record(name)
+    if record.get("swept") is not True:
+        return ["the record is a starting point, not swept, so it holds no delays to compare"]
+    failures = check_widths(cell, record, netlist_devices(liberty.EXTRACTED / f"{name}.spice"), plan.grid)
+
+    inverter = record["bench_inverter"]
+    folder = kit_folder if inverter["name"].startswith("sg13g2_") else liberty.EXTRACTED
+    now = netlist_devices(folder / f"{inverter['name']}.spice")
+    widths = {}
+    for (model, _, _), width in now.items():
+        widths[model] = widths.get(model, 0) + width
+    for kind, model in (("nmos", "sg13_lv_nmos"), ("pmos", "sg13_lv_pmos")):
+        if abs(widths.get(model, 0) - round(inverter[kind] * 1000)) > plan.grid:
+            failures.append(f"the bench inverter {inverter['name']} has {kind} {widths.get(model, 0)} nm, "
+                            f"the record {inverter[kind]} um")
+
+    for corner in liberty.corners():
+        figures = bench.run(name, corner, work / name / corner, kit_folder, inverter["name"])
+        failures += [f"{corner}: {text}" for text in
+                     check_delay(record["worst_ps"][corner], figures["worst_ns"] * 1000,
+                                 record["bound_ps"][corner], listed(name))]
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="crosscheck")
+    parser.add_argument("names", nargs="*")
+    args = parser.parse_args(argv)
+    plan = template.load()
+    names = args.names or [name for name in build.names()
+                           if build.drawn(name) and build.description(name).get("kind") != "tap"]
+    failed = 0
+    with tempfile.TemporaryDirectory() as work:
+        for name in names:
+            try:
+                failures = check_cell(name, plan, ROOT / "build" / "bench" / "kit", Path(work))
+            except (CrossCheckError, bench.BenchError, liberty.CharacterisationError,
+                    FileNotFoundError) as error:
+                failures = [str(error)]
+            except KeyError as error:
+                failures = [f"the record lacks {error}"]
+            for text in failures:
+                print(f"FAIL {name}: {text}")
+            if not failures:
+                print(f"PASS {name}")
+            failed += bool(failures)
+    print(f"crosscheck: {len(names) - failed} of {len(names)} records pass")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
