@@ -29,14 +29,20 @@ output has not settled within 1% of its rail.
 The kit's references, and the chains of sg13g2_a21o_1 that stand for the wider carry boxes,
 are listed in bench/references.yaml. ``make bounds -j`` extracts the kit's cells, runs the
 bench on every reference and on each of our drawn cells at tt and ss, and writes
-build/bench/bounds.yaml. ``make views`` copies it to bench/bounds.yaml, and signoff's rebuilt
-check compares the two.
+build/bench/bounds.yaml. ``python3 -m bbs spec`` then writes a deck of the same bench for
+each of our drawn cells, with every case one after another in a single transient, and
+signoff/bounds.toml with a [[bench]] for each deck and a [[spec]] row for each cell and
+corner, whose limit is the bound of that corner. signoff/bbs.toml includes it, so signoff's
+spec check simulates each cell on its own extraction and holds it to its bound. ``make
+views`` copies the bounds, the decks and the rows to bench/ and signoff/, and signoff's
+rebuilt check compares them with the built ones.
 
 Bounds
 ------
 
-The figures are those of bench/bounds.yaml at commit b24a6c1, which ``make bounds`` wrote
-again unchanged in the CI run named on the page "Run times".
+The figures are those of bench/bounds.yaml at commit 004900a, which ``make bounds`` wrote
+again unchanged in the CI run named on the page "Run times". The bench inverter is the swept
+bbs_inv_1 of the page "The sizing loop".
 
 .. list-table:: Bounds from the kit's cells
    :header-rows: 1
@@ -55,44 +61,44 @@ again unchanged in the CI run named on the page "Run times".
    * - CS-C0
      - sg13g2_a21o_1
      - bbs_inv_1
-     - 108.5
-     - 169.5
+     - 108.9
+     - 169.8
    * - CS-C1
      - two sg13g2_a21o_1 in a chain
      - bbs_inv_1
-     - 210.6
-     - 331.7
+     - 210.9
+     - 331.9
    * - CS-C2
      - three sg13g2_a21o_1 in a chain
      - bbs_inv_1
-     - 312.8
-     - 494.0
+     - 313.0
+     - 494.1
    * - Half adder, S
      - sg13g2_xor2_1
      - bbs_inv_1
-     - 105.2
-     - 166.0
+     - 106.0
+     - 166.8
    * - Half adder, CO
      - sg13g2_and2_1
      - bbs_inv_1
-     - 85.2
-     - 134.9
+     - 85.6
+     - 135.4
    * - Multiplexer
      - sg13g2_mux2_1
      - bbs_inv_1
-     - 166.1
+     - 166.2
      - 265.4
    * - Buffer
      - sg13g2_buf_1
      - bbs_inv_1
-     - 64.0
-     - 99.1
+     - 64.4
+     - 99.5
 
 Our cells in one finger
 -----------------------
 
 Finding 10 asks for the one-finger result of every function. Two of our cells are drawn,
-both in one finger at their starting widths, which have not been swept.
+both in one finger.
 
 .. list-table:: Worst delay of our drawn cells against their bounds
    :header-rows: 1
@@ -104,26 +110,27 @@ both in one finger at their starting widths, which have not been swept.
      - ss (ps)
      - Against the bound
    * - bbs_inv_1
-     - sg13g2_inv_1's, 0.74 and 1.12 µm
-     - 31.1
-     - 47.3
-     - Misses it by 0.3 ps at tt and 1.0 ps at ss
+     - swept, 0.785 and 1.175 µm
+     - 30.4
+     - 46.2
+     - Meets it
    * - bbs_csc0_1
-     - taper r = 1.5 from 0.58 and 0.88 µm
-     - 81.7
-     - 127.1
-     - Meets it with about 25% to spare at both corners
+     - swept, r = 1.5 and s = 1.0 from 0.36 and 0.54 µm
+     - 108.8
+     - 168.1
+     - Meets it
 
-bbs_inv_1 has the kit inverter's widths and is 1% slower than it at tt. The two
-extractions give the same devices with the same diffusion areas. Ours has 0.62 fF of wiring
-capacitance on A against the kit's 0.36 fF, which slows the edge that the bench inverter
-gives it, and about the same on Y. Its worst edge is a rising input at tt and at
-ss. The sizing loop will look for the widths that meet the bound, and until then the miss
-stands in signoff/pending. bbs_csc0_1 inverts in one stage where sg13g2_a21o_1 takes two,
-which the adder absorbs, as the plan describes. Its worst edge is G0 falling with T0 = 1 and
-CI = 0, where Y rises through the PMOS chain CI–G0 with G0 at the rail end. The paper's
-pattern, T0 falling with CI = 1 and G0 = 0, gives 61.4 ps at tt and 93.1 ps at ss. The other
-functions have no drawn cell of ours yet.
+With sg13g2_inv_1's own widths, 0.74 and 1.12 µm, bbs_inv_1 gave 31.1 ps at tt and 47.3 ps
+at ss in the same bench and missed the bound by 1%. The two extractions then held the same
+devices with the same diffusion areas. Ours had 0.62 fF of wiring capacitance on A against
+the kit's 0.36 fF, which slows the edge that the bench inverter gives it, and about the
+same on Y. The sweep widened it to meet the bound.
+
+bbs_csc0_1 inverts in one stage where sg13g2_a21o_1 takes two, which the adder absorbs, as
+the plan describes. Its worst edge is G0 falling with T0 = 1 and CI = 0, where Y rises
+through the PMOS chain CI–G0 with G0 at the rail end. The paper's pattern, T0 falling with
+CI = 1 and G0 = 0, gives 87.4 ps at tt and 131.7 ps at ss. The other functions have no
+drawn cell of ours yet.
 
 Checks
 ------
@@ -144,5 +151,9 @@ Checks
      - bbs_csc0_1's G0 delays in the bench against our tt Liberty, looked up at the
        transition that the Liberty gives the bench inverter into G0 and at the load of two
        bench inverters, within 15% for each edge
+   * - ``signoff run signoff/bbs.toml``, spec
+     - Each drawn cell's worst delay in the same bench, with signoff's own run of the deck,
+       against the bound of each corner. All four rows pass
    * - ``signoff run signoff/bbs.toml``, rebuilt
-     - bench/bounds.yaml is what ``make bounds`` writes again
+     - bench/bounds.yaml, the decks and signoff/bounds.toml are what ``make bounds``
+       writes again

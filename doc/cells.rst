@@ -141,7 +141,9 @@ description. Within each chain the width grows by the ratio r from the device ne
 output to the device nearest the rail, from the top width given for NMOS and for PMOS. Every
 width is snapped to the 5 nm grid and clamped to Act.a, and the record holds the clamped
 value. A chain whose widest device passes its row's one-finger maximum folds. The record
-says in its first line that it is a starting point and not swept.
+says in its first line that it is a starting point and not swept. The sizing loop starts
+from this record's placement and replaces the record with a swept one, as the page "The
+sizing loop" describes. bbs_csc0_1's committed record is swept.
 
 .. list-table:: Starting points
    :header-rows: 1
@@ -187,8 +189,9 @@ Area
      - 3.36 × 3.78 µm = 12.70 µm²
 
 Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` in the CI run
-of commit e5d1a72 that the page "Run times" gives. At its starting sizing bbs_csc0_1 is 24%
-larger than the kit's a21oi_1 and 11% smaller than its a21o_1. Its placement takes eleven
+of commit e5d1a72 that the page "Run times" gives, at the starting sizing. The swept
+widths draw in the same sites, as widths are vertical. bbs_csc0_1 is 24% larger than the
+kit's a21oi_1 and 11% smaller than its a21o_1. Its placement takes eleven
 columns, five of them gates at the contacted pitch. T0 takes two gate columns, one in each
 row, with stretched diffusion across from it in the other row. The narrower placements that
 the search tried did not wire, or left a pin short of the M1.d area or of a landing on a pin

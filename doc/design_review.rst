@@ -13,8 +13,9 @@ Findings of the first review
 The work is split into parts. The first part built the template, the rule table,
 bbs_inv_1 and bbs_tap through layout and ``signoff run`` in CI, and issue 10 repaired the
 drawing of narrow devices. Issue 3 adds the branch generator and bbs_csc0_1, and leaves
-bbs_ha0_1 undrawn. Issue 4 characterises the drawn cells at tt and ss, and issue 6 has so
-far its bench and the bounds from the kit's cells. Each later part is filed as its own issue, and the 16-bit adders and the
+bbs_ha0_1 undrawn. Issue 4 characterises the drawn cells at tt and ss. Issue 6 adds the
+bench, the bounds from the kit's cells, the sizing loop, the cross-check and two planted
+faults, and sweeps bbs_inv_1 and bbs_csc0_1. Each later part is filed as its own issue, and the 16-bit adders and the
 study come after them without an issue yet.
 
 .. list-table:: Parts of the work
@@ -69,7 +70,8 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - The loop runs ``signoff extract`` for every candidate in its own run folder, so
        every netlist we simulate is of one kind.
      - The cross-check on a clean build in CI
-     - Later, issue 6
+     - Now. bbs.sweep extracts each candidate with ``signoff extract signoff/loop.toml``
+       in its own folder, and tools/crosscheck.py runs in CI
    * - 2
      - NWell and pSD stopped at the side edges. A cell at a row end broke NW.c (0.105
        against 0.31 µm) and pSD.c, a one-site gap broke NW.b, and a one-site tap had no
@@ -106,8 +108,9 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - bbs_inv_1 is sized first in a bench built from sg13g2_inv_1 and then frozen as the
        bench inverter. Every record holds its widths.
      - The run that sets the bounds, and the cross-check of the bench inverter
-     - In part. The bench built from sg13g2_inv_1 times bbs_inv_1 against the kit's
-       inverter (page "Delay bounds"), and the loop and the cross-check come with issue 6
+     - Now. bbs_inv_1 is swept in the bench built from sg13g2_inv_1 against the kit's
+       inverter there, every other record holds its widths as the bench inverter, and the
+       cross-check compares them
    * - 6
      - Widths are vertical, so one site count holds 1,000 to 2,700 candidates, and a cap
        of 120 saw only the first few percent. The choice depended on the order of
@@ -118,7 +121,8 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
        has no feasible size is recorded as ``misses_bound`` and listed. Cases 1 and 4 of
        the second review amend this fix.
      - tests/test_walk.py in both orders of enumeration
-     - Later, issue 6
+     - In part now. The walk, the limit and the marks are built (page "The sizing
+       loop"). It tries one finger only, so folded arrangements stay on the pending list
    * - 7
      - The sweep included r = 1.0, which is the fastest once the rail device reaches the
        row limit. Reversing a chain without taper changes nothing, so the planted taper
@@ -127,7 +131,7 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - The sweep starts at r = 1.25, since the sizing procedure of Section 4.2 of the
        reference paper tapers, and the patch reverses a named chain of two devices.
      - The fault entry taper_reversed, and a test that its widths differ
-     - Later, issue 6
+     - Now
    * - 8
      - Scaling by s = 0.5 gave widths of 0.075 µm, below Act.a and the model's least
        width, and the loop never ran DRC.
@@ -139,7 +143,8 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
        signoff's drc, lvs, pex, lef and logic run in CI on bbs_inv_1 and bbs_csc0_1 drawn
        at the edges of their rows (signoff/widths.toml). The starting sizing clamps every
        width to Act.a after the taper and snaps it to the grid, and tests/test_sizing.py
-       checks it. DRC of the selected candidate comes in issue 6.
+       checks it. The sizing loop clamps and snaps in the same way, and its chosen
+       candidate passes the kit's DRC deck before the record is written.
    * - 9
      - Characterisation at three corners, four flow runs and a 200-vector ngspice power run
        took CI to 78 minutes at the least, against a limit of 60 minutes on two cores.
@@ -202,7 +207,7 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - Costs a rework
      - The test's case sits just past the larger of 5% and 2 ps.
      - tests/test_crosscheck.py
-     - Later, issue 6
+     - Now
    * - 16
      - A folded device extracts as one device per finger, so a one-to-one match would fail
        a correct folded cell.
@@ -211,7 +216,8 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - tests/test_crosscheck.py
      - In part now. The sizing record gives every device's finger count, a folded chain is
        drawn and written as one copy per finger, and bbs_csc0_1 with a folded chain
-       passes lvs in ``make widths``. The cross-check comes in issue 6.
+       passes lvs in ``make widths``. The cross-check sums fingers by their nets, and
+       tests/test_crosscheck.py covers a folded chain.
    * - 17
      - A tap whose substrate tie sits under the VSS rail, as in the kit's cells, carries
        pSD across the rail and pushes the next row's NMOS gates 0.48 µm from the edge.
@@ -247,7 +253,9 @@ project's pending list.
        and a passing point. tests/test_walk.py includes a delay model with an interior
        minimum.
      - Issue 6
-     - Not built yet, on the pending list
+     - In part. Bisection runs only between a failing and a passing candidate, but the
+       walk still rejects one finger on its widest candidate. The interior-minimum case is
+       an expected failure of tests/test_walk.py and stays on the pending list
    * - 2
      - The energy drawn when an input switches and no output does is never characterised,
        which favours the conventional adder. In bbs_csc0_conv_1 with G0 = T0 = 1, a toggle
@@ -266,7 +274,7 @@ project's pending list.
      - The cross-check also fails when the fresh worst delay exceeds the bound at tt or
        ss, with no tolerance, unless the cell is listed in signoff/pending.
      - Issue 6
-     - Not built yet, on the pending list
+     - Now, in tools/crosscheck.py, where the listing is a spec row of the cell
    * - 4
      - A cell that reaches the limit of 200 candidates loses its passing candidate and is
        marked ``misses_bound``. Twelve pairs of r and s, about eight bisection steps and
@@ -276,4 +284,6 @@ project's pending list.
        meets the bound. The limit is set from the number of independent widths, and the
        sweep's time budget follows from it.
      - Issue 6
-     - Not built yet, on the pending list
+     - In part. The loop keeps the smallest passing candidate at the limit and marks it
+       ``search_incomplete``, and tests/test_walk.py covers it. The limit is a fixed 200,
+       not set from the number of independent widths, and stays on the pending list

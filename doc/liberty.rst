@@ -58,7 +58,7 @@ the kit's can be compared point by point. The thresholds are the kit's as well.
      - The power that every source gives at a DC operating point, for every input state,
        and their mean as the cell's figure
 
-A run lasts 2 ns plus 40 ns per pF of load after the input ramp. A point whose output has
+A run lasts 2 ns plus 100 ns per pF of load after the input ramp. A point whose output has
 not come within 1% of its rail by then fails the build, as does any ngspice error, a
 missing point or a measurement line that does not read as numbers. The message names the
 cell, the arc with its side state, the slew, the load and the corner.
@@ -99,8 +99,8 @@ Results
 
 The table compares our tt figures with the kit's Liberty for the nearest kit cells at an
 input slew of 96.6 ps and a load of 23.4 fF. Our figures are those of lib/bbs_tt.lib at
-commit d5f86f8, which ``make lib`` wrote again unchanged in the CI run of that commit on
-the page "Run times". The kit's are read from its file sg13g2_stdcell_typ_1p20V_25C.lib. The kit's
+commit 004900a, which ``make lib`` wrote again in the CI run named on the page "Run
+times", where signoff's rebuilt check passed. The kit's are read from its file sg13g2_stdcell_typ_1p20V_25C.lib. The kit's
 tables come from the kit's own characterisation, not from our bench, so the two columns
 differ in method as well as in cell. The worst delay of each cell is the greatest of its
 arcs.
@@ -117,10 +117,10 @@ arcs.
      - Input cap (fF)
    * - bbs_inv_1
      - 4.84
-     - 115.3
-     - 102.9
-     - 58.0
-     - 3.35
+     - 112.3
+     - 99.5
+     - 61.3
+     - 3.49
    * - sg13g2_inv_1
      - 5.44
      - 127.4
@@ -129,10 +129,10 @@ arcs.
      - 2.87
    * - bbs_csc0_1
      - 11.29
-     - 212.4
-     - 159.9
-     - 113.3
-     - 2.64 to 5.47
+     - 307.5
+     - 229.6
+     - 67.5
+     - 1.91 to 4.10
    * - sg13g2_a21oi_1
      - 9.07
      - 219.6
@@ -140,8 +140,10 @@ arcs.
      - 114.5
      - 2.88 to 3.05
 
-bbs_csc0_1's G0 input drives a PMOS in each of the two PMOS chains, so its capacitance is
-about twice that of T0 and CI.
+Both of our cells carry their swept widths (page "The sizing loop"). bbs_csc0_1 was sized to
+meet its bound at the bench's load of two inverters, about 7 fF, and at 23.4 fF it is
+slower than sg13g2_a21oi_1, which has wider devices. Its G0 input drives a PMOS in each of
+the two PMOS chains, so its capacitance is about twice that of T0 and CI.
 
 Checks
 ------
