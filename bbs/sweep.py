@@ -16,6 +16,7 @@ from bbs.template import NM_PER_UM, ROOT
 RATIOS = (1.25, 1.5, 1.75, 2.0)
 SCALES = (0.5, 0.75, 1.0)
 LIMIT = 200
+COARSE = (Decimal(1), Decimal("0.75"), Decimal("0.5"))
 LOOP = ROOT / "signoff" / "loop.toml"
 
 
@@ -155,17 +156,23 @@ def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None):
     budget = Budget(evaluate, limit)
     seen = []
 
-    # The widest candidate settles whether one finger can meet the bound at all.
-    widest = budget.run([at_level(stages, min(r for r, _ in pairs), max(s for _, s in pairs),
-                                  Decimal(1), template)])[0]
-    seen.append(widest)
-    if widest.delays is None or not meets(widest, bound):
+    # Each pair is tried at coarse levels from the widest down until one meets the
+    # bound, so that a delay with its minimum inside the range is not missed.
+    passing = {}
+    remaining = list(pairs)
+    for level in COARSE:
+        batch = budget.run([at_level(stages, r, s, level, template) for r, s in remaining])
+        seen += batch
+        for (r, s), candidate in zip(remaining, batch):
+            if candidate.delays is not None and meets(candidate, bound):
+                passing[(r, s)] = candidate
+        remaining = [pair for pair in remaining if pair not in passing]
+    if not passing:
         return fastest(seen), "misses_bound", budget.count, seen
 
     # Bisect the level of each pair between a failing and a passing candidate.
-    highs = budget.run([at_level(stages, r, s, Decimal(1), template) for r, s in pairs])
-    seen += highs
-    active = [high for high in highs if high.delays is not None and meets(high, bound)]
+    active = [passing[pair] for pair in pairs if pair in passing
+              and passing[pair].level > least_level(stages, pair[0], template)]
     lows = budget.run([at_level(stages, high.ratio, high.scale, least_level(stages, high.ratio, template),
                                 template) for high in active])
     seen += lows

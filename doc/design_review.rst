@@ -122,7 +122,8 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
        the second review amend this fix.
      - tests/test_walk.py in both orders of enumeration
      - In part now. The walk, the limit and the marks are built (page "The sizing
-       loop"). It tries one finger only, so folded arrangements stay on the pending list
+       loop"), and tests/test_walk.py passes in both orders. It tries one finger only, so
+       folded arrangements stay on the pending list
    * - 7
      - The sweep included r = 1.0, which is the fastest once the rail device reaches the
        row limit. Reversing a chain without taper changes nothing, so the planted taper
@@ -253,9 +254,10 @@ project's pending list.
        and a passing point. tests/test_walk.py includes a delay model with an interior
        minimum.
      - Issue 6
-     - In part. Bisection runs only between a failing and a passing candidate, but the
-       walk still rejects one finger on its widest candidate. The interior-minimum case is
-       an expected failure of tests/test_walk.py and stays on the pending list
+     - In part. Bisection runs only between a failing and a passing candidate, and one
+       finger is rejected only when no pair of r and s meets the bound at levels 1, 0.75
+       and 0.5. tests/test_walk.py covers a delay model with an interior minimum. The
+       NMOS/PMOS split is not searched and stays on the pending list
    * - 2
      - The energy drawn when an input switches and no output does is never characterised,
        which favours the conventional adder. In bbs_csc0_conv_1 with G0 = T0 = 1, a toggle

@@ -9,11 +9,11 @@ estimate for each step of the finished library.
 Measured steps
 --------------
 
-We ran ``.ci/run`` once in a fresh clone of commit d5f86f8, with an empty HOME, a read-only
+We ran ``.ci/run`` once in a fresh clone of commit ea9317a, with an empty HOME, a read-only
 copy of shared/ beside it and the run held to two of the machine's eight cores by
 ``taskset -c 0,1``. The table gives the times that this run printed.
 
-.. list-table:: Step times of the run of commit d5f86f8 on two cores
+.. list-table:: Step times of the run of commit ea9317a on two cores
    :header-rows: 1
    :widths: 30 15 55
 
@@ -21,47 +21,57 @@ copy of shared/ beside it and the run held to two of the machine's eight cores b
      - Wall time
      - Content
    * - apt
-     - 5 s
+     - 4 s
      - ``apt-get update`` and the install of make, patch, git and iverilog
    * - install
      - 14 s
      - the package and its Python dependencies from PyPI
    * - cells
-     - 4 s
+     - 5 s
      - drawing bbs_inv_1, bbs_csc0_1 and bbs_tap with their views under build/, and the
        model of bbs_ha0_1
    * - lib
-     - 136 s
+     - 175 s
      - ``signoff extract`` of the three drawn cells and their characterisation at tt and
        ss, two runs side by side
    * - models
-     - 4 s
+     - 5 s
      - the Verilog models with specify delays from the tt Liberty
+   * - bounds
+     - 158 s
+     - ``signoff extract`` of the kit's reference cells and the sizing bench on them and
+       on our two cells at tt and ss, then the bounds, decks and spec rows
    * - unit
-     - 9 s
-     - the unit tests, with the hand checks of bbs_inv_1
+     - 11 s
+     - the unit tests, with the hand checks of bbs_inv_1 and the planted-fault tests
    * - figure3
-     - 4 s
+     - 3 s
      - tb/figure3_tb.v under Icarus Verilog
    * - signoff
-     - 41 s
-     - ``signoff run signoff/bbs.toml``, whole
+     - 77 s
+     - ``signoff run signoff/bbs.toml``, whole, with the spec rows and the two planted
+       faults
+   * - crosscheck
+     - 10 s
+     - tools/crosscheck.py on the two swept records
    * - widths
-     - 71 s
+     - 81 s
      - drawing the width cases of bbs_inv_1 and bbs_csc0_1 and ``signoff run
        signoff/widths.toml --only drc,lvs,pex,lef,logic``
    * - test, in all
-     - 290 s
+     - 548 s
      - ``make test``, from its install to the list of open items
 
-The whole of ``.ci/run`` took 295 s.
+The whole of ``.ci/run`` took 552 s. In the bounds step, the chain of three sg13g2_a21o_1
+took 87 s at tt and 85 s at ss, which is most of the step, and every other run took 20 s
+or less.
 
 Characterisation
 ----------------
 
 Each cell at each corner is one ngspice run, and the table gives the wall time of each
-run. The first column is from the CI run above, on two cores. The second is from ``make lib
--j8`` on all eight cores of the machine, on the same tree right after it.
+run. The first column is from the CI run above, on two cores. The second is from ``make
+views`` on all eight cores, on the tree of commit 004900a, which holds the same cells.
 
 .. list-table:: Characterisation time per cell and corner
    :header-rows: 1
@@ -73,23 +83,23 @@ run. The first column is from the CI run above, on two cores. The second is from
      - Eight cores
    * - bbs_inv_1
      - tt
-     - 8 s
-     - 6 s
+     - 12 s
+     - 13 s
    * - bbs_inv_1
      - ss
      - 8 s
-     - 7 s
+     - 12 s
    * - bbs_csc0_1
      - tt
-     - 114 s
-     - 109 s
+     - 154 s
+     - 191 s
    * - bbs_csc0_1
      - ss
-     - 116 s
-     - 108 s
+     - 151 s
+     - 192 s
    * - bbs_tap
      - tt
-     - 0 s
+     - 1 s
      - 1 s
    * - bbs_tap
      - ss
@@ -97,18 +107,26 @@ run. The first column is from the CI run above, on two cores. The second is from
      - 1 s
    * - ``make lib``, in all
      - both
-     - 136 s
-     - 121 s
+     - 175 s
+     - not timed whole, at least 192 s
 
 bbs_csc0_1 runs 588 transients at each corner, 490 for the 7 × 7 tables of its ten
 switching edges and 98 for its fourteen edges that move no output, against 98 for
-bbs_inv_1. Its two
-runs set the total, so more cores than runs do not shorten it. bbs_ha0_1 is not drawn and
-not characterised, so the plan's four cells at two corners have not been timed together.
+bbs_inv_1. Its swept widths leave it slow at the heaviest loads, so each run lasts up to
+32 ns. Its two runs set the total, so more cores than runs do not shorten it, and the runs
+on eight cores were slower than those on two. On eight cores the total misses the aim of
+three minutes for the four central cells, with three cells only, as bbs_ha0_1 is not drawn.
+signoff/pending lists it.
+
+Sizing
+------
+
+``python3 -m bbs size`` with six workers on six of the eight cores, on the tree of the
+commit that holds the records, took 44 s for bbs_inv_1 (10 candidates) and 153 s for
+bbs_csc0_1 (82 candidates). CI does not sweep.
 
 Steps still to come
 -------------------
 
-The library block through the flow, the sizing loop and the cross-check do not exist yet,
-and the fault re-runs of ``signoff run`` start with the first planted fault. Their
-estimates stay in the plan until each step lands and is measured here.
+The library block through the flow and the folded arrangements of the sizing loop do not
+exist yet. Their estimates stay in the plan until each step lands and is measured here.

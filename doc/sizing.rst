@@ -25,10 +25,13 @@ at both corners. The candidates of one step run side by side, one worker each.
 The walk
 --------
 
-1. The widest candidate, at the least r, the greatest s and level 1, settles whether one
-   finger can meet the bound. If it cannot, the walk stops.
-2. Each pair of r and s is tried at level 1. A pair that meets the bound there is tried at
-   the level where its smaller top width reaches Act.a.
+1. Each pair of r and s is tried at level 1, then those that fail at level 0.75, then
+   those that still fail at level 0.5. A cell for which no pair meets the bound at any of
+   these levels is marked ``misses_bound``. The coarse levels find a passing candidate
+   where the delay has its minimum inside the range, as with a wide gate that slows the
+   bench inverter driving it.
+2. Each pair that met the bound is tried at the level where its smaller top width reaches
+   Act.a.
 3. Where that least level fails, the walk bisects the level between the failing and the
    passing candidate until the step is under one grid step of the top width.
 4. Of every candidate that meets the bound, the least total width wins, then the least
@@ -75,8 +78,8 @@ Records
 Results
 -------
 
-Both records come from runs of ``python3 -m bbs size`` on this machine while this part was
-built, bbs_inv_1 with six workers and bbs_csc0_1 with eight.
+Both records come from runs of ``python3 -m bbs size`` on this machine, on the tree of the
+commit that holds them, each with six workers on six of the eight cores.
 
 .. list-table:: Swept cells
    :header-rows: 1
@@ -95,14 +98,14 @@ built, bbs_inv_1 with six workers and bbs_csc0_1 with eight.
      - 30.4 of 30.8
      - 46.2 of 46.3
      - 10
-     - 49 s
+     - 44 s
    * - bbs_csc0_1
      - 1.5, 1.0
      - NMOS 0.36 and 0.54, PMOS 0.54 and 0.81
      - 108.8 of 108.9
      - 168.1 of 169.8
-     - 72
-     - 109 s
+     - 82
+     - 153 s
 
 bbs_inv_1 came out 5 to 6% wider than sg13g2_inv_1, whose widths missed the bound by 1%
 (page "Delay bounds"). bbs_csc0_1 came out with 38% less total
@@ -156,9 +159,10 @@ Checks
        candidates are left out
    * - tests/test_walk.py
      - On a delay model with a known optimum the walk finds it, to within the bisection's
-       step, in both orders of the pairs. The limit is reported with the smallest passing
-       candidate, a widest candidate that misses gives ``misses_bound``, and widths are
-       clamped and snapped
+       step, in both orders of the pairs. On a model whose delay has its minimum inside
+       the range it finds a passing candidate. The limit is reported with the smallest
+       passing candidate, a cell with no passing pair gives ``misses_bound`` with its
+       fastest candidate, and widths are clamped and snapped
    * - tests/test_crosscheck.py
      - A width one grid step off passes and two steps off fail, a folded device's fingers
        are summed, a device that the record lacks fails, a delay just past 2 ps and just
@@ -170,9 +174,8 @@ Checks
 Known limits
 ------------
 
-The walk tries one finger only. A cell whose widest one-finger candidate misses its bound
-is recorded as ``misses_bound``, and folded arrangements in order of site count are not
-walked yet. The walk also rejects one finger on its widest candidate alone, which the
-second review's first case shows can be wrong where the delay has a minimum inside the
-range. tests/test_walk.py holds that case as an expected failure. The NMOS to PMOS split is
-not searched. All three stand in signoff/pending.
+The walk tries one finger only. A cell that no one-finger candidate lets meet its bound is
+recorded as ``misses_bound``, and folded arrangements in order of site count are not walked
+yet. The NMOS to PMOS split is that of the rows and is not searched, so the coarse search
+that the second review's first case asks for covers r, s and the level but not the split.
+Both stand in signoff/pending.

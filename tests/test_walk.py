@@ -63,11 +63,13 @@ def test_limit_is_reported():
     assert sweep.meets(chosen, BOUND)
 
 
-def test_widest_missing_the_bound_gives_the_fastest():
+def test_no_pair_meeting_the_bound_gives_the_fastest():
     def slow(candidates):
-        return [{"tt": 2.0 + 1 / c.total, "ss": 3.0} for c in candidates]
-    chosen, status, count, _ = sweep.walk(STAGES, PLAN, BOUND, slow)
-    assert status == "misses_bound" and count == 1
+        return [{"tt": 2.0 + 1 / c.total, "ss": 3.0 + 1 / c.total} for c in candidates]
+    chosen, status, count, seen = sweep.walk(STAGES, PLAN, BOUND, slow)
+    assert status == "misses_bound"
+    assert count == len(PAIRS) * len(sweep.COARSE)
+    assert chosen.total == max(c.total for c in seen)
 
 
 def test_widths_are_clamped_and_snapped():
@@ -76,8 +78,6 @@ def test_widths_are_clamped_and_snapped():
     assert sweep.widths(STAGES, 2.0, 1.0, {"nmos": Decimal(500), "pmos": Decimal(700)}, PLAN) is None
 
 
-@pytest.mark.xfail(strict=True, reason="review2:walk_interior_minimum, the walk rejects a site "
-                                       "count on its widest candidate")
 def test_interior_minimum():
     """Delay with a minimum inside the range: the widest candidate misses the bound
     while a narrower one meets it."""
@@ -90,3 +90,4 @@ def test_interior_minimum():
         return results
     chosen, status, _, _ = sweep.walk(STAGES, PLAN, BOUND, interior)
     assert status == "meets_bound"
+    assert sweep.meets(chosen, BOUND) and chosen.total < 3000
