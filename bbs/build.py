@@ -246,6 +246,6 @@ def build_variants(path, template, out):
     base, found = variants(path)
     shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
     source = f"cells/{base}.yaml, sizing/{base}.yaml and {shown}"
-    for cell, sizing in found:
-        write(cell, sizing, draw_sized(cell, sizing, template), template, out, source)
+    for cell, record in found:
+        write(cell, record, draw_sized(cell, record, template), template, out, source)
     write_site(template, out)

@@ -8,7 +8,7 @@ import subprocess
 import tomllib
 from dataclasses import dataclass
 
-from bbs import build, kit, logic, template
+from bbs import build, kit, logic
 from bbs.template import ROOT
 
 CORNERS = ROOT / "signoff" / "corners.toml"
@@ -518,7 +518,7 @@ def library(corner, cells, plan):
              f"  slew_upper_threshold_pct_rise : {SLEW_HIGH};",
              f"  slew_upper_threshold_pct_fall : {SLEW_HIGH};",
              "  slew_derate_from_library : 1;",
-             f"  nom_process : 1;",
+             "  nom_process : 1;",
              f"  nom_temperature : {number(corner.temp)};",
              f"  nom_voltage : {number(corner.vdd)};",
              f"  operating_conditions ({corner.name}) {{",

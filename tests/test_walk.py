@@ -3,8 +3,6 @@
 import itertools
 from decimal import Decimal
 
-import pytest
-
 from bbs import build, logic, rules, sweep, template
 
 PLAN = template.load(table=rules.load())
