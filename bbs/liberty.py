@@ -405,8 +405,27 @@ def tables(cell, corner, points, states, found):
                                                 for current, level in zip(currents[1:], levels) if level)
         leakage.append({"when": "&".join(pin if level else f"!{pin}" for pin, level in zip(names, levels)),
                         "value": power * 1e12 + 0.0})
+    limits = {output: max_capacitance([entry for entry in timing.values() if entry["output"] == output])
+              for output in {entry["output"] for entry in timing.values()}}
     return {"cell": cell["name"], "corner": corner.name, "timing": timing, "quiet": quiet,
+            "max_capacitance": limits,
             "capacitance": capacitance, "leakage": leakage}
+
+
+def max_capacitance(entries):
+    """The greatest load at which every output transition of these arcs stays within
+    the slowest input slew of the index, from the worst of each load's column and
+    straight between columns."""
+    worst = [max(entry[f"slew_{edge}"][i][j] for entry in entries for edge in ("rise", "fall")
+                 for i in range(len(SLEWS))) for j in range(len(LOADS))]
+    if worst[0] > SLEWS[-1]:
+        raise CharacterisationError(f"the output transition is {worst[0]:.3f} ns at the least "
+                                    f"load, past the index's {SLEWS[-1]} ns")
+    for j in range(1, len(LOADS)):
+        if worst[j] > SLEWS[-1]:
+            share = (SLEWS[-1] - worst[j - 1]) / (worst[j] - worst[j - 1])
+            return LOADS[j - 1] + share * (LOADS[j] - LOADS[j - 1])
+    return LOADS[-1]
 
 
 def area(cell, plan):
@@ -458,7 +477,7 @@ def cell_text(cell, result, plan):
         else:
             expression = cell["function"][pin]
             lines += [f"      function : \"{liberty_function(expression, inputs_of(cell))}\";",
-                      f"      max_capacitance : {LOADS[-1]};"]
+                      f"      max_capacitance : {number(result['max_capacitance'][pin])};"]
             for entry in result["timing"].values():
                 if entry["output"] != pin:
                     continue

@@ -73,6 +73,11 @@ each table holds the slowest state that the arc allows. The arc's timing sense f
 the states: an arc whose output always moves against its input is negative unate, and one
 that moves both ways, as in an exclusive OR, is non-unate.
 
+Each output's max_capacitance is the greatest load at which its worst transition, over
+every arc and input slew, stays within the index's slowest input slew of 2.507 ns, taken
+straight between the loads of the index. The swept bbs_csc0_1 reaches that at 0.177 pF at
+tt and 0.113 pF at ss, and bbs_inv_1 stays within it up to the index's 300 fF.
+
 An input edge that moves no output still draws energy. We simulate each such edge at each
 slew with the least load under every state of the other inputs that holds the outputs
 still, and write it as internal power of the input pin, with the state as its ``when``.
@@ -164,7 +169,8 @@ Checks
      - The arcs and quiet edges of bbs_inv_1 and bbs_csc0_1, a missing point, an
        unreadable or incomplete measurement line, an ngspice error and an unsettled output
        fail with the cell, arc and corner named, the slowest state is picked with unequal
-       delays in both orders, and the energy arithmetic
+       delays in both orders, the energy arithmetic, and max_capacitance half way between
+       two loads with the arcs in both orders
    * - tests/test_hand.py
      - bbs_inv_1's tt delays against half the swing over the mean of its drain currents at
        two DC operating points, within 15% each and 10% in their ratio of rise to fall.

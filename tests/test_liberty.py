@@ -186,3 +186,23 @@ def test_committed_liberty_holds_the_drawn_cells():
         for name in liberty.characterised():
             assert f"  cell ({name}) {{" in text
         assert "cell (bbs_ha0_1)" not in text
+
+
+def slew_entry(columns):
+    """An arc whose rise and fall transitions are the same in every row."""
+    rows = [list(columns) for _ in liberty.SLEWS]
+    return {"slew_rise": rows, "slew_fall": rows}
+
+
+def test_max_capacitance_where_the_transition_reaches_the_index():
+    top = liberty.SLEWS[-1]
+    inside = slew_entry([0.1] * len(liberty.LOADS))
+    assert liberty.max_capacitance([inside]) == liberty.LOADS[-1]
+    # Half way from the fifth load to the sixth.
+    columns = [0.1, 0.2, 0.3, 0.5, top - 0.5, top + 0.5, top + 1]
+    assert liberty.max_capacitance([inside, slew_entry(columns)]) == \
+        pytest.approx((liberty.LOADS[4] + liberty.LOADS[5]) / 2)
+    assert liberty.max_capacitance([slew_entry(columns), inside]) == \
+        pytest.approx((liberty.LOADS[4] + liberty.LOADS[5]) / 2)
+    with pytest.raises(liberty.CharacterisationError, match="least load"):
+        liberty.max_capacitance([slew_entry([top + 0.01] * len(liberty.LOADS))])
