@@ -122,4 +122,5 @@ library:
 	$(TIMED) cells $(MAKE) --no-print-directory cells
 	$(TIMED) lib $(MAKE) --no-print-directory -j$(JOBS) lib
 	$(TIMED) models $(MAKE) --no-print-directory models
+	$(TIMED) bounds $(MAKE) --no-print-directory -j$(JOBS) bounds
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff

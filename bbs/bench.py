@@ -109,14 +109,52 @@ def number(value):
     return f"{value:.6g}"
 
 
+def transistors(path):
+    """Width in nm by (model, gate, drain and source) of a netlist's transistors,
+    with devices of one key summed, as the fingers of a folded device are."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise BenchError(f"no extracted netlist {liberty.shown(path)}") from None
+    found = {}
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6:
+            continue
+        model = words[5]
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        match = re.search(r"\bw=([\d.]+)u\b", line)
+        if match is None:
+            raise BenchError(f"{liberty.shown(path)}: cannot read the width of {line.strip()!r}")
+        drain, gate, source = (word.lower() for word in words[1:4])
+        key = (model, gate, frozenset((drain, source)))
+        found[key] = found.get(key, 0) + round(float(match.group(1)) * 1000)
+    return found
+
+
+def inverter_lines(inverter, ports, names, outputs):
+    """The bench inverter on each input, driven from drive_PIN, by pin, and the
+    LOAD_INVERTERS on each output. ports is the inverter's port order."""
+    if sorted(ports) != ["A", "VDD", "VSS", "Y"]:
+        raise BenchError(f"{inverter} has ports {ports}, we expect A, Y, VDD and VSS")
+
+    def line(label, a, y):
+        nets = {"A": a, "Y": y, "VDD": "VDD", "VSS": "VSS"}
+        return f"x{label} {' '.join(nets[port] for port in ports)} {inverter}"
+
+    drivers = {pin: line(f"drive_{pin}", f"drive_{pin}", pin) for pin in names}
+    loads = [line(f"load_{output}_{index}", output, f"load_{output}_{index}")
+             for output in outputs for index in range(LOAD_INVERTERS)]
+    return drivers, loads
+
+
 def deck(subject, corner, inverter, inverter_netlist, cases):
     """The bench of one subject at one corner. Every input has its bench inverter, and
     every output drives LOAD_INVERTERS of them."""
-    inverter_ports = subckt_ports(inverter_netlist, inverter)
-    if sorted(inverter_ports) != ["A", "VDD", "VSS", "Y"]:
-        raise BenchError(f"{inverter} has ports {inverter_ports}, we expect A, Y, VDD and VSS")
     names = [pin for pin, direction in subject.pins.items() if direction == "input"]
     outputs = [pin for pin, direction in subject.pins.items() if direction == "output"]
+    drivers, loads = inverter_lines(inverter, subckt_ports(inverter_netlist, inverter), names, outputs)
     vdd = corner.vdd
     includes = {str(path.resolve()) for path in subject.netlists} | {str(inverter_netlist.resolve())}
     lines = [f"* {subject.name} in the sizing bench at {corner.name}, written by bbs.bench",
@@ -126,17 +164,11 @@ def deck(subject, corner, inverter, inverter_netlist, cases):
               " ".join([".param"] + [f"begin_{p}=0 end_{p}=0" for p in names]),
               f"vvdd VDD 0 {number(vdd)}", "vvss VSS 0 0"]
 
-    def inverter_line(label, a, y):
-        nets = {"A": a, "Y": y, "VDD": "VDD", "VSS": "VSS"}
-        return f"x{label} {' '.join(nets[port] for port in inverter_ports)} {inverter}"
-
     for pin in names:
         lines.append(f"vdrive_{pin} drive_{pin} 0 PWL(0 {{begin_{pin}}} {number(EDGE_NS)}n "
                      f"{{begin_{pin}}} {number(EDGE_NS + RAMP_NS)}n {{end_{pin}}})")
-        lines.append(inverter_line(f"drive_{pin}", f"drive_{pin}", pin))
-    for output in outputs:
-        for index in range(LOAD_INVERTERS):
-            lines.append(inverter_line(f"load_{output}_{index}", output, f"load_{output}_{index}"))
+        lines.append(drivers[pin])
+    lines += loads
     if subject.instances:
         for index, (cell, connections) in enumerate(subject.instances):
             ports = subckt_ports(next(p for p in subject.netlists if p.stem == cell), cell)
@@ -390,9 +422,7 @@ def signoff_deck(name, inverter, ports_of):
         raise BenchError(f"{name} has no arc to time")
     names = [pin for pin, direction in cell["pins"].items() if direction == "input"]
     outputs = [pin for pin, direction in cell["pins"].items() if direction == "output"]
-    inverter_ports = ports_of(inverter)
-    if sorted(inverter_ports) != ["A", "VDD", "VSS", "Y"]:
-        raise BenchError(f"{inverter} has ports {inverter_ports}, we expect A, Y, VDD and VSS")
+    drivers, loads = inverter_lines(inverter, ports_of(inverter), names, outputs)
     slot = SETUP_NS + RAMP_NS + SETTLE_NS
 
     def level(high):
@@ -414,19 +444,13 @@ def signoff_deck(name, inverter, ports_of):
             points[pin].append((start + SETUP_NS, level(not before)))
             points[pin].append((start + SETUP_NS + RAMP_NS, level(not after)))
 
-    def inverter_line(label, a, y):
-        nets = {"A": a, "Y": y, "VDD": "VDD", "VSS": "VSS"}
-        return f"x{label} {' '.join(nets[port] for port in inverter_ports)} {inverter}"
-
     lines = [f"* Generated by bbs.bench: {name} in the sizing bench with {inverter}. Do not edit.",
              "vvdd VDD 0 {vdd}", "vvss VSS 0 0"]
     for pin in names:
         pwl = " ".join(f"{number(time)}n {value}" for time, value in points[pin])
         lines.append(f"vdrive_{pin} drive_{pin} 0 PWL({pwl})")
-        lines.append(inverter_line(f"drive_{pin}", f"drive_{pin}", pin))
-    for output in outputs:
-        for index in range(LOAD_INVERTERS):
-            lines.append(inverter_line(f"load_{output}_{index}", output, f"load_{output}_{index}"))
+        lines.append(drivers[pin])
+    lines += loads
     lines.append(f"xcell {' '.join(ports_of(name))} {name}")
     lines.append(f".tran {STEP_PS}p {number(len(cases) * slot)}n")
     labels = []

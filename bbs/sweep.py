@@ -299,7 +299,8 @@ def sweep(name, template, folder, workers=None):
         shutil.rmtree(final)
     record = evaluator.draw(chosen, final)
     check = subprocess.run(["signoff", "run", str(LOOP), "--only", "drc", "-D", f"candidate={final}",
-                            "-D", f"cell={name}", "--out", str(final / "signoff")], cwd=ROOT, capture_output=True, text=True)
+                            "-D", f"cell={name}", "--out", str(final / "signoff")],
+                           cwd=ROOT, capture_output=True, text=True)
     if check.returncode != 0 or "SIGNOFF PARTIAL" not in check.stdout:
         raise SweepError(f"{name}: the chosen candidate fails DRC:\n{check.stdout[-3000:]}")
     bench_inverter = bench_inverter_widths(inverter)
@@ -322,23 +323,16 @@ def sweep(name, template, folder, workers=None):
 
 
 def bench_inverter_widths(inverter):
-    """The widths of the bench inverter in µm: ours from its record, the kit's from
-    its netlist."""
+    """The NMOS and PMOS widths in µm of the bench inverter's extracted netlist: ours
+    from the library's extraction, the kit's from the bench's."""
     if inverter.startswith("sg13g2_"):
         path = ROOT / "build" / "bench" / "kit" / f"{inverter}.spice"
     else:
         path = liberty.EXTRACTED / f"{inverter}.spice"
     found = {}
-    try:
-        lines = path.read_text().splitlines()
-    except OSError:
-        raise SweepError(f"no extracted netlist {liberty.shown(path)} of the bench inverter") from None
-    for line in lines:
-        words = line.split()
-        for model, kind in (("sg13_lv_nmos", "nmos"), ("sg13_lv_pmos", "pmos")):
-            if model in words:
-                width = next(w for w in words if w.startswith("w="))[2:].rstrip("u")
-                found[kind] = found.get(kind, 0) + float(width)
+    for (model, _, _), width in bench.transistors(path).items():
+        kind = "nmos" if model == "sg13_lv_nmos" else "pmos"
+        found[kind] = found.get(kind, 0) + width
     if set(found) != {"nmos", "pmos"}:
         raise SweepError(f"{liberty.shown(path)} is no inverter")
-    return {kind: round(value, 3) for kind, value in found.items()}
+    return {kind: width / NM_PER_UM for kind, width in found.items()}

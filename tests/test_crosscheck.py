@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import crosscheck  # noqa: E402
-from bbs import build, rules, template  # noqa: E402
+from bbs import bench, build, rules, template  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "crosscheck"
 PLAN = template.load(table=rules.load())
@@ -20,7 +20,7 @@ def carry():
 
 def test_schematic_matches_its_own_record():
     cell, record = carry()
-    devices = crosscheck.netlist_devices(ROOT / "spice" / "bbs_csc0_1.spice")
+    devices = bench.transistors(ROOT / "spice" / "bbs_csc0_1.spice")
     assert crosscheck.check_widths(cell, record, devices, PLAN.grid) == []
 
 
@@ -36,7 +36,7 @@ def shifted(tmp_path, step_nm):
             break
     path = tmp_path / "shifted.spice"
     path.write_text("\n".join(lines) + "\n")
-    return crosscheck.netlist_devices(path)
+    return bench.transistors(path)
 
 
 def test_one_grid_step_off_passes_and_two_fail(tmp_path):
@@ -54,7 +54,7 @@ def test_folded_fingers_are_summed():
         if device["type"] == "nmos" and device["chain"] == 0:
             device["fingers"] = 2
             device["width"] = {0: 0.58, 1: 0.87}[device["position"]]
-    devices = crosscheck.netlist_devices(CASES / "folded.spice")
+    devices = bench.transistors(CASES / "folded.spice")
     failures = crosscheck.check_widths(cell, folded, devices, PLAN.grid)
     # Only the chain in the case file is drawn, and the others are reported missing.
     assert not any("Y_N00" in text or "Y_N01" in text for text in failures)
@@ -66,17 +66,17 @@ def test_device_that_the_record_lacks_fails(tmp_path):
     text = (ROOT / "spice" / "bbs_csc0_1.spice").read_text().replace(
         ".ends", "Xextra Y T0 VSS VSS sg13_lv_nmos w=0.150u l=0.130u\n.ends")
     (tmp_path / "extra.spice").write_text(text)
-    failures = crosscheck.check_widths(cell, record, crosscheck.netlist_devices(tmp_path / "extra.spice"),
+    failures = crosscheck.check_widths(cell, record, bench.transistors(tmp_path / "extra.spice"),
                                        PLAN.grid)
     assert any("does not describe" in failure for failure in failures)
 
 
 def test_missing_or_garbled_netlist_fails(tmp_path):
-    with pytest.raises(crosscheck.CrossCheckError, match="no extracted netlist"):
-        crosscheck.netlist_devices(tmp_path / "none.spice")
+    with pytest.raises(bench.BenchError, match="no extracted netlist"):
+        bench.transistors(tmp_path / "none.spice")
     (tmp_path / "garbled.spice").write_text("X0 Y A VSS VSS sg13_lv_nmos l=0.13u\n")
-    with pytest.raises(crosscheck.CrossCheckError, match="cannot read the width"):
-        crosscheck.netlist_devices(tmp_path / "garbled.spice")
+    with pytest.raises(bench.BenchError, match="cannot read the width"):
+        bench.transistors(tmp_path / "garbled.spice")
 
 
 @pytest.mark.parametrize("recorded, inside, outside", [

@@ -10,40 +10,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bbs import bench, build, liberty, template, views  # noqa: E402
+from bbs import bench, build, liberty, sweep, template, views  # noqa: E402
 from bbs.template import ROOT  # noqa: E402
 
 PENDING = ROOT / "signoff" / "pending"
 DELAY_SHARE = 0.05
 DELAY_FLOOR_PS = 2.0
-
-
-class CrossCheckError(RuntimeError):
-    pass
-
-
-def netlist_devices(path):
-    """Width in nm by (model, gate, drain and source) of a netlist's transistors,
-    with devices of one key summed, as the fingers of a folded device are."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError:
-        raise CrossCheckError(f"no extracted netlist {liberty.shown(path)}") from None
-    found = {}
-    for line in lines:
-        words = line.split()
-        if not words or not words[0].upper().startswith("X") or len(words) < 6:
-            continue
-        model = words[5]
-        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            continue
-        match = re.search(r"\bw=([\d.]+)u\b", line)
-        if match is None:
-            raise CrossCheckError(f"{liberty.shown(path)}: cannot read the width of {line.strip()!r}")
-        drain, gate, source = (word.lower() for word in words[1:4])
-        key = (model, gate, frozenset((drain, source)))
-        found[key] = found.get(key, 0) + round(float(match.group(1)) * 1000)
-    return found
 
 
 def expected_devices(cell, record):
@@ -98,17 +70,13 @@ def check_cell(name, plan, kit_folder, work):
     record = build.sizing_record(name)
     if record.get("swept") is not True:
         return ["the record is a starting point, not swept, so it holds no delays to compare"]
-    failures = check_widths(cell, record, netlist_devices(liberty.EXTRACTED / f"{name}.spice"), plan.grid)
+    failures = check_widths(cell, record, bench.transistors(liberty.EXTRACTED / f"{name}.spice"), plan.grid)
 
     inverter = record["bench_inverter"]
-    folder = kit_folder if inverter["name"].startswith("sg13g2_") else liberty.EXTRACTED
-    now = netlist_devices(folder / f"{inverter['name']}.spice")
-    widths = {}
-    for (model, _, _), width in now.items():
-        widths[model] = widths.get(model, 0) + width
-    for kind, model in (("nmos", "sg13_lv_nmos"), ("pmos", "sg13_lv_pmos")):
-        if abs(widths.get(model, 0) - round(inverter[kind] * 1000)) > plan.grid:
-            failures.append(f"the bench inverter {inverter['name']} has {kind} {widths.get(model, 0)} nm, "
+    now = sweep.bench_inverter_widths(inverter["name"])
+    for kind in ("nmos", "pmos"):
+        if abs(round(now[kind] * 1000) - round(inverter[kind] * 1000)) > plan.grid:
+            failures.append(f"the bench inverter {inverter['name']} has {kind} {now[kind]} um, "
                             f"the record {inverter[kind]} um")
 
     for corner in liberty.corners():
@@ -131,7 +99,7 @@ def main(argv=None):
         for name in names:
             try:
                 failures = check_cell(name, plan, ROOT / "build" / "bench" / "kit", Path(work))
-            except (CrossCheckError, bench.BenchError, liberty.CharacterisationError,
+            except (bench.BenchError, sweep.SweepError, liberty.CharacterisationError,
                     FileNotFoundError) as error:
                 failures = [str(error)]
             except KeyError as error:

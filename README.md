@@ -22,7 +22,7 @@ On a fresh machine, two commands do all the set-up that they need.
 
 | Command | What it does |
 |---|---|
-| `make library` | installs the package, draws and characterises every cell with its views under build/ and runs `signoff run signoff/bbs.toml` |
+| `make library` | installs the package, draws and characterises every cell with its views under build/, writes the bounds and runs `signoff run signoff/bbs.toml` |
 | `make test` | installs, draws and characterises every cell, times the kit's references and our cells in the sizing bench, runs the unit tests, the Figure 3 bench, the whole sign-off with its planted faults, the cross-check and the width cases, and prints signoff/pending |
 
 Other targets are `make cells` (draw under build/), `make lib -j` (extract and
