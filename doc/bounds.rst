@@ -121,9 +121,9 @@ both in one finger.
      - Meets it
 
 With sg13g2_inv_1's own widths, 0.74 and 1.12 µm, bbs_inv_1 gave 31.1 ps at tt and 47.3 ps
-at ss in the same bench and missed the bound by 1%. The two extractions then held the same
-devices with the same diffusion areas. Ours had 0.62 fF of wiring capacitance on A against
-the kit's 0.36 fF, which slows the edge that the bench inverter gives it, and about the
+at ss in the same bench and missed the bound by 1%, in ``make bounds`` on the tree of
+commit b24a6c1. The two extractions of that run held the same devices with the same
+diffusion areas. Ours had 0.62 fF of wiring capacitance on A against the kit's 0.36 fF, which slows the edge that the bench inverter gives it, and about the
 same on Y. The sweep widened it to meet the bound.
 
 bbs_csc0_1 inverts in one stage where sg13g2_a21o_1 takes two, which the adder absorbs, as

@@ -75,8 +75,9 @@ that moves both ways, as in an exclusive OR, is non-unate.
 
 Each output's max_capacitance is the greatest load at which its worst transition, over
 every arc and input slew, stays within the index's slowest input slew of 2.507 ns, taken
-straight between the loads of the index. The swept bbs_csc0_1 reaches that at 0.177 pF at
-tt and 0.113 pF at ss, and bbs_inv_1 stays within it up to the index's 300 fF.
+straight between the loads of the index. In lib/ at commit 14a2693, written by ``make lib``
+on that tree, the swept bbs_csc0_1 reaches it at 0.177 pF at tt and 0.113 pF at ss, and
+bbs_inv_1 stays within it up to the index's 300 fF.
 
 An input edge that moves no output still draws energy. We simulate each such edge at each
 slew with the least load under every state of the other inputs that holds the outputs
