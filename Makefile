@@ -1,31 +1,40 @@
-PYTHON ?= python3
+# The package and its dependencies live in a virtual environment of this checkout, so
+# that two clones on one machine each run their own code.
+BASE_PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 BBS = $(PYTHON) -m bbs
 TIMED = sh tools/timed
 VIEWS = spice lef verilog
 
-.PHONY: install cells lib models bounds size crosscheck views signoff widths figure3 pending unit test library template
+.PHONY: install installed cells lib models bounds size crosscheck views signoff widths figure3 pending unit test library template
 
 JOBS ?= $(shell nproc)
-CORNERS = $(shell $(BBS) corners)
-CHARACTERISED = $(shell $(BBS) characterised)
+
+# The lists below come from the package, which a clean clone has only after `make install`.
+ifneq ($(wildcard $(PYTHON)),)
+CORNERS := $(shell $(BBS) corners)
+CHARACTERISED := $(shell $(BBS) characterised)
+endif
 PARTS = $(foreach corner,$(CORNERS),$(foreach cell,$(CHARACTERISED),build/lib/$(corner)/$(cell).json))
 
-# Debian's own Python refuses plain pip installs, so fall back to its override there.
-PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
-
 install:
-	$(PIP) -e '.[test]' || $(PIP) --break-system-packages -e '.[test]'
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
-template:
+installed:
+	@test -x $(PYTHON) || { echo "make: the package is not installed here, run 'make install' first"; exit 1; }
+
+template: installed
 	$(BBS) template
 
-cells:
+cells: installed
 	rm -rf $(addprefix build/,gds $(VIEWS))
 	$(BBS) cells --out build
 
 # Each cell at each corner is one ngspice run on the netlist of `signoff extract`,
 # and `make lib -j` runs them side by side.
-lib:
+lib: installed
 	rm -rf build/lib build/extracted
 	signoff extract signoff/bbs.toml $(CHARACTERISED)
 	$(MAKE) --no-print-directory $(foreach corner,$(CORNERS),build/lib/bbs_$(corner).lib)
@@ -39,7 +48,7 @@ build/lib/bbs_$(1).lib: $(filter build/lib/$(1)/%,$(PARTS))
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rule,$(corner))))
 
-models:
+models: installed
 	$(BBS) models build/lib/bbs_tt.lib --out build
 
 # The sizing bench on each function's kit reference and on our drawn cells. It needs the
@@ -47,7 +56,7 @@ models:
 SUBJECTS = $(shell $(BBS) subjects)
 RUNS = $(foreach corner,$(CORNERS),$(foreach subject,$(SUBJECTS),build/bench/$(corner)/$(subst :,-,$(subject)).json))
 
-bounds:
+bounds: installed
 	rm -rf build/bench
 	signoff extract signoff/bbs.toml $(shell $(BBS) kit-cells) --to build/bench/kit
 	$(MAKE) --no-print-directory $(RUNS)
@@ -56,7 +65,7 @@ bounds:
 
 # A sweep writes sizing/$(CELL).yaml. It needs `make lib bounds` first, for the bench
 # inverter and the kit's netlists.
-size:
+size: installed
 	$(BBS) size $(CELL) --workers $(JOBS)
 
 build/bench/%.json:
@@ -80,12 +89,12 @@ signoff:
 	signoff run signoff/bbs.toml
 
 # Every swept record against the cell as drawn and extracted now.
-crosscheck:
+crosscheck: installed
 	$(PYTHON) tools/crosscheck.py
 
 # bbs_inv_1 and bbs_csc0_1 at the edges of their rows, and bbs_csc0_1 folded, drawn by
 # the library's code and never committed. They need the tap from `make cells`.
-widths:
+widths: installed
 	rm -rf build/widths
 	$(BBS) variants tests/cases/widths.yaml --out build/widths
 	$(BBS) variants tests/cases/chains.yaml --out build/widths
@@ -101,7 +110,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-unit:
+unit: installed
 	$(PYTHON) -m pytest -q tests
 
 test:

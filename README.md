@@ -18,7 +18,12 @@ of the plan stands in signoff/pending until it is built.
 
 ## Set-up and use
 
-On a fresh machine, two commands do all the set-up that they need.
+On a fresh machine, two commands do all the set-up that they need. Both start with
+`make install`, which creates a virtual environment in .venv inside the checkout and
+installs the package there with its dependencies, so that two clones on one machine each
+run their own code and the machine's Python is left as it is. Every target, tools/ script
+and test runs from that environment, and a target that needs the package before it is
+installed says so and stops. `.venv/bin/python -m bbs` runs the tool by hand.
 
 | Command | What it does |
 |---|---|
@@ -34,15 +39,15 @@ Verilog, Liberty and bounds into spice/, lef/, verilog/, lib/ and bench/), `make
 tb/figure3_tb.v under Icarus Verilog), `make widths` (draw bbs_inv_1 and bbs_csc0_1 at the
 edges of their rows, and bbs_csc0_1 folded, under build/widths and run drc, lvs, pex, lef and
 logic on them with signoff/widths.toml) and `make template` (print the template's derived
-limits). `python3 -m bbs start NAME` writes a cell's starting sizing record, with the
+limits). `.venv/bin/python -m bbs start NAME` writes a cell's starting sizing record, with the
 placement that its search finds. `make size CELL=NAME` sweeps a cell against its bound and
 writes its record, and `make crosscheck` compares every swept record with the cell as
 drawn now, as the page "The sizing loop" describes.
 
 ## Tools
 
-The project needs the kit ihp-sg13g2 under `$PDK_ROOT`, Python 3.11 or newer, Icarus
-Verilog, and `signoff`,
+The project needs the kit ihp-sg13g2 under `$PDK_ROOT`, Python 3.11 or newer with its venv
+module, Icarus Verilog, and `signoff`,
 the sign-off command on this machine's path, with the KLayout, Magic, Netgen and ngspice that
 it calls. Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, and nothing
 else is. While items remain in signoff/pending, the best verdict is SIGNOFF OPEN.
