@@ -15,6 +15,8 @@ def main(argv=None):
     cells.add_argument("--out", default="build")
     start = commands.add_parser("start", help="write a cell's starting sizing record")
     start.add_argument("name")
+    place = commands.add_parser("place", help="search a swept record's placement and wiring again")
+    place.add_argument("name")
     variants = commands.add_parser("variants", help="draw a library cell at other widths")
     variants.add_argument("list", help="YAML list of variants, as tests/cases/widths.yaml")
     variants.add_argument("--out", default="build/widths")
@@ -58,6 +60,8 @@ def main(argv=None):
                 print(f"{key:28} {value}")
         elif args.command == "start":
             (build.SIZING / f"{args.name}.yaml").write_text(build.starting_record(args.name, plan))
+        elif args.command == "place":
+            (build.SIZING / f"{args.name}.yaml").write_text(build.placed_record(args.name, plan))
         elif args.command == "models":
             liberty.write_models(Path(args.liberty), Path(args.out), args.liberty)
         elif args.command == "bench":

@@ -3,16 +3,15 @@ import re
 
 import yaml
 
-from bbs import layout, logic, placement, rules, sizing, views
+from bbs import layout, logic, placement, rules, sizing, views, wiring
 from bbs.template import NM_PER_UM, ROOT
 
 CELLS = ROOT / "cells"
 SIZING = ROOT / "sizing"
 
-# Search limits of the placement, by count.
-ALIGNMENTS = 20
-ROUNDS = 20
-TRIES = 20000
+# Search limits of the drawer, by count: placements routed, gate pitches by which the
+# rows may shift, empty columns added, orders of the nets and rounds of negotiation.
+LIMITS = {"placements": 40, "shifts": 2, "empty": 2, "orders": 2, "rounds": 40}
 
 
 def description(name):
@@ -37,6 +36,10 @@ def widths(sizing):
     return views.widths(sizing)
 
 
+def ports(cell):
+    return set(cell["pins"]) | set(placement.RAILS.values())
+
+
 def draw(name, template):
     cell = description(name)
     if cell.get("kind") == "tap":
@@ -47,105 +50,80 @@ def draw(name, template):
     return cell, sizing, draw_sized(cell, sizing, template)
 
 
-def inverter_only(stages):
-    return len(stages) == 1 and all(len(stage.chains(kind)) == 1 and len(stage.chains(kind)[0]) == 1
-                                    for stage in stages for kind in placement.KINDS)
-
-
 def draw_sized(cell, sizing, template):
+    """The drawing of a cell at a record's widths: the record's own placement and
+    wiring where it has them, else the drawer's search. A variant searches."""
     name = cell["name"]
     if cell.get("style", "branch") != "branch":
         raise ValueError(f"{name}: style {cell['style']!r} is not drawn yet, only branch")
     stages = logic.stages(cell)
     logic.check(cell, stages)
-    width = widths(sizing)
-    folds = views.fingers(cell, sizing)
-    drawing = layout.Drawing(name, template, sizing["sites"])
-    if inverter_only(stages):
-        stage = stages[0].output
-        if set(width) != {(stage, "nmos", 0, 0), (stage, "pmos", 0, 0)} or set(folds.values()) != {1}:
-            raise ValueError(f"{name}: the inverter takes one NMOS and one PMOS of one finger, "
-                             f"its record has {sorted(width)}")
-        layout.inverter(drawing, width[(stage, "nmos", 0, 0)], width[(stage, "pmos", 0, 0)])
-        return drawing
-    finger = {key: value // folds[key[:3]] for key, value in width.items()}
-    ports = set(cell["pins"]) | {"VDD", "VSS"}
+    devices = placement.transistors(views.devices(cell, sizing))
     try:
-        plan = recorded_plan(sizing, stages, folds) or plan_of(
-            stages, folds, drawable(cell, template, finger))
-    except placement.PlacementError as error:
+        if sizing.get("placement") and sizing.get("wiring") and not sizing.get("variant"):
+            drawing = layout.recorded(name, template, devices, ports(cell), sizing["placement"],
+                                      sizing["wiring"], LIMITS)
+        else:
+            drawing = layout.search(name, template, devices, ports(cell), LIMITS)
+    except (placement.PlacementError, wiring.WiringError) as error:
         raise ValueError(f"{name}: {error}") from None
-    if drawing.sites is None:
-        drawing.sites = layout.sites_needed(template, plan, finger)
-    layout.branch(drawing, plan, finger, ports)
+    if sizing.get("sites") and drawing.sites != sizing["sites"]:
+        raise ValueError(f"{name}: the drawing needs {drawing.sites} sites, its record says "
+                         f"{sizing['sites']}")
     return drawing
 
 
-def recorded_plan(sizing, stages, folds):
-    """The plan of the record's placement, wired again, or None where the record has
-    no placement. A variant whose fingers differ from its base searches again."""
-    rows = sizing.get("placement")
-    if rows is None:
-        return None
-    fingers = {key: count for key, count in folds.items() if count > 1}
-    try:
-        plan = placement.decode(rows, stages, fingers)
-    except placement.PlacementError:
-        if sizing.get("variant"):
-            return None
-        raise
-    if placement.wire(plan, ROUNDS) is None:
-        raise placement.PlacementError("the recorded placement no longer wires in the band")
-    return plan
+def layout_lines(drawing):
+    """The record's lines of a drawing's placement, wiring and search."""
+    choice = drawing.choice
+    lines = ["placement:"] + [f"  {kind}: \"{choice['placement'][kind]}\"" for kind in placement.KINDS]
+    lines.append("wiring:")
+    lines += [f"  {net}: \"{keys}\"" for net, keys in sorted(choice["wiring"].items())]
+    searched = choice.get("searched")
+    if searched:
+        lines.append("searched: {" + ", ".join(f"{k}: {v}" for k, v in searched.items()) + "}")
+    return lines
 
 
-def plan_of(stages, folds, accept=None):
-    return placement.place(stages, {key: count for key, count in folds.items() if count > 1},
-                           ALIGNMENTS, ROUNDS, TRIES, accept)
-
-
-def drawable(cell, template, finger):
-    """Whether a wired plan draws at these finger widths, its pins included."""
-    ports = set(cell["pins"]) | {"VDD", "VSS"}
-
-    def accept(plan):
-        drawing = layout.Drawing(cell["name"], template, layout.sites_needed(template, plan, finger))
-        try:
-            layout.branch(drawing, plan, finger, ports)
-        except ValueError:
-            return False
-        return True
-    return accept
-
-
-def starting_record(name, template, rows=None):
-    """The text of sizing/NAME.yaml for a cell's starting sizing, with its placement
-    searched for, or taken from rows and wired again."""
+def starting_record(name, template):
+    """The text of sizing/NAME.yaml for a cell's starting sizing, with the placement
+    and wiring that the drawer's search finds."""
     cell = description(name)
     stages = logic.stages(cell)
     logic.check(cell, stages)
     devices = sizing.start(cell, template)
-    record = {"cell": name, "swept": False, "start": cell["start"], "sites": 0, "devices": devices}
-    folds = views.fingers(cell, record)
-    finger = {key: value // folds[key[:3]] for key, value in widths(record).items()}
-    if inverter_only(stages):
-        raise ValueError(f"{name}: an inverter keeps its own record")
-    record["placement"] = rows
-    plan = recorded_plan(record, stages, folds) or plan_of(stages, folds,
-                                                           drawable(cell, template, finger))
-    record["sites"] = layout.sites_needed(template, plan, finger)
-    rows = placement.encode(plan)
-    lines = [f"# Generated by `python3 -m bbs start {name}` from cells/{name}.yaml. "
+    record = {"cell": name, "swept": False, "start": cell["start"], "sites": None,
+              "devices": devices, "variant": True}
+    drawing = draw_sized(cell, record, template)
+    lines = [f"# Generated by `bbs start {name}` from cells/{name}.yaml. "
              f"A starting point, not swept.",
              f"cell: {name}", "swept: false",
              f"start: {{ratio: {cell['start']['ratio']}, nmos: {cell['start']['nmos']}, "
              f"pmos: {cell['start']['pmos']}}}",
-             f"sites: {record['sites']}", "devices:"]
+             f"sites: {drawing.sites}", "devices:"]
     for device in devices:
         fields = ", ".join(f"{key}: {value}" for key, value in device.items())
         lines.append(f"  - {{{fields}}}")
-    lines += ["placement:", f"  nmos: \"{rows['nmos']}\"", f"  pmos: \"{rows['pmos']}\""]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + layout_lines(drawing)) + "\n"
+
+
+def placed_record(name, template):
+    """The text of a swept record with the placement and wiring that the drawer's
+    search finds at its widths, its figures kept."""
+    path = SIZING / f"{name}.yaml"
+    record = sizing_record(name)
+    cell = description(name)
+    drawing = draw_sized(cell, dict(record, sites=None, variant=True), template)
+    kept = []
+    for line in path.read_text().splitlines():
+        if line.startswith(("placement:", "wiring:", "searched:")):
+            break
+        if line.startswith("sites:"):
+            line = f"sites: {drawing.sites}"
+        kept.append(line)
+    kept[0] = kept[0].split(" Placement and wiring from")[0] + \
+        f" Placement and wiring from `bbs place {name}`."
+    return "\n".join(kept + layout_lines(drawing)) + "\n"
 
 
 def variant(name, base, device_widths):
@@ -174,9 +152,8 @@ def variant(name, base, device_widths):
         if not rules.number(width):
             raise ValueError(f"{name}: width {width!r} of {device} is not a number")
         devices[device]["width"] = width
-    if not inverter_only(logic.stages(cell)):
-        sizing["sites"] = None
-        sizing["variant"] = True
+    sizing["sites"] = None
+    sizing["variant"] = True
     return cell, sizing
 
 
@@ -243,9 +220,22 @@ def build_all(template, out, selected=None):
 
 
 def build_variants(path, template, out):
+    """Draw every variant of a list. A variant that the list names under misses may
+    fail to draw, which is printed, and one that draws while listed is refused, so
+    that the list stays true."""
     base, found = variants(path)
+    misses = yaml.safe_load(path.read_text()).get("misses") or {}
     shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
     source = f"cells/{base}.yaml, sizing/{base}.yaml and {shown}"
     for cell, record in found:
-        write(cell, record, draw_sized(cell, record, template), template, out, source)
+        try:
+            drawing = draw_sized(cell, record, template)
+        except ValueError as error:
+            if cell["name"] not in misses:
+                raise
+            print(f"bbs: listed miss {cell['name']}: {error}")
+            continue
+        if cell["name"] in misses:
+            raise ValueError(f"{cell['name']} draws, but {shown} lists it as a miss")
+        write(cell, record, drawing, template, out, source)
     write_site(template, out)

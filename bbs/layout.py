@@ -3,7 +3,7 @@ from typing import NamedTuple
 
 import gdstk
 
-from bbs import placement
+from bbs import placement, wiring
 from bbs.template import GDS_PRECISION, GDS_TIMESTAMP, GDS_UNIT
 
 
@@ -90,11 +90,11 @@ def contacts(drawing, centre, low, high, vertical=True):
     return placed
 
 
-def diffusion(drawing, kind, width):
-    """Bottom and top of a device's diffusion, held to its rail's edge of the row."""
-    t = drawing.template
+def check_width(name, template, kind, width):
+    """Refuse a finger width off the grid, under Act.a or over its row's maximum."""
+    t = template
     least, most = t.rules["Act.a"], t.nmos_max if kind == "nmos" else t.pmos_max
-    said = f"{drawing.name}: {kind} width {t.micron(width)[0]} um is"
+    said = f"{name}: {kind} width {t.micron(width)[0]} um is"
     if width % t.grid:
         raise ValueError(f"{said} off the {t.micron(t.grid)[0]} um grid")
     if width < least:
@@ -102,122 +102,380 @@ def diffusion(drawing, kind, width):
     if width > most:
         raise ValueError(f"{said} over the {kind} row's one-finger maximum of "
                          f"{t.micron(most)[0]} um")
+
+
+def span(template, kind, extent):
+    """Bottom and top of diffusion of this extent, held to its rail's edge of the row."""
     if kind == "nmos":
-        return t.nmos_bottom, t.nmos_bottom + width
-    return t.pmos_top - width, t.pmos_top
+        return template.nmos_bottom, template.nmos_bottom + extent
+    return template.pmos_top - extent, template.pmos_top
 
 
-def row(template, kind):
-    if kind == "nmos":
-        return template.nmos_bottom, template.nmos_top
-    return template.pmos_bottom, template.pmos_top
+class Cell:
+    """The fixed shapes of a placed plan: diffusion, contacts with their Metal1, gate
+    poly, and the terminals by which the wiring grid reaches them."""
 
+    def __init__(self, name, template, plan, devices, ports):
+        self.name, self.template, self.plan = name, template, plan
+        self.devices = {d.name: d for d in devices}
+        self.ports = set(ports)
+        for device in devices:
+            check_width(name, template, device.kind, device.width)
+        self.extent = {kind: {} for kind in placement.KINDS}
+        for kind in placement.KINDS:
+            for slot, token in enumerate(plan.row(kind)):
+                if isinstance(token, placement.Contact):
+                    self.extent[kind][slot] = self._extent(kind, slot)
+        self.x = self._positions()
+        r = template.rules
+        self.margin = max(r["Cnt.a"] // 2 + r["Cnt.c"] + template.side_active,
+                          r["M1.a"] // 2 + template.side_metal)
+        right = self.x[-1] + self.margin
+        self.sites = -(-right // template.site_width)
+        self.width = self.sites * template.site_width
+        self.diffusion, self.shapes, self.terminals = [], {}, []
+        self._diffusion()
+        self._contacts()
+        self._gates()
 
-class Span(NamedTuple):
-    low: int
-    high: int
-    widened: tuple = None
+    def width_of(self, kind, slot):
+        token = self.plan.row(kind)[slot] if 0 <= slot < self.plan.slots else None
+        return self.devices[token.device].width if isinstance(token, placement.Gate) else None
 
+    def _window(self, kind, extent, net):
+        """Where contacts may sit on a column of this extent. A column off the rail keeps
+        its Metal1 M1.b from the rail."""
+        t = self.template
+        r = t.rules
+        low, high = span(t, kind, extent)
+        low, high = low + r["Cnt.c"], high - r["Cnt.c"]
+        if net != placement.RAILS[kind]:
+            keep = t.rail_half + r["M1.b"] + r["M1.c1"]
+            low, high = (max(low, keep), high) if kind == "nmos" else (low, min(high, t.height - keep))
+        return low, high
 
-def contact_span(drawing, kind, device, low, high):
-    """Where a column of contacts sits on a device's diffusion, given the window that
-    the column's Metal1 allows. Where the diffusion is too narrow for a contact, one
-    contact sits in the window and the diffusion widens under it, inside the row."""
-    t = drawing.template
-    r = t.rules
-    enclosure, size = r["Cnt.c"], r["Cnt.a"]
-    bottom, top = row(t, kind)
-    low, high = max(low, bottom + enclosure), min(high, top - enclosure)
-    on_device = Span(max(low, device[0] + enclosure), min(high, device[1] - enclosure))
-    if on_device.high - on_device.low >= size:
-        return on_device
-    if high - low < size:
-        raise ValueError(f"{drawing.name}: no room for a {kind} contact in {low}..{high}")
+    def _extent(self, kind, slot):
+        """Height of a contact column's diffusion: its widest neighbour, or more where
+        that leaves no room for a contact."""
+        t = self.template
+        r = t.rules
+        net = self.plan.row(kind)[slot].net
+        sides = [w for w in (self.width_of(kind, slot - 1), self.width_of(kind, slot + 1)) if w]
+        extent = max(sides, default=r["Act.a"])
+        low, high = self._window(kind, extent, net)
+        if high - low >= r["Cnt.a"]:
+            return extent
+        low, high = self._window(kind, t.finger, net)
+        if kind == "nmos":
+            return low + r["Cnt.a"] + r["Cnt.c"] - t.nmos_bottom
+        return t.pmos_top - (high - r["Cnt.a"] - r["Cnt.c"])
 
-    # One contact nearest the middle of the device
-    middle = (device[0] + device[1] - size) // 2
-    start = t.snap_down(min(max(middle, low), high - size))
-    widened = start - enclosure, start + size + enclosure
-    if widened[0] >= device[1] or widened[1] <= device[0]:
-        raise ValueError(f"{drawing.name}: widened {kind} diffusion does not meet its device")
-    return Span(start, start + size, widened)
+    def _gap(self, left, right):
+        """Least centre distance from slot left to slot right."""
+        t = self.template
+        r = t.rules
+        gate, node = (left, right) if left % 2 else (right, left)
+        gap = t.gate_to_contact
+        shared, contacted = [], False
+        for kind in placement.KINDS:
+            token = self.plan.row(kind)[node]
+            width = self.width_of(kind, gate)
+            if isinstance(token, placement.Contact):
+                contacted = True
+                if width and self.extent[kind][node] > width:
+                    gap = max(gap, t.gate_to_widened_contact)
+            elif isinstance(token, placement.Shared):
+                shared.append(kind)
+        if shared and not contacted:
+            # Gates beside a node without contact close up to Gat.b, or to the drain
+            # extension of the wider one and Gat.d where their widths differ.
+            even = all(self.width_of(k, node - 1) == self.width_of(k, node + 1) for k in shared)
+            pitch = r["Gat.a"] + (r["Gat.b"] if even else r["Act.c"] + r["Gat.d"])
+            gap = -(-pitch // (2 * t.grid)) * t.grid
+        return gap
 
+    def _positions(self):
+        r = self.template.rules
+        x = [max(r["Cnt.a"] // 2 + r["Cnt.c"] + self.template.side_active,
+                 r["M1.a"] // 2 + self.template.side_metal)]
+        for slot in range(1, self.plan.slots):
+            x.append(x[-1] + self._gap(slot - 1, slot))
+        return x
 
-def gate_space(template, *spans):
-    """Centre spacing of a gate and a contact column, wider where any row widens."""
-    if any(span.widened for span in spans):
-        return template.gate_to_widened_contact
-    return template.gate_to_contact
+    def add(self, net, layer, box):
+        self.shapes.setdefault(net, {}).setdefault(layer, []).append(Box(*box))
 
-
-def column(drawing, centre, span):
-    """Contacts of one column, and the widened diffusion under them where needed."""
-    r = drawing.template.rules
-    if span.widened:
+    def _diffusion(self):
+        t = self.template
+        r = t.rules
         reach = r["Cnt.a"] // 2 + r["Cnt.c"]
-        drawing.box("Activ", centre - reach, span.widened[0], centre + reach, span.widened[1])
-    return contacts(drawing, centre, span.low, span.high)
+        extension = r["Gat.a"] // 2 + r["Act.c"]
+        for kind in placement.KINDS:
+            for slot, token in enumerate(self.plan.row(kind)):
+                x = self.x[slot]
+                if isinstance(token, placement.Gate):
+                    low, high = span(t, kind, self.devices[token.device].width)
+                    self.diffusion.append(Box(x - extension, low, x + extension, high))
+                elif isinstance(token, placement.Contact):
+                    low, high = span(t, kind, self.extent[kind][slot])
+                    self.diffusion.append(Box(x - reach, low, x + reach, high))
+
+    def _contacts(self):
+        t = self.template
+        r = t.rules
+        half = r["Cnt.a"] // 2
+        cap = r["M1.c1"]
+        for kind in placement.KINDS:
+            for slot, token in enumerate(self.plan.row(kind)):
+                if not isinstance(token, placement.Contact):
+                    continue
+                x = self.x[slot]
+                low, high = self._window(kind, self.extent[kind][slot], token.net)
+                placed = column_of_contacts(t, x, low, high)
+                for box in placed:
+                    self.add(token.net, "Cont", box)
+                bottom, top = placed[0].bottom - cap, placed[-1].top + cap
+                if token.net == placement.RAILS[kind]:
+                    bottom, top = (-t.rail_half, top) if kind == "nmos" else (bottom, t.height + t.rail_half)
+                    self.add(token.net, "Metal1", (x - half, bottom, x + half, top))
+                    continue
+                strap = Box(x - half, bottom, x + half, top)
+                self.add(token.net, "Metal1", strap)
+                self.terminals.append(("Metal1", token.net, f"{kind}{slot}", strap))
+
+    def _gates(self):
+        t = self.template
+        r = t.rules
+        half = r["Gat.a"] // 2
+        for slot, lower, upper in self.plan.gates():
+            x = self.x[slot]
+            stubs = []
+            for kind, net in zip(placement.KINDS, (lower, upper)):
+                if net is None:
+                    continue
+                low, high = span(t, kind, self.width_of(kind, slot))
+                stubs.append((net, max(low - r["Gat.c"], t.poly_margin),
+                              min(high + r["Gat.c"], t.height - t.poly_margin)))
+            if len(stubs) == 2 and lower == upper:
+                stubs = [(lower, stubs[0][1], stubs[1][2])]
+            for net, bottom, top in stubs:
+                stub = Box(x - half, bottom, x + half, top)
+                self.add(net, "GatPoly", stub)
+                self.terminals.append(("GatPoly", net, f"g{slot}.{bottom}", stub))
+
+    def nets(self):
+        """Nets that the wiring joins: every net but the rails."""
+        return sorted({net for _, net, _, _ in self.terminals} | (self.ports - set(placement.RAILS.values())))
 
 
-def inverter(drawing, nmos_width, pmos_width):
-    t = drawing.template
+def column_of_contacts(template, centre, low, high):
+    """Boxes of contacts at the least pitch, centred in [low, high]."""
+    t = template
+    size, space = t.rules["Cnt.a"], t.rules["Cnt.b"]
+    count = (high - low + space) // t.contact_pitch
+    if count < 1:
+        raise ValueError(f"no room for a contact in {low}..{high}")
+    length = count * size + (count - 1) * space
+    start = t.snap_down(low + (high - low - length) // 2)
+    half = size // 2
+    return [Box(centre - half, start + index * t.contact_pitch, centre + half,
+                start + index * t.contact_pitch + size) for index in range(count)]
+
+
+def grid_of(cell):
+    """The wiring grid of a cell: slot columns and pin columns, and levels at a pitch
+    that divides the pin tracks' pitch."""
+    t = cell.template
     r = t.rules
-    half = r["Cnt.a"] // 2
-    endcap = r["M1.c1"]
+    columns = sorted(set(cell.x) | {t.track_x(k) for k in range(cell.sites)})
+    levels = list(range(0, t.height + 1, t.wiring_pitch))
+
+    terminals = []
+    for layer, net, name, box in cell.terminals:
+        half = r["M1.a"] // 2 if layer == "Metal1" else r["Gat.a"] // 2
+        column = columns.index((box.left + box.right) // 2)
+        terminal = wiring.Terminal(name, net)
+        inside = [j for j, y in enumerate(levels) if box.bottom <= y - half and y + half <= box.top]
+        for j in inside:
+            terminal.entries.append(((layer, column, j), None))
+        below = [j for j, y in enumerate(levels) if y + half < box.bottom]
+        above = [j for j, y in enumerate(levels) if y - half > box.top]
+        for j in below[-1:] + above[:1]:
+            y = levels[j]
+            reach = (Box(box.left, y - half, box.right, box.bottom) if y < box.bottom
+                     else Box(box.left, box.top, box.right, y + half))
+            element = wiring.Element(f"x{layer[0]}.{name}.{j}", {layer: [reach]}, ((layer, column, j),))
+            terminal.entries.append(((layer, column, j), element))
+        terminals.append(terminal)
+
+    landings = {}
+    wide, long = t.pad_width // 2, t.pad_length // 2
+    for net in sorted(cell.ports - set(placement.RAILS.values())):
+        for k in range(cell.sites):
+            i = columns.index(t.track_x(k))
+            for track in range(t.first_pin_track, t.last_pin_track + 1):
+                y = t.track_y(track)
+                j = levels.index(y)
+                for turn, (half_x, half_y) in enumerate(((wide, long), (long, wide))):
+                    x = t.track_x(k)
+                    box = Box(x - half_x, y - half_y, x + half_x, y + half_y)
+                    element = wiring.Element(f"p.{net}.{i}.{j}.{turn}", {"Metal1": [box]},
+                                             (("Metal1", i, j),))
+                    landings.setdefault(net, []).append((("Metal1", i, j), element))
+
+    fixed = {net: {layer: [tuple(b) for b in boxes] for layer, boxes in layers.items()}
+             for net, layers in cell.shapes.items()}
+    rails = {"VSS": (0, -t.rail_half, cell.width, t.rail_half),
+             "VDD": (0, t.height - t.rail_half, cell.width, t.height + t.rail_half)}
+    for net, box in rails.items():
+        fixed.setdefault(net, {}).setdefault("Metal1", []).append(box)
+    return wiring.Grid(t, columns, levels, cell.width, fixed, [tuple(b) for b in cell.diffusion],
+                       terminals, landings)
+
+
+def route(cell, grid, orders, rounds):
+    """Wire every net of a cell. Returns element keys by net and the orders tried."""
+    by_net = {}
+    for terminal in grid.terminals:
+        by_net.setdefault(terminal.net, []).append(terminal)
+    nets = {net: by_net.get(net, []) for net in cell.nets()}
+    pins = cell.ports - set(placement.RAILS.values())
+    return wiring.wire(grid, nets, pins, orders, rounds)
+
+
+def draw(cell, grid, routes):
+    """The drawing of a cell and its wiring. A port's pin is the piece of its Metal1
+    that holds its landing."""
+    t = cell.template
+    shapes = wiring.finish(grid, routes)
+    if shapes is None:
+        raise ValueError(f"{cell.name}: the wiring leaves a notch, a gap or a small piece "
+                         f"that no fill mends")
+    landing = {net: Box(*grid.elements[key].boxes["Metal1"][0])
+               for net, keys in routes.items() for key in keys if key.startswith("p.")}
+    drawing = Drawing(cell.name, t, cell.sites)
     frame(drawing)
+    for box in cell.diffusion:
+        drawing.box("Activ", *box)
+    for net in sorted(shapes):
+        for layer in ("GatPoly", "Cont"):
+            for box in shapes[net].get(layer, []):
+                drawing.box(layer, *box)
+        if net in placement.RAILS.values():
+            for box in shapes[net].get("Metal1", []):
+                if box[0] > 0 or box[2] < cell.width:
+                    drawing.box("Metal1", *box)
+            continue
+        metal = [Box(*box) for box in shapes[net].get("Metal1", [])]
+        pin = []
+        if net in landing:
+            pin = next(piece for piece in wiring.pieces(metal) if tuple(landing[net]) in piece)
+            drawing.metal(net, *landing[net])
+        for box in metal:
+            if tuple(box) in pin:
+                drawing.metal(net, *box)
+            else:
+                drawing.box("Metal1", *box)
+    return drawing
 
-    # Contact windows. Drains keep M1.b from the rails, sources the input in the band.
-    nmos = diffusion(drawing, "nmos", nmos_width)
-    pmos = diffusion(drawing, "pmos", pmos_width)
-    keep = t.rail_half + r["M1.b"] + endcap
-    band_keep = half + r["M1.b"] + endcap
-    nmos_source = contact_span(drawing, "nmos", nmos, t.nmos_bottom, t.band_centre - band_keep)
-    nmos_drain = contact_span(drawing, "nmos", nmos, keep, t.nmos_top)
-    pmos_source = contact_span(drawing, "pmos", pmos, t.band_centre + band_keep, t.pmos_top)
-    pmos_drain = contact_span(drawing, "pmos", pmos, t.pmos_bottom, t.height - keep)
 
-    # Columns from the right edge: drain, gate, source.
-    drain = drawing.width - t.side_active - r["Cnt.c"] - half
-    gate = drain - gate_space(t, nmos_drain, pmos_drain)
-    source = gate - gate_space(t, nmos_source, pmos_source)
-    left = source - half - r["Cnt.c"]
-    right = drain + half + r["Cnt.c"]
-    input_x = t.track_x(0)
-    output_x = t.track_x(drawing.sites - 1)
+def wiring_text(routes):
+    """Each net's wiring as text for a record, the elements without the nodes that
+    they join."""
+    return {net: " ".join(k for k in keys if not k.startswith("n")) for net, keys in routes.items()}
 
-    # Diffusion
-    drawing.box("Activ", left, nmos[0], right, nmos[1])
-    drawing.box("Activ", left, pmos[0], right, pmos[1])
 
-    # Gate and its contact in the band
-    gate_half = r["Gat.a"] // 2
-    drawing.box("GatPoly", gate - gate_half, t.poly_margin,
-                gate + gate_half, t.height - t.poly_margin)
-    pad = half + r["Cnt.d"]
-    drawing.box("GatPoly", source - pad, t.band_centre - pad, gate + gate_half, t.band_centre + pad)
-    contacts(drawing, t.band_centre, source - half, source + half, vertical=False)
+def lengths(grid, routes):
+    """Total length of routed poly and of routed Metal1."""
+    found = {"GatPoly": 0, "Metal1": 0}
+    for keys in routes.values():
+        for key in keys:
+            if key[0] in "hv":
+                layer = "GatPoly" if key[1] == "G" else "Metal1"
+                x0, y0, x1, y1 = grid.elements[key].boxes[layer][0]
+                found[layer] += max(x1 - x0, y1 - y0)
+    return found["GatPoly"], found["Metal1"]
 
-    # Source and drain contacts
-    nmos_source = column(drawing, source, nmos_source)
-    nmos_drain = column(drawing, drain, nmos_drain)
-    pmos_source = column(drawing, source, pmos_source)
-    pmos_drain = column(drawing, drain, pmos_drain)
 
-    # Rails to sources
-    drawing.metal("VSS", source - half, 0, source + half, nmos_source[-1].top + endcap)
-    drawing.metal("VDD", source - half, pmos_source[0].bottom - endcap, source + half, t.height)
+def search(name, template, devices, ports, limits):
+    """The drawing with the fewest sites, then the least poly wiring, then the least
+    Metal1, among the placements that wire. Placements come narrowest first, at most
+    limits["placements"] of them are routed, and where none wires, empty columns are
+    added up to limits["empty"]."""
+    plans = list(placement.candidates(devices, ports, limits["shifts"], limits["placements"]))
+    best, routed = None, 0
+    for empty in range(limits["empty"] + 1):
+        for base in plans:
+            for plan in placement.opened(base, empty) if empty else [base]:
+                cell = Cell(name, template, plan, devices, ports)
+                if best is not None and cell.sites > best[0][0]:
+                    continue
+                if routed >= limits["placements"]:
+                    break
+                routed += 1
+                grid = grid_of(cell)
+                try:
+                    routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
+                except wiring.WiringError:
+                    continue
+                key = (cell.sites, *lengths(grid, routes))
+                if best is None or key < best[0]:
+                    best = (key, cell, grid, routes, empty)
+        if best is not None:
+            break
+    if best is None:
+        raise wiring.WiringError(f"no placement of the first {routed} wires, with up to "
+                                 f"{limits['empty']} empty columns")
+    _, cell, grid, routes, empty = best
+    drawing = draw(cell, grid, routes)
+    drawing.choice = {"placement": placement.encode(cell.plan), "wiring": wiring_text(routes),
+                      "searched": {"placements": routed, "empty_columns": empty}}
+    return drawing
 
-    # Output bar over both drains and the right pin track
-    drawing.metal("Y", min(drain - half, output_x - t.pad_width // 2), nmos_drain[0].bottom - endcap,
-                  max(drain + half, output_x + t.pad_width // 2), pmos_drain[-1].top + endcap)
 
-    # Input bar on the left pin track, joined to the gate contact
-    drawing.metal("A", input_x - t.pad_width // 2,
-                  t.track_y(t.first_pin_track) - t.pad_length // 2,
-                  input_x + t.pad_width // 2,
-                  t.track_y(t.last_pin_track) + t.pad_length // 2)
-    drawing.metal("A", input_x - t.pad_width // 2, t.band_centre - half,
-                  source + half + endcap, t.band_centre + half)
+def recorded(name, template, devices, ports, rows, text, limits):
+    """The drawing of a recorded placement and wiring. Where an element of the wiring
+    is unknown, meets diffusion or comes too near another net, as when the widths
+    changed since, the recorded placement is wired again, and where that fails the
+    drawer searches afresh."""
+    plan = placement.decode(rows, devices, ports)
+    cell = Cell(name, template, plan, devices, ports)
+    grid = grid_of(cell)
+    try:
+        routes = recorded_routes(cell, grid, text)
+    except wiring.WiringError:
+        try:
+            routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
+        except wiring.WiringError:
+            return search(name, template, devices, ports, limits)
+    drawing = draw(cell, grid, routes)
+    drawing.choice = {"placement": placement.encode(plan), "wiring": wiring_text(routes)}
+    return drawing
+
+
+def recorded_routes(cell, grid, text):
+    """Element keys by net of a recorded wiring, refused where an element is unknown,
+    meets diffusion or comes too near another net."""
+    if not isinstance(text, dict) or set(text) != set(cell.nets()):
+        raise wiring.WiringError(f"the recorded wiring names nets {sorted(text or [])}, the cell "
+                                 f"has {cell.nets()}")
+    routes = {}
+    for net, words in text.items():
+        keys = set()
+        for key in str(words).split():
+            if key not in grid.elements or not grid.free(key, net):
+                raise wiring.WiringError(f"recorded element {key} of {net} is unknown or not free")
+            keys.add(key)
+            keys.update(grid.node_key(node) for node in grid.elements[key].nodes)
+        routes[net] = sorted(keys)
+    claims = {net: {grid.keys[i] for i in grid.near(grid.boxes_of(keys))} for net, keys in routes.items()}
+    for net, keys in routes.items():
+        for other, near in claims.items():
+            hit = near & set(keys)
+            if other != net and hit:
+                raise wiring.WiringError(f"recorded wiring of {net} comes too near {other} at "
+                                         f"{sorted(hit)[0]}")
+    return routes
 
 
 def tap(drawing):
@@ -250,319 +508,3 @@ def tap(drawing):
     drawing.metal("VSS", centre - half, 0, centre + half, column[-1].top + endcap)
 
 
-def level_heights(template):
-    """Bottom and top of each Metal1 level of the band, from the NMOS row up."""
-    t = template
-    r = t.rules
-    pads = (t.band_centre - r["Cnt.a"] // 2 - r["M1.c1"], t.band_centre + r["Cnt.a"] // 2 + r["M1.c1"])
-    low = (pads[0] - r["M1.b"] - r["M1.a"], pads[0] - r["M1.b"])
-    high = (pads[1] + r["M1.b"], pads[1] + r["M1.b"] + r["M1.a"])
-    top = (high[1] + r["M1.b"], high[1] + r["M1.b"] + r["M1.a"])
-    return {placement.LOW: low, placement.PADS: pads, placement.HIGH: high, placement.TOP: top}
-
-
-def poly_heights(template):
-    """Bottom and top of the low and high poly tracks of the band, each Gat.d from its
-    row. A pad in the band covers part of both."""
-    t = template
-    r = t.rules
-    low = (t.nmos_top + r["Gat.d"], t.nmos_top + r["Gat.d"] + r["Gat.a"])
-    high = (t.pmos_bottom - r["Gat.d"] - r["Gat.a"], t.pmos_bottom - r["Gat.d"])
-    pad = (r["Cnt.a"] + 2 * r["Cnt.d"]) // 2
-    if high[0] - low[1] < r["Gat.b"]:
-        raise ValueError("the band holds no two poly tracks at Gat.b")
-    if t.band_centre - pad > low[1] or t.band_centre + pad < high[0]:
-        raise ValueError("a pad in the band does not meet both poly tracks")
-    return {placement.POLY_LOW: low, placement.POLY_HIGH: high}
-
-
-def pad_offset(template):
-    """How far a pad moves off its gate: its poly then keeps Gat.b from the next gate
-    at the least gate pitch, and its Metal1 keeps M1.b from a wire on the contact
-    column beside it."""
-    r = template.rules
-    pitch = 2 * template.gate_to_contact
-    offset = pitch - r["Gat.a"] // 2 - r["Gat.b"] - (r["Cnt.a"] + 2 * r["Cnt.d"]) // 2
-    if template.gate_to_contact + offset - r["Cnt.a"] // 2 - r["M1.a"] // 2 < r["M1.b"]:
-        raise ValueError("a pad moved off its gate comes too near the wire beside it")
-    return offset
-
-
-class Rows:
-    """Device widths and contact columns of a placed plan, per row."""
-
-    def __init__(self, drawing, plan, widths):
-        self.drawing, self.plan, self.widths = drawing, plan, widths
-        t = drawing.template
-        r = t.rules
-        heights = level_heights(t)
-        self.ceiling = {"nmos": heights[placement.LOW][0] - r["M1.b"] - r["M1.c1"],
-                        "pmos": heights[placement.TOP][1] + r["M1.b"] + r["M1.c1"]}
-
-    def gate_width(self, kind, slot):
-        token = self.plan.row(kind).slots[slot]
-        if not isinstance(token, placement.Gate):
-            return None
-        return self.widths[token.device]
-
-    def extent(self, kind, slot):
-        """Height of the diffusion under a contact column, from the rail side. Where
-        the devices beside it leave no room for a contact in the column's window, the
-        diffusion grows under one contact at the window's edge nearest the rail."""
-        r = self.drawing.template.rules
-        token = self.plan.row(kind).slots[slot]
-        if not isinstance(token, placement.Node) or token.role == "inner":
-            return None
-        sides = [self.gate_width(kind, s) for s in (slot - 1, slot + 1)
-                 if 0 <= s < self.plan.slots]
-        extent = max(w for w in sides if w is not None)
-        low, high = self.window(kind, extent, token.role)
-        if high - low >= r["Cnt.a"]:
-            return extent
-        edge, _ = self.window(kind, self.drawing.template.finger, token.role)
-        if kind == "nmos":
-            return edge + r["Cnt.a"] + r["Cnt.c"] - self.drawing.template.nmos_bottom
-        _, edge = self.window(kind, self.drawing.template.finger, token.role)
-        return self.drawing.template.pmos_top - (edge - r["Cnt.a"] - r["Cnt.c"])
-
-    def window(self, kind, extent, role):
-        """Where contacts may sit on a column of this extent. An output column keeps
-        its Metal1 M1.b from the rail, and every column keeps clear of the band's
-        lowest or highest Metal1 level."""
-        t = self.drawing.template
-        r = t.rules
-        enclosure = r["Cnt.c"]
-        keep = t.rail_half + r["M1.b"] + r["M1.c1"] if role == "out" else 0
-        if kind == "nmos":
-            return (max(t.nmos_bottom + enclosure, keep),
-                    min(t.nmos_bottom + extent - enclosure, self.ceiling["nmos"]))
-        return (max(t.pmos_top - extent + enclosure, self.ceiling["pmos"]),
-                min(t.pmos_top - enclosure, t.height - keep))
-
-    def span(self, kind, extent):
-        t = self.drawing.template
-        if kind == "nmos":
-            return t.nmos_bottom, t.nmos_bottom + extent
-        return t.pmos_top - extent, t.pmos_top
-
-
-def slot_positions(rows):
-    """Centre of every slot. A contact column stands further from a gate whose
-    device is narrower than the column's diffusion, because of Gat.d."""
-    plan = rows.plan
-    t = rows.drawing.template
-    r = t.rules
-    left = max(r["Cnt.a"] // 2 + r["Cnt.c"] + t.side_active, r["M1.a"] // 2 + t.side_metal)
-    positions = [left]
-    for slot in range(1, plan.slots):
-        contact, gate = (slot - 1, slot) if slot % 2 else (slot, slot - 1)
-        gap = t.gate_to_contact
-        for kind in placement.KINDS:
-            extent = rows.extent(kind, contact)
-            width = rows.gate_width(kind, gate)
-            if extent is not None and width is not None and extent > width:
-                gap = t.gate_to_widened_contact
-        positions.append(positions[-1] + gap)
-    return positions
-
-
-def sites_needed(template, plan, widths):
-    """Sites that a placed plan takes at these finger widths."""
-    r = template.rules
-    x = slot_positions(Rows(Drawing("measure", template, 0), plan, widths))
-    right = x[-1] + max(r["Cnt.a"] // 2 + r["Cnt.c"] + template.side_active,
-                        r["M1.a"] // 2 + template.side_metal)
-    return -(-right // template.site_width)
-
-
-def branch(drawing, plan, widths, ports):
-    """Draw a placed and wired plan. widths gives each device's finger width in nm by
-    (stage, kind, chain, position), and ports the nets that carry pins."""
-    t = drawing.template
-    r = t.rules
-    rows = Rows(drawing, plan, widths)
-    x = slot_positions(rows)
-    need = sites_needed(t, plan, widths)
-    if need != drawing.sites:
-        raise ValueError(f"{drawing.name}: the drawing needs {need} sites, its record says "
-                         f"{drawing.sites}")
-    frame(drawing)
-    half = r["Cnt.a"] // 2
-    endcap = r["M1.c1"]
-    wire = r["M1.a"] // 2
-    gate_half = r["Gat.a"] // 2
-    pad_half = half + r["Cnt.d"]
-    offset = pad_offset(t)
-    heights = level_heights(t)
-
-    shapes = {}
-
-    def metal(net, x0, y0, x1, y1):
-        shapes.setdefault(net, []).append(Box(x0, y0, x1, y1))
-        if net in ports:
-            drawing.metal(net, x0, y0, x1, y1)
-        else:
-            drawing.box("Metal1", x0, y0, x1, y1)
-
-    # Diffusion, contacts and their Metal1 in each row
-    reach = half + r["Cnt.c"]
-    extension = gate_half + r["Act.c"]
-    for kind in placement.KINDS:
-        slots = plan.row(kind).slots
-        for slot, token in enumerate(slots):
-            if isinstance(token, placement.Gate):
-                low, high = diffusion(drawing, kind, widths[token.device])
-                drawing.box("Activ", x[slot] - extension, low, x[slot] + extension, high)
-            elif token == "diffusion":
-                sides = []
-                for step in (-1, 1):
-                    s = slot + step
-                    while not isinstance(slots[s], placement.Gate):
-                        s += step
-                    sides.append(widths[slots[s].device])
-                low, high = rows.span(kind, min(sides))
-                drawing.box("Activ", x[slot - 1], low, x[slot + 1], high)
-            elif isinstance(token, placement.Node) and token.role != "inner":
-                extent = rows.extent(kind, slot)
-                low, high = rows.span(kind, extent)
-                drawing.box("Activ", x[slot] - reach, low, x[slot] + reach, high)
-                placed = contacts(drawing, x[slot], *rows.window(kind, extent, token.role))
-                bottom, top = placed[0].bottom - endcap, placed[-1].top + endcap
-                if token.role == "rail":
-                    bottom, top = (0, top) if kind == "nmos" else (bottom, t.height)
-                elif kind == "nmos":
-                    top = heights[placement.LOW][1]
-                else:
-                    bottom = heights[placement.TOP][0]
-                metal(token.net, x[slot] - half, bottom, x[slot] + half, top)
-
-    # Gate poly, from the rows to the band
-    tracks = poly_heights(t)
-    low, high = placement.POLY
-    for slot in range(1, plan.slots, 2):
-        lower = isinstance(plan.nmos.slots[slot], placement.Gate)
-        upper = isinstance(plan.pmos.slots[slot], placement.Gate)
-        if not (lower or upper):
-            continue
-        bottom = t.poly_margin if lower else tracks[high][0]
-        top = t.height - t.poly_margin if upper else tracks[low][1]
-        drawing.box("GatPoly", x[slot] - gate_half, bottom, x[slot] + gate_half, top)
-
-    # Poly tracks of the band, and risers between them
-    centre = {slot: x[slot] + side * offset for slot, (_, side) in plan.pads.items()}
-    for level in placement.POLY:
-        for start, end, net in runs(plan.metal[level]):
-            if end > start:
-                drawing.box("GatPoly", x[start] - gate_half, tracks[level][0],
-                            x[end] + gate_half, tracks[level][1])
-    for slot in range(plan.slots):
-        net = plan.metal[low][slot]
-        if net is not None and plan.metal[high][slot] == net:
-            drawing.box("GatPoly", x[slot] - gate_half, tracks[low][0],
-                        x[slot] + gate_half, tracks[high][1])
-    for slot, (net, side) in sorted(plan.pads.items()):
-        middle = centre[slot]
-        drawing.box("GatPoly", middle - pad_half, t.band_centre - pad_half,
-                    middle + pad_half, t.band_centre + pad_half)
-        contacts(drawing, t.band_centre, middle - half, middle + half, vertical=False)
-
-    # Poly of one net in neighbouring slots closes up, so that no notch stays between.
-    def upright(slot):
-        """The net and the box of a slot's poly that crosses the band's middle."""
-        if slot in plan.pads:
-            net = plan.pads[slot][0]
-            return net, Box(centre[slot] - pad_half, t.band_centre - pad_half,
-                            centre[slot] + pad_half, t.band_centre + pad_half)
-        net = plan.metal[low][slot]
-        if net is not None and plan.metal[high][slot] == net:
-            return net, Box(x[slot] - gate_half, tracks[low][0], x[slot] + gate_half, tracks[high][1])
-        return None, None
-
-    for slot in range(plan.slots - 1):
-        (net, left), (other, right) = upright(slot), upright(slot + 1)
-        if net is None or net != other:
-            continue
-        bottom, top = max(left.bottom, right.bottom), min(left.top, right.top)
-        if left.right < right.left and bottom < top:
-            drawing.box("GatPoly", left.right, bottom, right.left, top)
-
-    # Metal1 of the band
-    def at(slot, net):
-        return centre[slot] if slot in centre and plan.pads[slot][0] == net else x[slot]
-
-    for level in placement.METAL:
-        bottom, top = heights[level]
-        for start, end, net in runs(plan.metal[level]):
-            left = min(at(s, net) for s in range(start, end + 1))
-            right = max(at(s, net) for s in range(start, end + 1))
-            metal(net, left - wire, bottom, right + wire, top)
-    for lower, upper in zip(placement.METAL, placement.METAL[1:]):
-        for slot in range(plan.slots):
-            net = plan.metal[lower][slot]
-            if net is not None and plan.metal[upper][slot] == net:
-                metal(net, at(slot, net) - wire, heights[lower][0],
-                      at(slot, net) + wire, heights[upper][1])
-
-    # A Via1 landing on a pin track for every signal pin
-    shapes["VSS"] = shapes.get("VSS", []) + [Box(0, -t.rail_half, drawing.width, t.rail_half)]
-    shapes["VDD"] = shapes.get("VDD", []) + [Box(0, t.height - t.rail_half, drawing.width,
-                                                 t.height + t.rail_half)]
-    for net in sorted(ports - {"VDD", "VSS"}):
-        box = landing(drawing, net, shapes)
-        if box is None:
-            raise ValueError(f"{drawing.name}: pin {net} has no room for a Via1 landing "
-                             f"on a pin track")
-        metal(net, *box)
-
-
-def landing(drawing, net, shapes):
-    """A Via1 landing centred where a pin track of the template crosses a pin column,
-    on the net's Metal1 and M1.b from every other net's, or None. Landings that the
-    net's Metal1 covers come first, then the nearest to it."""
-    t = drawing.template
-    r = t.rules
-    own = shapes.get(net, [])
-    others = [box for other, boxes in shapes.items() if other != net for box in boxes]
-    margin = t.side_metal
-    found = []
-    for k in range(drawing.sites):
-        x = t.track_x(k)
-        for j in range(t.first_pin_track, t.last_pin_track + 1):
-            y = t.track_y(j)
-            for half_x, half_y in ((t.pad_width // 2, t.pad_length // 2),
-                                   (t.pad_length // 2, t.pad_width // 2)):
-                box = Box(x - half_x, y - half_y, x + half_x, y + half_y)
-                if box.left < margin or box.right > drawing.width - margin:
-                    continue
-                if any(near(box, other, r["M1.b"]) for other in others):
-                    continue
-                touching = [b for b in own if near(box, b, 0)]
-                # A gap to the net's own Metal1 under M1.b is a notch.
-                if not touching or any(near(box, b, r["M1.b"]) and not near(box, b, 0) for b in own):
-                    continue
-                covered = any(b.left <= box.left and b.right >= box.right and
-                              b.bottom <= box.bottom and b.top >= box.top for b in own)
-                found.append(((not covered, k, j), box))
-    return min(found)[-1] if found else None
-
-
-def near(a, b, space):
-    """Whether two boxes come closer than space, or touch when space is 0."""
-    gap_x = max(b.left - a.right, a.left - b.right)
-    gap_y = max(b.bottom - a.top, a.bottom - b.top)
-    if space == 0:
-        return gap_x <= 0 and gap_y <= 0
-    return gap_x < space and gap_y < space
-
-
-def runs(cells):
-    """(first, last, net) of every run of one net in a row of cells."""
-    found = []
-    for slot, net in enumerate(cells):
-        if net is None:
-            continue
-        if found and found[-1][2] == net and found[-1][1] == slot - 1:
-            found[-1] = (found[-1][0], slot, net)
-        else:
-            found.append((slot, slot, net))
-    return found

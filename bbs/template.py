@@ -58,6 +58,7 @@ class Template:
     pad_length: int = 0
     first_pin_track: int = 0
     last_pin_track: int = 0
+    wiring_pitch: int = 0
 
     def micron(self, *values):
         return tuple(v / NM_PER_UM for v in values)
@@ -111,6 +112,10 @@ def derive(policy, table):
             raise ValueError(f"template {name} {policy[name]} um does not halve onto the "
                              f"{table.grid} um grid")
     rail_half = nm(policy["rail_width"]) // 2
+    wiring_pitch = nm(policy["wiring_pitch"])
+    if wiring_pitch % grid or pitch % wiring_pitch:
+        raise ValueError(f"template wiring_pitch {policy['wiring_pitch']} um does not divide "
+                         f"the track pitch on the {table.grid} um grid")
 
     # Poly ends keep half of Gat.b from the edge, so poly of the next row is at Gat.b.
     poly_margin = r["Gat.b"] // 2
@@ -155,6 +160,7 @@ def derive(policy, table):
         gate_to_widened_contact=max(r["Cnt.f"], r["Gat.d"] + r["Cnt.c"]) + (r["Cnt.a"] + r["Gat.a"]) // 2,
         pad_width=pad_width, pad_length=pad_length,
         first_pin_track=first_pin_track, last_pin_track=last_pin_track,
+        wiring_pitch=wiring_pitch,
     )
 
 

@@ -86,48 +86,50 @@ complement of Y from bbs_csc0_1's model, and checks bbs_ha0_1's model against A�
 every vector. ``make figure3`` runs it under Icarus Verilog, and ``make test`` runs that
 target.
 
-bbs_ha0_1 is not drawn yet. Its chains and its model exist, but no placement of its sixteen
-transistors that the tool has tried wires in the middle band, so the cell has no layout,
-schematic or abstract in the library, and signoff/pending lists it. The section "Where the
-band runs out" below gives the reason.
+bbs_ha0_1 is not drawn yet. Its chains and its model exist, but the drawer has found no
+wiring of its sixteen transistors, so the cell has no layout, schematic or abstract in the
+library, and signoff/pending lists it. The section "Where the drawer runs out" below gives
+the probe.
 
 Drawing
 -------
 
-A drawn branch cell is one row of NMOS and one row of PMOS on the bbs8t template, which the
-page "The bbs8t template" describes. Each stage's chains in a row form one diffusion strip
-in which rail and output contacts alternate, and each chain faces its output end to an
-output contact. Two strips side by side share a rail contact where both end on one. Gates
-and contacts take alternate columns, a gate two columns from the next, which is the
-contacted gate pitch of 0.51 µm between any two gates. A column with a gate in both rows is
-one poly line of one net. A node inside a chain may stretch over further columns, so that
-the gates of the two rows can meet.
+One drawer in bbs.layout draws every cell with transistors from its transistor netlist, the
+same devices that the schematic view writes, each with its gate, source, drain, type and
+finger width. bbs.placement gathers each row's devices into chains between the nets that
+need a contact. Those are the rails, the ports, every gate net, every net of both rows, and
+every net that joins other than two devices of one row. A node that joins three devices is
+therefore contacted and wired like an output. Chains that share a net form a group, and a
+row is the groups in some order, each group's chains in one of its shortest orders and
+directions. Touching contacts of one net merge, and other neighbours keep an empty gate
+slot between them. The PMOS row may shift against the NMOS row by up to two gate pitches.
 
-All wiring of a cell lies in Metal1 and poly, in the middle band and next to it. The band
-holds one level of pads, where a contact joins poly to Metal1, and two poly tracks, one
-Gat.d above the NMOS row and one Gat.d below the PMOS row. A gate in one row reaches only
-the track on its side, so the other track may pass over it. Metal1 has one level below the
-pads and two above them in the taller PMOS row, each M1.b from the next. Contacts of a row
-stay clear of those levels, and an output contact keeps its Metal1 M1.b from the rail. A pad
-moves off its gate by a little, away from a wire beside it, and two neighbouring pads never
-lean towards each other. Pins are the Metal1 of the input and output nets, and each holds
-a Via1 landing where a pin track crosses the centre line of a site.
+Gates and contacts take alternate columns. A contact stands 0.255 µm from a gate, or
+0.285 µm where its diffusion is wider than the gate's device. Two gates beside a node
+without a contact close up to 0.31 µm where their widths are equal and to 0.43 µm where
+they differ, as the wider one's drain extension and Gat.d need. Where both gates of a
+column belong to one net, one poly runs through the band. Where they differ, the column is
+split, and each gate keeps its own poly stub with its end cap. Each device's diffusion is
+held to its rail's edge of the row, so a narrow device leaves room on the band side.
 
-To find a placement, the tool takes the stages in every order and each stage's chains in
-every order and with either contact first, lays the two rows on common columns, and wires
-the nets by negotiated congestion. It keeps the narrowest placement that wires,
-then the one with the least stretched diffusion. Every search limit is a count, and
-bbs.build names them. The search runs once, from ``python3 -m bbs start NAME``, and the
-sizing record keeps the placement as text. A build reads the placement back, checks it
-against the derived chains, and wires it again, which takes about a second.
+The wiring grid covers the whole cell. Its columns are the slot centres and the pin tracks,
+and its levels lie every 0.07 µm, a sixth of the track pitch. Every node, segment, poly
+contact and Via1 landing of the grid is an element with its own boxes on Metal1, GatPoly and
+Cont. An element is free for a net while none of its boxes comes within the kit's spacing
+of another net's boxes, no poly box comes within Gat.d of diffusion, and every box keeps
+half its spacing from the cell's sides. bbs.wiring routes the nets by negotiated congestion,
+takes the detours out with two passes of shortest paths around the others, fills any notch
+or gap of a net that the grid leaves, grows a Metal1 piece under M1.d, and refuses a wiring
+that still has a notch, a neck under the least width, or contacts under Cnt.b. Each pin
+gets a Via1 landing on a pin track as part of its net's wiring. No Metal2 is drawn in a cell.
 
-.. figure:: bbs_csc0_1.png
-   :alt: Layout of bbs_csc0_1 on the bbs8t template
-
-   The layout of bbs_csc0_1, seven sites wide. ``python3 -m bbs cells --out build`` drew
-   build/gds/bbs_csc0_1.gds on the current tree, and
-   ``$PYTHON_EXE tools/cell_picture.py build/gds/bbs_csc0_1.gds bbs_csc0_1 doc/bbs_csc0_1.png``
-   rendered it as for the pictures on the page "The bbs8t template".
+Among the placements that wire, the drawer keeps the one with the fewest sites, then the
+least poly wiring, then the least Metal1. It routes at most 40 placements, narrowest
+first, and adds up to two empty columns at the breaks of the rows where none wires. Every
+limit is a count, in bbs.build. The sizing record keeps the placement and the wiring as
+text, with the count of placements that the search routed, and a build draws the record as
+it stands. Where the record's wiring no longer fits its widths, the build wires the
+recorded placement again, and where that fails it searches afresh.
 
 A device wider than its row folds with its whole chain, and each finger is a copy of the
 chain at an equal share of every width. The record gives the finger count of each device,
@@ -136,7 +138,119 @@ and the schematic writes the copies as devices of their own.
 Starting sizing
 ---------------
 
-``python3 -m bbs start NAME`` writes sizing/NAME.yaml from the start section of the cell's
+``.venv/bin/python -m bbs start NAME`` writes sizing/NAME.yaml from the start section of the cell's
+description. Within each chain the width grows by the ratio r from the device nearest the
+output to the device nearest the rail, from the top width given for NMOS and for PMOS. Every
+width is snapped to the 5 nm grid and clamped to Act.a, and the record holds the clamped
+value. A chain whose widest device passes its row's one-finger maximum folds. The record
+says in its first line that it is a starting point and not swept. The sizing loop starts
+from this record's placement and replaces the record with a swept one, as the page "The
+sizing loop" describes. bbs_csc0_1's committed record is swept.
+
+.. list-table:: Starting points
+   :header-rows: 1
+   :widths: 20 10 20 20 30
+
+   * - Cell
+     - r
+     - NMOS top
+     - PMOS top
+     - Reason
+   * - bbs_csc0_1
+     - 1.5
+     - 0.58 µm
+     - 0.88 µm
+     - The widest top widths whose rail devices, at r = 1.5, stay in one finger
+
+Area
+----
+
+.. list-table:: Area of the drawn cells against the kit's nearest cells
+   :header-rows: 1
+   :widths: 18 8 14 26 34
+
+   * - Cell
+     - Sites
+     - Area
+     - Nearest kit cell
+     - Its area, from the kit's LEF
+   * - bbs_inv_1
+     - 3
+     - 4.84 µm²
+     - sg13g2_inv_1
+     - 1.44 × 3.78 µm = 5.44 µm²
+   * - bbs_csc0_1
+     - 6
+     - 9.68 µm²
+     - sg13g2_a21oi_1
+     - 2.40 × 3.78 µm = 9.07 µm²
+   * -
+     -
+     -
+     - sg13g2_a21o_1, whose delay sets the bound
+     - 3.36 × 3.78 µm = 12.70 µm²
+
+Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml --only
+drc,abutment,lvs,pex,lef,original`` on the tree of the commit that brought the whole-cell
+drawer, at the swept widths. bbs_csc0_1 came down from the band drawer's seven sites to six.
+It is 7% larger than the kit's a21oi_1, which takes five sites, and 24% smaller than its
+a21o_1. Its placement takes nine slots with one split column. In its first two gate
+columns T0 sits over CI in the NMOS row and T0 over G0 in the PMOS row, and both rows join
+the two gates by a node without contact. Their widths differ, so the gates stand 0.43 µm
+apart rather than 0.31 µm. The last contact's centre lies at 2.245 µm, and with its margin
+to the side the cell needs 2.50 µm, 0.10 µm more than five sites give.
+
+Where the drawer runs out" below gives
+the probe.
+
+Drawing
+-------
+
+One drawer in bbs.layout draws every cell with transistors from its transistor netlist, the
+same devices that the schematic view writes, each with its gate, source, drain, type and
+finger width. bbs.placement gathers each row's devices into chains between the nets that
+need a contact. Those are the rails, the ports, every gate net, every net of both rows, and
+every net that joins other than two devices of one row. A node that joins three devices is
+therefore contacted and wired like an output. Chains that share a net form a group, and a
+row is the groups in some order, each group's chains in one of its shortest orders and
+directions. Touching contacts of one net merge, and other neighbours keep an empty gate
+slot between them. The PMOS row may shift against the NMOS row by up to two gate pitches.
+
+Gates and contacts take alternate columns. A contact stands 0.255 µm from a gate, or
+0.285 µm where its diffusion is wider than the gate's device. Two gates beside a node
+without a contact close up to 0.31 µm where their widths are equal and to 0.43 µm where
+they differ, as the wider one's drain extension and Gat.d need. Where both gates of a
+column belong to one net, one poly runs through the band. Where they differ, the column is
+split, and each gate keeps its own poly stub with its end cap. Each device's diffusion is
+held to its rail's edge of the row, so a narrow device leaves room on the band side.
+
+The wiring grid covers the whole cell. Its columns are the slot centres and the pin tracks,
+and its levels lie every 0.07 µm, a sixth of the track pitch. Every node, segment, poly
+contact and Via1 landing of the grid is an element with its own boxes on Metal1, GatPoly and
+Cont. An element is free for a net while none of its boxes comes within the kit's spacing
+of another net's boxes, no poly box comes within Gat.d of diffusion, and every box keeps
+half its spacing from the cell's sides. bbs.wiring routes the nets by negotiated congestion,
+takes the detours out with two passes of shortest paths around the others, fills any notch
+or gap of a net that the grid leaves, grows a Metal1 piece under M1.d, and refuses a wiring
+that still has a notch, a neck under the least width, or contacts under Cnt.b. Each pin
+gets a Via1 landing on a pin track as part of its net's wiring. No Metal2 is drawn in a cell.
+
+Among the placements that wire, the drawer keeps the one with the fewest sites, then the
+least poly wiring, then the least Metal1. It routes at most 40 placements, narrowest
+first, and adds up to two empty columns at the breaks of the rows where none wires. Every
+limit is a count, in bbs.build. The sizing record keeps the placement and the wiring as
+text, with the count of placements that the search routed, and a build draws the record as
+it stands. Where the record's wiring no longer fits its widths, the build wires the
+recorded placement again, and where that fails it searches afresh.
+
+A device wider than its row folds with its whole chain, and each finger is a copy of the
+chain at an equal share of every width. The record gives the finger count of each device,
+and the schematic writes the copies as devices of their own.
+
+Starting sizing
+---------------
+
+``.venv/bin/python -m bbs start NAME`` writes sizing/NAME.yaml from the start section of the cell's
 description. Within each chain the width grows by the ratio r from the device nearest the
 output to the device nearest the rail, from the top width given for NMOS and for PMOS. Every
 width is snapped to the 5 nm grid and clamped to Act.a, and the record holds the clamped
@@ -197,25 +311,24 @@ row, with stretched diffusion across from it in the other row. The narrower plac
 the search tried did not wire, or left a pin short of the M1.d area or of a landing on a pin
 track.
 
-Where the band runs out
------------------------
+Where the drawer runs out
+-------------------------
 
-Every output net joins its NMOS and its PMOS contacts across the band, and in Metal1 that
-join is a wall that no other Metal1 can cross. Another net passes such a wall only on a
-poly track, and a track is closed next to any gate of another net that reaches it. A cell
-with one stage has one wall, and bbs_csc0_1 wires with it. bbs_ha0_1 has four walls, A_n,
-B_n, S and CO. In each order of the walls that we worked through by hand, three nets must
-pass one of them. Probes of more than 60,000 placements found none that wires. They took
-the stages one after another, paired one stage's NMOS chains with another stage's PMOS
-chains by hand, or put single chains in a random order with a fixed seed. A later probe
-also left the order of the literals in each chain free, which the search does not, and
-tried 2,000 random placements with fixed seeds, some with a stage's chains in strips of
-their own and empty columns added. None of them wired either. In each arrangement of the S
-stage's chains that we worked through by hand, one input net must pass the S join where
-every column holds a gate. The current search found none in the first 3,000 placements of
-a two-input multiplexer with an inner inverter either. A drawing that wires such cells needs more room for crossings than the
-band gives, for instance Metal2 inside the cell or a taller band. Both change the plan, so
-bbs_ha0_1 stays on the list until one is chosen.
+The band drawer that came before routed only in the middle band, and probes of more than
+60,000 of its placements found none of bbs_ha0_1 that wired. Every output net joins its NMOS
+and PMOS contacts across the band, and in the band another net could pass such a join only
+on a poly track beside no gate of another net.
+
+The whole-cell drawer has not wired bbs_ha0_1 either. We probed it from a script outside the
+tree, with the drawer's own code, one order of the nets and up to 60 rounds of negotiation.
+It routed the first eight placements with no empty column (11 sites), and each of them with
+one and with two empty columns (12 and 13 sites), at three sets of start tops: 0.3 and
+0.45 µm, 0.4 and 0.6 µm, and the description's 0.58 and 0.88 µm. None wired. In the
+failing rounds the nets A_n and B_n, which have gates in all four stages, crowd each other
+over the whole width of the cell. By our count from the rule table, at start tops of 0.3 and
+0.45 µm about five Metal1 tracks fit between the contacts of the two rows, and the six
+signal nets of the cell each need one across most of its width. A wider search, a placement that keeps each inverter beside the stages that use its
+output, or a taller cell are the next things to try.
 
 Verification
 ------------
@@ -234,8 +347,11 @@ Verification
      - The taper, the clamp to Act.a, the snap, folding one step past the row and the
        committed starting record
    * - tests/test_placement.py
-     - The recorded placement reads back and wires, a damaged placement is refused, and
-       the search limit is reported
+     - The recorded placement reads back, a damaged placement is refused, and chains and
+       contacted nets come from a netlist
+   * - tests/test_wiring.py
+     - Notches, gaps, necks, small Metal1 pieces and near contacts are found, and a
+       recorded wiring draws or is refused
    * - tb/figure3_tb.v
      - Every vector of C3 and of the half adder against the models
    * - ``make widths``

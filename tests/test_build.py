@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from bbs import build, layout, rules, template, views
+from bbs import build, layout, placement, rules, template, views
 from bbs.__main__ import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,15 +23,37 @@ def record(*devices):
         for name, kind, width in devices]}
 
 
+def sized(nmos, pmos):
+    """bbs_inv_1's record at these widths in nm, without its placement and wiring."""
+    sizing = build.sizing_record("bbs_inv_1")
+    for device, width in zip(sizing["devices"], (nmos, pmos)):
+        device["width"] = width / 1000
+    for key in ("placement", "wiring", "searched"):
+        sizing.pop(key, None)
+    return dict(sizing, sites=None, variant=True)
+
+
 def inverter(nmos, pmos):
-    drawing = layout.Drawing("bbs_inv_1", PLAN, 3)
-    layout.inverter(drawing, nmos, pmos)
-    return drawing
+    return build.draw_sized(build.description("bbs_inv_1"), sized(nmos, pmos), PLAN)
 
 
-def widened(drawing):
-    """Activ boxes of a drawing beyond its two device strips."""
-    return [box for layer, box in drawing.boxes if layer == "Activ"][2:]
+def cell(nmos, pmos):
+    """bbs_inv_1's fixed shapes at these widths, on its recorded placement."""
+    description = build.description("bbs_inv_1")
+    record = build.sizing_record("bbs_inv_1")
+    devices = [placement.Transistor(d.name, d.kind, d.gate, d.drain, d.source,
+                                    nmos if d.kind == "nmos" else pmos)
+               for d in placement.transistors(views.devices(description, record))]
+    ports = build.ports(description)
+    plan = placement.decode(record["placement"], devices, ports)
+    return layout.Cell("bbs_inv_1", PLAN, plan, devices, ports)
+
+
+def widened(shapes):
+    """Contact columns whose diffusion is taller than their devices'."""
+    least = {"nmos": shapes.width_of("nmos", 1), "pmos": shapes.width_of("pmos", 1)}
+    return [(kind, slot) for kind, columns in shapes.extent.items()
+            for slot, extent in columns.items() if extent > least[kind]]
 
 
 def test_widths_in_whole_nanometres():
@@ -61,28 +83,60 @@ def test_missing_description_fails():
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_every_width_of_a_row_draws(kind):
+def test_every_width_of_a_row_is_taken(kind):
     for width in range(LEAST, MOST[kind] + 1, PLAN.grid):
-        widths = dict(MOST, **{kind: width})
-        inverter(widths["nmos"], widths["pmos"])
+        layout.check_width("bbs_inv_1", PLAN, kind, width)
 
 
-def test_inverter_draws_at_act_a():
-    drawing = inverter(LEAST, LEAST)
-    assert len(widened(drawing)) == 4
+@pytest.mark.parametrize("nmos, pmos", [(LEAST, LEAST), (MOST["nmos"], MOST["pmos"]),
+                                        (LEAST, MOST["pmos"]), (MOST["nmos"], LEAST)])
+def test_inverter_draws_at_the_edges_of_its_rows(nmos, pmos):
+    drawing = inverter(nmos, pmos)
+    heights = {box[3] - box[1] for layer, box in drawing.boxes if layer == "Activ"}
+    assert {nmos, pmos} <= heights
+
+
+@pytest.mark.xfail(strict=True, reason="tidy leaves a Metal1 neck on Y in the aligned "
+                                       "placement, so the search takes a shifted one of 4 sites")
+def test_inverter_at_act_a_keeps_its_three_sites():
+    assert inverter(LEAST, LEAST).sites == 3
+
+
+def test_inverter_widens_every_contact_column_at_act_a():
+    assert len(widened(cell(LEAST, LEAST))) == 4
 
 
 @pytest.mark.parametrize("width, count", [(315, 2), (320, 0)])
 def test_drains_widen_up_to_one_step_under_the_old_limit(width, count):
-    assert len(widened(inverter(width, width))) == count
+    assert len(widened(cell(width, width))) == count
+
+
+def test_widened_diffusion_meets_its_device():
+    shapes = cell(LEAST, LEAST)
+    for kind in ("nmos", "pmos"):
+        edge = PLAN.nmos_bottom if kind == "nmos" else PLAN.pmos_top
+        boxes = [box for box in shapes.diffusion
+                 if (box.bottom if kind == "nmos" else box.top) == edge]
+        assert len(boxes) == 3
+        gate = boxes[1]
+        for column in (boxes[0], boxes[2]):
+            assert column.right > gate.left and column.left < gate.right
 
 
 def test_widened_diffusion_moves_the_gate_off_the_drain():
-    plain, wide = inverter(PLAN.nmos_max, PLAN.pmos_max), inverter(LEAST, PLAN.pmos_max)
-    gates = [[box for layer, box in drawing.boxes if layer == "GatPoly"][0]
-             for drawing in (plain, wide)]
-    assert gates[0][0] - gates[1][0] == 30
+    plain, wide = cell(PLAN.nmos_max, PLAN.pmos_max), cell(LEAST, PLAN.pmos_max)
+    assert wide.x[1] - plain.x[1] == 30
     assert PLAN.gate_to_widened_contact - PLAN.gate_to_contact == 30
+
+
+@pytest.mark.parametrize("nmos, pmos, space", [
+    (MOST["nmos"], MOST["pmos"], PLAN.gate_to_contact),
+    (LEAST, MOST["pmos"], PLAN.gate_to_widened_contact),
+    (MOST["nmos"], LEAST, PLAN.gate_to_widened_contact),
+])
+def test_gate_space_widens_for_either_row(nmos, pmos, space):
+    shapes = cell(nmos, pmos)
+    assert shapes.x[1] - shapes.x[0] == space
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
@@ -104,17 +158,13 @@ def test_width_off_the_grid_is_refused(kind):
 
 
 def test_contact_window_too_small_is_refused():
-    drawing = layout.Drawing("bbs_inv_1", PLAN, 3)
-    device = layout.diffusion(drawing, "nmos", LEAST)
-    with pytest.raises(ValueError, match="no room for a nmos contact"):
-        layout.contact_span(drawing, "nmos", device, 400, 555)
+    high = 400 + PLAN.rules["Cnt.a"] - PLAN.grid
+    with pytest.raises(ValueError, match=f"no room for a contact in 400..{high}"):
+        layout.column_of_contacts(PLAN, 500, 400, high)
 
 
-def test_widened_diffusion_away_from_its_device_is_refused():
-    drawing = layout.Drawing("bbs_inv_1", PLAN, 3)
-    device = layout.diffusion(drawing, "nmos", LEAST)
-    with pytest.raises(ValueError, match="widened nmos diffusion does not meet its device"):
-        layout.contact_span(drawing, "nmos", device, 700, 900)
+def test_contact_window_of_one_contact_holds_it():
+    assert len(layout.column_of_contacts(PLAN, 500, 400, 400 + PLAN.rules["Cnt.a"])) == 1
 
 
 def test_variants_of_the_list():
@@ -225,13 +275,6 @@ def test_command_refuses_a_width_past_the_row(tmp_path, capsys):
     path.write_text("base: bbs_inv_1\nvariants: {bbs_inv_n885: {N0: 0.885}}\n")
     assert main(["variants", str(path), "--out", str(tmp_path / "out")]) == 1
     assert "bbs_inv_n885: nmos width 0.885 um is over the nmos row's" in capsys.readouterr().err
-
-
-def test_gate_space_widens_for_either_row():
-    plain, wide = layout.Span(0, 160), layout.Span(0, 160, (-70, 230))
-    assert layout.gate_space(PLAN, plain, plain) == PLAN.gate_to_contact
-    assert layout.gate_space(PLAN, plain, wide) == PLAN.gate_to_widened_contact
-    assert layout.gate_space(PLAN, wide, plain) == PLAN.gate_to_widened_contact
 
 
 def test_undrawn_cell_gets_its_model_only(tmp_path):

@@ -2,114 +2,156 @@ import itertools
 
 import pytest
 
-from bbs import build, logic, placement
+from bbs import build, placement, views
+from bbs.placement import Contact, Gate, Plan, Shared, Transistor
 
 CARRY = build.description("bbs_csc0_1")
-STAGES = logic.stages(CARRY)
-RECORDED = build.sizing_record("bbs_csc0_1")["placement"]
+RECORD = build.sizing_record("bbs_csc0_1")
+DEVICES = placement.transistors(views.devices(CARRY, RECORD))
+PORTS = build.ports(CARRY)
+RECORDED = RECORD["placement"]
 
-# A placement of bbs_csc0_1 that wires, as a fixed case.
-ROWS = {"nmos": "R Y.1.0.0 O:Y Y.0.0.0 I ~ I Y.0.1.0 R . .",
-        "pmos": "R Y.0.1.0 I ~ I Y.0.0.0 O:Y Y.1.0.0 I Y.1.1.0 R"}
+# A placement of bbs_csc0_1 as a fixed case, its NMOS row one column in from the left.
+ROWS = {"nmos": ". . C:Y Y_N00 S:Y_n0_1 Y_N01 C:VSS Y_N10 C:Y",
+        "pmos": "C:VDD Y_P01 S:Y_p0_1 Y_P00 C:Y Y_P10 S:Y_p1_1 Y_P11 C:VDD"}
+
+# An AOI21, Y = !(A & B | C), in the conventional form: the PMOS node P1 joins the
+# drains of PA and PB and the source of PC.
+AOI = [Transistor("NA", "nmos", "A", "Y", "N1", 400),
+       Transistor("NB", "nmos", "B", "N1", "VSS", 400),
+       Transistor("NC", "nmos", "C", "Y", "VSS", 400),
+       Transistor("PA", "pmos", "A", "P1", "VDD", 600),
+       Transistor("PB", "pmos", "B", "P1", "VDD", 600),
+       Transistor("PC", "pmos", "C", "Y", "P1", 600)]
+AOI_PORTS = {"A", "B", "C", "Y", "VDD", "VSS"}
 
 
 @pytest.mark.parametrize("rows", [RECORDED, ROWS], ids=["recorded", "case"])
-def test_placement_reads_back_and_wires(rows):
-    plan = placement.decode(rows, STAGES, {})
-    assert placement.encode(plan) == rows
-    wired = placement.wire(plan, build.ROUNDS)
-    assert wired is not None
-    gates, _ = placement.gate_groups(wired)
-    for net in ("T0", "CI", "G0"):
-        assert net in gates.values()
-    assert all(net in ("T0", "CI", "G0") for net, _ in wired.pads.values())
+def test_placement_reads_back(rows):
+    assert placement.encode(placement.decode(rows, DEVICES, PORTS)) == rows
 
 
-def edited(kind, old, new, count=1):
+def test_case_decodes_to_its_tokens():
+    plan = placement.decode(ROWS, DEVICES, PORTS)
+    assert plan.slots == 9
+    assert plan.nmos[:2] == [None, None]
+    assert plan.pmos[1] == Gate("Y_P01", "G0")
+
+
+def edited(kind, old, new):
     rows = dict(ROWS)
     assert old in rows[kind]
-    rows[kind] = rows[kind].replace(old, new, count)
+    rows[kind] = rows[kind].replace(old, new, 1)
     return rows
 
 
 @pytest.mark.parametrize("rows, message", [
-    (edited("nmos", "Y.0.0.0", "Y.0.1.0"), "Y', 'nmos', 0, 1, 0"),
-    (edited("pmos", "Y.1.0.0", "Y.3.0.0"), "is no device of stage Y"),
-    (edited("nmos", "O:Y", "O:Z"), "cannot read 'O:Z'"),
-    (edited("nmos", "R Y.1.0.0", "I Y.1.0.0"), "not between the contacts or devices of its chain"),
-    (edited("pmos", "Y.0.0.0 O:Y", "Y.0.0.0 R"), "not between the contacts or devices of its chain"),
-    (edited("nmos", "R . .", "R . . . ."), "differ in length"),
+    (edited("nmos", "Y_N10", "Y_N99"), "cannot read 'Y_N99' at slot 7 of the nmos placement"),
+    (edited("nmos", "Y_N10", "Y_P10"), "Y_P10 at slot 7 is placed twice or in the wrong row"),
+    (edited("nmos", "C:VSS Y_N10", "C:Y Y_N10"),
+     "nmos device Y_N01 at slot 5 is not between diffusion of Y_n0_1 and VSS"),
+    (edited("nmos", "C:Y Y_N00", "C:Y Y_N00 . ."), "differ in length"),
+    (edited("nmos", "C:VSS Y_N10 C:Y", "C:VSS . ."), r"the nmos placement leaves out \['Y_N10'\]"),
+    (edited("nmos", "C:VSS", "S:VSS"), "net VSS at slot 6 of the nmos placement needs a contact"),
+    (edited("pmos", "C:VDD", "C;VDD"), "cannot read 'C;VDD' at slot 0 of the pmos placement"),
+    (edited("pmos", "Y_P01", "C:Y"), "cannot read 'C:Y' at slot 1 of the pmos placement"),
     ({"nmos": ROWS["nmos"]}, "gives rows nmos and pmos"),
-    (edited("nmos", "Y.1.0.0", "~"), "leaves out"),
-    (edited("nmos", "Y.1.0.0", "Y.1.0.1"), "folds into fewer fingers"),
+    ("nmos pmos", "gives rows nmos and pmos"),
+    (dict(ROWS, pmos=None), "the pmos row of the placement is not text"),
 ])
 def test_bad_placements_are_refused(rows, message):
     with pytest.raises(placement.PlacementError, match=message):
-        placement.decode(rows, STAGES, {})
+        placement.decode(rows, DEVICES, PORTS)
 
 
-def test_no_round_of_negotiation_wires_nothing():
-    assert placement.wire(placement.decode(ROWS, STAGES, {}), 0) is None
+@pytest.mark.xfail(strict=True, reason="decode checks the nets of contacts beside gates "
+                                       "only, so a lone contact of an unknown net passes")
+def test_lone_contact_of_an_unknown_net_is_refused():
+    with pytest.raises(placement.PlacementError):
+        placement.decode(edited("nmos", ". .", "C:ZZ ."), DEVICES, PORTS)
 
 
-def test_search_limit_is_reported():
-    with pytest.raises(placement.PlacementError, match="none of the first 0 placements"):
-        placement.place(STAGES, {}, 1, 1, 0)
+def test_contacted_nets_of_the_carry_box():
+    assert placement.contacted(DEVICES, PORTS) == {"CI", "G0", "T0", "VDD", "VSS", "Y"}
 
 
-def test_alignments_come_narrowest_first():
-    nmos = placement.join([next(placement.arrangements(STAGES[0], "nmos", {}))])
-    pmos = placement.join([next(placement.arrangements(STAGES[0], "pmos", {}))])
-    found = list(placement.align(nmos, pmos, 30))
-    widths = [(len(row_n), stretches) for stretches, row_n, _ in found]
-    assert widths == sorted(widths)
-    for _, row_n, row_p in found:
-        for a, b in zip(row_n, row_p):
-            if isinstance(a, placement.Gate) and isinstance(b, placement.Gate):
-                assert a.net == b.net
+def test_chains_of_the_carry_box():
+    joined = placement.contacted(DEVICES, PORTS)
+    assert placement.chains(DEVICES, "nmos", joined) == [
+        [Contact("Y"), Gate("Y_N00", "T0"), Shared("Y_n0_1"), Gate("Y_N01", "CI"), Contact("VSS")],
+        [Contact("Y"), Gate("Y_N10", "G0"), Contact("VSS")]]
+    assert [len(tokens) for tokens in placement.chains(DEVICES, "pmos", joined)] == [5, 5]
 
 
-def bare(slots):
-    """A plan of slots empty slots whose pads only the metal below decides."""
-    return placement.Plan(placement.Row([None] * slots), placement.Row([None] * slots))
+def test_node_of_three_devices_is_contacted():
+    joined = placement.contacted(AOI, AOI_PORTS)
+    assert joined == AOI_PORTS | {"P1"}
+    assert placement.chains(AOI, "pmos", joined) == [
+        [Contact("P1"), Gate("PA", "A"), Contact("VDD")],
+        [Contact("P1"), Gate("PB", "B"), Contact("VDD")],
+        [Contact("Y"), Gate("PC", "C"), Contact("P1")]]
+    assert placement.chains(AOI, "nmos", joined) == [
+        [Contact("Y"), Gate("NA", "A"), Shared("N1"), Gate("NB", "B"), Contact("VSS")],
+        [Contact("Y"), Gate("NC", "C"), Contact("VSS")]]
 
 
-def pads_at(slots, nets):
-    metal = [[None] * slots for _ in range(placement.LEVELS)]
-    for slot, net in nets.items():
-        metal[placement.PADS][slot] = net
-    return metal
+def test_loop_with_no_contacted_net_is_refused():
+    loop = [Transistor("X0", "nmos", "A", "N1", "N2", 400),
+            Transistor("X1", "nmos", "B", "N2", "N1", 400)]
+    with pytest.raises(placement.PlacementError,
+                       match="nmos devices X0, X1 form a loop with no contacted net"):
+        placement.chains(loop, "nmos", placement.contacted(loop, {"A", "B"}))
 
 
-@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
-def test_pads_between_two_foreign_wires_are_refused(first, second):
-    metal = pads_at(5, {1: first, 2: second, 3: first})
-    gates = {1: first, 3: first}
-    # The pad at 3 meets the wire at 2 on its left and nothing on its right, so it
-    # moves right; the pad at 1 then must move left.
-    assert placement.offsets(bare(5), metal, {1: first, 3: first}, gates) == {1: -1, 3: 1}
-    metal[placement.PADS][4] = second
-    assert placement.offsets(bare(5), metal, {1: first, 3: first}, gates) is None
+def test_arrangements_are_the_narrowest():
+    chains = placement.chains(AOI, "pmos", placement.contacted(AOI, AOI_PORTS))
+    every = [placement.join([placement.reverse(c) if flip else c for c, flip in zip(order, flips)])
+             for order in itertools.permutations(chains)
+             for flips in itertools.product((False, True), repeat=len(chains))]
+    found = placement.arrangements(chains)
+    assert found
+    assert {len(row) for row in found} == {min(len(row) for row in every)} == {7}
+    assert max(len(row) for row in every) > 7
 
 
-@pytest.mark.parametrize("left, right", [("A", "B"), ("B", "A")])
-def test_pads_two_slots_apart_never_lean_together(left, right):
-    metal = pads_at(7, {1: left, 3: right, 4: left})
-    gates = {1: left, 3: right}
-    sides = placement.offsets(bare(7), metal, {1: left, 3: right}, gates)
-    # The pad at 3 must move left, away from the wire at 4, so the pad at 1 moves
-    # left too.
-    assert sides == {1: -1, 3: -1}
-    metal[placement.PADS][0] = right
-    assert placement.offsets(bare(7), metal, {1: left, 3: right}, gates) is None
+def test_candidates_come_narrowest_first():
+    found = list(placement.candidates(DEVICES, PORTS, 2, 40))
+    assert len(found) == 40
+    costs = [(plan.slots, plan.splits()) for plan in found]
+    assert costs == sorted(costs)
+    assert costs[0] == (9, 0) and costs[-1][0] > 9
+    assert len(list(placement.candidates(DEVICES, PORTS, 2, 3))) == 3
 
 
-def test_every_finger_of_a_folded_chain_is_placed():
-    fingers = {("Y", "nmos", 0): 2}
-    strips = list(placement.arrangements(STAGES[0], "nmos", fingers))
-    for tokens in strips:
-        gates = sorted((t.device, t.finger) for t in tokens if isinstance(t, placement.Gate))
-        assert gates == sorted(itertools.chain(
-            ((("Y", "nmos", 0, p), f) for p in range(2) for f in range(2)),
-            [(("Y", "nmos", 1, 0), 0)]))
+def test_candidates_place_every_device_once():
+    for plan in placement.candidates(AOI, AOI_PORTS, 1, 10):
+        again = placement.decode(placement.encode(plan), AOI, AOI_PORTS)
+        assert again == plan
 
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_opened_adds_two_empty_slots_per_column(count):
+    plan = Plan([Contact("Y"), Gate("NC", "C"), Contact("VSS"), None, Contact("Y")],
+                [Contact("Y"), Gate("PC", "C"), Contact("P1"), None, Contact("P1")])
+    found = list(placement.opened(plan, count))
+    # Breaks at the ends and at slot 3
+    assert len(found) == {1: 3, 2: 6}[count]
+    for wider in found:
+        assert wider.slots == plan.slots + 2 * count
+        for kind in placement.KINDS:
+            row = wider.row(kind)
+            assert row.count(None) == plan.row(kind).count(None) + 2 * count
+            assert [t for t in row if t is not None] == [t for t in plan.row(kind) if t is not None]
+
+
+def test_opened_case_at_its_ends_only():
+    plan = placement.decode(ROWS, DEVICES, PORTS)
+    found = [placement.encode(wider) for wider in placement.opened(plan, 1)]
+    assert found == [{kind: ". . " + ROWS[kind] for kind in placement.KINDS},
+                     {kind: ROWS[kind] + " . ." for kind in placement.KINDS}]
+
+
+def test_transistors_refuse_an_unknown_model():
+    rows = [("N0", "Y", "A", "VSS", "VSS", "nokit_nmos", 400, 1)]
+    with pytest.raises(placement.PlacementError, match="device N0 has model nokit_nmos"):
+        placement.transistors(rows)

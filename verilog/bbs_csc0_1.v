@@ -7,8 +7,8 @@ module bbs_csc0_1 (T0, CI, G0, Y);
   output Y;
   assign Y = ~(T0 & CI | G0);
   specify
-    (CI => Y) = (0.302, 0.228);
-    (G0 => Y) = (0.307, 0.180);
-    (T0 => Y) = (0.293, 0.230);
+    (CI => Y) = (0.318, 0.240);
+    (G0 => Y) = (0.309, 0.181);
+    (T0 => Y) = (0.303, 0.236);
   endspecify
 endmodule
