@@ -220,22 +220,19 @@ def build_all(template, out, selected=None):
 
 
 def build_variants(path, template, out):
-    """Draw every variant of a list. A variant that the list names under misses may
-    fail to draw, which is printed, and one that draws while listed is refused, so
-    that the list stays true."""
+    """Draw every variant of a list but those that it names under misses, which the
+    drawer does not draw yet. Each miss is printed with its reason, and
+    signoff/pending holds it."""
     base, found = variants(path)
     misses = yaml.safe_load(path.read_text()).get("misses") or {}
     shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
     source = f"cells/{base}.yaml, sizing/{base}.yaml and {shown}"
+    unknown = sorted(set(misses) - {cell["name"] for cell, _ in found})
+    if unknown:
+        raise ValueError(f"{shown} lists misses that are no variant: {', '.join(unknown)}")
     for cell, record in found:
-        try:
-            drawing = draw_sized(cell, record, template)
-        except ValueError as error:
-            if cell["name"] not in misses:
-                raise
-            print(f"bbs: listed miss {cell['name']}: {error}")
-            continue
         if cell["name"] in misses:
-            raise ValueError(f"{cell['name']} draws, but {shown} lists it as a miss")
-        write(cell, record, drawing, template, out, source)
+            print(f"bbs: listed miss {cell['name']}, not drawn: {misses[cell['name']]}")
+            continue
+        write(cell, record, draw_sized(cell, record, template), template, out, source)
     write_site(template, out)

@@ -292,3 +292,18 @@ def test_every_undrawn_cell_stands_in_pending():
         if not build.drawn(name):
             assert f"plan:cell:{name}" in rows
             assert name not in library
+
+
+def test_listed_misses_are_printed_and_not_drawn(tmp_path, capsys):
+    path = tmp_path / "chains.yaml"
+    path.write_text("base: bbs_inv_1\nvariants: {bbs_inv_x: {N0: 0.5}}\nmisses: {bbs_inv_x: no room}\n")
+    build.build_variants(path, PLAN, tmp_path / "out")
+    assert "listed miss bbs_inv_x, not drawn: no room" in capsys.readouterr().out
+    assert not (tmp_path / "out" / "gds" / "bbs_inv_x.gds").exists()
+
+
+def test_a_miss_that_is_no_variant_is_refused(tmp_path):
+    path = tmp_path / "chains.yaml"
+    path.write_text("base: bbs_inv_1\nvariants: {bbs_inv_x: {N0: 0.5}}\nmisses: {bbs_inv_y: no room}\n")
+    with pytest.raises(ValueError, match="misses that are no variant: bbs_inv_y"):
+        build.build_variants(path, PLAN, tmp_path / "out")

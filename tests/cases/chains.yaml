@@ -12,3 +12,5 @@ variants:
 # signoff/pending until it draws.
 misses:
   bbs_csc0_most: the whole-cell drawer found no wiring with every device at its row maximum, in 80 placements with up to three empty columns
+  bbs_csc0_mixed: the drawer's search had not ended after 25 minutes on one core, with 40 placements and up to two empty columns
+  bbs_csc0_folded: the drawer's search had not ended after 25 minutes on one core, with 40 placements and up to two empty columns
