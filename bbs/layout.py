@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 from typing import NamedTuple
 
@@ -104,11 +105,14 @@ def check_width(name, template, kind, width):
                          f"{t.micron(most)[0]} um")
 
 
-def span(template, kind, extent):
-    """Bottom and top of diffusion of this extent, held to its rail's edge of the row."""
-    if kind == "nmos":
-        return template.nmos_bottom, template.nmos_bottom + extent
-    return template.pmos_top - extent, template.pmos_top
+def span(template, kind, extent, anchor="rail"):
+    """Bottom and top of diffusion of this extent, held to its rail's edge of the row
+    or to the band's."""
+    low = {"nmos": template.nmos_bottom, "pmos": template.pmos_top}[kind]
+    high = {"nmos": template.nmos_top, "pmos": template.pmos_bottom}[kind]
+    edge = low if anchor == "rail" else high
+    inward = (kind == "nmos") == (anchor == "rail")
+    return (edge, edge + extent) if inward else (edge - extent, edge)
 
 
 class Cell:
@@ -147,11 +151,16 @@ class Cell:
         its Metal1 M1.b from the rail."""
         t = self.template
         r = t.rules
-        low, high = span(t, kind, extent)
+        low, high = span(t, kind, extent, self.plan.anchor[kind])
         low, high = low + r["Cnt.c"], high - r["Cnt.c"]
         if net != placement.RAILS[kind]:
             keep = t.rail_half + r["M1.b"] + r["M1.c1"]
             low, high = (max(low, keep), high) if kind == "nmos" else (low, min(high, t.height - keep))
+        if self.plan.anchor[kind] == "rail":
+            # Contacts leave the template's free Metal1 tracks on the band side of the row.
+            room = t.free_tracks[kind] * (r["M1.a"] + r["M1.b"]) + r["M1.c1"]
+            low, high = (low, min(high, t.nmos_top - room)) if kind == "nmos" else \
+                (max(low, t.pmos_bottom + room), high)
         return low, high
 
     def _extent(self, kind, slot):
@@ -162,13 +171,13 @@ class Cell:
         net = self.plan.row(kind)[slot].net
         sides = [w for w in (self.width_of(kind, slot - 1), self.width_of(kind, slot + 1)) if w]
         extent = max(sides, default=r["Act.a"])
-        low, high = self._window(kind, extent, net)
-        if high - low >= r["Cnt.a"]:
-            return extent
-        low, high = self._window(kind, t.finger, net)
-        if kind == "nmos":
-            return low + r["Cnt.a"] + r["Cnt.c"] - t.nmos_bottom
-        return t.pmos_top - (high - r["Cnt.a"] - r["Cnt.c"])
+        most = t.nmos_max if kind == "nmos" else t.pmos_max
+        while extent < most:
+            low, high = self._window(kind, extent, net)
+            if high - low >= r["Cnt.a"]:
+                break
+            extent += t.grid
+        return extent
 
     def _gap(self, left, right):
         """Least centre distance from slot left to slot right."""
@@ -214,10 +223,10 @@ class Cell:
             for slot, token in enumerate(self.plan.row(kind)):
                 x = self.x[slot]
                 if isinstance(token, placement.Gate):
-                    low, high = span(t, kind, self.devices[token.device].width)
+                    low, high = span(t, kind, self.devices[token.device].width, self.plan.anchor[kind])
                     self.diffusion.append(Box(x - extension, low, x + extension, high))
                 elif isinstance(token, placement.Contact):
-                    low, high = span(t, kind, self.extent[kind][slot])
+                    low, high = span(t, kind, self.extent[kind][slot], self.plan.anchor[kind])
                     self.diffusion.append(Box(x - reach, low, x + reach, high))
 
     def _contacts(self):
@@ -253,7 +262,7 @@ class Cell:
             for kind, net in zip(placement.KINDS, (lower, upper)):
                 if net is None:
                     continue
-                low, high = span(t, kind, self.width_of(kind, slot))
+                low, high = span(t, kind, self.width_of(kind, slot), self.plan.anchor[kind])
                 stubs.append((net, max(low - r["Gat.c"], t.poly_margin),
                               min(high + r["Gat.c"], t.height - t.poly_margin)))
             if len(stubs) == 2 and lower == upper:
@@ -287,7 +296,8 @@ def grid_of(cell):
     that divides the pin tracks' pitch."""
     t = cell.template
     r = t.rules
-    columns = sorted(set(cell.x) | {t.track_x(k) for k in range(cell.sites)})
+    middles = {(a + b) // 2 // t.grid * t.grid for a, b in zip(cell.x, cell.x[1:])}
+    columns = sorted(set(cell.x) | middles | {t.track_x(k) for k in range(cell.sites)})
     levels = list(range(0, t.height + 1, t.wiring_pitch))
 
     terminals = []
@@ -397,21 +407,31 @@ def lengths(grid, routes):
     return found["GatPoly"], found["Metal1"]
 
 
+def split_room(template):
+    """The widest pair of devices that a split column takes. One gate leaves its column
+    by a poly of Gat.a that keeps Gat.d from its diffusion, and that poly keeps Gat.b
+    from the other gate's end cap."""
+    r = template.rules
+    escape = r["Gat.d"] + r["Gat.a"]
+    return template.pmos_top - template.nmos_bottom - r["Gat.c"] - escape - r["Gat.b"]
+
+
 def search(name, template, devices, ports, limits):
     """The drawing with the fewest sites, then the least poly wiring, then the least
-    Metal1, among the placements that wire. Placements come narrowest first, at most
-    limits["placements"] of them are routed, and where none wires, empty columns are
-    added up to limits["empty"]."""
-    plans = list(placement.candidates(devices, ports, limits["shifts"], limits["placements"]))
+    Metal1, among the placements that wire. Placements come narrowest first, and at most
+    limits["placements"] of them are routed. Where none wires, each gets up to
+    limits["empty"] empty columns, at most limits["openings"] ways for each count."""
+    plans = list(placement.candidates(devices, ports, limits["shifts"], limits["placements"],
+                                      split_room(template)))
     best, routed = None, 0
     for empty in range(limits["empty"] + 1):
         for base in plans:
-            for plan in placement.opened(base, empty) if empty else [base]:
+            variants = itertools.islice(placement.opened(base, empty), limits["openings"]) \
+                if empty else [base]
+            for plan in variants:
                 cell = Cell(name, template, plan, devices, ports)
                 if best is not None and cell.sites > best[0][0]:
                     continue
-                if routed >= limits["placements"]:
-                    break
                 routed += 1
                 grid = grid_of(cell)
                 try:
@@ -424,8 +444,9 @@ def search(name, template, devices, ports, limits):
         if best is not None:
             break
     if best is None:
-        raise wiring.WiringError(f"no placement of the first {routed} wires, with up to "
-                                 f"{limits['empty']} empty columns")
+        raise wiring.WiringError(f"none of the first {len(plans)} placements wires, with up to "
+                                 f"{limits['empty']} empty columns in {limits['openings']} "
+                                 f"ways each ({routed} routed)")
     _, cell, grid, routes, empty = best
     drawing = draw(cell, grid, routes)
     drawing.choice = {"placement": placement.encode(cell.plan), "wiring": wiring_text(routes),

@@ -3,7 +3,7 @@ bbs.layout gives the slots their lengths."""
 
 import heapq
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 KINDS = ("nmos", "pmos")
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
@@ -177,10 +177,19 @@ def options(devices, ports):
                 yield row_n, row_p
 
 
+ANCHORS = ("rail", "band")
+
+# Slots within which two split columns that swap their nets count as a crossing.
+CROSSING_REACH = 4
+
+
 @dataclass
 class Plan:
+    """Two rows on common slots. anchor says for each row whether its diffusion is
+    held to the rail's edge of the row or to the band's."""
     nmos: list
     pmos: list
+    anchor: dict = field(default_factory=lambda: {kind: "rail" for kind in KINDS})
 
     @property
     def slots(self):
@@ -215,45 +224,75 @@ def aligned(nmos, pmos, shift):
     return Plan(nmos + [None] * (length - len(nmos)), pmos + [None] * (length - len(pmos)))
 
 
-def cost(nmos, pmos, shift):
-    """Slots and split columns of two rows at a shift, without building the plan."""
+def cost(nmos, pmos, shift, widths=None, room=None):
+    """Slots, split columns, near crossings of split columns and the summed span of
+    every net over the slots, of two rows at a shift, without building the plan. None
+    where a split column's two devices together are wider than room, as then their
+    stubs leave no room between them for the poly that joins either gate."""
     left_n, left_p = max(-2 * shift, 0), max(2 * shift, 0)
     slots = max(len(nmos) + left_n, len(pmos) + left_p)
-    splits = 0
+    split = []
     for slot in range(1, slots, 2):
         a = nmos[slot - left_n] if 0 <= slot - left_n < len(nmos) else None
         b = pmos[slot - left_p] if 0 <= slot - left_p < len(pmos) else None
         if isinstance(a, Gate) and isinstance(b, Gate) and a.net != b.net:
-            splits += 1
-    return slots, splits
+            if room is not None and widths[a.device] + widths[b.device] > room:
+                return None
+            split.append((slot, a.net, b.net))
+    # Two split columns near each other whose nets swap rows must cross between them.
+    crossings = sum(1 for (i, a, b), (j, c, d) in itertools.combinations(split, 2)
+                    if (a, b) == (d, c) and j - i <= CROSSING_REACH)
+    ends = {}
+    for row, left in ((nmos, left_n), (pmos, left_p)):
+        for index, token in enumerate(row):
+            if isinstance(token, (Contact, Gate)) and token.net not in RAILS.values():
+                low, high = ends.get(token.net, (index + left, index + left))
+                ends[token.net] = (min(low, index + left), max(high, index + left))
+    return slots, len(split), crossings, sum(high - low for low, high in ends.values())
 
 
-def candidates(devices, ports, shifts, limit):
-    """Placed rows in order of slots, then of split columns, then of shift, at most
-    limit of them."""
+def candidates(devices, ports, shifts, limit, room=None):
+    """Placed rows in order of slots, then of split columns, then of near crossings,
+    then of the nets' summed span, then of shift, at most limit of them. A split column
+    whose devices together are wider than room is left out."""
     kept, counter = [], itertools.count()
+    widths = {d.name: d.width for d in devices}
     for nmos, pmos in options(devices, ports):
         for shift in range(-shifts, shifts + 1):
-            item = (*cost(nmos, pmos, shift), abs(shift), next(counter), nmos, pmos, shift)
+            found = cost(nmos, pmos, shift, widths, room)
+            if found is None:
+                continue
+            key = (*found, abs(shift), next(counter))
+            item = (tuple(-v for v in key), nmos, pmos, shift)
             if len(kept) < limit:
-                heapq.heappush(kept, tuple(-v if i < 4 else v for i, v in enumerate(item)))
-            elif item[:4] < tuple(-v for v in kept[0][:4]):
-                heapq.heapreplace(kept, tuple(-v if i < 4 else v for i, v in enumerate(item)))
-    for item in sorted(kept, key=lambda k: tuple(-v for v in k[:4])):
-        yield aligned(item[4], item[5], item[6])
+                heapq.heappush(kept, item)
+            elif key < tuple(-v for v in kept[0][0]):
+                heapq.heapreplace(kept, item)
+    for _, nmos, pmos, shift in sorted(kept, key=lambda k: tuple(-v for v in k[0])):
+        yield aligned(nmos, pmos, shift)
 
 
 def opened(plan, count):
-    """Plans with count empty columns of two slots added where both rows break or at
-    the ends, so that poly and Metal1 cross freely there."""
-    places = [slot for slot in range(1, plan.slots, 2)
-              if plan.nmos[slot] is None and plan.pmos[slot] is None] + [0, plan.slots]
+    """Plans with count empty columns added, so that poly and Metal1 cross freely there.
+    A column goes where both rows break or at the ends, taking two slots, or splits a
+    contact column of both rows into two copies of its contacts with the empty column
+    between, taking four."""
+    places = [(slot, "break") for slot in range(1, plan.slots, 2)
+              if plan.nmos[slot] is None and plan.pmos[slot] is None]
+    places += [(0, "break"), (plan.slots, "break")]
+    places += [(slot, "split") for slot in range(0, plan.slots, 2)
+               if all(isinstance(row[slot], Contact) or row[slot] is None for row in (plan.nmos, plan.pmos))
+               and any(isinstance(row[slot], Contact) and row[slot].net not in RAILS.values()
+                       for row in (plan.nmos, plan.pmos))]
     for chosen in itertools.combinations_with_replacement(sorted(set(places)), count):
         nmos, pmos = list(plan.nmos), list(plan.pmos)
-        for slot in sorted(chosen, reverse=True):
-            nmos[slot:slot] = [None, None]
-            pmos[slot:slot] = [None, None]
-        yield Plan(nmos, pmos)
+        for slot, kind in sorted(chosen, reverse=True):
+            for row in (nmos, pmos):
+                if kind == "break":
+                    row[slot:slot] = [None, None]
+                else:
+                    row[slot:slot + 1] = [row[slot], None, None, None, row[slot]]
+        yield Plan(nmos, pmos, dict(plan.anchor))
 
 
 def encode(plan):
@@ -270,14 +309,20 @@ def encode(plan):
         if isinstance(item, Shared):
             return f"S:{item.net}"
         return item.device
-    return {kind: " ".join(token(item) for item in plan.row(kind)) for kind in KINDS}
+    found = {kind: " ".join(token(item) for item in plan.row(kind)) for kind in KINDS}
+    found["anchor"] = " ".join(plan.anchor[kind] for kind in KINDS)
+    return found
 
 
 def decode(rows, devices, ports):
     """The plan that encode wrote, checked against the netlist: every device once, in
     its own row, between diffusion of its own two nets."""
-    if not isinstance(rows, dict) or set(rows) != set(KINDS):
+    if not isinstance(rows, dict) or set(rows) - {"anchor"} != set(KINDS):
         raise PlacementError(f"a placement gives rows nmos and pmos, not {rows!r}")
+    anchor = str(rows.get("anchor", "rail rail")).split()
+    if len(anchor) != len(KINDS) or not set(anchor) <= set(ANCHORS):
+        raise PlacementError(f"a placement's anchor gives {' or '.join(ANCHORS)} for each row, "
+                             f"not {rows.get('anchor')!r}")
     by_name = {d.name: d for d in devices}
     joined = contacted(devices, ports)
     decoded = {}
@@ -323,7 +368,7 @@ def decode(rows, devices, ports):
         wanted = {d.name for d in devices if d.kind == kind}
         if seen != wanted:
             raise PlacementError(f"the {kind} placement leaves out {sorted(wanted - seen)}")
-    return Plan(decoded["nmos"], decoded["pmos"])
+    return Plan(decoded["nmos"], decoded["pmos"], dict(zip(KINDS, anchor)))
 
 
 def beside(items, slot, step):

@@ -31,6 +31,7 @@ class Candidate:
     level: Decimal               # share of the widest tops, from 0 to 1
     widths: dict                 # (stage, kind, chain, position) -> nm
     delays: dict = field(default=None)   # corner -> ns
+    sites: int = None            # of its own drawing
 
     @property
     def total(self):
@@ -97,14 +98,17 @@ def meets(candidate, bound):
 
 
 def select(candidates, bound):
-    """The candidate with the least total width that meets the bound, then the least
-    worst delay, or None."""
+    """The candidate with the fewest sites that meets the bound, then the least total
+    width, then the least worst delay, or None."""
     best = None
+
+    def key(candidate):
+        return (candidate.sites or 0, candidate.total, candidate.worst())
+
     for candidate in candidates:
         if candidate.delays is None or not meets(candidate, bound):
             continue
-        key = (candidate.total, candidate.worst())
-        if best is None or key < (best.total, best.worst()):
+        if best is None or key(candidate) < key(best):
             best = candidate
     return best
 
@@ -140,10 +144,11 @@ class Budget:
         if fresh:
             results = self.evaluate([candidate for _, candidate in fresh])
             self.count += len(fresh)
-            for (key, _), delays in zip(fresh, results):
-                self.known[key] = delays
+            for (key, candidate), delays in zip(fresh, results):
+                self.known[key] = (delays, candidate.sites)
         for candidate in candidates:
-            candidate.delays = self.known.get(tuple(sorted(candidate.widths.items())))
+            candidate.delays, candidate.sites = self.known.get(
+                tuple(sorted(candidate.widths.items())), (None, None))
         return candidates
 
 
@@ -252,7 +257,7 @@ class Evaluator:
     def one(self, candidate, out):
         if out.exists():
             shutil.rmtree(out)
-        self.draw(candidate, out)
+        candidate.sites = self.draw(candidate, out)["sites"]
         run = subprocess.run(["signoff", "extract", str(LOOP), self.name, "-D", f"candidate={out}",
                               "-D", f"cell={self.name}", "--to", str(out / "extracted"), "--out", str(out / "signoff")],
                              cwd=ROOT, capture_output=True, text=True)

@@ -59,6 +59,7 @@ class Template:
     first_pin_track: int = 0
     last_pin_track: int = 0
     wiring_pitch: int = 0
+    free_tracks: dict = None
 
     def micron(self, *values):
         return tuple(v / NM_PER_UM for v in values)
@@ -160,7 +161,7 @@ def derive(policy, table):
         gate_to_widened_contact=max(r["Cnt.f"], r["Gat.d"] + r["Cnt.c"]) + (r["Cnt.a"] + r["Gat.a"]) // 2,
         pad_width=pad_width, pad_length=pad_length,
         first_pin_track=first_pin_track, last_pin_track=last_pin_track,
-        wiring_pitch=wiring_pitch,
+        wiring_pitch=wiring_pitch, free_tracks=dict(policy["free_tracks"]),
     )
 
 

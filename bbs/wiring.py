@@ -90,6 +90,7 @@ class Grid:
                 self.elements[element.key] = element
                 self.landings.setdefault(net, []).append((node, element))
         self._index()
+        self._adjacency()
         self.strict = False
         self.diffusion = list(diffusion)
         self._forbid(diffusion)
@@ -229,15 +230,40 @@ class Grid:
         layer, i, j = node
         return f"n{layer[0]}.{i}.{j}"
 
+    def _adjacency(self):
+        """For each node, its moves as (element, next node, its element, base cost)."""
+        self.node_index = {}
+        for layer in (METAL, POLY):
+            for i in range(len(self.xs)):
+                for j in range(len(self.ys)):
+                    node = (layer, i, j)
+                    self.node_index[node] = self.position[self.node_key(node)]
+        self.adjacent = {}
+        for node in self.node_index:
+            found = []
+            for key, following, length in self.moves(node):
+                step = CONTACT_COST if length is None else length * COST[node[0]]
+                found.append((self.position[key], following, self.node_index[following], step))
+            self.adjacent[node] = found
+
+    def usable(self, net):
+        """Per element, whether net may use it."""
+        allowed = ~self.forbidden & ((self.mask & ~numpy.int64(self.bit[net])) == 0)
+        if self.strict:
+            allowed &= self.count == 0
+        return allowed.tolist()
+
     def connect(self, net, sources, targets):
         """The cheapest path for net from any source to any target. sources and targets
         map a node to the list of (cost, elements) by which it joins. Returns (target
         node, elements) or None."""
+        usable = self.usable(net)
+        extra = (CROWD_COST * ((self.history + 1) * (1 + self.pressure * self.count) - 1)).tolist()
         cost, back, heap = {}, {}, []
         counter = itertools.count()
         for node, ways in sources.items():
             for spent, elements in ways:
-                if spent < cost.get(node, float("inf")) and self.free(self.node_key(node), net):
+                if spent < cost.get(node, float("inf")) and usable[self.node_index[node]]:
                     cost[node] = spent
                     back[node] = (None, elements)
                     heapq.heappush(heap, (spent, next(counter), node))
@@ -253,15 +279,13 @@ class Grid:
                     path += elements + [self.node_key(at)]
                     at = previous
                 return node, path
-            for key, following, length in self.moves(node):
-                target = self.node_key(following)
-                if not self.free(key, net) or not self.free(target, net):
+            for edge, following, target, step in self.adjacent[node]:
+                if not usable[edge] or not usable[target]:
                     continue
-                step = CONTACT_COST if length is None else length * COST[node[0]]
-                total = spent + step + CROWD_COST * (self.penalty(key) + self.penalty(target))
+                total = spent + step + extra[edge] + extra[target]
                 if total < cost.get(following, float("inf")):
                     cost[following] = total
-                    back[following] = (node, [key])
+                    back[following] = (node, [self.keys[edge]])
                     heapq.heappush(heap, (total, next(counter), following))
         return None
 
@@ -327,7 +351,31 @@ class Grid:
         for key in keys:
             for layer, boxes in self.elements[key].boxes.items():
                 layers.setdefault(layer, []).extend(boxes)
-        return layers
+        return {layer: joined(boxes) for layer, boxes in layers.items()}
+
+
+def joined(boxes):
+    """Boxes with every run of boxes of one width that touch end to end made one, which
+    covers the same area with fewer boxes."""
+    found = []
+    for across in (False, True):
+        runs = {}
+        for box in sorted(set(map(tuple, boxes))) if not across else found:
+            x0, y0, x1, y1 = box
+            key = (y0, y1) if not across else (x0, x1)
+            runs.setdefault(key, []).append((x0, x1) if not across else (y0, y1))
+        found = []
+        for key, spans in runs.items():
+            spans.sort()
+            start, end = spans[0]
+            for low, high in spans[1:]:
+                if low <= end:
+                    end = max(end, high)
+                    continue
+                found.append((start, key[0], end, key[1]) if not across else (key[0], start, key[1], end))
+                start, end = low, high
+            found.append((start, key[0], end, key[1]) if not across else (key[0], start, key[1], end))
+    return found
 
 
 def pieces(boxes):

@@ -103,6 +103,8 @@ therefore contacted and wired like an output. Chains that share a net form a gro
 row is the groups in some order, each group's chains in one of its shortest orders and
 directions. Touching contacts of one net merge, and other neighbours keep an empty gate
 slot between them. The PMOS row may shift against the NMOS row by up to two gate pitches.
+Placements come in order of slots, then of split columns, then of the summed span of the
+nets over the slots.
 
 Gates and contacts take alternate columns. A contact stands 0.255 µm from a gate, or
 0.285 µm where its diffusion is wider than the gate's device. Two gates beside a node
@@ -110,10 +112,13 @@ without a contact close up to 0.31 µm where their widths are equal and to 0.43 
 they differ, as the wider one's drain extension and Gat.d need. Where both gates of a
 column belong to one net, one poly runs through the band. Where they differ, the column is
 split, and each gate keeps its own poly stub with its end cap. Each device's diffusion is
-held to its rail's edge of the row, so a narrow device leaves room on the band side.
+held to its rail's edge of the row, so a narrow device leaves room on the band side. A
+placement may instead hold a row's diffusion to the band's edge, which the record's anchor
+gives, but the search tries only the rail's edge so far. Contacts leave the template's free
+Metal1 tracks on the band side of each row, one in the NMOS row and two in the PMOS row.
 
-The wiring grid covers the whole cell. Its columns are the slot centres and the pin tracks,
-and its levels lie every 0.07 µm, a sixth of the track pitch. Every node, segment, poly
+The wiring grid covers the whole cell. Its columns are the slot centres, the points halfway
+between them and the pin tracks, and its levels lie at the template's wiring pitch. Every node, segment, poly
 contact and Via1 landing of the grid is an element with its own boxes on Metal1, GatPoly and
 Cont. An element is free for a net while none of its boxes comes within the kit's spacing
 of another net's boxes, no poly box comes within Gat.d of diffusion, and every box keeps
@@ -129,7 +134,8 @@ first, and adds up to two empty columns at the breaks of the rows where none wir
 limit is a count, in bbs.build. The sizing record keeps the placement and the wiring as
 text, with the count of placements that the search routed, and a build draws the record as
 it stands. Where the record's wiring no longer fits its widths, the build wires the
-recorded placement again, and where that fails it searches afresh.
+recorded placement again, and where that fails it searches afresh. A width case starts from
+its base's placement in the same way, and one whose devices fold searches afresh.
 
 A device wider than its row folds with its whole chain, and each finger is a copy of the
 chain at an equal share of every width. The record gives the finger count of each device,
@@ -215,6 +221,8 @@ therefore contacted and wired like an output. Chains that share a net form a gro
 row is the groups in some order, each group's chains in one of its shortest orders and
 directions. Touching contacts of one net merge, and other neighbours keep an empty gate
 slot between them. The PMOS row may shift against the NMOS row by up to two gate pitches.
+Placements come in order of slots, then of split columns, then of the summed span of the
+nets over the slots.
 
 Gates and contacts take alternate columns. A contact stands 0.255 µm from a gate, or
 0.285 µm where its diffusion is wider than the gate's device. Two gates beside a node
@@ -222,10 +230,13 @@ without a contact close up to 0.31 µm where their widths are equal and to 0.43 
 they differ, as the wider one's drain extension and Gat.d need. Where both gates of a
 column belong to one net, one poly runs through the band. Where they differ, the column is
 split, and each gate keeps its own poly stub with its end cap. Each device's diffusion is
-held to its rail's edge of the row, so a narrow device leaves room on the band side.
+held to its rail's edge of the row, so a narrow device leaves room on the band side. A
+placement may instead hold a row's diffusion to the band's edge, which the record's anchor
+gives, but the search tries only the rail's edge so far. Contacts leave the template's free
+Metal1 tracks on the band side of each row, one in the NMOS row and two in the PMOS row.
 
-The wiring grid covers the whole cell. Its columns are the slot centres and the pin tracks,
-and its levels lie every 0.07 µm, a sixth of the track pitch. Every node, segment, poly
+The wiring grid covers the whole cell. Its columns are the slot centres, the points halfway
+between them and the pin tracks, and its levels lie at the template's wiring pitch. Every node, segment, poly
 contact and Via1 landing of the grid is an element with its own boxes on Metal1, GatPoly and
 Cont. An element is free for a net while none of its boxes comes within the kit's spacing
 of another net's boxes, no poly box comes within Gat.d of diffusion, and every box keeps
@@ -241,7 +252,8 @@ first, and adds up to two empty columns at the breaks of the rows where none wir
 limit is a count, in bbs.build. The sizing record keeps the placement and the wiring as
 text, with the count of placements that the search routed, and a build draws the record as
 it stands. Where the record's wiring no longer fits its widths, the build wires the
-recorded placement again, and where that fails it searches afresh.
+recorded placement again, and where that fails it searches afresh. A width case starts from
+its base's placement in the same way, and one whose devices fold searches afresh.
 
 A device wider than its row folds with its whole chain, and each finger is a copy of the
 chain at an equal share of every width. The record gives the finger count of each device,

@@ -34,8 +34,11 @@ The walk
    Act.a.
 3. Where that least level fails, the walk bisects the level between the failing and the
    passing candidate until the step is under one grid step of the top width.
-4. Of every candidate that meets the bound, the least total width wins, then the least
-   worst delay.
+4. Each candidate is drawn afresh by the drawer's search, and its sites are read from its
+   outline. Of every candidate that meets the bound, the fewest sites win, then the least
+   total width, then the least worst delay. The record holds the chosen candidate's own
+   placement and wiring. No sweep has run with the whole-cell drawer yet, so both
+   committed records keep the widths of the band drawer's sweeps.
 
 Candidates with the same widths are evaluated once. A cell evaluates at most 200
 candidates. When the limit cuts the walk short, the smallest passing candidate is kept and
@@ -69,11 +72,14 @@ Records
    * - evaluations
      - Candidates evaluated
    * - sites, gds_sha256
-     - The site count, and the hash of the GDS that the figures came from
+     - The site count, and the hash of the GDS that the sweep's figures came from
    * - devices
      - Every device with its stage, chain, position, gate, fingers and width
-   * - placement
-     - The placement of a branch cell, as before the sweep
+   * - placement, wiring, searched
+     - The chosen candidate's rows with their anchor, each net's wiring elements, and the
+       placements that the drawer's search routed. ``bbs place NAME`` searches them again
+       at the record's widths and keeps every other field, and the first line then says
+       so.
 
 Results
 -------

@@ -57,6 +57,15 @@ Policy
      - The part of one finger's width that goes to the NMOS row. PMOS takes the larger
        part for a similar drive. The starting widths of bbs_inv_1 are those of the
        kit's sg13g2_inv_1 and fit this split.
+   * - wiring_pitch
+     - 0.07 µm
+     - The pitch of the drawer's wiring levels, a sixth of the track pitch, so that every
+       pin track is a level.
+   * - free_tracks
+     - 1 in the NMOS row, 2 in the PMOS row
+     - Metal1 tracks that contacts leave free on the band side of a row, at a pitch of
+       M1.a plus M1.b, so that wires can cross the rows of a wide cell. The taller PMOS
+       row leaves two, as the band drawer's levels did.
    * - layers
      - GDS layer and datatype
      - The kit's numbers for Activ, GatPoly, Cont, Metal1 with its pin and text purposes,
@@ -65,10 +74,10 @@ Policy
 Derived limits
 --------------
 
-The first two columns of the table below are the output of ``python3 -m bbs template``
+The first two columns of the table below are the output of ``.venv/bin/python -m bbs template``
 on the current tree, as printed, in µm. All lengths are on the kit's grid.
 
-.. list-table:: Derived limits printed by ``python3 -m bbs template``
+.. list-table:: Derived limits printed by ``.venv/bin/python -m bbs template``
    :header-rows: 1
    :widths: 28 22 50
 

@@ -96,8 +96,6 @@ def test_inverter_draws_at_the_edges_of_its_rows(nmos, pmos):
     assert {nmos, pmos} <= heights
 
 
-@pytest.mark.xfail(strict=True, reason="tidy leaves a Metal1 neck on Y in the aligned "
-                                       "placement, so the search takes a shifted one of 4 sites")
 def test_inverter_at_act_a_keeps_its_three_sites():
     assert inverter(LEAST, LEAST).sites == 3
 

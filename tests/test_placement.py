@@ -13,7 +13,8 @@ RECORDED = RECORD["placement"]
 
 # A placement of bbs_csc0_1 as a fixed case, its NMOS row one column in from the left.
 ROWS = {"nmos": ". . C:Y Y_N00 S:Y_n0_1 Y_N01 C:VSS Y_N10 C:Y",
-        "pmos": "C:VDD Y_P01 S:Y_p0_1 Y_P00 C:Y Y_P10 S:Y_p1_1 Y_P11 C:VDD"}
+        "pmos": "C:VDD Y_P01 S:Y_p0_1 Y_P00 C:Y Y_P10 S:Y_p1_1 Y_P11 C:VDD",
+        "anchor": "rail rail"}
 
 # An AOI21, Y = !(A & B | C), in the conventional form: the PMOS node P1 joins the
 # drains of PA and PB and the source of PC.
@@ -130,25 +131,43 @@ def test_candidates_place_every_device_once():
 
 
 @pytest.mark.parametrize("count", [1, 2])
-def test_opened_adds_two_empty_slots_per_column(count):
+def test_opened_adds_two_empty_slots_at_a_break(count):
     plan = Plan([Contact("Y"), Gate("NC", "C"), Contact("VSS"), None, Contact("Y")],
                 [Contact("Y"), Gate("PC", "C"), Contact("P1"), None, Contact("P1")])
-    found = list(placement.opened(plan, count))
+    breaks = [wider for wider in placement.opened(plan, count) if wider.slots == plan.slots + 2 * count]
     # Breaks at the ends and at slot 3
-    assert len(found) == {1: 3, 2: 6}[count]
-    for wider in found:
-        assert wider.slots == plan.slots + 2 * count
+    assert len(breaks) == {1: 3, 2: 6}[count]
+    for wider in breaks:
         for kind in placement.KINDS:
             row = wider.row(kind)
             assert row.count(None) == plan.row(kind).count(None) + 2 * count
             assert [t for t in row if t is not None] == [t for t in plan.row(kind) if t is not None]
 
 
-def test_opened_case_at_its_ends_only():
+def test_opened_splits_a_contact_column_of_both_rows():
+    plan = Plan([Contact("Y"), Gate("NC", "C"), Contact("VSS"), None, Contact("Y")],
+                [Contact("Y"), Gate("PC", "C"), Contact("P1"), None, Contact("P1")])
+    splits = [wider for wider in placement.opened(plan, 1) if wider.slots == plan.slots + 4]
+    # Slots 0, 2 and 4 each hold a contact off the rails in one row at least.
+    at = []
+    for wider in splits:
+        slot = next(i for i in range(0, plan.slots, 2)
+                    if wider.nmos[i + 1:i + 4] == [None] * 3 and wider.pmos[i + 1:i + 4] == [None] * 3)
+        for kind in placement.KINDS:
+            row = wider.row(kind)
+            assert row[slot] == row[slot + 4] == plan.row(kind)[slot]
+        at.append(slot)
+    assert sorted(at) == [0, 2, 4]
+
+
+def test_opened_case_at_its_ends_and_its_contact_columns():
     plan = placement.decode(ROWS, DEVICES, PORTS)
     found = [placement.encode(wider) for wider in placement.opened(plan, 1)]
-    assert found == [{kind: ". . " + ROWS[kind] for kind in placement.KINDS},
-                     {kind: ROWS[kind] + " . ." for kind in placement.KINDS}]
+    ends = [{**ROWS, **{kind: ". . " + ROWS[kind] for kind in placement.KINDS}},
+            {**ROWS, **{kind: ROWS[kind] + " . ." for kind in placement.KINDS}}]
+    assert all(end in found for end in ends)
+    others = [wider for wider in found if wider not in ends]
+    assert others and all(len(w["nmos"].split()) == len(ROWS["nmos"].split()) + 4 for w in others)
 
 
 def test_transistors_refuse_an_unknown_model():

@@ -34,3 +34,10 @@ def test_unevaluated_candidates_are_left_out():
 @pytest.mark.parametrize("order", [1, -1])
 def test_fastest_in_both_orders(order):
     assert fastest(CANDIDATES[::order]).worst() == 0.14
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fewest_sites_wins_over_less_width_in_both_orders(order):
+    narrow = Candidate(1.5, 1.0, 1, {("Y", "nmos", 0, 0): 900}, {"tt": 0.099, "ss": 0.149}, 6)
+    wide = Candidate(1.5, 1.0, 1, {("Y", "nmos", 0, 0): 500}, {"tt": 0.090, "ss": 0.140}, 7)
+    assert select([narrow, wide][::order], BOUND) is narrow

@@ -1,7 +1,12 @@
-import pytest
+from pathlib import Path
 
-from bbs import build, layout, placement, rules, template, views, wiring
+import pytest
+import yaml
+
+from bbs import build, layout, placement, rules, sizing, template, views, wiring
 from bbs.layout import Box
+
+ROOT = Path(__file__).resolve().parent.parent
 
 PLAN = template.load(table=rules.load())
 SPACE = PLAN.rules["M1.b"]
@@ -13,10 +18,6 @@ WIDE = Box(0, 0, 400, 400)
 
 # A placement of bbs_csc0_1 that does not wire within one order of the nets and 20
 # rounds, and does with an empty column at its right end.
-CROWDED = {"nmos": ". . C:Y Y_N00 S:Y_n0_1 Y_N01 C:VSS Y_N10 C:Y",
-           "pmos": "C:Y Y_P10 S:Y_p1_1 Y_P11 C:VDD Y_P01 S:Y_p0_1 Y_P00 C:Y"}
-ORDERS, ROUNDS = 1, 20
-
 
 def beside(gap, shift=0):
     """A box of WIDE's size gap to its right, shift up."""
@@ -92,18 +93,32 @@ def test_tidy_gives_up_where_another_net_sits_in_the_gap():
 
 
 # Empty columns
-def routed(plan):
-    cell = layout.Cell("bbs_csc0_1", PLAN, plan, DEVICES, PORTS)
-    return layout.route(cell, layout.grid_of(cell), ORDERS, ROUNDS)
+XOR = yaml.safe_load((ROOT / "tests" / "cases" / "drawer" / "xor.yaml").read_text())
 
 
-def test_empty_column_lets_a_crowded_placement_wire():
-    plan = placement.decode(CROWDED, DEVICES, PORTS)
+def xor_routed(plan):
+    description = XOR["description"]
+    record = {"cell": description["name"], "devices": sizing.start(description, PLAN)}
+    devices = placement.transistors(views.devices(description, record))
+    cell = layout.Cell(description["name"], PLAN, plan, devices, build.ports(description))
+    return layout.route(cell, layout.grid_of(cell), 1, build.LIMITS["rounds"])
+
+
+def xor_plan():
+    description = XOR["description"]
+    record = {"cell": description["name"], "devices": sizing.start(description, PLAN)}
+    devices = placement.transistors(views.devices(description, record))
+    return placement.decode(XOR["placement"], devices, build.ports(description))
+
+
+def test_a_join_between_gates_needs_an_empty_column():
+    plan = xor_plan()
     with pytest.raises(wiring.WiringError, match="no order of the first 1 wires every net"):
-        routed(plan)
-    right = next(wider for wider in placement.opened(plan, 1) if wider.nmos[-2:] == [None, None])
-    routes, tried = routed(right)
-    assert tried == 1 and set(routes) == {"CI", "G0", "T0", "Y"}
+        xor_routed(plan)
+    split = next(wider for wider in placement.opened(plan, 1)
+                 if wider.nmos[6:11] == [plan.nmos[6], None, None, None, plan.nmos[6]])
+    routes, tried = xor_routed(split)
+    assert tried == 1 and set(routes) == {"A", "A_n", "B", "B_n", "S"}
 
 
 # Recorded wiring
