@@ -305,7 +305,9 @@ def grid_of(cell):
         half = r["M1.a"] // 2 if layer == "Metal1" else r["Gat.a"] // 2
         column = columns.index((box.left + box.right) // 2)
         terminal = wiring.Terminal(name, net)
-        inside = [j for j, y in enumerate(levels) if box.bottom <= y - half and y + half <= box.top]
+        # A node whose square meets the shape is on it, and the nearest node beyond each
+        # end joins it by an extension.
+        inside = [j for j, y in enumerate(levels) if box.bottom <= y + half and y - half <= box.top]
         for j in inside:
             terminal.entries.append(((layer, column, j), None))
         below = [j for j, y in enumerate(levels) if y + half < box.bottom]
@@ -408,12 +410,10 @@ def lengths(grid, routes):
 
 
 def split_room(template):
-    """The widest pair of devices that a split column takes. One gate leaves its column
-    by a poly of Gat.a that keeps Gat.d from its diffusion, and that poly keeps Gat.b
-    from the other gate's end cap."""
+    """The widest pair of devices that the search puts in a split column: between their
+    stubs' end caps there is room for a poly of Gat.a at Gat.b from the other stub."""
     r = template.rules
-    escape = r["Gat.d"] + r["Gat.a"]
-    return template.pmos_top - template.nmos_bottom - r["Gat.c"] - escape - r["Gat.b"]
+    return template.pmos_top - template.nmos_bottom - 2 * r["Gat.c"] - r["Gat.a"] - r["Gat.b"]
 
 
 def search(name, template, devices, ports, limits):

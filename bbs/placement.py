@@ -277,14 +277,23 @@ def opened(plan, count):
     A column goes where both rows break or at the ends, taking two slots, or splits a
     contact column of both rows into two copies of its contacts with the empty column
     between, taking four."""
-    places = [(slot, "break") for slot in range(1, plan.slots, 2)
-              if plan.nmos[slot] is None and plan.pmos[slot] is None]
+    # Splits of joins come first, those of one net in both rows between gates before the
+    # rest, as such a join is what other nets cannot cross. Then breaks, then the ends.
+    def walled(slot):
+        tokens = [row[slot] for row in (plan.nmos, plan.pmos)]
+        gates = [isinstance(row[side], Gate) for row in (plan.nmos, plan.pmos)
+                 for side in (slot - 1, slot + 1) if 0 <= side < plan.slots]
+        return not (tokens[0] == tokens[1] and all(gates))
+
+    places = sorted([(slot, "split") for slot in range(0, plan.slots, 2)
+                     if all(isinstance(row[slot], Contact) or row[slot] is None
+                            for row in (plan.nmos, plan.pmos))
+                     and any(isinstance(row[slot], Contact) and row[slot].net not in RAILS.values()
+                             for row in (plan.nmos, plan.pmos))], key=lambda place: walled(place[0]))
+    places += [(slot, "break") for slot in range(1, plan.slots, 2)
+               if plan.nmos[slot] is None and plan.pmos[slot] is None]
     places += [(0, "break"), (plan.slots, "break")]
-    places += [(slot, "split") for slot in range(0, plan.slots, 2)
-               if all(isinstance(row[slot], Contact) or row[slot] is None for row in (plan.nmos, plan.pmos))
-               and any(isinstance(row[slot], Contact) and row[slot].net not in RAILS.values()
-                       for row in (plan.nmos, plan.pmos))]
-    for chosen in itertools.combinations_with_replacement(sorted(set(places)), count):
+    for chosen in itertools.combinations(places, count):
         nmos, pmos = list(plan.nmos), list(plan.pmos)
         for slot, kind in sorted(chosen, reverse=True):
             for row in (nmos, pmos):

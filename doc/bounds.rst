@@ -29,7 +29,7 @@ output has not settled within 1% of its rail.
 The kit's references, and the chains of sg13g2_a21o_1 that stand for the wider carry boxes,
 are listed in bench/references.yaml. ``make bounds -j`` extracts the kit's cells, runs the
 bench on every reference and on each of our drawn cells at tt and ss, and writes
-build/bench/bounds.yaml. ``python3 -m bbs spec`` then writes a deck of the same bench for
+build/bench/bounds.yaml. ``.venv/bin/python -m bbs spec`` then writes a deck of the same bench for
 each of our drawn cells, with every case one after another in a single transient, and
 signoff/bounds.toml with a [[bench]] for each deck and a [[spec]] row for each cell and
 corner, whose limit is the bound of that corner. signoff/bbs.toml includes it, so signoff's

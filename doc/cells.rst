@@ -137,6 +137,15 @@ it stands. Where the record's wiring no longer fits its widths, the build wires 
 recorded placement again, and where that fails it searches afresh. A width case starts from
 its base's placement in the same way, and one whose devices fold searches afresh.
 
+.. figure:: bbs_csc0_1.png
+   :alt: Layout of bbs_csc0_1 on the bbs8t template
+
+   The layout of bbs_csc0_1, six sites wide, at its swept widths. ``make cells`` drew
+   build/gds/bbs_csc0_1.gds from its record, and
+   ``$PYTHON_EXE tools/cell_picture.py build/gds/bbs_csc0_1.gds bbs_csc0_1 doc/bbs_csc0_1.png``
+   rendered it with the kit's layer properties and a legend of the layers. The grey lines
+   are the pin tracks.
+
 A device wider than its row folds with its whole chain, and each finger is a copy of the
 chain at an equal share of every width. The record gives the finger count of each device,
 and the schematic writes the copies as devices of their own.

@@ -88,8 +88,8 @@ Running it
 ----------
 
 ``make lib -j`` extracts every drawn cell with ``signoff extract signoff/bbs.toml`` and then
-runs one ``python3 -m bbs characterise CELL CORNER`` for each cell and corner, side by side.
-Each writes build/lib/CORNER/CELL.json, and ``python3 -m bbs liberty CORNER`` joins them into
+runs one ``.venv/bin/python -m bbs characterise CELL CORNER`` for each cell and corner, side by side.
+Each writes build/lib/CORNER/CELL.json, and ``.venv/bin/python -m bbs liberty CORNER`` joins them into
 build/lib/bbs_tt.lib and build/lib/bbs_ss.lib. ``make models`` writes the Verilog models
 again with specify delays, the tt tables' cell_rise and cell_fall at an input slew of
 96.6 ps and a load of 23.4 fF, and each model's first line says so. ``make views`` copies

@@ -196,11 +196,11 @@ The inverter
 .. figure:: bbs_inv_1.png
    :alt: Layout of bbs_inv_1 on the bbs8t template
 
-   The layout of bbs_inv_1, three sites wide. ``python3 -m bbs cells --out build`` drew
+   The layout of bbs_inv_1, three sites wide. ``make cells`` drew
    build/gds/bbs_inv_1.gds on the current tree, and
    ``$PYTHON_EXE tools/cell_picture.py build/gds/bbs_inv_1.gds bbs_inv_1 doc/bbs_inv_1.png``
    rendered it with the kit's KLayout layer properties, showing only the layers the cell
-   uses. The grey lines are the pin tracks. The PNG file names its generator and source in
+   uses, with a legend of them. The grey lines are the pin tracks. The PNG file names its generator and source in
    a text chunk.
 
 The inverter has its source column on the left and its drain column on the right, with
@@ -238,7 +238,7 @@ in its class Rows, which the page "The branch cells" describes.
    :alt: Layout of bbs_inv_1 drawn with both devices at Act.a
 
    bbs_inv_1 drawn with both devices at Act.a, as the variant bbs_inv_n150_p150. Each
-   source and drain contact sits on diffusion widened to 0.30 µm. ``python3 -m bbs
+   source and drain contact sits on diffusion widened to 0.30 µm. ``.venv/bin/python -m bbs
    variants tests/cases/widths.yaml --out build/widths`` drew it on the current tree, and
    tools/cell_picture.py rendered it as for the figure above.
 

@@ -136,7 +136,7 @@ def test_opened_adds_two_empty_slots_at_a_break(count):
                 [Contact("Y"), Gate("PC", "C"), Contact("P1"), None, Contact("P1")])
     breaks = [wider for wider in placement.opened(plan, count) if wider.slots == plan.slots + 2 * count]
     # Breaks at the ends and at slot 3
-    assert len(breaks) == {1: 3, 2: 6}[count]
+    assert len(breaks) == {1: 3, 2: 3}[count]
     for wider in breaks:
         for kind in placement.KINDS:
             row = wider.row(kind)

@@ -166,6 +166,6 @@ def test_no_order_wires_nothing():
     grid = layout.grid_of(cell)
     nets = {net: [t for t in grid.terminals if t.net == net] for net in cell.nets()}
     with pytest.raises(wiring.WiringError, match="no order of the first 0 wires every net"):
-        wiring.wire(grid, nets, {"A", "Y"}, 0, ROUNDS)
-    routes, tried = wiring.wire(grid, nets, {"A", "Y"}, 1, ROUNDS)
+        wiring.wire(grid, nets, {"A", "Y"}, 0, build.LIMITS["rounds"])
+    routes, tried = wiring.wire(grid, nets, {"A", "Y"}, 1, build.LIMITS["rounds"])
     assert tried == 1 and set(routes) == {"A", "Y"}
