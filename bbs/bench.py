@@ -470,8 +470,8 @@ def signoff_deck(name, inverter, ports_of):
 
 
 def spec_rows(out, ports_of):
-    """The decks and the text of signoff/bounds.toml for our drawn cells: a bench and
-    one spec row per cell and corner, with the bound of the cell's function."""
+    """The decks and the text of signoff/bounds.toml for our drawn and swept cells: a
+    bench and one spec row per cell and corner, with the bound of the cell's function."""
     data = references()
     corners = list(liberty.corners())
     limits = yaml.safe_load((out / "bounds.yaml").read_text())["functions"]
@@ -485,6 +485,9 @@ def spec_rows(out, ports_of):
         inverter = entry.get("bench_inverter", BENCH_INVERTER)
         for cell in entry["cells"]:
             if cell not in build.names() or not build.drawn(cell):
+                continue
+            # A cell at its starting sizing is judged against its bound once it is swept.
+            if build.sizing_record(cell).get("swept") is not True:
                 continue
             (decks / f"{cell}.sp").write_text(signoff_deck(cell, inverter, ports_of))
             lines += ["", "[[bench]]", f"name = \"{cell}\"", f"deck = \"bench/decks/{cell}.sp\""]

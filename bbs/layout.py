@@ -410,10 +410,12 @@ def lengths(grid, routes):
 
 
 def split_room(template):
-    """The widest pair of devices that the search puts in a split column: between their
-    stubs' end caps there is room for a poly of Gat.a at Gat.b from the other stub."""
+    """The widest pair of devices that the search puts in a split column. One gate
+    leaves its column by a poly of Gat.a that keeps Gat.d from its diffusion, and that
+    poly keeps Gat.b from the other gate's end cap."""
     r = template.rules
-    return template.pmos_top - template.nmos_bottom - 2 * r["Gat.c"] - r["Gat.a"] - r["Gat.b"]
+    escape = r["Gat.d"] + r["Gat.a"]
+    return template.pmos_top - template.nmos_bottom - r["Gat.c"] - escape - r["Gat.b"]
 
 
 def search(name, template, devices, ports, limits):
@@ -454,11 +456,11 @@ def search(name, template, devices, ports, limits):
     return drawing
 
 
-def recorded(name, template, devices, ports, rows, text, limits):
+def recorded(name, template, devices, ports, rows, text, limits, fresh=True):
     """The drawing of a recorded placement and wiring. Where an element of the wiring
     is unknown, meets diffusion or comes too near another net, as when the widths
     changed since, the recorded placement is wired again, and where that fails the
-    drawer searches afresh."""
+    drawer searches afresh if fresh is set."""
     plan = placement.decode(rows, devices, ports)
     cell = Cell(name, template, plan, devices, ports)
     grid = grid_of(cell)
@@ -468,6 +470,8 @@ def recorded(name, template, devices, ports, rows, text, limits):
         try:
             routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
         except wiring.WiringError:
+            if not fresh:
+                raise
             return search(name, template, devices, ports, limits)
     drawing = draw(cell, grid, routes)
     drawing.choice = {"placement": placement.encode(plan), "wiring": wiring_text(routes)}

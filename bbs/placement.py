@@ -225,8 +225,9 @@ def aligned(nmos, pmos, shift):
 
 
 def cost(nmos, pmos, shift, widths=None, room=None):
-    """Slots, split columns, near crossings of split columns and the summed span of
-    every net over the slots, of two rows at a shift, without building the plan. None
+    """Slots, skewed joins, split columns, near crossings of split columns and the
+    summed span of every net over the slots, of two rows at a shift, without building
+    the plan. None
     where a split column's two devices together are wider than room, as then their
     stubs leave no room between them for the poly that joins either gate."""
     left_n, left_p = max(-2 * shift, 0), max(2 * shift, 0)
@@ -242,19 +243,24 @@ def cost(nmos, pmos, shift, widths=None, room=None):
     # Two split columns near each other whose nets swap rows must cross between them.
     crossings = sum(1 for (i, a, b), (j, c, d) in itertools.combinations(split, 2)
                     if (a, b) == (d, c) and j - i <= CROSSING_REACH)
-    ends = {}
-    for row, left in ((nmos, left_n), (pmos, left_p)):
+    ends, contacts = {}, ({}, {})
+    for side, (row, left) in enumerate(((nmos, left_n), (pmos, left_p))):
         for index, token in enumerate(row):
             if isinstance(token, (Contact, Gate)) and token.net not in RAILS.values():
                 low, high = ends.get(token.net, (index + left, index + left))
                 ends[token.net] = (min(low, index + left), max(high, index + left))
-    return slots, len(split), crossings, sum(high - low for low, high in ends.values())
+            if isinstance(token, Contact):
+                contacts[side].setdefault(token.net, set()).add(index + left)
+    # A join whose two rows' contacts share no column must run sideways across the band.
+    skewed = sum(1 for net, slots_n in contacts[0].items()
+                 if net in contacts[1] and not slots_n & contacts[1][net])
+    return slots, skewed, len(split), crossings, sum(high - low for low, high in ends.values())
 
 
 def candidates(devices, ports, shifts, limit, room=None):
-    """Placed rows in order of slots, then of split columns, then of near crossings,
-    then of the nets' summed span, then of shift, at most limit of them. A split column
-    whose devices together are wider than room is left out."""
+    """Placed rows in order of slots, then of skewed joins, then of split columns, then
+    of near crossings, then of the nets' summed span, then of shift, at most limit of
+    them. A split column whose devices together are wider than room is left out."""
     kept, counter = [], itertools.count()
     widths = {d.name: d.width for d in devices}
     for nmos, pmos in options(devices, ports):
@@ -281,9 +287,19 @@ def opened(plan, count):
     # rest, as such a join is what other nets cannot cross. Then breaks, then the ends.
     def walled(slot):
         tokens = [row[slot] for row in (plan.nmos, plan.pmos)]
-        gates = [isinstance(row[side], Gate) for row in (plan.nmos, plan.pmos)
-                 for side in (slot - 1, slot + 1) if 0 <= side < plan.slots]
+        gates = [0 <= side < plan.slots and isinstance(row[side], Gate)
+                 for row in (plan.nmos, plan.pmos) for side in (slot - 1, slot + 1)]
         return not (tokens[0] == tokens[1] and all(gates))
+
+    def beside(row, slot, step):
+        return 0 <= slot + step < plan.slots and isinstance(row[slot + step], Gate)
+
+    def copies(row, slot):
+        """A split contact's copies, one on each side that has a gate, as a copy with
+        no gate beside it would be a lone piece of diffusion under Act.d."""
+        token = row[slot]
+        return [token if beside(row, slot, -1) else None, None, None, None,
+                token if beside(row, slot, 1) else None]
 
     places = sorted([(slot, "split") for slot in range(0, plan.slots, 2)
                      if all(isinstance(row[slot], Contact) or row[slot] is None
@@ -300,7 +316,7 @@ def opened(plan, count):
                 if kind == "break":
                     row[slot:slot] = [None, None]
                 else:
-                    row[slot:slot + 1] = [row[slot], None, None, None, row[slot]]
+                    row[slot:slot + 1] = copies(row, slot)
         yield Plan(nmos, pmos, dict(plan.anchor))
 
 

@@ -86,10 +86,9 @@ complement of Y from bbs_csc0_1's model, and checks bbs_ha0_1's model against A�
 every vector. ``make figure3`` runs it under Icarus Verilog, and ``make test`` runs that
 target.
 
-bbs_ha0_1 is not drawn yet. Its chains and its model exist, but the drawer has found no
-wiring of its sixteen transistors, so the cell has no layout, schematic or abstract in the
-library, and signoff/pending lists it. The section "Where the drawer runs out" below gives
-the probe.
+bbs_ha0_1 is drawn at its starting sizing in fifteen sites. It is not sized yet, so its
+bounds are not judged, and signoff/pending says so. The section "The half adder" below
+gives how its placement was found.
 
 Drawing
 -------
@@ -176,6 +175,11 @@ sizing loop" describes. bbs_csc0_1's committed record is swept.
      - 0.58 µm
      - 0.88 µm
      - The widest top widths whose rail devices, at r = 1.5, stay in one finger
+   * - bbs_ha0_1
+     - 1.5
+     - 0.35 µm
+     - 0.5 µm
+     - Narrow enough that the rows leave room for the six signal nets
 
 Area
 ----
@@ -204,152 +208,90 @@ Area
      -
      - sg13g2_a21o_1, whose delay sets the bound
      - 3.36 × 3.78 µm = 12.70 µm²
+   * - bbs_ha0_1
+     - 15
+     - 24.19 µm²
+     - sg13g2_xor2_1 with sg13g2_and2_1
+     - (3.84 + 2.40) × 3.78 µm = 23.59 µm²
 
-Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml --only
-drc,abutment,lvs,pex,lef,original`` on the tree of the commit that brought the whole-cell
-drawer, at the swept widths. bbs_csc0_1 came down from the band drawer's seven sites to six.
+Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` on the tree of
+commit TREE, at the swept widths of bbs_inv_1 and bbs_csc0_1 and the starting widths of
+bbs_ha0_1. bbs_csc0_1 came down from the band drawer's seven sites to six.
 It is 7% larger than the kit's a21oi_1, which takes five sites, and 24% smaller than its
 a21o_1. Its placement takes nine slots with one split column. In its first two gate
 columns T0 sits over CI in the NMOS row and T0 over G0 in the PMOS row, and both rows join
 the two gates by a node without contact. Their widths differ, so the gates stand 0.43 µm
 apart rather than 0.31 µm. The last contact's centre lies at 2.245 µm, and with its margin
-to the side the cell needs 2.50 µm, 0.10 µm more than five sites give.
+to the side the cell needs 2.50 µm, 0.10 µm more than five sites give. bbs_ha0_1 is 3%
+larger than the kit's two cells together. Its placement takes 27 slots, four of them for
+the two empty columns.
 
-Where the drawer runs out" below gives
-the probe.
+bbs_csc0_1's record keeps the placement that ``bbs place`` found with two orders of the nets
+and 40 rounds. With today's limits of four orders and 60 rounds the search finds another
+placement in six sites. With that placement in the record, ``make lib bounds`` on the
+tree of commit TREE otherwise gave a worst delay of 97.7 ps at tt and 150.0 ps at ss in the
+sizing bench, against the record's 108.8 and 168.1 ps, past the cross-check's 5%. That placement
+waits for the next sweep, as the record's delays must come from a sweep.
 
-Drawing
--------
-
-One drawer in bbs.layout draws every cell with transistors from its transistor netlist, the
-same devices that the schematic view writes, each with its gate, source, drain, type and
-finger width. bbs.placement gathers each row's devices into chains between the nets that
-need a contact. Those are the rails, the ports, every gate net, every net of both rows, and
-every net that joins other than two devices of one row. A node that joins three devices is
-therefore contacted and wired like an output. Chains that share a net form a group, and a
-row is the groups in some order, each group's chains in one of its shortest orders and
-directions. Touching contacts of one net merge, and other neighbours keep an empty gate
-slot between them. The PMOS row may shift against the NMOS row by up to two gate pitches.
-Placements come in order of slots, then of split columns, then of the summed span of the
-nets over the slots.
-
-Gates and contacts take alternate columns. A contact stands 0.255 µm from a gate, or
-0.285 µm where its diffusion is wider than the gate's device. Two gates beside a node
-without a contact close up to 0.31 µm where their widths are equal and to 0.43 µm where
-they differ, as the wider one's drain extension and Gat.d need. Where both gates of a
-column belong to one net, one poly runs through the band. Where they differ, the column is
-split, and each gate keeps its own poly stub with its end cap. Each device's diffusion is
-held to its rail's edge of the row, so a narrow device leaves room on the band side. A
-placement may instead hold a row's diffusion to the band's edge, which the record's anchor
-gives, but the search tries only the rail's edge so far. Contacts leave the template's free
-Metal1 tracks on the band side of each row, one in the NMOS row and two in the PMOS row.
-
-The wiring grid covers the whole cell. Its columns are the slot centres, the points halfway
-between them and the pin tracks, and its levels lie at the template's wiring pitch. Every node, segment, poly
-contact and Via1 landing of the grid is an element with its own boxes on Metal1, GatPoly and
-Cont. An element is free for a net while none of its boxes comes within the kit's spacing
-of another net's boxes, no poly box comes within Gat.d of diffusion, and every box keeps
-half its spacing from the cell's sides. bbs.wiring routes the nets by negotiated congestion,
-takes the detours out with two passes of shortest paths around the others, fills any notch
-or gap of a net that the grid leaves, grows a Metal1 piece under M1.d, and refuses a wiring
-that still has a notch, a neck under the least width, or contacts under Cnt.b. Each pin
-gets a Via1 landing on a pin track as part of its net's wiring. No Metal2 is drawn in a cell.
-
-Among the placements that wire, the drawer keeps the one with the fewest sites, then the
-least poly wiring, then the least Metal1. It routes at most 40 placements, narrowest
-first, and adds up to two empty columns at the breaks of the rows where none wires. Every
-limit is a count, in bbs.build. The sizing record keeps the placement and the wiring as
-text, with the count of placements that the search routed, and a build draws the record as
-it stands. Where the record's wiring no longer fits its widths, the build wires the
-recorded placement again, and where that fails it searches afresh. A width case starts from
-its base's placement in the same way, and one whose devices fold searches afresh.
-
-A device wider than its row folds with its whole chain, and each finger is a copy of the
-chain at an equal share of every width. The record gives the finger count of each device,
-and the schematic writes the copies as devices of their own.
-
-Starting sizing
----------------
-
-``.venv/bin/python -m bbs start NAME`` writes sizing/NAME.yaml from the start section of the cell's
-description. Within each chain the width grows by the ratio r from the device nearest the
-output to the device nearest the rail, from the top width given for NMOS and for PMOS. Every
-width is snapped to the 5 nm grid and clamped to Act.a, and the record holds the clamped
-value. A chain whose widest device passes its row's one-finger maximum folds. The record
-says in its first line that it is a starting point and not swept. The sizing loop starts
-from this record's placement and replaces the record with a swept one, as the page "The
-sizing loop" describes. bbs_csc0_1's committed record is swept.
-
-.. list-table:: Starting points
-   :header-rows: 1
-   :widths: 20 10 20 20 30
-
-   * - Cell
-     - r
-     - NMOS top
-     - PMOS top
-     - Reason
-   * - bbs_csc0_1
-     - 1.5
-     - 0.58 µm
-     - 0.88 µm
-     - The widest top widths whose rail devices, at r = 1.5, stay in one finger
-
-Area
-----
-
-.. list-table:: Area of the drawn cells against the kit's nearest cells
-   :header-rows: 1
-   :widths: 18 8 14 26 34
-
-   * - Cell
-     - Sites
-     - Area
-     - Nearest kit cell
-     - Its area, from the kit's LEF
-   * - bbs_inv_1
-     - 3
-     - 4.84 µm²
-     - sg13g2_inv_1
-     - 1.44 × 3.78 µm = 5.44 µm²
-   * - bbs_csc0_1
-     - 7
-     - 11.29 µm²
-     - sg13g2_a21oi_1
-     - 2.40 × 3.78 µm = 9.07 µm²
-   * -
-     -
-     -
-     - sg13g2_a21o_1, whose delay sets the bound
-     - 3.36 × 3.78 µm = 12.70 µm²
-
-Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` in the CI run
-of commit e5d1a72 that the page "Run times" gives, at the starting sizing. The swept
-widths draw in the same sites, as widths are vertical. bbs_csc0_1 is 24% larger than the
-kit's a21oi_1 and 11% smaller than its a21o_1. Its placement takes eleven
-columns, five of them gates at the contacted pitch. T0 takes two gate columns, one in each
-row, with stretched diffusion across from it in the other row. The narrower placements that
-the search tried did not wire, or left a pin short of the M1.d area or of a landing on a pin
-track.
-
-Where the drawer runs out
--------------------------
+The half adder
+--------------
 
 The band drawer that came before routed only in the middle band, and probes of more than
 60,000 of its placements found none of bbs_ha0_1 that wired. Every output net joins its NMOS
 and PMOS contacts across the band, and in the band another net could pass such a join only
 on a poly track beside no gate of another net.
 
-The whole-cell drawer has not wired bbs_ha0_1 either. We probed it from a script outside the
-tree, with the drawer's own code, one order of the nets and up to 60 rounds of negotiation.
-It routed the first eight placements with no empty column (11 sites), and each of them with
-one and with two empty columns (12 and 13 sites), at three sets of start tops: 0.3 and
-0.45 µm, 0.4 and 0.6 µm, and the description's 0.58 and 0.88 µm. None wired. In the
-failing rounds the nets A_n and B_n, which have gates in all four stages, crowd each other
-over the whole width of the cell. By our count from the rule table, at start tops of 0.3 and
-0.45 µm about five Metal1 tracks fit between the contacts of the two rows, and the six
-signal nets of the cell each need one across most of its width. A wider search, a placement that keeps each inverter beside the stages that use its
-output, or a taller cell are the next things to try.
+The whole-cell drawer wires it once two empty columns split the joins of S and CO, so that
+the other nets pass those joins in poly. Two more things were needed. The rows are ranked
+so that a join's contacts share a column in both rows, and the start tops are narrower than
+bbs_csc0_1's, 0.35 µm for NMOS and 0.5 µm for PMOS, so that the rows leave room for the six
+signal nets. A search at the library's limits over the placements of bbs_ha0_1 runs for
+hours, so we ran it from a script outside the tree, with the drawer's own code, four
+placements, up to two empty columns in twelve ways each, one order of the nets and 80
+rounds. It took 25 minutes on one core and found the placement in fifteen sites. That run
+kept a lone copy of a split contact beside the CO join, which the deck refused under Act.d,
+and the drawer now gives a split contact a copy only beside a gate. cells/bbs_ha0_1.yaml
+holds the placement without that copy, and ``bbs start bbs_ha0_1`` wires it again within
+the library's limits.
+
+.. figure:: bbs_ha0_1.png
+   :alt: Layout of bbs_ha0_1 on the bbs8t template
+
+   The layout of bbs_ha0_1, fifteen sites wide, at its starting sizing. ``make cells`` drew
+   build/gds/bbs_ha0_1.gds from its record, and tools/cell_picture.py rendered it as for
+   bbs_csc0_1. The two empty columns with no diffusion carry the joins of S and CO.
+
+Earlier probes, with empty columns only at the breaks and ends of the rows, found no wiring
+in eleven to fourteen sites at start tops of 0.3 and 0.45 µm, 0.4 and 0.6 µm, and 0.58 and
+0.88 µm. At 0.58 and 0.88 µm a probe that also split joins, before the rows were ranked by
+their joins, found none in the first six placements with up to two empty columns.
+
+Probe of three planned cells
+----------------------------
+
+tools/probe_drawer.py draws cells of the plan that are not library cells yet, from
+tests/cases/probe.yaml, under build/probe. It is a probe of the drawer and gates nothing.
+
+.. list-table:: Probe of the drawer, with six placements and one empty column at most
+   :header-rows: 1
+   :widths: 22 12 22 44
+
+   * - Cell
+     - Devices
+     - Result
+     - Kit's nearest cell
+   * - bbs_mux2_1
+     - 12
+     - 10 sites
+     - sg13g2_mux2_1, ten sites of the kit's 0.48 µm at 3.78 µm height
+   * - bbs_csc1_1
+     - 14
+     - no wiring
+     - none
+   * - bbs_ha0_conv_1
+     - 16
+     - 13 sites
+     - sg13g2_xor2_1 and sg13g2_and2_1, thirteen sites together
 
 Verification
 ------------

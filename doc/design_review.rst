@@ -228,6 +228,54 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - Now. bbs_tap keeps its ties inside its own rows, and the abutment check runs every
        pair and flip with bbs_inv_1 in CI.
 
+Findings of the review of the whole-cell drawing
+------------------------------------------------
+
+"Design review of the architecture" adds findings 18 to 22 in its section "Review of the
+whole-cell drawing". Issue 16 builds the drawer that they concern.
+
+.. list-table:: Findings of the review of the whole-cell drawing
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 18
+     - A poly track under another net's gate leaves room for a narrower device only, so
+       the widest candidate of a sweep may not wire in the recorded placement
+     - blocks the mission
+     - Every candidate is drawn afresh and its sites read from its outline. The selector
+       keeps the fewest sites, then the least width, then the least delay
+     - In the tree, with tests/test_selector.py in both orders. No sweep has run with the
+       whole-cell drawer yet
+   * - 19
+     - Per-state Liberty tables of the wide carry boxes take about an hour a corner
+     - breaks a requirement
+     - One table for each group of side states
+     - Not built, issue 17
+   * - 20
+     - The band drawer knew only chains, so a conventional AOI21 could not be drawn
+     - breaks a requirement
+     - The drawer takes a transistor netlist, and a node joining three devices is
+       contacted and wired like an output
+     - In the tree, with tests/test_placement.py on an AOI21. The conventional cells have
+       no description that writes their netlist yet
+   * - 21
+     - A split column's two gate contacts need more room than the band gives
+     - costs a rework
+     - The search takes a split column only where its two devices leave room between
+       their stubs, as bbs.layout derives from the rule table
+     - In the tree. The width case bbs_csc0_split puts both devices of the recorded split
+       column at their row maxima through drc, lvs, pex, lef and logic
+   * - 22
+     - The tie cell has no function that chains describe
+     - costs a rework
+     - The tie cell is drawn from its device list
+     - Not built, bbs_tie stays on the pending list
+
 Cases of the second review
 --------------------------
 

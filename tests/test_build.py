@@ -275,10 +275,15 @@ def test_command_refuses_a_width_past_the_row(tmp_path, capsys):
     assert "bbs_inv_n885: nmos width 0.885 um is over the nmos row's" in capsys.readouterr().err
 
 
-def test_undrawn_cell_gets_its_model_only(tmp_path):
+def test_undrawn_cell_gets_its_model_only(tmp_path, monkeypatch):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    description = build.description("bbs_ha0_1")
+    (cells / "bbs_ha0_1.yaml").write_text(yaml.safe_dump(dict(description, drawn=False)))
+    monkeypatch.setattr(build, "CELLS", cells)
     assert not build.drawn("bbs_ha0_1")
-    build.build("bbs_ha0_1", PLAN, tmp_path)
-    assert sorted(str(p.relative_to(tmp_path)) for p in tmp_path.rglob("*.*")) == [
+    build.build("bbs_ha0_1", PLAN, tmp_path / "out")
+    assert sorted(str(p.relative_to(tmp_path / "out")) for p in (tmp_path / "out").rglob("*.*")) == [
         "verilog/bbs_ha0_1.v"]
 
 

@@ -109,3 +109,22 @@ def test_starting_record_fails(monkeypatch):
     monkeypatch.setattr(build, "sizing_record", lambda name: record)
     failures = crosscheck.check_cell("bbs_csc0_1", PLAN, ROOT / "build" / "bench" / "kit", ROOT / "build")
     assert failures == ["the record is a starting point, not swept, so it holds no delays to compare"]
+
+
+def test_unsized_cell_is_open_only_where_pending_lists_it(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("plan:sizing:bbs_ha0_1         not swept yet\nbbs:spec:bbs_csc0_1_tt  over\n")
+    assert crosscheck.unsized("bbs_ha0_1", pending)
+    assert not crosscheck.unsized("bbs_csc0_1", pending)
+    pending.write_text("plan:sizing:bbs_ha0_10        another cell\n")
+    assert not crosscheck.unsized("bbs_ha0_1", pending)
+
+
+def test_starting_record_holds_no_delays_to_compare(tmp_path):
+    failures = crosscheck.check_cell("bbs_ha0_1", PLAN, tmp_path, tmp_path)
+    assert failures == ["the record is a starting point, not swept, so it holds no delays to compare"]
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        crosscheck.unsized("bbs_ha0_1", tmp_path / "pending")

@@ -118,9 +118,10 @@ def test_arrangements_are_the_narrowest():
 def test_candidates_come_narrowest_first():
     found = list(placement.candidates(DEVICES, PORTS, 2, 40))
     assert len(found) == 40
-    costs = [(plan.slots, plan.splits()) for plan in found]
+    costs = [placement.cost(plan.nmos, plan.pmos, 0)[:3] for plan in found]
     assert costs == sorted(costs)
-    assert costs[0] == (9, 0) and costs[-1][0] > 9
+    assert [plan.slots for plan in found] == [cost[0] for cost in costs]
+    assert costs[0][0] == 9 and costs[-1][0] > 9
     assert len(list(placement.candidates(DEVICES, PORTS, 2, 3))) == 3
 
 
@@ -144,30 +145,41 @@ def test_opened_adds_two_empty_slots_at_a_break(count):
             assert [t for t in row if t is not None] == [t for t in plan.row(kind) if t is not None]
 
 
-def test_opened_splits_a_contact_column_of_both_rows():
-    plan = Plan([Contact("Y"), Gate("NC", "C"), Contact("VSS"), None, Contact("Y")],
-                [Contact("Y"), Gate("PC", "C"), Contact("P1"), None, Contact("P1")])
+def test_opened_splits_a_join_between_gates():
+    plan = Plan([Contact("VSS"), Gate("NA", "A"), Contact("Y"), Gate("NB", "B"), Contact("VSS")],
+                [Contact("VDD"), Gate("PA", "A"), Contact("Y"), Gate("PB", "B"), Contact("VDD")])
     splits = [wider for wider in placement.opened(plan, 1) if wider.slots == plan.slots + 4]
-    # Slots 0, 2 and 4 each hold a contact off the rails in one row at least.
-    at = []
-    for wider in splits:
-        slot = next(i for i in range(0, plan.slots, 2)
-                    if wider.nmos[i + 1:i + 4] == [None] * 3 and wider.pmos[i + 1:i + 4] == [None] * 3)
-        for kind in placement.KINDS:
-            row = wider.row(kind)
-            assert row[slot] == row[slot + 4] == plan.row(kind)[slot]
-        at.append(slot)
-    assert sorted(at) == [0, 2, 4]
+    assert [wider.nmos for wider in splits] == [
+        [Contact("VSS"), Gate("NA", "A"), Contact("Y"), None, None, None, Contact("Y"),
+         Gate("NB", "B"), Contact("VSS")]]
 
 
-def test_opened_case_at_its_ends_and_its_contact_columns():
+def lone_contacts(plan):
+    return [(kind, slot) for kind in placement.KINDS for slot, token in enumerate(plan.row(kind))
+            if isinstance(token, Contact) and not any(
+                0 <= side < plan.slots and isinstance(plan.row(kind)[side], Gate)
+                for side in (slot - 1, slot + 1))]
+
+
+def test_opened_keeps_a_gate_beside_every_copy():
+    plan = Plan([Contact("Y"), Gate("NC", "C"), Contact("VSS"), None,
+                 Contact("VSS"), Gate("ND", "D"), Contact("Y")],
+                [Contact("Y"), Gate("PC", "C"), Contact("P1"), None,
+                 Contact("P1"), Gate("PD", "D"), Contact("Y")])
+    assert lone_contacts(plan) == []
+    found = list(placement.opened(plan, 1))
+    assert any(wider.slots == plan.slots + 4 for wider in found)
+    assert all(lone_contacts(wider) == [] for wider in found)
+
+
+def test_opened_case_at_its_ends_and_its_contacts():
     plan = placement.decode(ROWS, DEVICES, PORTS)
     found = [placement.encode(wider) for wider in placement.opened(plan, 1)]
     ends = [{**ROWS, **{kind: ". . " + ROWS[kind] for kind in placement.KINDS}},
             {**ROWS, **{kind: ROWS[kind] + " . ." for kind in placement.KINDS}}]
     assert all(end in found for end in ends)
-    others = [wider for wider in found if wider not in ends]
-    assert others and all(len(w["nmos"].split()) == len(ROWS["nmos"].split()) + 4 for w in others)
+    others = [placement.decode(wider, DEVICES, PORTS) for wider in found if wider not in ends]
+    assert all(wider.slots == plan.slots + 4 and lone_contacts(wider) == [] for wider in others)
 
 
 def test_transistors_refuse_an_unknown_model():

@@ -69,7 +69,7 @@ def test_garbled_starting_point_fails(start, message):
 
 
 @pytest.mark.xfail(strict=True, reason="the swept record's placement does not wire at the starting "
-                   "widths, so the starting record takes the placement that the search finds")
+                   "widths, so a starting record on it is refused")
 def test_starting_record_keeps_the_committed_placement():
     """The starting record, which the sizing loop starts from, is written on the
     committed placement, which saves the placement search."""
@@ -82,9 +82,8 @@ def test_starting_record_keeps_the_committed_placement():
     assert [d["width"] for d in record["devices"]] == [0.58, 0.87, 0.58, 0.88, 1.32, 0.88, 1.32]
 
 
-def test_starting_record_draws_at_the_starting_widths():
-    committed = build.sizing_record("bbs_csc0_1")
-    record = yaml.safe_load(build.starting_record("bbs_csc0_1", PLAN, committed["placement"]))
-    assert record["swept"] is False and record["sites"] >= committed["sites"]
-    assert set(record["placement"]) == {"nmos", "pmos", "anchor"}
-    assert set(record["wiring"]) == {"T0", "CI", "G0", "Y"}
+def test_half_adder_starting_record_is_current():
+    """`bbs start bbs_ha0_1` wires the placement of the cell's description again and
+    gives the committed record."""
+    text = build.starting_record("bbs_ha0_1", PLAN)
+    assert text == (build.SIZING / "bbs_ha0_1.yaml").read_text()

@@ -65,6 +65,12 @@ def listed(name, path=PENDING):
     return any(key.startswith(f"bbs:spec:{name}_") for key in keys)
 
 
+def unsized(name, path=PENDING):
+    """Whether signoff/pending lists the cell as not sized yet."""
+    keys = [line.split()[0] for line in path.read_text().splitlines() if line.split()]
+    return f"plan:sizing:{name}" in keys
+
+
 def check_cell(name, plan, kit_folder, work):
     cell = build.description(name)
     record = build.sizing_record(name)
@@ -94,7 +100,7 @@ def main(argv=None):
     plan = template.load()
     names = args.names or [name for name in build.names()
                            if build.drawn(name) and build.description(name).get("kind") != "tap"]
-    failed = 0
+    failed = opened = 0
     with tempfile.TemporaryDirectory() as work:
         for name in names:
             try:
@@ -104,12 +110,16 @@ def main(argv=None):
                 failures = [str(error)]
             except KeyError as error:
                 failures = [f"the record lacks {error}"]
+            if failures and unsized(name) and build.sizing_record(name).get("swept") is not True:
+                print(f"OPEN {name}: a starting point, listed in signoff/pending as plan:sizing:{name}")
+                opened += 1
+                continue
             for text in failures:
                 print(f"FAIL {name}: {text}")
             if not failures:
                 print(f"PASS {name}")
             failed += bool(failures)
-    print(f"crosscheck: {len(names) - failed} of {len(names)} records pass")
+    print(f"crosscheck: {len(names) - failed - opened} of {len(names)} records pass, {opened} open")
     return 1 if failed else 0
 
 

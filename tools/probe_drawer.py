@@ -27,12 +27,12 @@ def netlist(entry, plan):
     return placement.transistors(views.devices(entry, record))
 
 
-def probe(entry, plan, out):
+def probe(entry, plan, out, limits):
     devices = netlist(entry, plan)
     ports = set(entry["pins"]) | set(placement.RAILS.values())
     start = time.time()
     try:
-        drawing = layout.search(entry["name"], plan, devices, ports, build.LIMITS)
+        drawing = layout.search(entry["name"], plan, devices, ports, limits)
     except (wiring.WiringError, placement.PlacementError, ValueError) as error:
         return len(devices), None, f"{error}", time.time() - start
     (out / "gds").mkdir(parents=True, exist_ok=True)
@@ -44,13 +44,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("names", nargs="*")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "probe")
+    parser.add_argument("--placements", type=int, default=build.LIMITS["placements"])
+    parser.add_argument("--empty", type=int, default=build.LIMITS["empty"])
     args = parser.parse_args(argv)
+    limits = dict(build.LIMITS, placements=args.placements, empty=args.empty)
     entries = yaml.safe_load(CASES.read_text())["cells"]
     plan = template.load()
     for entry in entries:
         if args.names and entry["name"] not in args.names:
             continue
-        count, sites, searched, seconds = probe(entry, plan, args.out)
+        count, sites, searched, seconds = probe(entry, plan, args.out, limits)
         result = f"{sites} sites" if sites else "no wiring"
         print(f"{entry['name']:16} {count:3} devices  {result:10}  {searched}  {seconds:.0f} s", flush=True)
     return 0

@@ -10,3 +10,7 @@ variants:
   bbs_csc0_mixed: {Y_N00: 0.15, Y_N01: 0.88, Y_N10: 0.315, Y_P00: 1.32, Y_P01: 0.15, Y_P10: 0.32, Y_P11: 1.32}
   bbs_csc0_split: {Y_N01: 0.88, Y_P01: 1.32}
   bbs_csc0_folded: {Y_N00: {width: 0.59, fingers: 2}, Y_N01: {width: 0.89, fingers: 2}}
+# Variants that the drawer does not draw yet. Each stays in the list and in
+# signoff/pending until it draws.
+misses:
+  bbs_csc0_most: the drawer found no wiring with every device at its row maximum in 40 placements with up to two empty columns, and the wiring that it once found drew a lone contact under Act.d

@@ -11,10 +11,10 @@ All cells sit on our own template of eight 0.42 µm tracks (3.36 µm high, site 
 which the page "The bbs8t template" in doc/ describes. Every device width from Act.a to its
 row's one-finger maximum draws in one finger. The tool derives a branch cell's chains from
 its Boolean function and draws them, as the page "The branch cells" describes. The library
-holds bbs_inv_1, the carry box bbs_csc0_1 and the tap cell bbs_tap, each with Liberty at tt
-and ss from the extracted layout, as the page "Characterisation" describes. The half adder
-bbs_ha0_1 has its chains and its Verilog model, but no layout yet. Every other cell, block and fault
-of the plan stands in signoff/pending until it is built.
+holds bbs_inv_1, the carry box bbs_csc0_1, the half adder bbs_ha0_1 and the tap cell
+bbs_tap, each with Liberty at tt and ss from the extracted layout, as the page
+"Characterisation" describes. bbs_ha0_1 is drawn at its starting sizing and not sized yet.
+Every other cell, block and fault of the plan stands in signoff/pending until it is built.
 
 ## Set-up and use
 
