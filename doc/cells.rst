@@ -215,7 +215,7 @@ Area
      - (3.84 + 2.40) × 3.78 µm = 23.59 µm²
 
 Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` on the tree of
-commit TREE, at the swept widths of bbs_inv_1 and bbs_csc0_1 and the starting widths of
+commit 23db0a9, at the swept widths of bbs_inv_1 and bbs_csc0_1 and the starting widths of
 bbs_ha0_1. bbs_csc0_1 came down from the band drawer's seven sites to six.
 It is 7% larger than the kit's a21oi_1, which takes five sites, and 24% smaller than its
 a21o_1. Its placement takes nine slots with one split column. In its first two gate
@@ -229,7 +229,7 @@ the two empty columns.
 bbs_csc0_1's record keeps the placement that ``bbs place`` found with two orders of the nets
 and 40 rounds. With today's limits of four orders and 60 rounds the search finds another
 placement in six sites. With that placement in the record, ``make lib bounds`` on the
-tree of commit TREE otherwise gave a worst delay of 97.7 ps at tt and 150.0 ps at ss in the
+tree of commit 23db0a9 otherwise gave a worst delay of 97.7 ps at tt and 150.0 ps at ss in the
 sizing bench, against the record's 108.8 and 168.1 ps, past the cross-check's 5%. That placement
 waits for the next sweep, as the record's delays must come from a sweep.
 
