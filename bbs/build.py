@@ -187,11 +187,19 @@ def variants(path):
     base = data.get("base")
     if not isinstance(base, str):
         raise ValueError(f"{path}: base {base!r} is not a cell name")
+    placements = data.get("placements") or {}
+    unknown = sorted(set(placements) - set(data["variants"]))
+    if unknown:
+        raise ValueError(f"{path}: placements for no variant: {', '.join(unknown)}")
     found = []
     for name, device_widths in data["variants"].items():
         if not isinstance(device_widths, dict) or not device_widths:
             raise ValueError(f"{path}: {name} gives no device widths")
-        found.append(variant(name, base, device_widths))
+        cell, sizing = variant(name, base, device_widths)
+        # A variant may give its own placement, which the drawer wires again.
+        if name in placements:
+            sizing["placement"] = placements[name]
+        found.append((cell, sizing))
     return base, found
 
 

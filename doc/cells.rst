@@ -134,7 +134,8 @@ limit is a count, in bbs.build. The sizing record keeps the placement and the wi
 text, with the count of placements that the search routed, and a build draws the record as
 it stands. Where the record's wiring no longer fits its widths, the build wires the
 recorded placement again, and where that fails it searches afresh. A width case starts from
-its base's placement in the same way, and one whose devices fold searches afresh.
+the placement that its list gives, or else its base's, in the same way, and one whose
+devices fold searches afresh.
 
 .. figure:: bbs_csc0_1.png
    :alt: Layout of bbs_csc0_1 on the bbs8t template

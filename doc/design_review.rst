@@ -268,8 +268,10 @@ whole-cell drawing". Issue 16 builds the drawer that they concern.
      - costs a rework
      - The search takes a split column only where its two devices leave room between
        their stubs, as bbs.layout derives from the rule table
-     - In the tree. The width case bbs_csc0_split puts both devices of the recorded split
-       column at their row maxima through drc, lvs, pex, lef and logic
+     - In part. The search takes a split column only within that room. The width case
+       bbs_csc0_split puts both devices of the recorded split column at their row maxima,
+       but that placement does not wire at those widths, so the drawer searches afresh
+       and its drawing splits other columns. The case stays on the pending list
    * - 22
      - The tie cell has no function that chains describe
      - costs a rework

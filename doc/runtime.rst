@@ -130,3 +130,48 @@ Steps still to come
 
 The library block through the flow and the folded arrangements of the sizing loop do not
 exist yet. Their estimates stay in the plan until each step lands and is measured here.
+
+Run with the whole-cell drawer
+------------------------------
+
+We ran ``.ci/run`` in a fresh clone of commit 7cc8d72, the first with bbs_ha0_1 in the
+library, with an empty HOME and held to two cores by ``taskset -c 0,1``, while other jobs
+ran on the remaining cores.
+
+.. list-table:: Step times of the run of commit 7cc8d72 on two cores
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Step
+     - Wall time
+     - Content
+   * - install
+     - 30 s
+     - the virtual environment in .venv and the package's dependencies from PyPI
+   * - cells
+     - 3 s
+     - drawing bbs_inv_1, bbs_csc0_1, bbs_ha0_1 and bbs_tap from their records, with
+       their views
+   * - lib
+     - 781 s
+     - extraction and characterisation of the four cells at tt and ss, of which
+       bbs_ha0_1 takes the most
+   * - bounds
+     - 176 s
+     - the sizing bench on the kit's references and our cells
+   * - unit
+     - 170 s
+     - the unit tests
+   * - signoff
+     - 166 s
+     - ``signoff run signoff/bbs.toml``, whole, with the two planted faults
+   * - crosscheck
+     - 8 s
+     - tools/crosscheck.py
+
+In that commit the width cases of bbs_csc0_1 searched their placements afresh, and
+bbs_csc0_most was a listed miss. A run of the same commit on eight cores, shared with other
+jobs, spent 1,225 s in the width step and failed there, as signoff's logic check reported
+the missing case under an item that no pending row named. Later commits draw every width
+case and give each the placement that the search found, in tests/cases/chains.yaml, except
+the folded one, which searches.

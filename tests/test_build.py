@@ -310,3 +310,18 @@ def test_a_miss_that_is_no_variant_is_refused(tmp_path):
     path.write_text("base: bbs_inv_1\nvariants: {bbs_inv_x: {N0: 0.5}}\nmisses: {bbs_inv_y: no room}\n")
     with pytest.raises(ValueError, match="misses that are no variant: bbs_inv_y"):
         build.build_variants(path, PLAN, tmp_path / "out")
+
+
+def test_variant_takes_its_own_placement():
+    records = {cell["name"]: sizing for cell, sizing in build.variants(CHAINS)[1]}
+    listed = yaml.safe_load(CHAINS.read_text())["placements"]
+    assert records["bbs_csc0_most"]["placement"] == listed["bbs_csc0_most"]
+    assert records["bbs_csc0_folded"]["placement"] == build.sizing_record("bbs_csc0_1")["placement"]
+
+
+def test_placement_for_no_variant_is_refused(tmp_path):
+    path = tmp_path / "chains.yaml"
+    path.write_text("base: bbs_inv_1\nvariants: {bbs_inv_x: {N0: 0.5}}\n"
+                    "placements: {bbs_inv_y: {nmos: 'C:Y N0 C:VSS', pmos: 'C:Y P0 C:VDD'}}\n")
+    with pytest.raises(ValueError, match="placements for no variant: bbs_inv_y"):
+        build.variants(path)

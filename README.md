@@ -37,7 +37,7 @@ reference cells and our drawn cells in the sizing bench and write the bounds, as
 "Delay bounds" describes), `make views` (all four, then copy the built schematic, LEF,
 Verilog, Liberty and bounds into spice/, lef/, verilog/, lib/ and bench/), `make signoff`, `make figure3` (run
 tb/figure3_tb.v under Icarus Verilog), `make widths` (draw bbs_inv_1 and bbs_csc0_1 at the
-edges of their rows, bbs_csc0_1 folded and with a split column at its row maxima, under build/widths and run drc, lvs, pex, lef and
+edges of their rows, bbs_csc0_1 folded and with its split column's devices at their row maxima, under build/widths and run drc, lvs, pex, lef and
 logic on them with signoff/widths.toml) and `make template` (print the template's derived
 limits). `.venv/bin/python -m bbs start NAME` writes a cell's starting sizing record, with the
 placement that its search finds. `make size CELL=NAME` sweeps a cell against its bound and
