@@ -72,22 +72,15 @@ def frame(drawing, psd=True):
 
 
 def contacts(drawing, centre, low, high, vertical=True):
-    """Contacts at the least pitch, centred in [low, high] along the column."""
-    t = drawing.template
-    size, space = t.rules["Cnt.a"], t.rules["Cnt.b"]
-    count = (high - low + space) // t.contact_pitch
-    if count < 1:
-        raise ValueError(f"{drawing.name}: no room for a contact in {low}..{high}")
-    span = count * size + (count - 1) * space
-    start = t.snap_down(low + (high - low - span) // 2)
-    placed = []
-    for index in range(count):
-        a = start + index * t.contact_pitch
-        b = a + size
-        c0, c1 = centre - size // 2, centre + size // 2
-        box = Box(c0, a, c1, b) if vertical else Box(a, c0, b, c1)
+    """Contacts at the least pitch, centred in [low, high] along the column, drawn."""
+    try:
+        placed = column_of_contacts(drawing.template, centre, low, high)
+    except ValueError as error:
+        raise ValueError(f"{drawing.name}: {error}") from None
+    if not vertical:
+        placed = [Box(box.bottom, box.left, box.top, box.right) for box in placed]
+    for box in placed:
         drawing.box("Cont", *box)
-        placed.append(box)
     return placed
 
 
