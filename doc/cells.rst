@@ -102,8 +102,10 @@ therefore contacted and wired like an output. Chains that share a net form a gro
 row is the groups in some order, each group's chains in one of its shortest orders and
 directions. Touching contacts of one net merge, and other neighbours keep an empty gate
 slot between them. The PMOS row may shift against the NMOS row by up to two gate pitches.
-Placements come in order of slots, then of split columns, then of the summed span of the
-nets over the slots.
+Placements come in order of slots, then of joins whose contacts share no column in the two
+rows, then of split columns, then of split columns near each other whose nets swap rows,
+then of the summed span of the nets over the slots. The search takes a split column only
+where its two devices leave room between their end caps for a poly to leave one of them.
 
 Gates and contacts take alternate columns. A contact stands 0.255 µm from a gate, or
 0.285 µm where its diffusion is wider than the gate's device. Two gates beside a node
@@ -129,8 +131,12 @@ gets a Via1 landing on a pin track as part of its net's wiring. No Metal2 is dra
 
 Among the placements that wire, the drawer keeps the one with the fewest sites, then the
 least poly wiring, then the least Metal1. It routes at most 40 placements, narrowest
-first, and adds up to two empty columns at the breaks of the rows where none wires. Every
-limit is a count, in bbs.build. The sizing record keeps the placement and the wiring as
+first. Where none wires, it adds up to two empty columns to each, in at most eight ways for
+each count. An empty column goes where both rows break or at an end, or it splits a
+contact column in two, with a copy of the contacts beside each gate, so that the join of
+that net runs through the empty column and other nets pass it in poly. Joins of one net
+in both rows with gates on every side come first. Each placement is routed in up to four
+orders of the nets with up to 60 rounds each. Every limit is a count, in bbs.build. The sizing record keeps the placement and the wiring as
 text, with the count of placements that the search routed, and a build draws the record as
 it stands. Where the record's wiring no longer fits its widths, the build wires the
 recorded placement again, and where that fails it searches afresh. A width case starts from
