@@ -278,6 +278,9 @@ Probe of three planned cells
 
 tools/probe_drawer.py draws cells of the plan that are not library cells yet, from
 tests/cases/probe.yaml, under build/probe. It is a probe of the drawer and gates nothing.
+The table gives the runs of ``tools/probe_drawer.py NAME --placements 6 --empty 1`` on the
+tree of commit 7cc8d72, one cell to a process. They took 825 s for bbs_mux2_1, 1,477 s for
+bbs_csc1_1 and 2,203 s for bbs_ha0_conv_1, on one core each.
 
 .. list-table:: Probe of the drawer, with six placements and one empty column at most
    :header-rows: 1
