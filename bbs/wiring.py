@@ -56,7 +56,8 @@ def gaps(boxes, others):
 
 
 def too_near(boxes, others, space):
-    """Per box, whether any other box comes closer than space or touches it."""
+    """Per box, whether any other box comes closer than space. At a space of 0 only
+    overlap counts, not a shared edge."""
     if not len(boxes):
         return numpy.zeros(0, dtype=bool)
     if not len(others):
