@@ -15,8 +15,8 @@ JOBS ?= $(shell nproc)
 ifneq ($(wildcard $(PYTHON)),)
 CORNERS := $(shell $(BBS) corners)
 CHARACTERISED := $(shell $(BBS) characterised)
+PARTS := $(foreach part,$(shell $(BBS) parts),build/lib/$(part).json)
 endif
-PARTS = $(foreach corner,$(CORNERS),$(foreach cell,$(CHARACTERISED),build/lib/$(corner)/$(cell).json))
 
 install:
 	$(BASE_PYTHON) -m venv $(VENV)
@@ -32,15 +32,16 @@ cells: installed
 	rm -rf $(addprefix build/,gds $(VIEWS))
 	$(BBS) cells --out build
 
-# Each cell at each corner is one ngspice run on the netlist of `signoff extract`,
-# and `make lib -j` runs them side by side.
+# Each part of a cell at a corner is one ngspice session on the netlist of `signoff
+# extract`, and `make lib -j` runs them side by side.
 lib: installed
 	rm -rf build/lib build/extracted
 	signoff extract signoff/bbs.toml $(CHARACTERISED)
+	$(MAKE) --no-print-directory $(PARTS)
 	$(MAKE) --no-print-directory $(foreach corner,$(CORNERS),build/lib/bbs_$(corner).lib)
 
 build/lib/%.json:
-	$(TIMED) $(notdir $*)-$(patsubst %/,%,$(dir $*)) $(BBS) characterise $(notdir $*) $(patsubst %/,%,$(dir $*))
+	$(TIMED) $(subst /,-,$*) $(BBS) characterise $(word 2,$(subst /, ,$*)) $(word 1,$(subst /, ,$*)) $(word 3,$(subst /, ,$*))
 
 define corner_rule
 build/lib/bbs_$(1).lib: $(filter build/lib/$(1)/%,$(PARTS))

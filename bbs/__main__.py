@@ -20,9 +20,10 @@ def main(argv=None):
     variants = commands.add_parser("variants", help="draw a library cell at other widths")
     variants.add_argument("list", help="YAML list of variants, as tests/cases/widths.yaml")
     variants.add_argument("--out", default="build/widths")
-    characterise = commands.add_parser("characterise", help="characterise one cell at one corner")
+    characterise = commands.add_parser("characterise", help="characterise one part of a cell at one corner")
     characterise.add_argument("name")
     characterise.add_argument("corner")
+    characterise.add_argument("part")
     characterise.add_argument("--out", default="build/lib")
     merged = commands.add_parser("liberty", help="write one corner's Liberty from its characterisations")
     merged.add_argument("corner")
@@ -47,6 +48,7 @@ def main(argv=None):
     size.add_argument("--workers", type=int, default=None)
     commands.add_parser("corners", help="print the corners that the Liberty covers")
     commands.add_parser("characterised", help="print the cells that the Liberty holds")
+    commands.add_parser("parts", help="print every part of the characterisation, as CORNER/NAME/PART")
     args = parser.parse_args(argv)
 
     try:
@@ -85,7 +87,9 @@ def main(argv=None):
         elif args.command == "characterised":
             print(" ".join(liberty.characterised()))
         elif args.command == "characterise":
-            liberty.run_cell(args.name, args.corner, Path(args.out).resolve())
+            liberty.run_cell(args.name, args.corner, Path(args.out).resolve(), args.part)
+        elif args.command == "parts":
+            print(" ".join(liberty.parts()))
         elif args.command == "liberty":
             liberty.merge(args.corner, Path(args.out).resolve(), plan)
         elif args.command == "variants":

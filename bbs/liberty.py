@@ -23,17 +23,26 @@ LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 DELAY_THRESHOLD = 50
 SLEW_LOW, SLEW_HIGH = 20, 80
 
-STEP_PS = 10
 EDGE_NS = 0.1
 
-# Time after the input ramp for the output to settle: a fixed part and a part per pF
-# of load. Every point checks that its output has settled at the end.
+# The transient step is this share of the input ramp, or of the output transition
+# where a table's earlier point says that it can be faster. At the fastest slew and the
+# least load a fixed 10 ps step put transitions 11 to 14% high, and a cell whose inner
+# stage sharpens a slow input gives a fast output edge at every slew.
+STEPS_PER_RAMP = 30
+
+# Time after the input ramp within which the output must settle: a fixed part and a
+# part per pF of load. A run stops once its output is within SETTLING of its final rail,
+# and every point checks that it came within SETTLED.
 SETTLE_NS = 2.0
 SETTLE_NS_PER_PF = 100.0
+SETTLING = 0.001
 SETTLED = 0.01
 
-# The point of the tt tables that the Verilog models take as their specify delays.
+# The point of the tt tables that the Verilog models take as their specify delays, and
+# the point at which the slowest side state of each group is found.
 SPECIFY_POINT = (1, 1)
+MIDDLE_POINT = (3, 3)
 
 
 class CharacterisationError(RuntimeError):
@@ -66,6 +75,35 @@ class Case:
 
     def when(self):
         return "&".join(pin if level else f"!{pin}" for pin, level in self.state)
+
+    def condition(self):
+        return " && ".join(f"{pin} == 1'b{int(level)}" for pin, level in self.state)
+
+
+@dataclass(frozen=True)
+class Group:
+    """The side states of an arc that leave the same devices conducting in its
+    switching stage."""
+    output: str
+    pin: str
+    states: tuple
+
+    def when(self):
+        terms = [Case(self.output, self.pin, state, True, True).when() for state in self.states]
+        return terms[0] if len(terms) == 1 else "|".join(f"({term})" for term in terms)
+
+    def sdf_cond(self):
+        terms = [Case(self.output, self.pin, state, True, True).condition() for state in self.states]
+        return " || ".join(f"({term})" for term in terms)
+
+
+@dataclass(frozen=True)
+class Task:
+    """One ngspice session: the full tables of one group's slowest member for one
+    output edge, or, where group is None, the edges that move no output and the
+    leakage."""
+    group: Group = None
+    rising: bool = None
 
 
 def corners(path=None):
@@ -152,17 +190,93 @@ def ports(netlist_text, name):
     return match.group(1).split()
 
 
+def net_values(stages, levels):
+    """Every net of a cell's stages under levels of its inputs."""
+    values = dict(levels)
+    for stage in stages:
+        values[stage.output] = not any(all(values[gate] for gate in gates) for gates in stage.nmos)
+    return values
+
+
+def conducting(cell, case):
+    """The devices of the switching stage whose gates stay as they are through the
+    edge, conduct, and join the stage's output through devices that conduct or
+    switch."""
+    stages = logic.stages(cell)
+    levels = dict(case.state)
+    before = net_values(stages, {**levels, case.pin: not case.rising})
+    after = net_values(stages, {**levels, case.pin: case.rising})
+    devices = [device for device in logic.devices(stages) if device.stage == case.output]
+    steady = [device for device in devices if before[device.gate] == after[device.gate]]
+
+    def on(device):
+        return before[device.gate] == (device.kind == "nmos")
+
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    # The rails join nothing: a device counts only where a path of conducting devices
+    # from its drain reaches the output without passing a rail.
+    for device in devices:
+        if (device not in steady or on(device)) and device.source not in logic.RAILS.values():
+            parent[root(device.drain)] = root(device.source)
+    return frozenset(device.name for device in steady
+                     if on(device) and root(device.drain) == root(case.output))
+
+
+def groups(cell):
+    """The groups of side states of every arc by (output, pin), each group in the
+    order of its first state among the cases. Both edges of the input give a state's
+    key, so that a group holds for rising and falling outputs alike."""
+    found = {}
+    for case in cases(cell):
+        key = (case.output, case.pin)
+        arc = found.setdefault(key, {})
+        states = [c for c in cases(cell) if (c.output, c.pin, c.state) == (*key, case.state)]
+        sign = tuple(sorted(conducting(cell, c) for c in states))
+        arc.setdefault(sign, [])
+        if case.state not in arc[sign]:
+            arc[sign].append(case.state)
+    return {key: [Group(*key, tuple(states)) for states in arc.values()] for key, arc in found.items()}
+
+
+def tasks(cell):
+    """The sessions of one cell at one corner, in the order in which the Liberty joins
+    them: every group of every arc for each output edge, then the rest."""
+    found = []
+    for arc in groups(cell).values():
+        for group in arc:
+            found += [Task(group, True), Task(group, False)]
+    return found + [Task()]
+
+
+def members(cell, task):
+    """The cases of a task's group that move the output on the task's edge."""
+    group = task.group
+    return [case for case in cases(cell) if (case.output, case.pin) == (group.output, group.pin)
+            and case.state in group.states and case.output_rising == task.rising]
+
+
 def stop_time(slew, load):
     return EDGE_NS + slew / ((SLEW_HIGH - SLEW_LOW) / 100) + SETTLE_NS + SETTLE_NS_PER_PF * load
+
+
+def step_time(slew):
+    return slew / ((SLEW_HIGH - SLEW_LOW) / 100) / STEPS_PER_RAMP
 
 
 def number(value):
     return f"{value:.6g}"
 
 
-def deck(cell, corner, netlist, points):
+def deck(cell, corner, netlist, points, leakage=True):
     """The ngspice bench of one cell at one corner. points lists (id, case, slew,
-    load). Each point prints BEGIN id and then one POINT line of its measurements."""
+    load). Each point prints BEGIN id and then one POINT line of its measurements,
+    and each input state one LEAK line where leakage is set."""
     name = cell["name"]
     text = netlist.read_text()
     order = ports(text, name)
@@ -188,8 +302,20 @@ def deck(cell, corner, netlist, points):
 
     middle = vdd * DELAY_THRESHOLD / 100
     low, high = vdd * SLEW_LOW / 100, vdd * SLEW_HIGH / 100
+    measured = set()
+    numbers = {}
     for identity, case, slew, load in points:
+        tag = numbers.setdefault(case, len(numbers))
         ramp = slew / ((SLEW_HIGH - SLEW_LOW) / 100)
+        i, j = SLEWS.index(slew), LOADS.index(load)
+
+        # The output transition of the table's point at the next lighter load, or at the
+        # next faster slew, bounds this point's from below.
+        earlier = (case, i, j - 1) if j else (case, i - 1, j)
+        step = [f"let step = {number(step_time(slew) * 1e-9)}"]
+        if earlier in measured:
+            step += [f"let seen = $seen_{tag}_{earlier[1]}_{earlier[2]} / {STEPS_PER_RAMP}",
+                     "if seen < step", "let step = seen", "end"]
         stop = stop_time(slew, load)
         levels = dict(case.state)
         lines.append(f"echo BEGIN {identity}")
@@ -203,14 +329,23 @@ def deck(cell, corner, netlist, points):
             lines.append(f"alterparam end_{pin}={number(end)}")
         for output in outputs:
             lines.append(f"alterparam load_{output}={number(load if output == case.output else LOADS[0])}p")
-        lines += ["reset", f"tran {STEP_PS}p {number(stop)}n"]
-        end = number(stop - 2 * STEP_PS / 1000)
+        lines.append("reset")
+        if case.output is not None:
+            # The run ends once the input has ramped and the output has settled, which
+            # shortens the runs at heavy loads most. The output may overshoot its rail
+            # while the input ramps, so it must be within SETTLING on both sides.
+            target = vdd if case.output_rising else 0
+            lines.append(f"stop when v({case.output}) > {number(target - vdd * SETTLING)} "
+                         f"when v({case.output}) < {number(target + vdd * SETTLING)} "
+                         f"when time > {number(EDGE_NS + ramp)}n")
+        lines += step + [f"tran $&step {number(stop)}n",
+                         "let last = length(time) - 1",
+                         "let finish = time[last]"]
         if case.output is None:
             lines += [
-                f"meas tran supply integ i(vvdd) from={number(EDGE_NS)}n to={number(stop)}n",
-                f"meas tran charge integ i(v{case.pin}) from={number(EDGE_NS)}n to={number(stop)}n",
-                f"meas tran rest find i(vvdd) at={end}n",
-                f"echo POINT {identity} $&supply $&charge $&rest",
+                f"meas tran supply integ i(vvdd) from={number(EDGE_NS)}n to=$&finish",
+                f"meas tran charge integ i(v{case.pin}) from={number(EDGE_NS)}n to=$&finish",
+                "echo POINT {identity} $&supply $&charge".replace("{identity}", identity),
             ]
             continue
         edge_in = "rise" if case.rising else "fall"
@@ -222,13 +357,17 @@ def deck(cell, corner, netlist, points):
             f"targ v({out}) val={number(middle)} {edge_out}=1",
             f"meas tran slew trig v({out}) val={number(first)} {edge_out}=1 "
             f"targ v({out}) val={number(second)} {edge_out}=1",
-            f"meas tran supply integ i(vvdd) from={number(EDGE_NS)}n to={number(stop)}n",
-            f"meas tran charge integ i(v{case.pin}) from={number(EDGE_NS)}n to={number(stop)}n",
-            f"meas tran rest find i(vvdd) at={end}n",
-            f"meas tran final find v({out}) at={end}n",
-            f"echo POINT {identity} $&delay $&slew $&supply $&charge $&rest $&final",
+            f"meas tran supply integ i(vvdd) from={number(EDGE_NS)}n to=$&finish",
+            f"meas tran charge integ i(v{case.pin}) from={number(EDGE_NS)}n to=$&finish",
+            f"let final = v({out})[last]",
+            f"echo POINT {identity} $&delay $&slew $&supply $&charge $&final",
+            "delete all",
         ]
-    for index, levels in enumerate(itertools.product((False, True), repeat=len(names))):
+        if (case, i - 1, j) in measured or (case, i, j - 1) in measured or not (i or j):
+            lines.append(f"set seen_{tag}_{i}_{j} = \"$&slew\"")
+            measured.add((case, i, j))
+    states = list(itertools.product((False, True), repeat=len(names))) if leakage else []
+    for index, levels in enumerate(states):
         lines.append(f"echo BEGIN leak{index}")
         for pin, level in zip(names, levels):
             lines.append(f"alterparam begin_{pin}={number(vdd if level else 0)}")
@@ -239,18 +378,16 @@ def deck(cell, corner, netlist, points):
     return "\n".join(lines) + "\n"
 
 
-def grid(cell):
-    """Every (id, case, slew, load) that a cell's bench runs. An edge that moves no
-    output runs at each slew with the least load."""
-    points = []
-    for number_case, case in enumerate(cases(cell)):
-        for i, slew in enumerate(SLEWS):
-            for j, load in enumerate(LOADS):
-                points.append((f"c{number_case}s{i}l{j}", case, slew, load))
-    for number_case, case in enumerate(quiet_cases(cell)):
-        for i, slew in enumerate(SLEWS):
-            points.append((f"q{number_case}s{i}", case, slew, LOADS[0]))
-    return points
+def table_points(case, tag):
+    """Every point of the 7 by 7 tables of one case."""
+    return [(f"{tag}s{i}l{j}", case, slew, load)
+            for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)]
+
+
+def rest_points(cell):
+    """Every edge that moves no output, at each slew with the least load."""
+    return [(f"q{number_case}s{i}", case, slew, LOADS[0])
+            for number_case, case in enumerate(quiet_cases(cell)) for i, slew in enumerate(SLEWS)]
 
 
 FAILURES = re.compile(r"error|abort|failed|singular|too small|no convergence", re.I)
@@ -270,7 +407,7 @@ def read(output, cell, corner, points, states):
         where = labels.get(identity, identity)
         raise CharacterisationError(f"{cell['name']} at {corner.name}: {where}: {why}")
 
-    counts = {identity: 6 if case.output else 3 for identity, case, _, _ in points}
+    counts = {identity: 5 if case.output else 2 for identity, case, _, _ in points}
     counts.update({f"leak{index}": 1 + len(inputs_of(cell)) for index in range(len(states))})
     current = None
     found = {}
@@ -303,23 +440,20 @@ def read(output, cell, corner, points, states):
     return found
 
 
-def measure(corner, values, case, slew, load):
+def measure(corner, values, case, load):
     """Delay and slew in ns, internal energy in pJ and input charge in pC of one
     point, or None where the output has not settled. The energy is drawn from VDD,
-    less the static current at the end and less the load's C V^2 where the output
-    rises."""
+    less the load's C V^2 where the output rises."""
     if case.output is None:
-        supply, charge, rest = values
+        supply, charge = values
         delay = width = None
     else:
-        delay, width, supply, charge, rest, final = values
+        delay, width, supply, charge, final = values
         target = corner.vdd if case.output_rising else 0
         if abs(final - target) > SETTLED * corner.vdd:
             return None
-    window = stop_time(slew, load) - EDGE_NS
     drawn = -supply * corner.vdd
-    static = -rest * corner.vdd * window * 1e-9
-    energy = drawn - static - (load * 1e-12 * corner.vdd ** 2 if case.output_rising else 0)
+    energy = drawn - (load * 1e-12 * corner.vdd ** 2 if case.output_rising else 0)
     result = {"energy": energy * 1e12, "charge": -charge * 1e12}
     if delay is not None:
         result.update(delay=delay * 1e9, slew=width * 1e9)
@@ -335,14 +469,13 @@ def slowest(candidates):
     return best
 
 
-def characterise(cell, corner, netlist, folder):
-    """Run one bench and return the cell's tables, capacitances and leakage."""
-    points = grid(cell)
-    states = list(itertools.product((False, True), repeat=len(inputs_of(cell))))
+def simulate(cell, corner, netlist, folder, points, leakage=False):
+    """One ngspice session over points, and its measurements by id."""
+    states = list(itertools.product((False, True), repeat=len(inputs_of(cell)))) if leakage else []
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
     bench = folder / "bench.sp"
-    bench.write_text(deck(cell, corner, netlist.resolve(), points))
+    bench.write_text(deck(cell, corner, netlist.resolve(), points, leakage))
     if shutil.which("ngspice") is None:
         raise CharacterisationError("ngspice is not on PATH")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -353,39 +486,116 @@ def characterise(cell, corner, netlist, folder):
         raise CharacterisationError(f"{cell['name']} at {corner.name}: ngspice exited with "
                                     f"{run.returncode}, see {folder / 'ngspice.log'}")
     found = read(run.stdout + run.stderr, cell, corner, points, states)
-    return tables(cell, corner, points, states, found)
-
-
-def tables(cell, corner, points, states, found):
-    arcs = {}
-    quiet = {}
-    charges = {}
+    results = {}
     for identity, case, slew, load in points:
-        result = measure(corner, found[identity], case, slew, load)
+        result = measure(corner, found[identity], case, load)
         if result is None:
             raise CharacterisationError(f"{cell['name']} at {corner.name}: {case.label()}, "
                                         f"slew {slew} ns, load {load} pF: the output has not "
                                         f"settled at the end of the run")
-        edge = "rise" if case.rising else "fall"
-        if case.output is None:
+        results[identity] = result
+    return results, [found[f"leak{index}"] for index in range(len(states))]
+
+
+def characterise(cell, corner, netlist, folder, task):
+    """Run one task's sessions and return its part of the cell's characterisation."""
+    if task.group is None:
+        points = rest_points(cell)
+        results, currents = simulate(cell, corner, netlist, folder, points, leakage=True)
+        quiet = {}
+        charges = []
+        for identity, case, slew, _ in points:
+            result = results[identity]
             entry = quiet.setdefault(f"{case.pin} {case.when()}", {"pin": case.pin, "when": case.when()})
+            edge = "rise" if case.rising else "fall"
             entry.setdefault(f"energy_{edge}", [None] * len(SLEWS))[SLEWS.index(slew)] = result["energy"]
-            continue
-        result["state"] = case.label()
-        key = (case.output, case.pin, "rise" if case.output_rising else "fall")
-        arcs.setdefault(key, {}).setdefault((SLEWS.index(slew), LOADS.index(load)), []).append(result)
-        charges.setdefault((case.pin, case.rising), []).append(result["charge"])
+            charges.append([case.pin, case.rising, result["charge"]])
+        return {"kind": "rest", "quiet": quiet, "leakage": currents, "charges": charges}
 
+    group = task.group
+    candidates = members(cell, task)
+    middle = {}
+    if len(candidates) > 1:
+        i, j = MIDDLE_POINT
+        points = [(f"m{index}", case, SLEWS[i], LOADS[j]) for index, case in enumerate(candidates)]
+        results, _ = simulate(cell, corner, netlist, folder / "middle", points)
+        middle = {case.label(): results[f"m{index}"]["delay"] for index, case in enumerate(candidates)}
+        picked = slowest([{"delay": results[f"m{index}"]["delay"], "case": case}
+                          for index, case in enumerate(candidates)])["case"]
+    else:
+        picked = candidates[0]
+    points = table_points(picked, "t")
+    results, _ = simulate(cell, corner, netlist, folder / "tables", points)
+    by_point = {(SLEWS.index(slew), LOADS.index(load)): results[identity]
+                for identity, _, slew, load in points}
+    found = {"kind": "arc", "output": group.output, "pin": group.pin,
+             "edge": "rise" if task.rising else "fall", "when": group.when(),
+             "sdf_cond": group.sdf_cond(), "states": len(group.states),
+             "member": picked.label(), "middle_ns": middle,
+             "charges": [[picked.pin, picked.rising, result["charge"]] for result in results.values()]}
+    for figure in ("delay", "slew", "energy"):
+        found[figure] = [[by_point[(i, j)][figure] for j in range(len(LOADS))] for i in range(len(SLEWS))]
+    return found
+
+
+def group_sense(cell, group):
+    """Liberty's timing sense of the cases of one group."""
+    kinds = {case.rising == case.output_rising for case in cases(cell)
+             if (case.output, case.pin) == (group.output, group.pin) and case.state in group.states}
+    return "positive_unate" if kinds == {True} else "negative_unate" if kinds == {False} else "non_unate"
+
+
+def envelope(tables):
+    """The greatest value at each point of several tables of one shape."""
+    return [[max(table[i][j] for table in tables) for j in range(len(tables[0][0]))]
+            for i in range(len(tables[0]))]
+
+
+def tables(cell, corner, parts):
+    """A cell's tables, capacitances and leakage from its tasks' parts, in the order of
+    tasks(cell). An arc that more than one side state sensitises has an entry for each
+    group with its condition, and a default entry that is the envelope of the groups,
+    each table on its own."""
+    arcs = [part for part in parts if part["kind"] == "arc"]
+    rest = [part for part in parts if part["kind"] == "rest"]
+    if len(rest) != 1 or len(arcs) != len(parts) - 1:
+        raise CharacterisationError(f"{cell['name']} at {corner.name}: the parts hold "
+                                    f"{len(arcs)} arcs and {len(rest)} rests, we expect one rest")
+    arc_groups = groups(cell)
     timing = {}
-    for (output, pin, edge), by_point in arcs.items():
-        picked = {point: slowest(candidates) for point, candidates in by_point.items()}
-        entry = timing.setdefault(f"{output} {pin}", {"output": output, "pin": pin,
-                                                    "sense": sense(cell, output, pin)})
-        for figure in ("delay", "slew", "energy"):
-            entry[f"{figure}_{edge}"] = [[picked[(i, j)][figure] for j in range(len(LOADS))]
-                                         for i in range(len(SLEWS))]
-        entry[f"state_{edge}"] = picked[SPECIFY_POINT]["state"]
+    for (output, pin), arc in arc_groups.items():
+        conditional = sum(len(group.states) for group in arc) > 1
+        entries = []
+        for group in arc:
+            entry = {"output": output, "pin": pin, "sense": group_sense(cell, group)}
+            if conditional:
+                entry.update(when=group.when(), sdf_cond=group.sdf_cond())
+            for edge in ("rise", "fall"):
+                part = [p for p in arcs if (p["output"], p["pin"], p["when"], p["edge"])
+                        == (output, pin, group.when(), edge)]
+                if len(part) != 1:
+                    raise CharacterisationError(f"{cell['name']} at {corner.name}: {pin} -> {output} "
+                                                f"when {group.when()} has {len(part)} parts for its "
+                                                f"{edge} edge, we expect one")
+                for figure in ("delay", "slew", "energy"):
+                    entry[f"{figure}_{edge}"] = part[0][figure]
+                entry[f"state_{edge}"] = part[0]["member"]
+            entries.append(entry)
+        if conditional:
+            default = {"output": output, "pin": pin, "sense": sense(cell, output, pin)}
+            for edge in ("rise", "fall"):
+                for figure in ("delay", "slew", "energy"):
+                    default[f"{figure}_{edge}"] = envelope([entry[f"{figure}_{edge}"] for entry in entries])
+            for entry in entries:
+                timing[f"{output} {pin} {entry['when']}"] = entry
+            timing[f"{output} {pin}"] = default
+        else:
+            timing[f"{output} {pin}"] = entries[0]
 
+    charges = {}
+    for part in parts:
+        for pin, rising, charge in part["charges"]:
+            charges.setdefault((pin, rising), []).append(charge)
     capacitance = {}
     for pin in inputs_of(cell):
         rise = charges.get((pin, True))
@@ -398,18 +608,21 @@ def tables(cell, corner, points, states, found):
 
     # Leakage is the power that every source gives, the inputs' too.
     names = inputs_of(cell)
+    states = list(itertools.product((False, True), repeat=len(names)))
+    if len(rest[0]["leakage"]) != len(states):
+        raise CharacterisationError(f"{cell['name']} at {corner.name}: {len(rest[0]['leakage'])} "
+                                    f"leakage states, we expect {len(states)}")
     leakage = []
-    for index, levels in enumerate(states):
-        currents = found[f"leak{index}"]
+    for levels, currents in zip(states, rest[0]["leakage"]):
         power = -corner.vdd * currents[0] - sum(corner.vdd * current
                                                 for current, level in zip(currents[1:], levels) if level)
         leakage.append({"when": "&".join(pin if level else f"!{pin}" for pin, level in zip(names, levels)),
                         "value": power * 1e12 + 0.0})
-    limits = {output: max_capacitance([entry for entry in timing.values() if entry["output"] == output])
-              for output in {entry["output"] for entry in timing.values()}}
-    return {"cell": cell["name"], "corner": corner.name, "timing": timing, "quiet": quiet,
-            "max_capacitance": limits,
-            "capacitance": capacitance, "leakage": leakage}
+    defaults = [entry for entry in timing.values() if "when" not in entry]
+    limits = {output: max_capacitance([entry for entry in defaults if entry["output"] == output])
+              for output in {entry["output"] for entry in defaults}}
+    return {"cell": cell["name"], "corner": corner.name, "timing": timing, "quiet": rest[0]["quiet"],
+            "max_capacitance": limits, "capacitance": capacitance, "leakage": leakage}
 
 
 def max_capacitance(entries):
@@ -481,14 +694,20 @@ def cell_text(cell, result, plan):
             for entry in result["timing"].values():
                 if entry["output"] != pin:
                     continue
-                lines += ["      timing () {", f"        related_pin : \"{entry['pin']}\";",
-                          f"        timing_sense : {entry['sense']};",
+                lines += ["      timing () {", f"        related_pin : \"{entry['pin']}\";"]
+                if "when" in entry:
+                    lines.append(f"        sdf_cond : \"{entry['sdf_cond']}\";")
+                lines += [f"        timing_sense : {entry['sense']};",
                           "        timing_type : combinational;"]
+                if "when" in entry:
+                    lines.append(f"        when : \"{entry['when']}\";")
                 for kind, figure in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
                                      ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
                     lines += table(kind, "delay_7x7", entry[figure], "        ")
                 lines.append("      }")
                 lines += ["      internal_power () {", f"        related_pin : \"{entry['pin']}\";"]
+                if "when" in entry:
+                    lines.append(f"        when : \"{entry['when']}\";")
                 lines += table("rise_power", "energy_7x7", entry["energy_rise"], "        ")
                 lines += table("fall_power", "energy_7x7", entry["energy_fall"], "        ")
                 lines.append("      }")
@@ -577,29 +796,62 @@ def characterised(names=None):
     return [name for name in (names or build.names()) if build.drawn(name)]
 
 
-def run_cell(name, corner_name, out):
-    """Characterise one cell at one corner into out/CORNER/NAME.json."""
+def part_name(index):
+    return f"{index:02d}"
+
+
+def parts(names=None):
+    """Every part of the characterisation as CORNER/NAME/PART, for make. The cells
+    with the most devices come first and their corners side by side, as their
+    sessions take the longest."""
+    def size(name):
+        cell = build.description(name)
+        return -len(logic.devices(logic.stages(cell))) if cell.get("stages") else 0
+
+    found = []
+    for name in sorted(characterised(names), key=size):
+        for index in range(len(tasks(build.description(name)))):
+            found += [f"{corner}/{name}/{part_name(index)}" for corner in corners()]
+    return found
+
+
+def run_cell(name, corner_name, out, part):
+    """Characterise one part of a cell at one corner into out/CORNER/NAME/PART.json,
+    in a run folder of its own."""
     cell = build.description(name)
     corner = corners()[corner_name]
     netlist = EXTRACTED / f"{name}.spice"
     if not netlist.is_file():
         raise CharacterisationError(f"{name}: no {shown(netlist)}, run `signoff extract "
                                     f"signoff/bbs.toml {name}` first")
-    result = characterise(cell, corner, netlist, out / "run" / f"{name}-{corner_name}")
-    target = out / corner_name / f"{name}.json"
+    found = tasks(cell)
+    if not part.isdigit() or int(part) >= len(found):
+        raise CharacterisationError(f"{name} has parts 00 to {part_name(len(found) - 1)}, not {part!r}")
+    result = characterise(cell, corner, netlist, out / "run" / f"{name}-{corner_name}-{part}",
+                          found[int(part)])
+    target = out / corner_name / name / f"{part}.json"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(result, indent=1, sort_keys=True))
 
 
 def merge(corner_name, out, plan):
+    """One corner's Liberty from every part, joined in the order of the tasks, so that
+    it is the same however many sessions ran side by side. Each cell's joined tables go
+    to out/CORNER/NAME.json."""
     corner = corners()[corner_name]
     cells = []
     for name in characterised():
-        path = out / corner_name / f"{name}.json"
-        if not path.is_file():
-            raise CharacterisationError(f"{name} has no characterisation at {corner_name} "
-                                        f"({shown(path)})")
-        cells.append((build.description(name), json.loads(path.read_text())))
+        cell = build.description(name)
+        found = []
+        for index in range(len(tasks(cell))):
+            path = out / corner_name / name / f"{part_name(index)}.json"
+            if not path.is_file():
+                raise CharacterisationError(f"{name} has no part {part_name(index)} at {corner_name} "
+                                            f"({shown(path)})")
+            found.append(json.loads(path.read_text()))
+        result = tables(cell, corner, found)
+        (out / corner_name / f"{name}.json").write_text(json.dumps(result, indent=1, sort_keys=True))
+        cells.append((cell, result))
     (out / f"bbs_{corner_name}.lib").write_text(library(corner, cells, plan))
 
 
@@ -621,6 +873,9 @@ def specify_delays(path, name):
     for pin_match in re.finditer(r"^    pin \((\w+)\) {$(.*?)^    }$", body, re.M | re.S):
         output, pin_body = pin_match.groups()
         for timing in re.finditer(r"^      timing \(\) {$(.*?)^      }$", pin_body, re.M | re.S):
+            # A conditional arc's default, the group without a when, gives the delay.
+            if re.search(r"^        when : ", timing.group(1), re.M):
+                continue
             related = re.search(r'related_pin : "(\w+)";', timing.group(1))
             found = {}
             for kind in ("cell_rise", "cell_fall"):

@@ -10,11 +10,11 @@ it is in "Architecture of the branch-based cell library", sections "Simulation" 
 The bench
 ---------
 
-One ngspice session runs each cell at each corner, in its own folder under build/lib/run/,
-with one thread. The session loads the kit's .spiceinit and the corner's section of
-cornerMOSlv.lib once, and a ``.control`` script then steps through every point with
-``alterparam`` and ``reset``. Each point is a transient at a fixed 10 ps step. The corners
-come from signoff/corners.toml.
+Each cell at each corner is characterised in several ngspice sessions, one for each group
+of side states of each arc and output edge (below) and one for the rest. Every session has
+its own folder under build/lib/run/ and one thread. It loads the kit's .spiceinit and the
+corner's section of cornerMOSlv.lib once, and a ``.control`` script then steps through its
+points with ``alterparam`` and ``reset``. The corners come from signoff/corners.toml.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -48,36 +48,79 @@ the kit's can be compared point by point. The thresholds are the kit's as well.
    * - Transition
      - From 20% to 80% of the output swing, not scaled
    * - Internal energy
-     - The energy drawn from VDD from the input edge to the end of the run, less the
-       static current at the end over the same time, less C·VDD² of the load where the
-       output rises
+     - The energy drawn from VDD from the input edge to the end of the run, less
+       C·VDD² of the load where the output rises
    * - Input capacitance
      - The charge that the input's source delivers over the run, over VDD, averaged over
-       every point of the pin's arcs, for rising and falling inputs apart
+       every simulated point of the pin's arcs, for rising and falling inputs apart
    * - Leakage
      - The power that every source gives at a DC operating point, for every input state,
        and their mean as the cell's figure
 
-A run lasts 2 ns plus 100 ns per pF of load after the input ramp. A point whose output has
-not come within 1% of its rail by then fails the build, as does any ngspice error, a
-missing point or a measurement line that does not read as numbers. The message names the
-cell, the arc with its side state, the slew, the load and the corner.
+The transient step
+~~~~~~~~~~~~~~~~~~
+
+The step is a thirtieth of the input ramp. A table's points run from the fastest slew to
+the slowest and from the least load to the greatest, and where the point before, at the
+next lighter load or the next faster slew, had a faster output transition than the input
+ramp, the step is a thirtieth of that transition instead. A fixed step cannot serve both
+ends of the index. At 10 ps the transitions at the fastest slew and the least load came out
+11 to 14% high, and bbs_ha0_1's CO, whose inner inverter sharpens a slow input, rises in
+about 52 ps at every slew, which a step taken from the input ramp alone put 11% high.
+tests/test_step.py holds both cases against half the step, within 1%, and shows that the
+comparison sees the fixed 10 ps step.
+
+A run ends once the input has ramped and the output is within 0.1% of VDD of its final
+rail, on either side, as an output may overshoot its rail while the input ramps. The limit
+is 2 ns plus 100 ns per pF of load after the input ramp. A point whose output has not come
+within 1% of its rail by the end fails the build, as does any ngspice error, a missing
+point or a measurement line that does not read as numbers. The message names the cell,
+the arc with its side state, the slew, the load and the corner.
 
 Arcs and side states
 ~~~~~~~~~~~~~~~~~~~~
 
-An arc is an input and an output that it can move. For each input edge we simulate every
-state of the other inputs that lets the edge through, and at each point of the table we
-keep the slowest of them, with its transition and energy. The arcs carry no ``when``, so
-each table holds the slowest state that the arc allows. The arc's timing sense follows from
-the states: an arc whose output always moves against its input is negative unate, and one
-that moves both ways, as in an exclusive OR, is non-unate.
+An arc is an input and an output that it can move. A side state is a state of the other
+inputs that lets the input's edge through. We group an arc's side states by the devices
+that they leave conducting in the switching stage, the stage that drives the output. A
+device counts when its gate does not move with the input, it conducts, and a path of
+conducting or switching devices joins its drain to the output without passing a rail.
+tests/cases/liberty/csc0_groups.yaml gives the groups of bbs_csc0_1 worked out by hand,
+and the unit tests hold the code to it.
+
+.. list-table:: Groups of the drawn cells
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Cell
+     - Arc
+     - Groups
+   * - bbs_csc0_1
+     - T0 to Y, CI to Y
+     - one state each
+   * - bbs_csc0_1
+     - G0 to Y
+     - three, one state each: !T0&!CI, !T0&CI and T0&!CI
+   * - bbs_ha0_1
+     - A to S, B to S
+     - two, the other input low and high
+   * - bbs_ha0_1
+     - A to CO, B to CO
+     - one state each
+
+For each group and output edge, one session first simulates every member of the group at
+the middle point of the index, a slew of 329.4 ps and a load of 64.8 fF, where a group has
+more than one member. It then simulates the slowest of them over the whole table. The
+transients therefore grow with the groups, not with the states. An arc with more than one
+side state is written once for each group, with its ``when``, its ``sdf_cond`` and the
+timing sense of its own states, and once more without a condition. The default's tables
+are the envelope of the groups, the greatest value at each point, taken for delay,
+transition and energy each on its own, so a tool that cannot evaluate the conditions stays
+pessimistic. The Verilog models take their specify delays from the default.
 
 Each output's max_capacitance is the greatest load at which its worst transition, over
-every arc and input slew, stays within the index's slowest input slew of 2.507 ns, taken
-straight between the loads of the index. In lib/ at commit 14a2693, written by ``make lib``
-on that tree, the swept bbs_csc0_1 reaches it at 0.177 pF at tt and 0.113 pF at ss, and
-bbs_inv_1 stays within it up to the index's 300 fF.
+every default arc and input slew, stays within the index's slowest input slew of 2.507 ns,
+taken straight between the loads of the index.
 
 An input edge that moves no output still draws energy. We simulate each such edge at each
 slew with the least load under every state of the other inputs that holds the outputs
@@ -88,17 +131,19 @@ Running it
 ----------
 
 ``make lib -j`` extracts every drawn cell with ``signoff extract signoff/bbs.toml`` and then
-runs one ``.venv/bin/python -m bbs characterise CELL CORNER`` for each cell and corner, side by side.
-Each writes build/lib/CORNER/CELL.json, and ``.venv/bin/python -m bbs liberty CORNER`` joins them into
-build/lib/bbs_tt.lib and build/lib/bbs_ss.lib. ``make models`` writes the Verilog models
-again with specify delays, the tt tables' cell_rise and cell_fall at an input slew of
-96.6 ps and a load of 23.4 fF, and each model's first line says so. ``make views`` copies
-the Liberty to lib/ with the other views. signoff/bbs.toml names lib/bbs_tt.lib and
-lib/bbs_ss.lib for their corners, and its rebuilt check compares them with the built ones.
+runs one ``.venv/bin/python -m bbs characterise CELL CORNER PART`` for each part, side by
+side. ``.venv/bin/python -m bbs parts`` lists them, the cells with the most devices first.
+Each writes build/lib/CORNER/CELL/PART.json, and ``.venv/bin/python -m bbs liberty CORNER``
+joins them in the order of the parts into build/lib/bbs_tt.lib and build/lib/bbs_ss.lib,
+with each cell's joined tables in build/lib/CORNER/CELL.json. The parts of a cell do not
+depend on the number of workers, so the Liberty is the same however many ran. ``make
+models`` writes the Verilog models again with specify delays, the tt tables' cell_rise and
+cell_fall at an input slew of 96.6 ps and a load of 23.4 fF, and each model's first line
+says so. ``make views`` copies the Liberty to lib/ with the other views. signoff/bbs.toml
+names lib/bbs_tt.lib and lib/bbs_ss.lib for their corners, and its rebuilt check compares
+them with the built ones.
 
-The tap has no inputs, so its Liberty entry holds its area and its leakage only. bbs_ha0_1
-is not drawn (see the page "The branch cells"), so it has no Liberty and its model has no
-specify block.
+The tap has no inputs, so its Liberty entry holds its area and its leakage only.
 
 Results
 -------

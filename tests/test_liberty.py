@@ -1,6 +1,8 @@
+import itertools
 from pathlib import Path
 
 import pytest
+import yaml
 
 from bbs import build, liberty
 
@@ -21,10 +23,9 @@ def bench_output(cell, points, states, skip=None, replace=None):
     lines = []
     for identity, case, _, _ in points:
         lines.append(f"BEGIN {identity}")
-        values = ["1e-10", "2e-10", "-3e-15", "-2e-15", "-1e-11", "0"] if case.output else \
-            ["-1e-16", "-1e-15", "-1e-11"]
+        values = ["1e-10", "2e-10", "-3e-15", "-2e-15", "0"] if case.output else ["-1e-16", "-1e-15"]
         if case.output and case.output_rising:
-            values[5] = "1.2"
+            values[4] = "1.2"
         line = f"POINT {identity} {' '.join(values)}"
         if identity == skip:
             continue
@@ -38,9 +39,10 @@ def bench_output(cell, points, states, skip=None, replace=None):
 
 
 def setup(cell):
-    points = liberty.grid(cell)
-    states = [(False,), (True,)] if len(liberty.inputs_of(cell)) == 1 else \
-        list(__import__("itertools").product((False, True), repeat=len(liberty.inputs_of(cell))))
+    points = [point for index, case in enumerate(liberty.cases(cell))
+              for point in liberty.table_points(case, f"c{index}")]
+    points += liberty.rest_points(cell)
+    states = list(itertools.product((False, True), repeat=len(liberty.inputs_of(cell))))
     return points, states
 
 
@@ -90,9 +92,9 @@ def test_unreadable_measurement_fails():
     cell = inverter()
     points, states = setup(cell)
     identity = points[0][0]
-    for garbled in (f"POINT {identity} 1e-10 2e-10 -3e-15 -2e-15 -1e-11",
-                    f"POINT {identity} 1e-10 2e-10 -3e-15 -2e-15 -1e-11 zero",
-                    f"POINT {identity} 1e-10 nan -3e-15 -2e-15 -1e-11 0"):
+    for garbled in (f"POINT {identity} 1e-10 2e-10 -3e-15 -2e-15",
+                    f"POINT {identity} 1e-10 2e-10 -3e-15 -2e-15 zero",
+                    f"POINT {identity} 1e-10 nan -3e-15 -2e-15 0"):
         with pytest.raises(liberty.CharacterisationError, match="cannot read the measurement"):
             liberty.read(bench_output(cell, points, states, replace={identity: garbled}),
                          cell, TT, points, states)
@@ -119,23 +121,22 @@ def test_unsettled_output_fails():
     cell = inverter()
     case = liberty.cases(cell)[1]
     assert case.output_rising
-    values = [1e-10, 2e-10, -3e-15, -2e-15, -1e-11, 1.2 * (1 - 2 * liberty.SETTLED)]
-    assert liberty.measure(TT, values, case, liberty.SLEWS[0], liberty.LOADS[0]) is None
-    values[5] = 1.2 * (1 - liberty.SETTLED / 2)
-    assert liberty.measure(TT, values, case, liberty.SLEWS[0], liberty.LOADS[0]) is not None
+    values = [1e-10, 2e-10, -3e-15, -2e-15, 1.2 * (1 - 2 * liberty.SETTLED)]
+    assert liberty.measure(TT, values, case, liberty.LOADS[0]) is None
+    values[4] = 1.2 * (1 - liberty.SETTLED / 2)
+    assert liberty.measure(TT, values, case, liberty.LOADS[0]) is not None
 
 
-def test_energy_less_static_current_and_load():
+def test_energy_less_load():
     cell = inverter()
-    rising = liberty.cases(cell)[1]
-    window = liberty.stop_time(liberty.SLEWS[0], liberty.LOADS[0]) - liberty.EDGE_NS
-    rest = -1e-6
-    supply = -10e-15 + rest * window * 1e-9
-    values = [1e-10, 2e-10, supply, -2e-15, rest, 1.2]
-    result = liberty.measure(TT, values, rising, liberty.SLEWS[0], liberty.LOADS[0])
-    load_energy = liberty.LOADS[0] * 1e-12 * 1.2 ** 2
+    rising, falling = liberty.cases(cell)[1], liberty.cases(cell)[0]
+    values = [1e-10, 2e-10, -10e-15, -2e-15, 1.2]
+    result = liberty.measure(TT, values, rising, liberty.LOADS[1])
+    load_energy = liberty.LOADS[1] * 1e-12 * 1.2 ** 2
     assert result["energy"] == pytest.approx((10e-15 * 1.2 - load_energy) * 1e12)
     assert result["charge"] == pytest.approx(2e-3)
+    values[4] = 0
+    assert liberty.measure(TT, values, falling, liberty.LOADS[1])["energy"] == pytest.approx(10e-15 * 1.2 * 1e12)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -176,7 +177,7 @@ def test_specify_delays_read_back(tmp_path):
 def test_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(liberty, "EXTRACTED", tmp_path)
     with pytest.raises(liberty.CharacterisationError, match="signoff extract"):
-        liberty.run_cell("bbs_inv_1", "tt", tmp_path)
+        liberty.run_cell("bbs_inv_1", "tt", tmp_path, "00")
 
 
 def test_committed_liberty_holds_the_drawn_cells():
@@ -207,3 +208,97 @@ def test_max_capacitance_where_the_transition_reaches_the_index():
         pytest.approx((liberty.LOADS[4] + liberty.LOADS[5]) / 2)
     with pytest.raises(liberty.CharacterisationError, match="least load"):
         liberty.max_capacitance([slew_entry([top + 0.01] * len(liberty.LOADS))])
+
+
+def written(groups):
+    """Groups as the hand case writes them: by output, pin, each group a list of states."""
+    found = {}
+    for (output, pin), arc in groups.items():
+        found.setdefault(output, {})[pin] = [[{p: int(level) for p, level in state} for state in group.states]
+                                             for group in arc]
+    return found
+
+
+def test_carry_groups_as_worked_by_hand():
+    expected = yaml.safe_load((CASES / "csc0_groups.yaml").read_text())
+    assert written(liberty.groups(carry())) == expected
+
+
+def test_devices_behind_an_off_device_do_not_count():
+    cell = {"name": "and3_or", "pins": {"A": "input", "B": "input", "C": "input", "D": "input", "Y": "output"},
+            "function": {"Y": "!(A * B * C + D)"}, "stages": [{"output": "Y", "function": "!(A * B * C + D)"}]}
+    [case] = [c for c in liberty.cases(cell) if c.pin == "D" and c.rising
+              and dict(c.state) == {"A": False, "B": True, "C": True}]
+    found = liberty.conducting(cell, case)
+    # B and C conduct, but A, off at the output's end of their chain, cuts them off.
+    assert not any(name.startswith("Y_N0") for name in found)
+    assert "Y_P00" in found or any(name.startswith("Y_P") for name in found)
+
+
+def part(output, pin, when, edge, delay, slew, energy=1.0):
+    rows = [[value] * len(liberty.LOADS) for value in ([delay] * len(liberty.SLEWS))]
+    return {"kind": "arc", "output": output, "pin": pin, "edge": edge, "when": when,
+            "sdf_cond": "", "states": 1, "member": f"{pin} {when} {edge}", "middle_ns": {},
+            "charges": [[pin, True, 1e-3], [pin, False, 1e-3]],
+            "delay": rows, "slew": [[slew] * len(liberty.LOADS) for _ in liberty.SLEWS],
+            "energy": [[energy] * len(liberty.LOADS) for _ in liberty.SLEWS]}
+
+
+XOR = {"name": "xor", "pins": {"A": "input", "B": "input", "S": "output"}, "function": {"S": "A ^ B"},
+       "stages": [{"output": "S", "function": "A ^ B"}]}
+
+
+def xor_parts():
+    """Two groups for each arc: under !B, A's arc is slow and sharp, under B fast and soft."""
+    found = []
+    for pin, other in (("A", "B"), ("B", "A")):
+        for edge in ("rise", "fall"):
+            found.append(part("S", pin, f"!{other}", edge, 0.30, 0.10))
+            found.append(part("S", pin, other, edge, 0.20, 0.15))
+    rest = {"kind": "rest", "quiet": {}, "leakage": [[-1e-11, 0, 0]] * 4, "charges": []}
+    return found + [rest]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_envelope_of_two_groups_in_both_orders(order):
+    parts = xor_parts()
+    result = liberty.tables(XOR, TT, parts[:-1][::order] + parts[-1:])
+    default = result["timing"]["S A"]
+    assert "when" not in default and default["sense"] == "non_unate"
+    # The delay comes from one group and the transition from the other.
+    assert default["delay_rise"][0][0] == 0.30 and default["slew_rise"][0][0] == 0.15
+    low, high = result["timing"]["S A !B"], result["timing"]["S A B"]
+    assert low["when"] == "!B" and low["sdf_cond"] == "(B == 1'b0)" and low["sense"] == "positive_unate"
+    assert high["sense"] == "negative_unate"
+    assert low["delay_rise"][0][0] == 0.30 and low["slew_rise"][0][0] == 0.10
+    assert high["delay_fall"][0][0] == 0.20 and high["slew_fall"][0][0] == 0.15
+
+
+def test_envelope_takes_the_greatest_at_each_point():
+    first = [[1.0, 5.0], [3.0, 2.0]]
+    second = [[2.0, 4.0], [3.0, 1.0]]
+    assert liberty.envelope([first, second]) == liberty.envelope([second, first]) == [[2.0, 5.0], [3.0, 2.0]]
+
+
+def test_a_missing_or_doubled_part_fails():
+    parts = xor_parts()
+    with pytest.raises(liberty.CharacterisationError, match="has 0 parts"):
+        liberty.tables(XOR, TT, parts[1:])
+    with pytest.raises(liberty.CharacterisationError, match="has 2 parts"):
+        liberty.tables(XOR, TT, parts[:1] + parts)
+    with pytest.raises(liberty.CharacterisationError, match="one rest"):
+        liberty.tables(XOR, TT, parts[:-1])
+
+
+def test_conditional_arcs_are_written_before_their_default(tmp_path):
+    plan = __import__("bbs.template", fromlist=["load"]).load()
+    result = liberty.tables(XOR, TT, xor_parts())
+    cell = dict(XOR, kind="tap", sites=2)
+    text = "\n".join(liberty.cell_text(cell, result, plan))
+    timings = text.split("timing () {")[1:]
+    assert [("when" in t.split("}")[0], "sdf_cond" in t) for t in timings[:3]] == \
+        [(True, True), (True, True), (False, False)]
+    path = tmp_path / "xor.lib"
+    path.write_text("\n".join(["library (x) {"] + liberty.cell_text(dict(cell, name="xor"), result, plan) + ["}"]))
+    # The Verilog model takes the default's delay.
+    assert liberty.specify_delays(path, "xor")[("A", "S")] == (0.30, 0.30)
