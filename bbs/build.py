@@ -70,6 +70,8 @@ def draw_sized(cell, sizing, template, fresh=True):
                                           sizing.get("wiring") or {}, LIMITS, fresh)
             except placement.PlacementError:
                 # A width case that folds has other devices than its base's placement.
+                if not fresh:
+                    raise
                 if not sizing.get("wiring"):
                     drawing = None
                 else:

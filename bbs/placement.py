@@ -407,3 +407,92 @@ def beside(items, slot, step):
             return None
         at += step
     return None
+
+
+def folded(rows, devices):
+    """A one-finger placement's rows with every chain whose devices now come in two
+    fingers doubled: the chain's run is the first finger, and its mirrored copy, the
+    second, shares the contact at one end of it. The other row takes filler of the same
+    length. Runs of both rows over the same slots fold together."""
+    names = {device.name for device in devices}
+    nets = {device.drain for device in devices} | {device.source for device in devices}
+    tokens = {kind: str(rows[kind]).split() for kind in KINDS}
+
+    def doubled(token):
+        if token.startswith("S:"):
+            return f"{token[2:]}_f0" in nets
+        return f"{token}_f0" in names
+
+    def finger(token, number):
+        if token.startswith("S:"):
+            return f"S:{token[2:]}_f{number}"
+        return f"{token}_f{number}"
+
+    def run_at(items, start):
+        """The end of the chain run that begins with a contact at start, or None."""
+        end = start + 1
+        while end < len(items) and end % 2 and doubled(items[end]):
+            if end + 1 < len(items) and items[end + 1].startswith("C:"):
+                return end + 1
+            if end + 1 >= len(items) or not doubled(items[end + 1]):
+                return None
+            end += 2
+        return None
+
+    def free(items, at):
+        return at < 0 or at >= len(items) or items[at] == "."
+
+    def filler(items, at, count, left):
+        item = items[at]
+        if free(items, at - 1 if left else at + 1):
+            return ["."] * count
+        if item.startswith("C:"):
+            return [item] + ["."] * (count - 1) if left else ["."] * (count - 1) + [item]
+        if item.startswith("S:"):
+            pair = [item, STRETCH] if left else [STRETCH, item]
+            return pair * (count // 2)
+        return ["."] * count
+
+    while True:
+        runs = {}
+        for kind in KINDS:
+            items = tokens[kind]
+            for start in range(0, len(items), 2):
+                if items[start].startswith("C:"):
+                    end = run_at(items, start)
+                    if end is not None:
+                        runs[kind] = (start, end)
+                        break
+        if not runs:
+            break
+        # The first run of either row, with the other row's run where it spans the same slots.
+        kind = min(runs, key=lambda k: runs[k])
+        start, end = runs[kind]
+        other = KINDS[1 - KINDS.index(kind)]
+        together = [kind] + ([other] if runs.get(other) == (start, end) else [])
+        if all(free(tokens[k], end + 1) for k in together):
+            side, breaking = "right", False
+        elif all(free(tokens[k], start - 1) for k in together):
+            side, breaking = "left", False
+        else:
+            side, breaking = "right", True
+        length = end - start + (2 if breaking else 0)
+        for k in KINDS:
+            items = tokens[k]
+            if k in together:
+                run = items[start:end + 1]
+                first = [finger(t, 0) if doubled(t) else t for t in run]
+                second = [finger(t, 1) if doubled(t) else t for t in reversed(run)]
+                if side == "right":
+                    added = second[1:] + ([".", run[-1]] if breaking else [])
+                    tokens[k] = items[:start] + first + added + items[end + 1:]
+                else:
+                    tokens[k] = items[:start] + second[:-1] + first + items[end + 1:]
+            else:
+                at = end if side == "right" else start
+                added = filler(items, at, length, side == "left")
+                tokens[k] = items[:at + 1] + added + items[at + 1:] if side == "right" \
+                    else items[:at] + added + items[at:]
+    found = {kind: " ".join(tokens[kind]) for kind in KINDS}
+    found["anchor"] = rows.get("anchor", "rail rail")
+    return found

@@ -10,11 +10,12 @@ from decimal import Decimal
 
 import yaml
 
-from bbs import bench, build, liberty, logic, sizing
+from bbs import bench, build, layout, liberty, logic, placement, sizing, views
 from bbs.template import NM_PER_UM, ROOT
 
 RATIOS = (1.25, 1.5, 1.75, 2.0)
 SCALES = (0.5, 0.75, 1.0)
+FINGERS = (1, 2)
 LIMIT = 200
 COARSE = (Decimal(1), Decimal("0.75"), Decimal("0.5"))
 LOOP = ROOT / "signoff" / "loop.toml"
@@ -26,19 +27,26 @@ class SweepError(RuntimeError):
 
 @dataclass
 class Candidate:
-    ratio: float
-    scale: float
+    ratio: float                 # None where no chain has more than one device
+    scale: float                 # None where no stage has two chains of a kind
     level: Decimal               # share of the widest tops, from 0 to 1
-    widths: dict                 # (stage, kind, chain, position) -> nm
-    delays: dict = field(default=None)   # corner -> ns
+    widths: dict                 # (stage, kind, chain, position) -> nm, all fingers
+    delays: dict = field(default=None)   # figure -> ns, a figure as the bound names it
     sites: int = None            # of its own drawing
+    fingers: dict = None         # stage -> finger count, one where None
 
     @property
     def total(self):
         return sum(self.widths.values())
 
-    def worst(self):
-        return max(self.delays.values())
+    def worst(self, bound=None):
+        """The greatest delay, or with a bound the greatest share of it."""
+        if bound is None:
+            return max(self.delays.values())
+        return max(self.delays[figure] / bound[figure] for figure in bound)
+
+    def key(self):
+        return tuple(sorted(self.widths.items())), tuple(sorted((self.fingers or {}).items()))
 
 
 def critical(chains):
@@ -46,45 +54,67 @@ def critical(chains):
     return max(range(len(chains)), key=lambda index: (len(chains[index]), -index))
 
 
-def widths(stages, ratio, scale, tops, template):
-    """Every device's width in nm: each kind's longest chain tapers by ratio from its
-    top width, the other chains are scaled by scale, and every width is snapped to
-    the grid and clamped to Act.a. None where a device passes its row."""
+def used(stages):
+    """Whether a cell's sizing uses the taper ratio, where a chain has more than one
+    device, and the scale, where a stage has more than one chain of a kind."""
+    chains = [stage.chains(kind) for stage in stages for kind in placement.KINDS]
+    return any(len(gates) > 1 for found in chains for gates in found), \
+        any(len(found) > 1 for found in chains)
+
+
+def pairs_of(stages):
+    """The pairs of ratio and scale to walk, None for a parameter the cell does not use."""
+    tapers, scales = used(stages)
+    return list(itertools.product(RATIOS if tapers else (None,), SCALES if scales else (None,)))
+
+
+def arrangements(stages):
+    """Finger counts by stage, every combination of FINGERS, one finger first."""
+    return [dict(zip([stage.output for stage in stages], counts))
+            for counts in itertools.product(FINGERS, repeat=len(stages))]
+
+
+def widths(stages, ratio, scale, tops, template, fingers=None):
+    """Every device's width in nm over all its fingers: each kind's longest chain
+    tapers by ratio from its top width, the other chains are scaled by scale, and each
+    finger's width is snapped to the grid and clamped to Act.a. None where a finger
+    passes its row."""
     grid, least = template.grid, template.rules["Act.a"]
     most = {"nmos": template.nmos_max, "pmos": template.pmos_max}
     found = {}
     for stage in stages:
+        count = (fingers or {}).get(stage.output, 1)
         for kind in ("nmos", "pmos"):
             chains = stage.chains(kind)
             main = critical(chains)
             for chain, gates in enumerate(chains):
-                factor = Decimal(1) if chain == main else Decimal(str(scale))
+                factor = Decimal(1) if chain == main else Decimal(str(scale or 1))
                 for position in range(len(gates)):
-                    width = Decimal(tops[kind]) * factor * Decimal(str(ratio)) ** position
+                    width = Decimal(tops[kind]) * factor * Decimal(str(ratio or 1)) ** position
                     width = max(sizing.snap(width, grid), least)
                     if width > most[kind]:
                         return None
-                    found[(stage.output, kind, chain, position)] = width
+                    found[(stage.output, kind, chain, position)] = width * count
     return found
 
 
 def widest_tops(stages, ratio, template):
-    """The greatest top widths at which every device fits its row in one finger."""
+    """The greatest top widths at which every finger fits its row."""
     most = {"nmos": template.nmos_max, "pmos": template.pmos_max}
     tops = {}
     for kind in ("nmos", "pmos"):
         length = max(len(gates) for stage in stages for gates in stage.chains(kind))
-        tops[kind] = Decimal(most[kind]) / Decimal(str(ratio)) ** (length - 1)
+        tops[kind] = Decimal(most[kind]) / Decimal(str(ratio or 1)) ** (length - 1)
     return tops
 
 
-def at_level(stages, ratio, scale, level, template):
+def at_level(stages, ratio, scale, level, template, fingers=None):
     widest = widest_tops(stages, ratio, template)
     tops = {kind: widest[kind] * level for kind in widest}
-    found = widths(stages, ratio, scale, tops, template)
+    found = widths(stages, ratio, scale, tops, template, fingers)
     if found is None:
         raise SweepError(f"the widest candidate at r = {ratio}, s = {scale} passes its row")
-    return Candidate(ratio, scale, level, found)
+    return Candidate(ratio, scale, level, found, fingers=dict(fingers) if fingers else None)
 
 
 def least_level(stages, ratio, template):
@@ -94,7 +124,7 @@ def least_level(stages, ratio, template):
 
 
 def meets(candidate, bound):
-    return all(candidate.delays[corner] <= bound[corner] for corner in bound)
+    return all(candidate.delays[figure] <= bound[figure] for figure in bound)
 
 
 def select(candidates, bound):
@@ -113,10 +143,12 @@ def select(candidates, bound):
     return best
 
 
-def fastest(candidates):
+def fastest(candidates, bound=None):
+    """The candidate of the least worst delay, or with a bound of the least worst share
+    of it. Ties keep the first."""
     best = None
     for candidate in candidates:
-        if candidate.delays is not None and (best is None or candidate.worst() < best.worst()):
+        if candidate.delays is not None and (best is None or candidate.worst(bound) < best.worst(bound)):
             best = candidate
     return best
 
@@ -135,7 +167,7 @@ class Budget:
         candidate past the limit keeps no delays."""
         fresh = []
         for candidate in candidates:
-            key = tuple(sorted(candidate.widths.items()))
+            key = candidate.key()
             if key not in self.known and key not in [k for k, _ in fresh]:
                 if self.count + len(fresh) >= self.limit:
                     self.reached = True
@@ -147,39 +179,64 @@ class Budget:
             for (key, candidate), delays in zip(fresh, results):
                 self.known[key] = (delays, candidate.sites)
         for candidate in candidates:
-            candidate.delays, candidate.sites = self.known.get(
-                tuple(sorted(candidate.widths.items())), (None, None))
+            candidate.delays, candidate.sites = self.known.get(candidate.key(), (None, None))
         return candidates
 
 
-def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None):
-    """The smallest candidate that meets the bound at every corner. Returns (chosen,
+def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None, folds=None):
+    """The smallest candidate that meets the bound in every figure. Returns (chosen,
     status, evaluations, every candidate seen). status is meets_bound,
     search_incomplete where the limit cut the search short, or misses_bound, where
-    chosen is then the fastest candidate."""
-    pairs = list(pairs or itertools.product(RATIOS, SCALES))
+    chosen is then the fastest candidate.
+
+    The arrangements of fingers are walked in order of the site count of their widest
+    candidate, and the walk ends with the first arrangement that meets the bound."""
+    pairs = list(pairs or pairs_of(stages))
+    folds = list(folds or arrangements(stages))
     budget = Budget(evaluate, limit)
     seen = []
 
-    # Each pair is tried at coarse levels from the widest down until one meets the
-    # bound, so that a delay with its minimum inside the range is not missed.
+    # The widest candidate of each arrangement, for its site count.
+    ratio = min((r for r, _ in pairs), key=lambda r: r or 1)
+    scale = max((s for _, s in pairs), key=lambda s: s or 1)
+    widest = budget.run([at_level(stages, ratio, scale, Decimal(1), template, fingers)
+                         for fingers in folds])
+    seen += widest
+    order = sorted(range(len(folds)), key=lambda i: (widest[i].sites is None, widest[i].sites or 0,
+                                                     sum(folds[i].values()), i))
+    for index in order:
+        seen += explore(stages, template, bound, budget, pairs, folds[index])
+        if select(seen, bound) is not None or budget.reached:
+            break
+
+    chosen = select(seen, bound)
+    if chosen is None:
+        return fastest(seen, bound), "misses_bound", budget.count, seen
+    return chosen, "search_incomplete" if budget.reached else "meets_bound", budget.count, seen
+
+
+def explore(stages, template, bound, budget, pairs, fingers):
+    """Every candidate that one arrangement's walk evaluates: each pair at coarse levels
+    from the widest down until one meets the bound, so that a delay with its minimum
+    inside the range is not missed, and then the level of each passing pair bisected
+    between a failing and a passing candidate."""
+    seen = []
     passing = {}
     remaining = list(pairs)
     for level in COARSE:
-        batch = budget.run([at_level(stages, r, s, level, template) for r, s in remaining])
+        batch = budget.run([at_level(stages, r, s, level, template, fingers) for r, s in remaining])
         seen += batch
         for (r, s), candidate in zip(remaining, batch):
             if candidate.delays is not None and meets(candidate, bound):
                 passing[(r, s)] = candidate
         remaining = [pair for pair in remaining if pair not in passing]
     if not passing:
-        return fastest(seen), "misses_bound", budget.count, seen
+        return seen
 
-    # Bisect the level of each pair between a failing and a passing candidate.
     active = [passing[pair] for pair in pairs if pair in passing
               and passing[pair].level > least_level(stages, pair[0], template)]
     lows = budget.run([at_level(stages, high.ratio, high.scale, least_level(stages, high.ratio, template),
-                                template) for high in active])
+                                template, fingers) for high in active])
     seen += lows
     brackets = []
     for high, low in zip(active, lows):
@@ -193,7 +250,7 @@ def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None):
             widest_top = max(widest_tops(stages, high.ratio, template).values())
             if (high.level - low.level) * widest_top <= grid:
                 continue
-            middle = at_level(stages, high.ratio, high.scale, (high.level + low.level) / 2, template)
+            middle = at_level(stages, high.ratio, high.scale, (high.level + low.level) / 2, template, fingers)
             steps.append((low, high, middle))
         if not steps:
             break
@@ -204,21 +261,17 @@ def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None):
             if middle.delays is None:
                 continue
             brackets.append([low, middle] if meets(middle, bound) else [middle, high])
-
-    chosen = select(seen, bound)
-    if chosen is None:
-        return fastest(seen), "misses_bound", budget.count, seen
-    return chosen, "search_incomplete" if budget.reached else "meets_bound", budget.count, seen
+    return seen
 
 
 def record_devices(base, candidate):
-    """The library record's devices with the candidate's widths, in one finger."""
+    """The library record's devices with the candidate's widths and fingers."""
     found = []
     for device in base["devices"]:
         key = (device["stage"], device["type"], device["chain"], device["position"])
         if key not in candidate.widths:
             raise SweepError(f"{base['cell']}: the candidate has no width for {device['name']}")
-        found.append(dict(device, fingers=1,
+        found.append(dict(device, fingers=(candidate.fingers or {}).get(device["stage"], 1),
                           width=float(Decimal(candidate.widths[key]) / NM_PER_UM)))
     if len(found) != len(candidate.widths):
         raise SweepError(f"{base['cell']}: the record and the candidate differ in their devices")
@@ -226,38 +279,67 @@ def record_devices(base, candidate):
 
 
 def candidate_record(cell, base, stages, candidate):
-    """The sizing record of a candidate: the library record with its widths."""
+    """The sizing record of a candidate: the library record with its widths, and the
+    placement that the cell's description gives, folded as the candidate is, where
+    it gives one. Without it the drawer searches afresh."""
     record = copy.deepcopy(base)
     record["devices"] = record_devices(base, candidate)
     record["sites"] = None
-    record["variant"] = True
+    record.pop("wiring", None)
+    rows = cell.get("placement")
+    if rows is None:
+        record["variant"] = True
+        return record
+    record["variant"] = False
+    devices = placement.transistors(views.devices(cell, record))
+    record["placement"] = placement.folded(rows, devices)
     return record
 
 
 class Evaluator:
-    """Draws, extracts and benches candidates, each in its own folder, side by side."""
+    """Draws, extracts and benches candidates, each in its own folder, side by side.
+    figures maps each figure of the bound to its output, None for every output, and
+    its corner."""
 
-    def __init__(self, name, template, folder, inverter, workers):
+    def __init__(self, name, template, folder, inverter, workers, figures):
         self.name, self.template, self.folder = name, template, folder
-        self.inverter, self.workers = inverter, workers
+        self.inverter, self.workers, self.figures = inverter, workers, figures
         self.cell = build.description(name)
         self.stages = logic.stages(self.cell)
         self.base = build.sizing_record(name)
         self.number = 0
 
+    def outline(self, record):
+        """The sites of a candidate on its given placement, before any wiring, or None
+        where the drawer searches its placement."""
+        if record["variant"]:
+            return None
+        devices = placement.transistors(views.devices(self.cell, record))
+        plan = placement.decode(record["placement"], devices, build.ports(self.cell))
+        return layout.Cell(self.name, self.template, plan, devices, build.ports(self.cell)).sites
+
     def draw(self, candidate, out):
         record = candidate_record(self.cell, self.base, self.stages, candidate)
-        drawing = build.draw_sized(self.cell, record, self.template)
-        record["sites"] = drawing.sites
+        candidate.sites = self.outline(record)
+        # A given placement is wired again and never searched past, as a search of a
+        # cell that needs one runs for hours.
+        drawing = build.draw_sized(self.cell, record, self.template, fresh=record["variant"])
+        record["sites"] = candidate.sites = drawing.sites
         record["layout"] = build.layout_lines(drawing)
         build.write(self.cell, record, drawing, self.template, out)
         build.write_site(self.template, out)
         return record
 
     def one(self, candidate, out):
+        """The candidate's delays by figure, or None where it does not draw."""
         if out.exists():
             shutil.rmtree(out)
-        candidate.sites = self.draw(candidate, out)["sites"]
+        try:
+            self.draw(candidate, out)
+        except ValueError as error:
+            (out / "undrawn.txt").parent.mkdir(parents=True, exist_ok=True)
+            (out / "undrawn.txt").write_text(f"{error}\n")
+            return None
         run = subprocess.run(["signoff", "extract", str(LOOP), self.name, "-D", f"candidate={out}",
                               "-D", f"cell={self.name}", "--to", str(out / "extracted"), "--out", str(out / "signoff")],
                              cwd=ROOT, capture_output=True, text=True)
@@ -268,7 +350,9 @@ class Evaluator:
         for corner in liberty.corners():
             figures = bench.run(self.name, corner, out / "bench" / corner, ROOT / "build" / "bench" / "kit",
                                 self.inverter, netlists=out / "extracted")
-            delays[corner] = figures["worst_ns"]
+            for figure, (output, at) in self.figures.items():
+                if at == corner:
+                    delays[figure] = bench.worst_to(figures, output)
         return delays
 
     def __call__(self, candidates):
@@ -280,6 +364,44 @@ class Evaluator:
             return list(pool.map(self.one, candidates, folders))
 
 
+def bounds_of(name):
+    """The bound of a cell in ns by figure, and each figure's output and corner. A cell
+    of one function has a figure per corner. A cell of several has one per output and
+    corner, named "OUTPUT CORNER", as each function names the output that it bounds."""
+    limits = yaml.safe_load((ROOT / "bench" / "bounds.yaml").read_text())["functions"]
+    entries = [(function, entry) for function, entry in bench.references().items()
+               if function != "composites" and name in entry["cells"]]
+    if not entries:
+        raise SweepError(f"{name} has no function in bench/references.yaml")
+    inverters = {entry.get("bench_inverter", bench.BENCH_INVERTER) for _, entry in entries}
+    if len(inverters) > 1:
+        raise SweepError(f"the functions of {name} name different bench inverters")
+    bound, figures = {}, {}
+    for function, entry in entries:
+        output = entry.get("output")
+        if len(entries) > 1 and output is None:
+            raise SweepError(f"{name} has several functions, and {function} names no output")
+        for corner, value in limits[function]["bound_ps"].items():
+            figure = corner if len(entries) == 1 else f"{output} {corner}"
+            bound[figure] = value / 1000
+            figures[figure] = (output if len(entries) > 1 else None, corner)
+    return bound, figures, inverters.pop()
+
+
+def figures_text(values, figures):
+    """A record's line of figures in ps, nested by output where there are several."""
+    def inner(items):
+        return "{" + ", ".join(f"{corner}: {value * 1000:.1f}" for corner, value in items) + "}"
+    outputs = []
+    for output, _ in figures.values():
+        if output not in outputs:
+            outputs.append(output)
+    if outputs == [None]:
+        return inner((figures[f][1], values[f]) for f in figures)
+    return "{" + ", ".join(f"{output}: " + inner((figures[f][1], values[f]) for f in figures
+                                                 if figures[f][0] == output) for output in outputs) + "}"
+
+
 def gds_hash(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
@@ -287,16 +409,11 @@ def gds_hash(path):
 def sweep(name, template, folder, workers=None):
     """Size one cell against the bound of its function and return the text of its
     new sizing record."""
-    limits = yaml.safe_load((ROOT / "bench" / "bounds.yaml").read_text())["functions"]
-    function = next((f for f, entry in bench.references().items()
-                     if f != "composites" and name in entry["cells"]), None)
-    if function is None:
-        raise SweepError(f"{name} has no function in bench/references.yaml")
-    entry = bench.references()[function]
-    inverter = entry.get("bench_inverter", bench.BENCH_INVERTER)
-    bound = {corner: value / 1000 for corner, value in limits[function]["bound_ps"].items()}
-    evaluator = Evaluator(name, template, folder, inverter, workers or os.cpu_count())
+    bound, figures, inverter = bounds_of(name)
+    evaluator = Evaluator(name, template, folder, inverter, workers or os.cpu_count(), figures)
     chosen, status, count, _ = walk(evaluator.stages, template, bound, evaluator)
+    if chosen is None:
+        raise SweepError(f"{name}: no candidate of the walk was drawn, see {folder}")
 
     # The chosen candidate is drawn once more and passes the kit's DRC deck.
     final = folder / "chosen"
@@ -309,14 +426,16 @@ def sweep(name, template, folder, workers=None):
     if check.returncode != 0 or "SIGNOFF PARTIAL" not in check.stdout:
         raise SweepError(f"{name}: the chosen candidate fails DRC:\n{check.stdout[-3000:]}")
     bench_inverter = bench_inverter_widths(inverter)
+    tapers, scales = used(evaluator.stages)
     lines = [f"# Generated by `bbs size {name}`, the sizing loop. Swept.",
-             f"cell: {name}", "swept: true", f"status: {status}",
-             f"ratio: {chosen.ratio}", f"scale: {chosen.scale}",
-             f"bench_inverter: {{name: {inverter}, nmos: {bench_inverter['nmos']}, "
-             f"pmos: {bench_inverter['pmos']}}}",
-             "bound_ps: {" + ", ".join(f"{c}: {v * 1000:.1f}" for c, v in bound.items()) + "}",
-             "worst_ps: {" + ", ".join(f"{c}: {v * 1000:.1f}" for c, v in chosen.delays.items()) + "}",
-             f"evaluations: {count}", f"sites: {record['sites']}",
+             f"cell: {name}", "swept: true", f"status: {status}"]
+    lines += [f"ratio: {chosen.ratio}"] if tapers else []
+    lines += [f"scale: {chosen.scale}"] if scales else []
+    lines += [f"bench_inverter: {{name: {inverter}, nmos: {bench_inverter['nmos']}, "
+              f"pmos: {bench_inverter['pmos']}}}",
+              f"bound_ps: {figures_text(bound, figures)}",
+              f"worst_ps: {figures_text(chosen.delays, figures)}",
+              f"evaluations: {count}", f"sites: {record['sites']}",
              f"gds_sha256: {gds_hash(final / 'gds' / f'{name}.gds')}", "devices:"]
     for device in record["devices"]:
         fields = ", ".join(f"{key}: {value}" for key, value in device.items())

@@ -224,3 +224,26 @@ def test_spec_rows_take_each_corner_bound(tmp_path, monkeypatch):
     assert 'name = "bbs_csc0_1_tt"\nfigure = "bbs_csc0_1.worst_ps"\nmax = 108.5' in text
     assert 'name = "bbs_inv_1_tt"\nfigure = "bbs_inv_1.worst_ps"\nmax = 30.8' in text
     assert (tmp_path / "decks" / "bbs_csc0_1.sp").is_file()
+
+
+def test_a_cell_of_two_outputs_has_a_row_for_each(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "REFERENCES", CASES / "half_adder.yaml")
+    monkeypatch.setattr(liberty, "CORNERS", CASES / "one_corner.toml")
+    monkeypatch.setattr(build, "sizing_record", lambda name: {"swept": True})
+    (tmp_path / "bounds.yaml").write_text(
+        "functions:\n  sum: {bound_ps: {tt: 102.5}}\n  half_carry: {bound_ps: {tt: 83.8}}\n")
+    ports = fixed_ports({"bbs_inv_1": ["A", "Y", "VDD", "VSS"], "bbs_ha0_1": ["A", "B", "S", "CO", "VDD", "VSS"]})
+    text = bench.spec_rows(tmp_path, ports)
+    assert text.count("[[bench]]") == 1
+    assert 'name = "bbs_ha0_1_S_tt"\nfigure = "bbs_ha0_1.worst_S_ps"\nmax = 102.5' in text
+    assert 'name = "bbs_ha0_1_CO_tt"\nfigure = "bbs_ha0_1.worst_CO_ps"\nmax = 83.8' in text
+    deck = (tmp_path / "decks" / "bbs_ha0_1.sp").read_text()
+    cases = liberty.cases(build.description("bbs_ha0_1"))
+    carry = [f"case{index}" for index, case in enumerate(cases) if case.output == "CO"]
+    assert f".meas tran worst_CO_ps param='{bench.greatest(carry)}*1e12'" in deck
+    assert "worst_S_ps" in deck and "worst_ps" in deck
+
+
+def test_greatest_nests_in_order():
+    assert bench.greatest(["a"]) == "a"
+    assert bench.greatest(["a", "b", "c"]) == "max(a,max(b,c))"

@@ -128,3 +128,13 @@ def test_starting_record_holds_no_delays_to_compare(tmp_path):
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         crosscheck.unsized("bbs_ha0_1", tmp_path / "pending")
+
+
+def test_figures_by_output_or_for_the_cell():
+    single = {"worst_ps": {"tt": 90.0, "ss": 140.0}, "bound_ps": {"tt": 100.0, "ss": 150.0}}
+    assert crosscheck.figures_of(single, "ss") == [(None, 140.0, 150.0)]
+    double = {"worst_ps": {"S": {"tt": 120.0}, "CO": {"tt": 95.0}},
+              "bound_ps": {"S": {"tt": 102.5}, "CO": {"tt": 83.8}}}
+    assert crosscheck.figures_of(double, "tt") == [("S", 120.0, 102.5), ("CO", 95.0, 83.8)]
+    with pytest.raises(KeyError):
+        crosscheck.figures_of({"worst_ps": {"S": {"tt": 1.0}}, "bound_ps": {}}, "tt")

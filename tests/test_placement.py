@@ -1,3 +1,4 @@
+import copy
 import itertools
 
 import pytest
@@ -186,3 +187,53 @@ def test_transistors_refuse_an_unknown_model():
     rows = [("N0", "Y", "A", "VSS", "VSS", "nokit_nmos", 400, 1)]
     with pytest.raises(placement.PlacementError, match="device N0 has model nokit_nmos"):
         placement.transistors(rows)
+
+
+def folded_devices(name, stages):
+    """The devices of a library cell with the chains of some stages in two fingers."""
+    cell = build.description(name)
+    record = copy.deepcopy(build.sizing_record(name))
+    for device in record["devices"]:
+        if device["stage"] in stages:
+            device["fingers"], device["width"] = 2, round(2 * device["width"], 3)
+    return cell, placement.transistors(views.devices(cell, record))
+
+
+def test_fold_shares_a_contact_and_decodes():
+    cell, devices = folded_devices("bbs_ha0_1", {"S"})
+    rows = placement.folded(cell["placement"], devices)
+    plan = placement.decode(rows, devices, build.ports(cell))
+    # The S chains of both rows fold over the same slots, four gates in all.
+    assert plan.slots == len(cell["placement"]["nmos"].split()) + 8
+    assert rows["nmos"].split()[:11] == ["C:B_n", "B_n_N00", "C:VSS", "S_N11_f0", "S:S_n1_1_f0", "S_N10_f0",
+                                         "C:S", "S_N10_f1", "S:S_n1_1_f1", "S_N11_f1", "C:VSS"]
+
+
+def test_fold_beside_a_neighbour_on_both_sides_breaks_the_row():
+    rows = {"nmos": "C:VSS N0 C:Y M0 C:VSS", "pmos": "C:Y P0 C:VDD Q0 C:Y", "anchor": "rail rail"}
+    devices = [placement.Transistor("N0_f0", "nmos", "A", "Y", "VSS", 300),
+               placement.Transistor("N0_f1", "nmos", "A", "Y", "VSS", 300),
+               placement.Transistor("M0", "nmos", "B", "Y", "VSS", 300),
+               placement.Transistor("P0", "pmos", "A", "Y", "VDD", 300),
+               placement.Transistor("Q0", "pmos", "B", "Y", "VDD", 300)]
+    found = placement.folded(rows, devices)
+    # N0's run starts at the row's end, so its copy goes there and shares VSS.
+    assert found["nmos"] == "C:Y N0_f1 C:VSS N0_f0 C:Y M0 C:VSS"
+    assert found["pmos"] == ". . C:Y P0 C:VDD Q0 C:Y"
+    placement.decode(found, devices, {"A", "B", "Y", "VDD", "VSS"})
+
+    walled = {"nmos": "C:Y M0 C:VSS N0 C:Y M1 C:VSS", "pmos": "C:Y P0 C:VDD Q0 C:Y Q1 C:VDD",
+              "anchor": "rail rail"}
+    devices = [d for d in devices if d.name != "M0"] + [
+        placement.Transistor("M0", "nmos", "B", "Y", "VSS", 300),
+        placement.Transistor("M1", "nmos", "C", "Y", "VSS", 300),
+        placement.Transistor("Q1", "pmos", "C", "Y", "VDD", 300)]
+    found = placement.folded(walled, devices)
+    assert found["nmos"] == "C:Y M0 C:VSS N0_f0 C:Y N0_f1 C:VSS . C:Y M1 C:VSS"
+    assert found["pmos"] == "C:Y P0 C:VDD Q0 C:Y . . . C:Y Q1 C:VDD"
+    placement.decode(found, devices, {"A", "B", "C", "Y", "VDD", "VSS"})
+
+
+def test_one_finger_rows_come_back_as_they_are():
+    cell, devices = folded_devices("bbs_ha0_1", set())
+    assert placement.folded(cell["placement"], devices) == dict(cell["placement"])

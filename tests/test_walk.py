@@ -3,6 +3,8 @@
 import itertools
 from decimal import Decimal
 
+import pytest
+
 from bbs import build, logic, rules, sweep, template
 
 PLAN = template.load(table=rules.load())
@@ -66,7 +68,7 @@ def test_no_pair_meeting_the_bound_gives_the_fastest():
         return [{"tt": 2.0 + 1 / c.total, "ss": 3.0 + 1 / c.total} for c in candidates]
     chosen, status, count, seen = sweep.walk(STAGES, PLAN, BOUND, slow)
     assert status == "misses_bound"
-    assert count == len(PAIRS) * len(sweep.COARSE)
+    assert count == len(sweep.arrangements(STAGES)) * len(PAIRS) * len(sweep.COARSE)
     assert chosen.total == max(c.total for c in seen)
 
 
@@ -89,3 +91,49 @@ def test_interior_minimum():
     chosen, status, _, _ = sweep.walk(STAGES, PLAN, BOUND, interior)
     assert status == "meets_bound"
     assert sweep.meets(chosen, BOUND) and chosen.total < 3000
+
+
+def drawn(candidates):
+    """falling, with a site count that grows by three for each folded stage."""
+    for candidate in candidates:
+        candidate.sites = 6 + 3 * sum(count > 1 for count in (candidate.fingers or {}).values())
+    return falling(candidates)
+
+
+def one_finger_best():
+    """The least delay of one finger, at its widest."""
+    return min(falling([sweep.at_level(STAGES, r, s, Decimal(1), PLAN)])[0]["tt"] for r, s in PAIRS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_walk_folds_where_one_finger_cannot_meet_the_bound(order):
+    tight = {"tt": 0.9 * one_finger_best(), "ss": 1.5 * 0.9 * one_finger_best()}
+    folds = sweep.arrangements(STAGES)[::order]
+    chosen, status, _, seen = sweep.walk(STAGES, PLAN, tight, drawn, folds=folds)
+    assert status == "meets_bound"
+    assert chosen.fingers == {"Y": 2} and chosen.sites == 9
+    assert any(c.fingers == {"Y": 1} and c.delays for c in seen)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_walk_keeps_one_finger_where_it_meets_the_bound(order):
+    folds = sweep.arrangements(STAGES)[::order]
+    chosen, status, _, seen = sweep.walk(STAGES, PLAN, BOUND, drawn, folds=folds)
+    assert status == "meets_bound"
+    assert chosen.fingers == {"Y": 1} and chosen.sites == 6
+    # Only the widest folded candidate is evaluated, for its site count.
+    assert sum(c.fingers == {"Y": 2} for c in seen) == 1
+
+
+def test_folded_widths_are_whole_fingers():
+    candidate = sweep.at_level(STAGES, 1.5, 0.75, Decimal("0.6"), PLAN, {"Y": 2})
+    single = sweep.at_level(STAGES, 1.5, 0.75, Decimal("0.6"), PLAN, {"Y": 1})
+    assert candidate.widths == {key: 2 * width for key, width in single.widths.items()}
+
+
+def test_an_inverter_uses_no_ratio_or_scale():
+    stages = logic.stages(build.description("bbs_inv_1"))
+    assert sweep.used(stages) == (False, False)
+    assert sweep.pairs_of(stages) == [(None, None)]
+    assert sweep.used(STAGES) == (True, True)
+    assert sweep.pairs_of(STAGES) == PAIRS

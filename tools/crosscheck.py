@@ -87,10 +87,20 @@ def check_cell(name, plan, kit_folder, work):
 
     for corner in liberty.corners():
         figures = bench.run(name, corner, work / name / corner, kit_folder, inverter["name"])
-        failures += [f"{corner}: {text}" for text in
-                     check_delay(record["worst_ps"][corner], figures["worst_ns"] * 1000,
-                                 record["bound_ps"][corner], listed(name))]
+        for output, recorded, bound in figures_of(record, corner):
+            where = f"{corner}" if output is None else f"{output} at {corner}"
+            failures += [f"{where}: {text}" for text in
+                         check_delay(recorded, bench.worst_to(figures, output) * 1000, bound, listed(name))]
     return failures
+
+
+def figures_of(record, corner):
+    """(output, worst delay, bound) in ps of a record at one corner. A record of a cell
+    of several bounded outputs gives them by output, else output is None."""
+    worst, bound = record["worst_ps"], record["bound_ps"]
+    if corner in worst:
+        return [(None, worst[corner], bound[corner])]
+    return [(output, worst[output][corner], bound[output][corner]) for output in worst]
 
 
 def main(argv=None):
