@@ -9,8 +9,8 @@ module bbs_ha0_1 (A, B, S, CO);
   assign CO = A & B;
   specify
     (A => S) = (0.367, 0.299);
-    (B => S) = (0.383, 0.313);
-    (A => CO) = (0.359, 0.226);
+    (B => S) = (0.383, 0.312);
+    (A => CO) = (0.360, 0.226);
     (B => CO) = (0.366, 0.239);
   endspecify
 endmodule

@@ -5,6 +5,6 @@ module bbs_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.112, 0.100);
+    (A => Y) = (0.115, 0.102);
   endspecify
 endmodule
