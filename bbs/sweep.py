@@ -4,7 +4,7 @@ import itertools
 import os
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from decimal import Decimal
 
@@ -331,7 +331,8 @@ class Evaluator:
         return record
 
     def one(self, candidate, out):
-        """The candidate's delays by figure, or None where it does not draw."""
+        """The candidate's delays by figure, or None where it does not draw, and its
+        sites."""
         if out.exists():
             shutil.rmtree(out)
         try:
@@ -339,7 +340,7 @@ class Evaluator:
         except ValueError as error:
             (out / "undrawn.txt").parent.mkdir(parents=True, exist_ok=True)
             (out / "undrawn.txt").write_text(f"{error}\n")
-            return None
+            return None, candidate.sites
         run = subprocess.run(["signoff", "extract", str(LOOP), self.name, "-D", f"candidate={out}",
                               "-D", f"cell={self.name}", "--to", str(out / "extracted"), "--out", str(out / "signoff")],
                              cwd=ROOT, capture_output=True, text=True)
@@ -353,15 +354,20 @@ class Evaluator:
             for figure, (output, at) in self.figures.items():
                 if at == corner:
                     delays[figure] = bench.worst_to(figures, output)
-        return delays
+        return delays, candidate.sites
 
     def __call__(self, candidates):
+        """The delays of each candidate, drawn in processes side by side, as the drawer
+        holds the interpreter while it searches."""
         folders = []
         for candidate in candidates:
             folders.append(self.folder / f"candidate{self.number}")
             self.number += 1
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            return list(pool.map(self.one, candidates, folders))
+        with ProcessPoolExecutor(max_workers=self.workers) as pool:
+            results = list(pool.map(self.one, candidates, folders))
+        for candidate, (_, sites) in zip(candidates, results):
+            candidate.sites = sites
+        return [delays for delays, _ in results]
 
 
 def bounds_of(name):
