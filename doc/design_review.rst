@@ -15,8 +15,10 @@ bbs_inv_1 and bbs_tap through layout and ``signoff run`` in CI, and issue 10 rep
 drawing of narrow devices. Issue 3 adds the branch generator and bbs_csc0_1, and leaves
 bbs_ha0_1 undrawn. Issue 4 characterises the drawn cells at tt and ss. Issue 6 adds the
 bench, the bounds from the kit's cells, the sizing loop, the cross-check and two planted
-faults, and sweeps bbs_inv_1 and bbs_csc0_1. Each later part is filed as its own issue, and the 16-bit adders and the
-study come after them without an issue yet.
+faults, and sweeps bbs_inv_1 and bbs_csc0_1. Issue 16 draws every cell with the whole-cell
+drawer, bbs_ha0_1 among them, and issue 17 sizes bbs_ha0_1 and brings the Liberty to the
+kit's form. Each later part is filed as its own issue, and the 16-bit adders and the study
+come after them without an issue yet.
 
 .. list-table:: Parts of the work
    :header-rows: 1
@@ -42,6 +44,11 @@ study come after them without an issue yet.
    * - Issue 10
      - Repair of the drawing, so that every width from Act.a to the row maximum draws in
        one finger, done before issue 3
+   * - Issue 16
+     - The whole-cell drawer, with bbs_ha0_1 drawn
+   * - Issue 17
+     - bbs_ha0_1 sized, folded arrangements in the walk, conditional Liberty arcs and the
+       characterisation in sessions
    * - Later
      - The 16-bit adders and the study
 
@@ -121,9 +128,10 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
        has no feasible size is recorded as ``misses_bound`` and listed. Cases 1 and 4 of
        the second review amend this fix.
      - tests/test_walk.py in both orders of enumeration
-     - In part now. The walk, the limit and the marks are built (page "The sizing
-       loop"), and tests/test_walk.py passes in both orders. It tries one finger only, so
-       folded arrangements stay on the pending list
+     - Now. The walk, the limit and the marks are built (page "The sizing loop"), and
+       tests/test_walk.py passes in both orders. The walk tries the arrangements of one
+       and two fingers a stage in order of site count, and the same file shows it folding
+       where one finger cannot meet a bound and keeping one finger where it can
    * - 7
      - The sweep included r = 1.0, which is the fastest once the rail device reaches the
        row limit. Reversing a chain without taper changes nothing, so the planted taper
@@ -150,8 +158,8 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - Characterisation at three corners, four flow runs and a 200-vector ngspice power run
        took CI to 78 minutes at the least, against a limit of 60 minutes on two cores.
      - Breaks a requirement
-     - CI routes one block and characterises tt and ss at a 10 ps step. The adder study
-       and its power transients run only from ``make study``.
+     - CI routes one block and characterises tt and ss. The adder study and its power
+       transients run only from ``make study``.
      - The step times of the CI run, on the page "Run times"
      - In part now. That page gives the measured step times of the latest CI run that it
        names. The finding is covered in full once every CI step exists.
@@ -163,8 +171,9 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - bbs_ha0_1 is planned to fold, expected to come out larger, and listed as the
        expected miss. The one-finger bench of every function is recorded with the bounds.
      - The sizing run and the cell's row in signoff/pending
-     - In part. The page "Delay bounds" gives the one-finger bench of the drawn cells,
-       and bbs_ha0_1 is not drawn
+     - Now. The sizing loop walked bbs_ha0_1 over one finger and three folded
+       arrangements and recorded it as ``misses_bound``, by 53% on S and on CO at tt (page
+       "The sizing loop"), and signoff/pending lists its four spec rows
    * - 11
      - The tolerances of the second method were tighter than the two methods differ. A
        side state other than the Liberty arc's moves one CS-C1 stage by up to 115 ps, and
@@ -249,13 +258,20 @@ whole-cell drawing". Issue 16 builds the drawer that they concern.
      - blocks the mission
      - Every candidate is drawn afresh and its sites read from its outline. The selector
        keeps the fewest sites, then the least width, then the least delay
-     - In the tree, with tests/test_selector.py in both orders. No sweep has run with the
-       whole-cell drawer yet
+     - In the tree, with tests/test_selector.py in both orders. The three swept records
+       come from runs with the whole-cell drawer, each candidate wired on its cell's given
+       placement, where most candidates found no wiring
    * - 19
      - Per-state Liberty tables of the wide carry boxes take about an hour a corner
      - breaks a requirement
      - One table for each group of side states
-     - Not built, issue 17
+     - In part. The groups, their conditions and the envelope are in the tree (page
+       "Characterisation"), with the groups of bbs_csc0_1 worked by hand in
+       tests/cases/liberty/csc0_groups.yaml. Our rule for a group, the devices that
+       conduct and reach the output without passing a rail, leaves each of the 43 side
+       states of G2 in a CS-C2 stage in a group of its own, not in 3. tests/test_liberty.py
+       holds that as a listed miss, and the rule stays on the pending list until CS-C2 is
+       drawn
    * - 20
      - The band drawer knew only chains, so a conventional AOI21 could not be drawn
      - breaks a requirement

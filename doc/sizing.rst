@@ -12,39 +12,62 @@ Candidates
 Within each stage, the longest chain of each kind is the critical one. Its width grows by
 the taper ratio r from the device nearest the output to the device nearest the rail, and
 every other chain takes the same widths scaled by s. r is 1.25, 1.5, 1.75 or 2.0, and s is
-0.5, 0.75 or 1.0. Every width is snapped to the 5 nm grid and clamped to Act.a after
-tapering and scaling. The top widths of the two kinds move together as one level between
-0 and 1, where level 1 puts the rail device of each critical chain at its row's one-finger
-maximum. The split between NMOS and PMOS is therefore that of the rows.
+0.5, 0.75 or 1.0. A cell whose chains all have one device does not use r, and a cell
+with one chain of each kind in every stage does not use s, so bbs_inv_1 has one
+candidate for each level. Every width is snapped to the 5 nm grid and clamped to Act.a
+after tapering and scaling. The top widths of the two kinds move together as one level
+between 0 and 1, where level 1 puts the rail device of each critical chain at its row's
+one-finger maximum. The split between NMOS and PMOS is therefore that of the rows.
 
-Each candidate is drawn with the library's code under build/loop/CELL/candidateN, with the
-placement of the cell's record, and extracted with ``signoff extract signoff/loop.toml CELL
--D candidate=FOLDER -D cell=CELL`` into its own folder. The bench then runs on that netlist
-at both corners. The candidates of one step run side by side, one worker each.
+An arrangement gives each stage one or two fingers. Each finger of a folded stage is a
+copy of its chains at the widths above, so a device's width is the finger's width times
+the count, and level 1 puts each finger at the row's maximum.
+
+Each candidate is drawn with the library's code under build/loop/CELL/candidateN and
+extracted with ``signoff extract signoff/loop.toml CELL -D candidate=FOLDER -D cell=CELL``
+into its own folder. The bench then runs on that netlist at both corners. The candidates of
+one step run side by side, each in a process of its own.
+
+A cell whose description gives a placement, as bbs_csc0_1 and bbs_ha0_1 do, is drawn on
+it. For a folded arrangement each chain of a folded stage is doubled in place, its mirrored
+copy sharing the contact at one end, and the other row takes empty columns of the same
+length. The placement is wired again at the candidate's widths and never searched past, as
+a search at widths near the rows' maxima takes many minutes for bbs_csc0_1 and hours for
+bbs_ha0_1. A candidate whose placement does not wire keeps its outline's site count and no
+delays, and the walk goes on without it. Its folder holds undrawn.txt with the reason.
 
 The walk
 --------
 
-1. Each pair of r and s is tried at level 1, then those that fail at level 0.75, then
-   those that still fail at level 0.5. A cell for which no pair meets the bound at any of
-   these levels is marked ``misses_bound``. The coarse levels find a passing candidate
-   where the delay has its minimum inside the range, as with a wide gate that slows the
-   bench inverter driving it.
-2. Each pair that met the bound is tried at the level where its smaller top width reaches
+1. The widest candidate of each arrangement, at the least ratio and the greatest scale, is
+   evaluated first, and the arrangements are walked in order of its site count, then of
+   their fingers. The walk ends with the first arrangement in which a candidate meets the
+   bound.
+2. In each arrangement, each pair of r and s is tried at level 1, then those that fail at
+   level 0.75, then those that still fail at level 0.5. The coarse levels find a passing
+   candidate where the delay has its minimum inside the range, as with a wide gate that
+   slows the bench inverter driving it.
+3. Each pair that met the bound is tried at the level where its smaller top width reaches
    Act.a.
-3. Where that least level fails, the walk bisects the level between the failing and the
-   passing candidate until the step is under one grid step of the top width.
-4. Each candidate is drawn afresh by the drawer's search, and its sites are read from its
-   outline. Of every candidate that meets the bound, the fewest sites win, then the least
-   total width, then the least worst delay. The record holds the chosen candidate's own
-   placement and wiring. No sweep has run with the whole-cell drawer yet, so both
-   committed records keep the widths of the band drawer's sweeps.
+4. Where that least level fails, the walk bisects the level between the failing and the
+   passing candidate until the step is under one grid step of the top width. A middle
+   candidate that does not draw ends its pair's bisection.
+5. Of every candidate that meets the bound, the fewest sites win, then the least total
+   width, then the least worst delay. The record holds the chosen candidate's own
+   placement and wiring.
 
-Candidates with the same widths are evaluated once. A cell evaluates at most 200
-candidates. When the limit cuts the walk short, the smallest passing candidate is kept and
-marked ``search_incomplete``. When no candidate meets the bound, the fastest is kept and
-marked ``misses_bound``. The chosen candidate is drawn once more and must pass the kit's
-DRC deck through ``signoff run signoff/loop.toml --only drc`` before its record is written.
+Candidates with the same widths and fingers are evaluated once. A cell evaluates at most
+200 candidates. When the limit cuts the walk short, the smallest passing candidate is kept
+and marked ``search_incomplete``. When no candidate meets the bound, the fastest is kept and
+marked ``misses_bound``, where a cell of several bounded outputs counts each delay as its
+share of its own bound and the fastest has the least greatest share. The chosen candidate is
+drawn once more and must pass the kit's DRC deck through ``signoff run signoff/loop.toml
+--only drc`` before its record is written.
+
+A cell of several functions is bounded output by output. bench/references.yaml lists
+bbs_ha0_1 under the function sum, whose reference sg13g2_xor2_1 bounds S, and under
+half_carry, whose reference sg13g2_and2_1 bounds CO. Each of its outputs has its own spec
+row at each corner.
 
 ``make size CELL=NAME`` runs the walk and writes sizing/NAME.yaml. It needs the bench
 inverter's netlist and the kit's netlists from ``make lib bounds``. bbs_inv_1 is sized
@@ -64,17 +87,19 @@ Records
    * - status
      - meets_bound, search_incomplete or misses_bound
    * - ratio, scale
-     - r and s of the chosen candidate
+     - r and s of the chosen candidate, each only where the cell uses it
    * - bench_inverter
      - The bench inverter's name and its NMOS and PMOS widths in µm
    * - bound_ps, worst_ps
-     - The bound and the chosen candidate's worst delay at each corner
+     - The bound and the chosen candidate's worst delay at each corner, by output for a
+       cell of several bounded outputs
    * - evaluations
      - Candidates evaluated
    * - sites, gds_sha256
      - The site count, and the hash of the GDS that the sweep's figures came from
    * - devices
-     - Every device with its stage, chain, position, gate, fingers and width
+     - Every device with its stage, chain, position, gate, fingers and width over all its
+       fingers
    * - placement, wiring, searched
      - The chosen candidate's rows with their anchor, each net's wiring elements, and the
        placements that the drawer's search routed. ``bbs place NAME`` searches them again
@@ -84,12 +109,15 @@ Records
 Results
 -------
 
-Both records come from runs of ``python3 -m bbs size`` on this machine, on the tree of the
-commit that holds them, each with six workers on six of the eight cores.
+The records come from runs of ``make size`` on this machine. bbs_inv_1 ran on the code of
+commit 0b58520 with eight workers. bbs_csc0_1 ran with four workers and bbs_ha0_1 with
+seven, side by side on the eight cores, on the code of commit 6fd34ea, which holds their
+records, after ``make views`` had written the bounds with the new bbs_inv_1 as commit
+97f6197 holds them.
 
 .. list-table:: Swept cells
    :header-rows: 1
-   :widths: 14 16 24 14 14 10 8
+   :widths: 13 10 27 14 14 10 12
 
    * - Cell
      - r, s
@@ -99,24 +127,46 @@ commit that holds them, each with six workers on six of the eight cores.
      - Runs
      - Time
    * - bbs_inv_1
-     - 1.25, 0.5, the first pair, as every pair gives the same widths
-     - NMOS 0.785, PMOS 1.175
-     - 30.4 of 30.8
+     - none
+     - NMOS 0.75, PMOS 1.125
+     - 30.7 of 30.8
      - 46.2 of 46.3
-     - 10
-     - 44 s
+     - 11
+     - 51 s
    * - bbs_csc0_1
-     - 1.5, 1.0
-     - NMOS 0.36 and 0.54, PMOS 0.54 and 0.81
-     - 108.8 of 108.9
-     - 168.1 of 169.8
-     - 82
-     - 153 s
+     - 1.75, 1.0
+     - NMOS 0.375 and 0.66, PMOS 0.565 and 0.99
+     - 89.8 of 106.7
+     - 138.1 of 166.5
+     - 39, 7 drawn
+     - 125 s
+   * - bbs_ha0_1
+     - 1.5, 0.75
+     - one finger, the tops NMOS 0.44, PMOS 0.66
+     - S 155.5 of 101.9, CO 127.4 of 83.5
+     - S 246.3 of 160.9, CO 202.4 of 132.2
+     - 200, 32 drawn
+     - 32 min
 
-bbs_inv_1 came out 5 to 6% wider than sg13g2_inv_1, whose widths missed the bound by 1%
-(page "Delay bounds"). bbs_csc0_1 came out with 38% less total
-width than its starting taper, in the same seven sites, as widths are vertical. Both sit
-just under their bounds, as the walk looks for the least width that meets them.
+bbs_inv_1 came out a grid step narrower than before, as the whole-cell drawer wires it with
+less capacitance than the band drawer did, and it still sits just under its bound.
+bbs_csc0_1 meets its bound in six sites, but 17% under it rather than at it. Of its 39
+candidates only 7 wired on its placement, and the bisections ended at the first middle
+candidate that did not, so its widths are not the least that meet the bound.
+
+bbs_ha0_1 meets no bound. The walk reached its limit of 200 candidates over the
+arrangements with one finger, with A_n folded, with both input inverters folded and with
+CO folded, in that order of their widest candidates' sites. 168 candidates did not wire on
+the folded placements, and of the 32 that did, 11 had one finger, 12 had A_n folded, 5
+had both input inverters folded and 4 had CO folded. The record is the fastest of them by
+its greatest share of a bound, in one finger and 15 sites. It misses S by 53% and CO by
+53% at tt. Schematic-level runs outside the tree, on the netlists that bbs.views writes
+with no parasitics and the earlier bench inverter, put the fastest of six arrangements at
+120.2 ps for S and 105.9 ps for CO at tt, both input inverters folded at the widest level,
+so the miss is the circuit's and not only the drawer's. Finding 10 of the design review
+expected a miss of about 10%, against bounds that have since come from extracted kit
+cells. signoff/pending lists each missed spec
+row with the figure by which it misses.
 
 The cross-check
 ---------------
@@ -168,7 +218,18 @@ Checks
        step, in both orders of the pairs. On a model whose delay has its minimum inside
        the range it finds a passing candidate. The limit is reported with the smallest
        passing candidate, a cell with no passing pair gives ``misses_bound`` with its
-       fastest candidate, and widths are clamped and snapped
+       fastest candidate, and widths are clamped and snapped. With a site count that grows
+       with each folded stage, the walk folds where one finger cannot meet the bound and
+       keeps one finger where it can, in both orders of the arrangements, and bbs_inv_1
+       uses neither r nor s
+   * - tests/test_selector.py, bounds by output
+     - The fastest candidate of a cell of several outputs by its share of each bound, in
+       both orders, the record's figures by output, and a second function that names no
+       output fails
+   * - tests/test_placement.py, folds
+     - A folded chain shares a contact with its copy, both rows fold together over the
+       same slots, a chain walled in on both sides breaks the row, and one finger gives the
+       rows back as they are
    * - tests/test_crosscheck.py
      - A width one grid step off passes and two steps off fail, a folded device's fingers
        are summed, a device that the record lacks fails, a delay just past 2 ps and just
@@ -180,8 +241,10 @@ Checks
 Known limits
 ------------
 
-The walk tries one finger only. A cell that no one-finger candidate lets meet its bound is
-recorded as ``misses_bound``, and folded arrangements in order of site count are not walked
-yet. The NMOS to PMOS split is that of the rows and is not searched, so the coarse search
-that the second review's first case asks for covers r, s and the level but not the split.
-Both stand in signoff/pending.
+The loop draws every candidate on the placement that its cell's description gives and
+never searches, and the router finds no wiring for most candidates on it, even at widths
+near the starting ones. A bisection then ends at the last candidate that drew, so a record
+can be wider than the least widths that meet its bound. The NMOS to PMOS split is that of
+the rows and is not searched, so the coarse search that the second review's first case asks
+for covers r, s, the level and the fingers but not the split. All of these stand in
+signoff/pending.

@@ -120,7 +120,9 @@ def test_unsized_cell_is_open_only_where_pending_lists_it(tmp_path):
     assert not crosscheck.unsized("bbs_ha0_1", pending)
 
 
-def test_starting_record_holds_no_delays_to_compare(tmp_path):
+def test_starting_record_holds_no_delays_to_compare(tmp_path, monkeypatch):
+    record = dict(build.sizing_record("bbs_ha0_1"), swept=False)
+    monkeypatch.setattr(build, "sizing_record", lambda name: record)
     failures = crosscheck.check_cell("bbs_ha0_1", PLAN, tmp_path, tmp_path)
     assert failures == ["the record is a starting point, not swept, so it holds no delays to compare"]
 

@@ -302,3 +302,12 @@ def test_conditional_arcs_are_written_before_their_default(tmp_path):
     path.write_text("\n".join(["library (x) {"] + liberty.cell_text(dict(cell, name="xor"), result, plan) + ["}"]))
     # The Verilog model takes the default's delay.
     assert liberty.specify_delays(path, "xor")[("A", "S")] == (0.30, 0.30)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: our rule leaves each of G2's 43 side states "
+                                       "in a group of its own, where the design review counts 3")
+def test_carry_two_stays_at_a_few_groups():
+    cell = yaml.safe_load((CASES / "csc2.yaml").read_text())
+    arc = liberty.groups(cell)[("Y", "G2")]
+    assert sum(len(group.states) for group in arc) == 43
+    assert len(arc) <= 3

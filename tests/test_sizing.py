@@ -82,8 +82,10 @@ def test_starting_record_keeps_the_committed_placement():
     assert [d["width"] for d in record["devices"]] == [0.58, 0.87, 0.58, 0.88, 1.32, 0.88, 1.32]
 
 
-def test_half_adder_starting_record_is_current():
-    """`bbs start bbs_ha0_1` wires the placement of the cell's description again and
-    gives the committed record."""
-    text = build.starting_record("bbs_ha0_1", PLAN)
-    assert text == (build.SIZING / "bbs_ha0_1.yaml").read_text()
+def test_half_adder_start_wires_its_placement():
+    """`bbs start bbs_ha0_1` wires the placement of the cell's description again, in the
+    sites of the swept record."""
+    record = yaml.safe_load(build.starting_record("bbs_ha0_1", PLAN))
+    assert record["swept"] is False and record["placement"]["nmos"] == \
+        build.description("bbs_ha0_1")["placement"]["nmos"]
+    assert record["sites"] == build.sizing_record("bbs_ha0_1")["sites"]

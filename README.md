@@ -13,8 +13,10 @@ row's one-finger maximum draws in one finger. The tool derives a branch cell's c
 its Boolean function and draws them, as the page "The branch cells" describes. The library
 holds bbs_inv_1, the carry box bbs_csc0_1, the half adder bbs_ha0_1 and the tap cell
 bbs_tap, each with Liberty at tt and ss from the extracted layout, as the page
-"Characterisation" describes. bbs_ha0_1 is drawn at its starting sizing and not sized yet.
-Every other cell, block and fault of the plan stands in signoff/pending until it is built.
+"Characterisation" describes. Each cell is sized against the kit's own cell of its function,
+as the page "The sizing loop" describes, and signoff/pending lists the bounds that bbs_ha0_1
+misses. Every other cell, block and fault of the plan stands in signoff/pending until it is
+built.
 
 ## Set-up and use
 
@@ -31,7 +33,8 @@ installed says so and stops. `.venv/bin/python -m bbs` runs the tool by hand.
 | `make test` | installs, draws and characterises every cell, times the kit's references and our cells in the sizing bench, runs the unit tests, the Figure 3 bench, the whole sign-off with its planted faults, the cross-check and the width cases, and prints signoff/pending |
 
 Other targets are `make cells` (draw under build/), `make lib -j` (extract and
-characterise every drawn cell at tt and ss into build/lib/), `make models` (write the
+characterise every drawn cell at tt and ss into build/lib/, one ngspice session for each
+group of side states of each arc), `make models` (write the
 Verilog models with delays from the tt Liberty), `make bounds -j` (time the kit's
 reference cells and our drawn cells in the sizing bench and write the bounds, as the page
 "Delay bounds" describes), `make views` (all four, then copy the built schematic, LEF,
