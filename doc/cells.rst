@@ -86,9 +86,9 @@ complement of Y from bbs_csc0_1's model, and checks bbs_ha0_1's model against A�
 every vector. ``make figure3`` runs it under Icarus Verilog, and ``make test`` runs that
 target.
 
-bbs_ha0_1 is drawn at its starting sizing in fifteen sites. It is not sized yet, so its
-bounds are not judged, and signoff/pending says so. The section "The half adder" below
-gives how its placement was found.
+bbs_ha0_1 is drawn in fifteen sites at the widths of its sweep, which misses its bounds
+(page "The sizing loop"), and signoff/pending lists its missed spec rows. The section "The
+half adder" below gives how its placement was found.
 
 Drawing
 -------
@@ -166,7 +166,7 @@ width is snapped to the 5 nm grid and clamped to Act.a, and the record holds the
 value. A chain whose widest device passes its row's one-finger maximum folds. The record
 says in its first line that it is a starting point and not swept. The sizing loop starts
 from this record's placement and replaces the record with a swept one, as the page "The
-sizing loop" describes. bbs_csc0_1's committed record is swept.
+sizing loop" describes. All three committed records are swept.
 
 .. list-table:: Starting points
    :header-rows: 1
@@ -222,23 +222,13 @@ Area
      - (3.84 + 2.40) × 3.78 µm = 23.59 µm²
 
 Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` on the tree of
-commit 23db0a9, at the swept widths of bbs_inv_1 and bbs_csc0_1 and the starting widths of
-bbs_ha0_1. bbs_csc0_1 came down from the band drawer's seven sites to six.
-It is 7% larger than the kit's a21oi_1, which takes five sites, and 24% smaller than its
-a21o_1. Its placement takes nine slots with one split column. In its first two gate
-columns T0 sits over CI in the NMOS row and T0 over G0 in the PMOS row, and both rows join
-the two gates by a node without contact. Their widths differ, so the gates stand 0.43 µm
-apart rather than 0.31 µm. The last contact's centre lies at 2.245 µm, and with its margin
-to the side the cell needs 2.50 µm, 0.10 µm more than five sites give. bbs_ha0_1 is 3%
-larger than the kit's two cells together. Its placement takes 27 slots, four of them for
-the two empty columns.
-
-bbs_csc0_1's record keeps the placement that ``bbs place`` found with two orders of the nets
-and 40 rounds. With today's limits of four orders and 60 rounds the search finds another
-placement in six sites. With that placement in the record, ``make lib bounds`` on the
-tree of commit 23db0a9 otherwise gave a worst delay of 97.7 ps at tt and 150.0 ps at ss in the
-sizing bench, against the record's 108.8 and 168.1 ps, past the cross-check's 5%. That placement
-waits for the next sweep, as the record's delays must come from a sweep.
+commit 46f18ba, at the swept widths of all three cells. bbs_csc0_1 came down from the band
+drawer's seven sites to six. It is 7% larger than the kit's a21oi_1, which takes five
+sites, and 24% smaller than its a21o_1. Its placement, which cells/bbs_csc0_1.yaml gives
+for the sizing loop, takes nine slots and no split column. T0 sits over T0, CI over CI and
+G0 over G0 in three gate columns, and the PMOS row's second G0 stands in a fourth column
+over an empty NMOS slot. bbs_ha0_1 is 3% larger than the kit's two cells together. Its
+placement takes 27 slots, four of them for the two empty columns.
 
 The half adder
 --------------
@@ -264,7 +254,7 @@ the library's limits.
 .. figure:: bbs_ha0_1.png
    :alt: Layout of bbs_ha0_1 on the bbs8t template
 
-   The layout of bbs_ha0_1, fifteen sites wide, at its starting sizing. ``make cells`` drew
+   The layout of bbs_ha0_1, fifteen sites wide, at its swept widths. ``make cells`` drew
    build/gds/bbs_ha0_1.gds from its record, and tools/cell_picture.py rendered it as for
    bbs_csc0_1. The two empty columns with no diffusion carry the joins of S and CO.
 
