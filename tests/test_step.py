@@ -69,3 +69,22 @@ def test_a_group_table_is_its_member_run_again(tmp_path):
         i, j = liberty.SLEWS.index(slew), liberty.LOADS.index(load)
         assert part["delay"][i][j] == results[identity]["delay"]
         assert part["slew"][i][j] == results[identity]["slew"]
+
+
+def test_parts_join_the_same_however_many_ran(tmp_path):
+    """bbs_inv_1's parts at tt run one after another and side by side, and their joined
+    tables agree to the byte."""
+    from concurrent.futures import ProcessPoolExecutor
+    cell = build.description("bbs_inv_1")
+    names = [liberty.part_name(index) for index in range(len(liberty.tasks(cell)))]
+    for name in names:
+        liberty.run_cell("bbs_inv_1", "tt", tmp_path / "one", name)
+    with ProcessPoolExecutor(max_workers=4) as pool:
+        list(pool.map(liberty.run_cell, ["bbs_inv_1"] * len(names), ["tt"] * len(names),
+                      [tmp_path / "four"] * len(names), names))
+    joined = []
+    for folder in ("one", "four"):
+        parts = [json.loads((tmp_path / folder / "tt" / "bbs_inv_1" / f"{name}.json").read_text())
+                 for name in names]
+        joined.append(json.dumps(liberty.tables(cell, CORNER, parts), sort_keys=True))
+    assert joined[0] == joined[1]
