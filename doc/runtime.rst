@@ -114,22 +114,47 @@ bbs_csc0_1 runs 588 transients at each corner, 490 for the 7 × 7 tables of its 
 switching edges and 98 for its fourteen edges that move no output, against 98 for
 bbs_inv_1. Its swept widths leave it slow at the heaviest loads, so each run lasts up to
 32 ns. Its two runs set the total, so more cores than runs do not shorten it, and the runs
-on eight cores were slower than those on two. On eight cores the total misses the aim of
-three minutes for the four central cells, with three cells only, as bbs_ha0_1 is not drawn.
-signoff/pending lists it.
+on eight cores were slower than those on two. That was one session for each cell and
+corner, which the section "Characterisation in sessions" below replaces.
+
+Characterisation in sessions
+----------------------------
+
+Since each group of side states of each arc and output edge has its own ngspice session,
+``make lib`` runs 56 sessions for the four central cells at tt and ss, and ``make -j``
+spreads them over the cores, bbs_ha0_1's first. Each run stops once its output has
+settled. We timed ``make -j8 lib`` twice on this machine's eight cores, extraction
+included.
+
+.. list-table:: make lib on eight cores
+   :header-rows: 1
+   :widths: 45 15 40
+
+   * - Run
+     - Wall time
+     - Load beside it
+   * - ``make -j8 lib`` in the checkout, on the tree of commit a25fd58
+     - 102 s
+     - none
+   * - the lib step of ``.ci/run`` in a fresh clone of commit a25fd58, empty HOME
+     - 180 s
+     - ``make widths`` and a unit test run in another checkout
+
+The longest sessions are bbs_ha0_1's at ss, up to 57 s each in the CI run. That run's
+``make test`` took 939 s in all: lib 180 s, bounds 114 s, unit 195 s, signoff 33 s,
+crosscheck 14 s and widths 377 s.
 
 Sizing
 ------
 
-``python3 -m bbs size`` with six workers on six of the eight cores, on the tree of the
-commit that holds the records, took 44 s for bbs_inv_1 (10 candidates) and 153 s for
-bbs_csc0_1 (82 candidates). CI does not sweep.
+The page "The sizing loop" gives the time of each record's sweep. bbs_ha0_1's took 32
+minutes for 200 candidates, most of it in wiring attempts that failed. CI does not sweep.
 
 Steps still to come
 -------------------
 
-The library block through the flow and the folded arrangements of the sizing loop do not
-exist yet. Their estimates stay in the plan until each step lands and is measured here.
+The library block through the flow does not exist yet. Its estimate stays in the plan
+until it lands and is measured here.
 
 Run with the whole-cell drawer
 ------------------------------
