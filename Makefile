@@ -7,7 +7,7 @@ BBS = $(PYTHON) -m bbs
 TIMED = sh tools/timed
 VIEWS = spice lef verilog
 
-.PHONY: install installed cells lib models bounds size crosscheck views signoff widths figure3 pending unit test library template
+.PHONY: install installed cells lib models bounds size crosscheck views signoff widths figure3 ripple8 block pending unit test library template
 
 JOBS ?= $(shell nproc)
 
@@ -107,6 +107,19 @@ figure3:
 	iverilog -g2012 -o build/tb/figure3 tb/figure3_tb.v verilog/bbs_csc0_1.v verilog/bbs_ha0_1.v
 	vvp -N build/tb/figure3
 
+# Every input vector of ripple8 on the committed models, with their specify delays.
+ripple8: installed
+	mkdir -p build/tb
+	$(BBS) adder build/tb/ripple8.v
+	iverilog -g2012 -gspecify -o build/tb/ripple8 tb/ripple8_tb.v build/tb/ripple8.v verilog/bbs_ha0_1.v verilog/bbs_csc0_1.v verilog/bbs_inv_1.v
+	vvp -N build/tb/ripple8
+
+# ripple8 placed and routed by OpenROAD flow scripts on the platform that bbs.flow writes
+# under build/platform from the drawn cells. signoff's routed check reads the result.
+block: installed
+	$(BBS) block ripple8 --out build/block --jobs $(JOBS)
+	$(BBS) paths ripple8 --out build/block
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -120,8 +133,10 @@ test:
 	$(TIMED) lib $(MAKE) --no-print-directory -j$(JOBS) lib
 	$(TIMED) models $(MAKE) --no-print-directory models
 	$(TIMED) bounds $(MAKE) --no-print-directory -j$(JOBS) bounds
+	$(TIMED) block $(MAKE) --no-print-directory block
 	$(TIMED) unit $(MAKE) --no-print-directory unit
 	$(TIMED) figure3 $(MAKE) --no-print-directory figure3
+	$(TIMED) ripple8 $(MAKE) --no-print-directory ripple8
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	$(TIMED) crosscheck $(MAKE) --no-print-directory crosscheck
 	$(TIMED) widths $(MAKE) --no-print-directory widths
@@ -133,4 +148,5 @@ library:
 	$(TIMED) lib $(MAKE) --no-print-directory -j$(JOBS) lib
 	$(TIMED) models $(MAKE) --no-print-directory models
 	$(TIMED) bounds $(MAKE) --no-print-directory -j$(JOBS) bounds
+	$(TIMED) block $(MAKE) --no-print-directory block
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from bbs import bench, build, kit, liberty, rules, sweep, template
+from bbs import adder, bench, build, flow, kit, liberty, paths, rules, sweep, template
 
 
 def main(argv=None):
@@ -46,6 +46,15 @@ def main(argv=None):
     size.add_argument("name")
     size.add_argument("--out", default="build/loop")
     size.add_argument("--workers", type=int, default=None)
+    block = commands.add_parser("block", help="place and route a block of our cells with the flow")
+    block.add_argument("name")
+    block.add_argument("--out", default="build/block")
+    block.add_argument("--jobs", type=int, default=1)
+    timing = commands.add_parser("paths", help="time a routed block's worst path in OpenSTA and ngspice")
+    timing.add_argument("name")
+    timing.add_argument("--out", default="build/block")
+    netlist = commands.add_parser("adder", help="write the netlist of ripple8")
+    netlist.add_argument("path")
     commands.add_parser("corners", help="print the corners that the Liberty covers")
     commands.add_parser("characterised", help="print the cells that the Liberty holds")
     commands.add_parser("parts", help="print every part of the characterisation, as CORNER/NAME/PART")
@@ -82,6 +91,15 @@ def main(argv=None):
             folder = Path(args.out).resolve() / args.name
             text = sweep.sweep(args.name, plan, folder, args.workers)
             (build.SIZING / f"{args.name}.yaml").write_text(text)
+        elif args.command == "block":
+            flow.run_block(args.name, Path(args.out), args.jobs)
+        elif args.command == "paths":
+            for corner, found in paths.compare(args.name, Path(args.out).resolve() / args.name).items():
+                path = found["path"]
+                print(f"{corner}: {path.start} to {path.end} through {len(path.stages)} cells, OpenSTA "
+                      f"{found['sta'] * 1000:.1f} ps, ngspice {found['ngspice'] * 1000:.1f} ps")
+        elif args.command == "adder":
+            adder.write(args.path)
         elif args.command == "corners":
             print(" ".join(liberty.corners()))
         elif args.command == "characterised":
@@ -96,7 +114,9 @@ def main(argv=None):
             build.build_variants(Path(args.list).resolve(), plan, Path(args.out))
         else:
             build.build_all(plan, Path(args.out), args.names)
-    except (kit.KitError, liberty.CharacterisationError, bench.BenchError, sweep.SweepError, ValueError,
+    except (kit.KitError, liberty.CharacterisationError, bench.BenchError, sweep.SweepError, flow.FlowError,
+            paths.PathError,
+            ValueError,
             FileNotFoundError, KeyError) as error:
         print(f"bbs: {error}", file=sys.stderr)
         return 1

@@ -36,7 +36,7 @@ come after them without an issue yet.
      - Characterisation, with Liberty at tt and ss. bbs_inv_1, bbs_csc0_1 and bbs_tap are
        characterised and pass signoff's liberty and arcs checks in CI, and bbs_ha0_1 waits
        for its layout
-   * - Issue 5
+   * - Issue 5, filed again as issue 18
      - Routing of ripple8 through OpenROAD, with signoff's routed check
    * - Issue 6
      - Sizing loop, bounds from the kit's cells, the cross-check and the first planted
@@ -88,10 +88,11 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
        by this overlap and bbs_tap fills wider gaps.
      - Signoff's drc, abutment and routed checks, and ripple8 routed with its four cells
        alone
-     - In part now. The template draws both extensions. Signoff's drc, with each cell
-       between two bbs_tap, and its abutment check, over every pair and flip, run on
-       bbs_inv_1 and bbs_tap in CI. The one-site gap and a routed row come with ripple8 in
-       issue 5.
+     - Now. The template draws both extensions. Signoff's drc, with each cell between
+       two bbs_tap, and its abutment check, over every pair and flip, run on the four
+       central cells in CI. ``make block`` routes ripple8 with taps in every gap of two
+       sites or more and one-site gaps left open, and signoff's routed check passes the
+       kit's DRC deck and LVS on it (page "Blocks")
    * - 3
      - The views were written straight into the committed folders, so signoff's rebuilt
        check had no fresh build to compare them with.
@@ -182,8 +183,12 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
      - The path is simulated again with each arc's Liberty side state, within 10%. The
        power comparison takes activity from a timed simulation of one 4-bit group over 20
        vectors, within 30%.
-     - The study's comparison tests
-     - Later, the study
+     - tests/test_block.py for the path, the study's comparison tests for power
+     - In part. OpenSTA's worst path of the routed ripple8 and the same cells in ngspice
+       agree within 10% at tt and ss (page "Blocks"). The side state of each cell is the
+       slowest group, at the middle of the index, that moves the path's input its way,
+       as a non-unate arc's default may come from a group that moves it the other way.
+       The power comparison comes with the study
    * - 12
      - The kit's PDN ring needs a core of about 100 µm. ripple8, with about 440 µm² of
        cells, fails at floorplan, and the adders would sit at 4 to 16% utilisation with
@@ -193,16 +198,18 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
        ring. Both adders are placed at one stated utilisation, and the share of the port
        wires is reported apart.
      - The ripple8 run and the study runs
-     - Later, issue 5 and the study
+     - In part. ripple8 is placed at the utilisation that bbs.flow states, with our own
+       grid and no ring (page "Blocks"). The adders and the share of the port wires come
+       with the study
    * - 13
      - With 0.28 µm rails, a Via1 pad on track 1 or 7 lies 0.175 µm from the rail, closer
        than M1.b allows.
      - Costs a rework
      - Rails are 0.26 µm wide.
      - tests/test_template.py, and routed DRC
-     - Now in the template and its test. The test checks that a Via1 landing on track 1 or
-       7 keeps M1.b from the rail and that a 0.28 µm rail would not. Routed DRC comes with
-       ripple8 in issue 5.
+     - Now. The test checks that a Via1 landing on track 1 or 7 keeps M1.b from the rail
+       and that a 0.28 µm rail would not, and the kit's DRC deck passes on the routed
+       ripple8 in signoff's routed check (page "Blocks")
    * - 14
      - bbs_ha0_1 and bbs_ha0_conv_1 share function and pins, so repair could put one style
        in place of the other inside an adder.
