@@ -6,6 +6,7 @@ set block [ord::get_db_block]
 set tap [[ord::get_db] findMaster bbs_tap]
 set tap_width [$tap getWidth]
 set count 0
+set added 0
 foreach row [$block getRows] {
   set row_box [$row getBBox]
   set y [$row_box yMin]
@@ -20,8 +21,12 @@ foreach row [$block getRows] {
   set x [$row_box xMin]
   foreach span [lsort -integer -index 0 $spans] {
     while {[lindex $span 0] - $x >= $tap_width} {
+      while {[$block findInst "FILLER_TAP_$count"] ne "NULL"} {
+        incr count
+      }
       set inst [odb::dbInst_create $block $tap "FILLER_TAP_$count"]
       incr count
+      incr added
       $inst setOrient [$row getOrient]
       $inst setLocation $x $y
       $inst setPlacementStatus PLACED
@@ -30,7 +35,7 @@ foreach row [$block getRows] {
     set x [expr {max($x, [lindex $span 1])}]
   }
 }
-puts "bbs8t: $count taps fill the gaps"
+puts "bbs8t: $added taps fill the gaps"
 
 proc filler_placement {args} {
   puts "bbs8t: the gaps are filled already"
