@@ -15,8 +15,8 @@ bbs_inv_1 and bbs_tap through layout and ``signoff run`` in CI, and issue 10 rep
 drawing of narrow devices. Issue 3 adds the branch generator and bbs_csc0_1, and leaves
 bbs_ha0_1 undrawn. Issue 4 characterises the drawn cells at tt and ss. Issue 6 adds the
 bench, the bounds from the kit's cells, the sizing loop, the cross-check and two planted
-faults, and sweeps bbs_inv_1 and bbs_csc0_1. Issue 16 draws every cell with the whole-cell
-drawer, bbs_ha0_1 among them, and issue 17 sizes bbs_ha0_1 and brings the Liberty to the
+faults, and sweeps bbs_inv_1 and bbs_csc0_1. Issue 16 draws every cell with transistors with
+the whole-cell drawer, bbs_ha0_1 among them, and issue 17 sizes bbs_ha0_1 and brings the Liberty to the
 kit's form. Each later part is filed as its own issue, and the 16-bit adders and the study
 come after them without an issue yet.
 

@@ -66,7 +66,8 @@ next lighter load or the next faster slew, had a faster output transition than t
 ramp, the step is a thirtieth of that transition instead. A fixed step cannot serve both
 ends of the index. At 10 ps the transitions at the fastest slew and the least load came out
 11 to 14% high, and bbs_ha0_1's CO, whose inner inverter sharpens a slow input, rises in
-about 52 ps at every slew, which a step taken from the input ramp alone put 11% high.
+about 52 ps at an input slew of 641 ps and the least load, which a step taken from the
+input ramp alone put 11% high.
 tests/test_step.py holds both cases against half the step, within 1%, and shows that the
 comparison sees the fixed 10 ps step.
 

@@ -241,8 +241,8 @@ Checks
 Known limits
 ------------
 
-The loop draws every candidate on the placement that its cell's description gives and
-never searches, and the router finds no wiring for most candidates on it, even at widths
+The loop draws every candidate of bbs_csc0_1 and bbs_ha0_1 on the placement that the
+cell's description gives and never searches, and the router finds no wiring for most candidates on it, even at widths
 near the starting ones. A bisection then ends at the last candidate that drew, so a record
 can be wider than the least widths that meet its bound. The NMOS to PMOS split is that of
 the rows and is not searched, so the coarse search that the second review's first case asks
