@@ -144,6 +144,44 @@ The longest sessions are bbs_ha0_1's at ss, up to 57 s each in the CI run. That 
 ``make test`` took 939 s in all: lib 180 s, bounds 114 s, unit 195 s, signoff 33 s,
 crosscheck 14 s and widths 377 s.
 
+Run with ripple8
+----------------
+
+We ran ``.ci/run`` in a fresh clone of commit bd05c76, the first that routes ripple8, with
+an empty HOME on this machine's eight cores, with nothing else running. It exited 0.
+
+.. list-table:: Step times of the run of commit bd05c76 on eight cores
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Step
+     - Wall time
+     - Content
+   * - lib
+     - 157 s
+     - extraction and the 56 sessions of the four central cells at tt and ss
+   * - bounds
+     - 119 s
+     - the sizing bench on the kit's references and our cells
+   * - block
+     - 77 s
+     - ripple8 through OpenROAD flow scripts, and its worst path in OpenSTA and ngspice
+   * - unit
+     - 213 s
+     - the unit tests
+   * - ripple8
+     - 4 s
+     - every input vector of ripple8 on the models
+   * - signoff
+     - 46 s
+     - ``signoff run signoff/bbs.toml``, whole, with the routed check on ripple8
+   * - widths
+     - 394 s
+     - the width cases and their checks
+   * - test, in all
+     - 1,057 s
+     - ``make test``, from its install to the list of open items
+
 Sizing
 ------
 
