@@ -43,19 +43,21 @@ def tracks(plan):
                    for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"))
 
 
-def tapcell(plan):
+def tapcell():
     return ("cut_rows\n"
             f"tapcell -distance {TAP_SPACING_UM} -tapcell_master bbs_tap\n")
 
 
-def pdn():
-    """Metal1 followpins, strapped by Metal2 and Metal3, with no ring on the top metals."""
+def pdn(plan):
+    """Metal1 followpins as wide as the cells' rails, strapped by Metal2 and Metal3, with
+    no ring on the top metals."""
+    rail = 2 * plan.rail_half / NM_PER_UM
     return f"""add_global_connection -net {{VDD}} -pin_pattern {{^VDD$}} -power
 add_global_connection -net {{VSS}} -pin_pattern {{^VSS$}} -ground
 global_connect
 set_voltage_domain -name {{CORE}} -power {{VDD}} -ground {{VSS}}
 define_pdn_grid -name {{grid}} -voltage_domains {{CORE}}
-add_pdn_stripe -grid {{grid}} -layer {{Metal1}} -width {{0.26}} -followpins
+add_pdn_stripe -grid {{grid}} -layer {{Metal1}} -width {{{rail}}} -followpins
 add_pdn_stripe -grid {{grid}} -layer {{Metal2}} -width {{{STRAP_WIDTH_UM}}} -pitch {{{STRAP_PITCH_UM}}} -offset {{{STRAP_PITCH_UM / 2}}}
 add_pdn_stripe -grid {{grid}} -layer {{Metal3}} -width {{{STRAP_WIDTH_UM}}} -pitch {{{STRAP_PITCH_UM}}} -offset {{{STRAP_PITCH_UM / 2}}}
 add_pdn_connect -grid {{grid}} -layers {{Metal1 Metal2}}
@@ -142,8 +144,8 @@ def write_platform(out, cells, plan):
         shutil.copy(source, out / "gds" / f"{name}.gds")
     shutil.copy(ROOT / "template" / "fill.tcl", out / "fill.tcl")
     (out / "make_tracks.tcl").write_text(tracks(plan))
-    (out / "tapcell.tcl").write_text(tapcell(plan))
-    (out / "pdn.tcl").write_text(pdn())
+    (out / "tapcell.tcl").write_text(tapcell())
+    (out / "pdn.tcl").write_text(pdn(plan))
     # The library has no buffer yet, so the resizer has nothing to repair with and stops
     # with an error. The block is left as its netlist gives it.
     (out / "no_repair.tcl").write_text("proc repair_design_helper {} {\n  puts \"bbs8t has no buffer, "

@@ -18,7 +18,7 @@ def test_tracks_follow_the_template():
 
 
 def test_grid_has_no_ring_and_straps_on_two_layers():
-    text = flow.pdn()
+    text = flow.pdn(PLAN)
     assert "add_pdn_ring" not in text and "TopMetal" not in text
     assert "-layer {Metal1} -width {0.26} -followpins" in text
     assert "-layer {Metal2}" in text and "-layer {Metal3}" in text
@@ -29,7 +29,7 @@ def test_platform_states_its_site_filler_and_utilisation():
     assert "export PLACE_SITE = bbs8t" in text and "export FILL_CELLS = bbs_tap" in text
     assert f"export CORE_UTILIZATION = {flow.UTILISATION}" in text
     assert "$(PLATFORM_DIR)/gds/bbs_inv_1.gds $(PLATFORM_DIR)/gds/bbs_tap.gds" in text
-    assert f"-distance {flow.TAP_SPACING_UM} -tapcell_master bbs_tap" in flow.tapcell(PLAN)
+    assert f"-distance {flow.TAP_SPACING_UM} -tapcell_master bbs_tap" in flow.tapcell()
 
 
 def test_missing_views_fail(tmp_path):
