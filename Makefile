@@ -101,10 +101,11 @@ widths: installed
 	$(BBS) variants tests/cases/chains.yaml --out build/widths
 	signoff run signoff/widths.toml --only drc,lvs,pex,lef,logic
 
-# Every input vector of Figure 3's C3 and of the half adder on the committed models.
+# Every input vector of Figure 3's C3 and of the half adder on the committed models, with
+# their specify delays, which Icarus ignores without -gspecify.
 figure3:
 	mkdir -p build/tb
-	iverilog -g2012 -o build/tb/figure3 tb/figure3_tb.v verilog/bbs_csc0_1.v verilog/bbs_ha0_1.v
+	iverilog -g2012 -gspecify -o build/tb/figure3 tb/figure3_tb.v verilog/bbs_csc0_1.v verilog/bbs_ha0_1.v
 	vvp -N build/tb/figure3
 
 # Every input vector of ripple8 on the committed models, with their specify delays.

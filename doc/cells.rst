@@ -83,8 +83,8 @@ Cells
 bbs_csc0_1 has seven transistors in one stage, and bbs_ha0_1 sixteen in four. tb/figure3_tb.v
 drives every input vector of C3 through the equation of Figure 3 and compares it with the
 complement of Y from bbs_csc0_1's model, and checks bbs_ha0_1's model against A⊕B and A·B on
-every vector. ``make figure3`` runs it under Icarus Verilog, and ``make test`` runs that
-target.
+every vector. ``make figure3`` runs it under Icarus Verilog with the models' specify
+delays, and ``make test`` runs that target.
 
 bbs_ha0_1 is drawn in fifteen sites at the widths of its sweep, which misses its bounds
 (page "The sizing loop"), and signoff/pending lists its missed spec rows. The section "The

@@ -17,7 +17,7 @@ def run(tmp_path, *models):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed; the Figure 3 bench cannot run")
     program = tmp_path / "figure3"
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(BENCH),
+    built = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(program), str(BENCH),
                             *map(str, models)], capture_output=True, text=True)
     if built.returncode:
         return built.returncode, built.stdout + built.stderr
