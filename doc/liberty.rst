@@ -52,7 +52,8 @@ the kit's can be compared point by point. The thresholds are the kit's as well.
        C·VDD² of the load where the output rises
    * - Input capacitance
      - The charge that the input's source delivers over the run, over VDD, averaged over
-       every simulated point of the pin's arcs, for rising and falling inputs apart
+       every point of the pin's tables and of its edges that move no output, for rising
+       and falling inputs apart
    * - Leakage
      - The power that every source gives at a DC operating point, for every input state,
        and their mean as the cell's figure
@@ -217,7 +218,16 @@ Checks
        unreadable or incomplete measurement line, an ngspice error and an unsettled output
        fail with the cell, arc and corner named, the slowest state is picked with unequal
        delays in both orders, the energy arithmetic, and max_capacitance half way between
-       two loads with the arcs in both orders
+       two loads with the arcs in both orders. bbs_csc0_1's groups against the hand case,
+       a device behind an off device left out of a group, a two-group arc in both orders
+       with its delay and transition envelopes from different groups, a missing or
+       doubled part, and the conditional arcs written before their default. A CS-C2
+       stage's count of groups stays as a listed miss
+   * - tests/test_step.py
+     - Half the step at the fastest slew and the least load for bbs_inv_1, and over the
+       first column of bbs_ha0_1's CO arcs from B, within 1%, a fixed 10 ps step more
+       than 5% off, a group's table against a fresh run of its member, and the parts of
+       bbs_inv_1 joined the same whether they ran one after another or side by side
    * - tests/test_hand.py
      - bbs_inv_1's tt delays against half the swing over the mean of its drain currents at
        two DC operating points, within 15% each and 10% in their ratio of rise to fall.
