@@ -148,16 +148,15 @@ records, after ``make views`` had written the bounds with the new bbs_inv_1 as c
      - 200, 32 drawn
      - 32 min
 
-bbs_inv_1 came out a grid step narrower than before, as the whole-cell drawer wires it with
-less capacitance than the band drawer did, and it still sits just under its bound.
+bbs_inv_1 came out 4% narrower than in the band drawer's sweep, 0.75 against 0.785 µm of
+NMOS, and it still sits just under its bound. We did not measure what in the new drawing
+makes it faster.
 bbs_csc0_1 meets its bound in six sites, but 17% under it rather than at it. Of its 39
 candidates only 7 wired on its placement, and the bisections ended at the first middle
 candidate that did not, so its widths are not the least that meet the bound.
 
-bbs_ha0_1 meets no bound. The walk reached its limit of 200 candidates over the
-arrangements with one finger, with A_n folded, with both input inverters folded and with
-CO folded, in that order of their widest candidates' sites. 168 candidates did not wire on
-the folded placements, and of the 32 that did, 11 had one finger, 12 had A_n folded, 5
+bbs_ha0_1 meets no bound. The walk reached its limit of 200 candidates. 168 of them did not
+wire on their placements, and of the 32 that did, 11 had one finger, 12 had A_n folded, 5
 had both input inverters folded and 4 had CO folded. The record is the fastest of them by
 its greatest share of a bound, in one finger and 15 sites. It misses S by 53% and CO by
 53% at tt. Schematic-level runs outside the tree, on the netlists that bbs.views writes
@@ -165,8 +164,7 @@ with no parasitics and the earlier bench inverter, put the fastest of six arrang
 120.2 ps for S and 105.9 ps for CO at tt, both input inverters folded at the widest level,
 so the miss is the circuit's and not only the drawer's. Finding 10 of the design review
 expected a miss of about 10%, against bounds that have since come from extracted kit
-cells. signoff/pending lists each missed spec
-row with the figure by which it misses.
+cells. signoff/pending lists each missed spec row with the figure by which it misses.
 
 The cross-check
 ---------------
