@@ -10,7 +10,7 @@ from bbs.template import NM_PER_UM, ROOT
 KIT_FILES = ("lef/sg13g2_tech.lef", "sg13g2.map", "sg13g2.lyt", "sg13g2.lyp", "setRC.tcl",
              "rcx_patterns.rules")
 
-# Taps stand in a checkerboard, each row's at this spacing, every other row shifted by half.
+# The distance that OpenROAD's tapcell takes for its checkerboard of taps.
 TAP_SPACING_UM = 30
 
 # Share of the core that the cells take.
@@ -35,8 +35,8 @@ def flow_home():
 
 
 def tracks(plan):
-    """Routing tracks on every routing layer: the site pitch in x from the first pin
-    track, and the track pitch in y from the rail."""
+    """Tracks on Metal1 to Metal5: the site pitch in x from the first pin track, and the
+    track pitch in y from the rail."""
     x0, x = plan.track_x(0) / NM_PER_UM, plan.site_width / NM_PER_UM
     y = plan.track_pitch / NM_PER_UM
     return "".join(f"make_tracks {layer} -x_offset {x0} -x_pitch {x} -y_offset 0 -y_pitch {y}\n"

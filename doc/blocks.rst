@@ -59,7 +59,7 @@ extraction rules and KLayout technology as they are. Our views give the rest.
      - Metal1 to Metal5 at 0.48 µm in x from 0.24 µm and at 0.42 µm in y, the pin tracks
        of the template
    * - Taps
-     - bbs_tap in a checkerboard at 30 µm
+     - bbs_tap in OpenROAD's checkerboard, at a distance of 30 µm
    * - Fill
      - bbs_tap in every gap of two sites or more. A one-site gap stays open and closes by
        the NWell that each cell draws past its sides
