@@ -151,12 +151,12 @@ Results
 -------
 
 The table compares our tt figures with the kit's Liberty for the nearest kit cells at an
-input slew of 96.6 ps and a load of 23.4 fF. Our figures are those of lib/bbs_tt.lib at
-commit 004900a, which ``make lib`` wrote again in the CI run named on the page "Run
-times", where signoff's rebuilt check passed. The kit's are read from its file sg13g2_stdcell_typ_1p20V_25C.lib. The kit's
-tables come from the kit's own characterisation, not from our bench, so the two columns
-differ in method as well as in cell. The worst delay of each cell is the greatest of its
-arcs.
+input slew of 96.6 ps and a load of 23.4 fF. Our figures are read from build/lib/tt of
+``make lib`` on the tree of commit a25fd58, whose Liberty signoff's rebuilt check found
+equal to the committed lib/bbs_tt.lib in the CI run of that commit. The kit's are read
+from its file sg13g2_stdcell_typ_1p20V_25C.lib. The kit's tables come from the kit's own
+characterisation, not from our bench, so the two columns differ in method as well as in
+cell. The worst delay of each cell is the greatest of its default arcs.
 
 .. list-table:: tt figures against the kit's Liberty
    :header-rows: 1
@@ -170,33 +170,53 @@ arcs.
      - Input cap (fF)
    * - bbs_inv_1
      - 4.84
-     - 112.3
-     - 99.5
-     - 61.3
-     - 3.49
+     - 115.3
+     - 102.3
+     - 58.5
+     - 3.12
    * - sg13g2_inv_1
      - 5.44
      - 127.4
-     - 117.9
+     - 117.8
      - 63.0
      - 2.87
    * - bbs_csc0_1
-     - 11.29
-     - 307.5
-     - 229.6
-     - 67.5
-     - 1.91 to 4.10
+     - 9.68
+     - 279.9
+     - 213.3
+     - 78.4
+     - 1.72 to 3.70
    * - sg13g2_a21oi_1
      - 9.07
      - 219.6
      - 176.3
      - 114.5
      - 2.88 to 3.05
+   * - bbs_ha0_1
+     - 24.19
+     - 378.8
+     - 313.2
+     - 197.9
+     - 3.65 to 5.31
+   * - sg13g2_xor2_1
+     - 14.52
+     - 241.8
+     - 179.1
+     - 184.8
+     - 5.14 to 5.75
+   * - sg13g2_and2_1
+     - 9.07
+     - 171.4
+     - 155.0
+     - 137.6
+     - 2.54
 
-Both of our cells carry their swept widths (page "The sizing loop"). bbs_csc0_1 was sized to
-meet its bound at the bench's load of two inverters, about 7 fF, and at 23.4 fF it is
-slower than sg13g2_a21oi_1, which has wider devices. Its G0 input drives a PMOS in each of
-the two PMOS chains, so its capacitance is about twice that of T0 and CI.
+All three of our cells carry their swept widths (page "The sizing loop"). bbs_csc0_1 was
+sized to meet its bound at the bench's load of two inverters, about 7 fF, and at 23.4 fF it
+is slower than sg13g2_a21oi_1, which has wider devices. Its G0 input drives a PMOS in each
+of the two PMOS chains, so its capacitance is about twice that of T0 and CI. bbs_ha0_1 is
+slower than sg13g2_xor2_1 on S and than sg13g2_and2_1 on CO, as it is in the sizing bench,
+where it misses both bounds.
 
 Checks
 ------
