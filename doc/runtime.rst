@@ -182,6 +182,11 @@ an empty HOME on this machine's eight cores, with nothing else running. It exite
      - 1,057 s
      - ``make test``, from its install to the list of open items
 
+The same steps on two cores, in a fresh clone of commit dcb99da held to two of the eight
+cores by ``taskset -c 0,1`` with nothing else running, took lib 342 s, bounds 113 s, block
+65 s, unit 175 s, signoff 83 s and widths 423 s. Its ``make test`` took 1,240 s and the
+whole of ``.ci/run`` 20 minutes 43 seconds, against the budget of 60 minutes.
+
 Sizing
 ------
 
