@@ -230,17 +230,14 @@ def conducting(cell, case):
 
 def groups(cell):
     """The groups of side states of every arc by (output, pin), each group in the
-    order of its first state among the cases. Both edges of the input give a state's
-    key, so that a group holds for rising and falling outputs alike."""
+    order of its first state among the cases. The devices that conduct do not depend
+    on the input's edge, so a group holds for rising and falling outputs alike."""
     found = {}
     for case in cases(cell):
-        key = (case.output, case.pin)
-        arc = found.setdefault(key, {})
-        states = [c for c in cases(cell) if (c.output, c.pin, c.state) == (*key, case.state)]
-        sign = tuple(sorted(conducting(cell, c) for c in states))
-        arc.setdefault(sign, [])
-        if case.state not in arc[sign]:
-            arc[sign].append(case.state)
+        arc = found.setdefault((case.output, case.pin), {})
+        members = arc.setdefault(conducting(cell, case), [])
+        if case.state not in members:
+            members.append(case.state)
     return {key: [Group(*key, tuple(states)) for states in arc.values()] for key, arc in found.items()}
 
 
@@ -469,23 +466,30 @@ def slowest(candidates):
     return best
 
 
-def simulate(cell, corner, netlist, folder, points, leakage=False):
-    """One ngspice session over points, and its measurements by id."""
-    states = list(itertools.product((False, True), repeat=len(inputs_of(cell)))) if leakage else []
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
-    bench = folder / "bench.sp"
-    bench.write_text(deck(cell, corner, netlist.resolve(), points, leakage))
+def ngspice(folder, text, where):
+    """The output of one ngspice session of the deck text in its own folder, with the
+    kit's .spiceinit and one thread. where names the run in a failure."""
     if shutil.which("ngspice") is None:
         raise CharacterisationError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
+    (folder / "bench.sp").write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", bench.name], cwd=folder, env=environment,
+    run = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
                          capture_output=True, text=True)
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise CharacterisationError(f"{cell['name']} at {corner.name}: ngspice exited with "
-                                    f"{run.returncode}, see {folder / 'ngspice.log'}")
-    found = read(run.stdout + run.stderr, cell, corner, points, states)
+        raise CharacterisationError(f"{where}: ngspice exited with {run.returncode}, see "
+                                    f"{folder / 'ngspice.log'}")
+    return run.stdout + run.stderr
+
+
+def simulate(cell, corner, netlist, folder, points, leakage=False):
+    """One ngspice session over points, and its measurements by id."""
+    states = list(itertools.product((False, True), repeat=len(inputs_of(cell)))) if leakage else []
+    output = ngspice(folder, deck(cell, corner, netlist.resolve(), points, leakage),
+                     f"{cell['name']} at {corner.name}")
+    found = read(output, cell, corner, points, states)
     results = {}
     for identity, case, slew, load in points:
         result = measure(corner, found[identity], case, load)

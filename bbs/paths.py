@@ -1,11 +1,10 @@
 import json
-import os
 import re
 import shutil
 import subprocess
 from dataclasses import dataclass
 
-from bbs import kit, liberty
+from bbs import liberty
 from bbs.template import ROOT
 
 # The slew of every input of a block, one of the Liberty index's.
@@ -173,15 +172,15 @@ def simulate(path, corner_name, folder):
             raise PathError(f"no {source.relative_to(ROOT)}, run `make lib` first")
         tables[stage.cell] = json.loads(source.read_text())
     run_folder = folder / f"path_{corner_name}"
-    run_folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), run_folder / ".spiceinit")
-    (run_folder / "path.sp").write_text(deck(path, corner, tables))
-    run = subprocess.run(["ngspice", "-b", "path.sp"], cwd=run_folder, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    (run_folder / "ngspice.log").write_text(run.stdout + run.stderr)
-    found = re.search(r"^PATH\s+(\S+)\s*$", run.stdout, re.M)
-    if run.returncode != 0 or found is None:
-        raise PathError(f"ngspice failed on the path at {corner_name}, see {run_folder / 'ngspice.log'}")
+    try:
+        output = liberty.ngspice(run_folder, deck(path, corner, tables), f"the path at {corner_name}")
+    except liberty.CharacterisationError as error:
+        raise PathError(str(error)) from None
+    failure = next((line for line in output.splitlines() if liberty.FAILURES.search(line)), None)
+    found = re.search(r"^PATH\s+(\S+)\s*$", output, re.M)
+    if failure is not None or found is None:
+        raise PathError(f"ngspice failed on the path at {corner_name}: {failure or 'no PATH line'}, "
+                        f"see {run_folder / 'ngspice.log'}")
     try:
         return float(found.group(1)) * 1e9
     except ValueError:

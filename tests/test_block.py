@@ -49,3 +49,13 @@ def test_worst_path_agrees_with_ngspice():
     for corner, found in results.items():
         assert abs(found["ngspice"] - found["sta"]) <= 0.10 * found["sta"], corner
         assert len(found["path"].stages) >= 10
+
+
+@pytest.mark.parametrize("output", ["PATH 1.2e-09\nError: timestep too small\n", "no result\n",
+                                    "PATH nan_or_word\n"])
+def test_a_failed_or_unread_path_run_fails(output, tmp_path, monkeypatch):
+    if not (ROOT / "build" / "lib" / "tt" / "bbs_inv_1.json").is_file():
+        pytest.fail("build/lib has no joined tables, run `make lib` first")
+    monkeypatch.setattr(paths.liberty, "ngspice", lambda folder, text, where: output)
+    with pytest.raises(paths.PathError):
+        paths.simulate(paths.parse(report()), "tt", tmp_path)
