@@ -273,7 +273,7 @@ whole-cell drawing". Issue 16 builds the drawer that they concern.
      - breaks a requirement
      - One table for each group of side states
      - In part. The groups, their conditions and the envelope are in the tree (page
-       "Characterisation"), with the groups of bbs_csc0_1 worked by hand in
+       "Characterisation"), with the groups of bbs_csc0_1 reasoned from its chains in
        tests/cases/liberty/csc0_groups.yaml. Our rule for a group, the devices that
        conduct and reach the output without passing a rail, leaves each of the 43 side
        states of G2 in a CS-C2 stage in a group of its own, not in 3. tests/test_liberty.py

@@ -87,7 +87,7 @@ inputs that lets the input's edge through. We group an arc's side states by the 
 that they leave conducting in the switching stage, the stage that drives the output. A
 device counts when its gate does not move with the input, it conducts, and a path of
 conducting or switching devices joins its drain to the output without passing a rail.
-tests/cases/liberty/csc0_groups.yaml gives the groups of bbs_csc0_1 worked out by hand,
+tests/cases/liberty/csc0_groups.yaml gives the groups of bbs_csc0_1 reasoned from its chains,
 and the unit tests hold the code to it.
 
 .. list-table:: Groups of the drawn cells

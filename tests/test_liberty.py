@@ -211,7 +211,7 @@ def test_max_capacitance_where_the_transition_reaches_the_index():
 
 
 def written(groups):
-    """Groups as the hand case writes them: by output, pin, each group a list of states."""
+    """Groups as the case file writes them: by output, pin, each group a list of states."""
     found = {}
     for (output, pin), arc in groups.items():
         found.setdefault(output, {})[pin] = [[{p: int(level) for p, level in state} for state in group.states]
@@ -219,7 +219,7 @@ def written(groups):
     return found
 
 
-def test_carry_groups_as_worked_by_hand():
+def test_carry_groups_as_reasoned_from_the_chains():
     expected = yaml.safe_load((CASES / "csc0_groups.yaml").read_text())
     assert written(liberty.groups(carry())) == expected
 
