@@ -65,12 +65,14 @@ The step is a thirtieth of the input ramp. A table's points run from the fastest
 the slowest and from the least load to the greatest, and where the point before, at the
 next lighter load or the next faster slew, had a faster output transition than the input
 ramp, the step is a thirtieth of that transition instead. A fixed step cannot serve both
-ends of the index. At 10 ps the transitions at the fastest slew and the least load came out
-11 to 14% high, and bbs_ha0_1's CO, whose inner inverter sharpens a slow input, rises in
-about 52 ps at an input slew of 641 ps and the least load, which a step taken from the
-input ramp alone put 11% high.
-tests/test_step.py holds both cases against half the step, within 1%, and shows that the
-comparison sees the fixed 10 ps step.
+ends of the index. At 10 ps the transitions of a bbs_inv_1-like cell at the fastest slew
+and the least load come out 11 to 14% high, as "Architecture of the branch-based cell
+library", section "Simulation", states. bbs_ha0_1's CO, whose inner inverter sharpens a
+slow input, rises in about 52 ps at an input slew of 641 ps and the least load. A step
+taken from the input ramp alone put that 11% high in signoff's arcs check on the Liberty
+of a ``make lib`` run before commit af0a99f, and a probe of ours at steps from 35.6 ps
+down to 0.5 ps, outside the tree, gave the 52 ps. tests/test_step.py holds both cases
+against half the step, within 1%, and shows that the comparison sees the fixed 10 ps step.
 
 A run ends once the input has ramped and the output is within 0.1% of VDD of its final
 rail, on either side, as an output may overshoot its rail while the input ramps. The limit
