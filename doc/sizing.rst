@@ -159,8 +159,8 @@ bbs_ha0_1 meets no bound. The walk reached its limit of 200 candidates. 168 of t
 wire on their placements, and of the 32 that did, 11 had one finger, 12 had A_n folded, 5
 had both input inverters folded and 4 had CO folded. The record is the fastest of them by
 its greatest share of a bound, in one finger and 15 sites. It misses S by 53% and CO by
-53% at tt. Schematic-level runs outside the tree, on the netlists that bbs.views writes
-with no parasitics and the earlier bench inverter, put the fastest of six arrangements at
+53% at tt. Schematic-level runs of ours outside the tree, before commit af0a99f, on
+the netlists that bbs.views writes with no parasitics and the earlier bench inverter, put the fastest of six arrangements at
 120.2 ps for S and 105.9 ps for CO at tt, both input inverters folded at the widest level,
 so the miss is the circuit's and not only the drawer's. Finding 10 of the design review
 expected a miss of about 10%, against bounds that have since come from extracted kit
