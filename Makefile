@@ -93,12 +93,15 @@ signoff:
 crosscheck: installed
 	$(PYTHON) tools/crosscheck.py
 
-# bbs_inv_1 and bbs_csc0_1 at the edges of their rows, and bbs_csc0_1 folded, drawn by
-# the library's code and never committed. They need the tap from `make cells`.
+# bbs_inv_1 and bbs_csc0_1 at the edges of their rows, bbs_csc0_1 folded, and the
+# recorded drawings of bbs_csc0_1 and bbs_ha0_1 at narrower widths, drawn by the
+# library's code and never committed. They need the tap from `make cells`.
 widths: installed
 	rm -rf build/widths
 	$(BBS) variants tests/cases/widths.yaml --out build/widths
 	$(BBS) variants tests/cases/chains.yaml --out build/widths
+	$(BBS) variants tests/cases/reuse_csc0.yaml --out build/widths
+	$(BBS) variants tests/cases/reuse_ha0.yaml --out build/widths
 	signoff run signoff/widths.toml --only drc,lvs,pex,lef,logic
 
 # Every input vector of Figure 3's C3 and of the half adder on the committed models, with

@@ -1,10 +1,13 @@
 import copy
+import random
 import re
+from decimal import Decimal
 
 import yaml
 
-from bbs import layout, logic, placement, rules, sizing, views, wiring
+from bbs import area, layout, logic, placement, rules, sizing, views, wiring
 from bbs.template import NM_PER_UM, ROOT
+from bbs.template import load as load_template
 
 CELLS = ROOT / "cells"
 SIZING = ROOT / "sizing"
@@ -67,7 +70,12 @@ def draw_sized(cell, sizing, template, fresh=True):
         if sizing.get("placement") and not sizing.get("variant"):
             try:
                 drawing = layout.recorded(name, template, devices, ports(cell), sizing["placement"],
-                                          sizing.get("wiring") or {}, LIMITS, fresh)
+                                          sizing.get("wiring") or {}, LIMITS, fresh,
+                                          frame_of(cell, sizing))
+            except layout.ReuseError:
+                # A device wider than the recorded drawing needs a drawing of its own.
+                if not fresh:
+                    raise
             except placement.PlacementError:
                 # A width case that folds has other devices than its base's placement.
                 if not fresh:
@@ -84,6 +92,15 @@ def draw_sized(cell, sizing, template, fresh=True):
         raise ValueError(f"{name}: the drawing needs {drawing.sites} sites, its record says "
                          f"{sizing['sites']}")
     return drawing
+
+
+def frame_of(cell, sizing):
+    """Widths in nm by transistor that a record's drawing was wired for: each device's
+    wired width where the record gives one, its own width where not."""
+    wired = copy.deepcopy(sizing)
+    for device in wired["devices"]:
+        device["width"] = device.get("wired", device["width"])
+    return {row[0]: row[6] for row in views.devices(cell, wired)}
 
 
 def layout_lines(drawing):
@@ -184,17 +201,20 @@ def variants(path):
         data = yaml.safe_load(path.read_text())
     except (OSError, yaml.YAMLError) as error:
         raise ValueError(f"{path}: cannot read the list of variants: {error}") from None
-    if not isinstance(data, dict) or not isinstance(data.get("variants"), dict) or not data["variants"]:
+    if not isinstance(data, dict) or not any(isinstance(data.get(key), dict) and data[key]
+                                             for key in ("variants", "reuse")):
         raise ValueError(f"{path}: we expect a mapping with base and variants")
     base = data.get("base")
     if not isinstance(base, str):
         raise ValueError(f"{path}: base {base!r} is not a cell name")
     placements = data.get("placements") or {}
-    unknown = sorted(set(placements) - set(data["variants"]))
+    unknown = sorted(set(placements) - set(data.get("variants") or {}))
     if unknown:
         raise ValueError(f"{path}: placements for no variant: {', '.join(unknown)}")
     found = []
-    for name, device_widths in data["variants"].items():
+    for name, widths_of in (data.get("reuse") or {}).items():
+        found.append(narrower(name, base, widths_of))
+    for name, device_widths in (data.get("variants") or {}).items():
         if not isinstance(device_widths, dict) or not device_widths:
             raise ValueError(f"{path}: {name} gives no device widths")
         cell, sizing = variant(name, base, device_widths)
@@ -203,6 +223,51 @@ def variants(path):
             sizing["placement"] = placements[name]
         found.append((cell, sizing))
     return base, found
+
+
+def narrower(name, base, choice, template=None):
+    """A library cell under a new name, on its recorded drawing at narrower widths:
+    "least" puts every device at Act.a, "half" halves every chain but the longest of
+    its kind in each stage, and {seed: N} draws each finger's width on the grid between
+    Act.a and the drawing's from a generator seeded with N. A device may be named with
+    a width too, as {DEVICE: WIDTH}, which may pass the drawing's."""
+    template = template or load_template()
+    cell = copy.deepcopy(description(base))
+    record = copy.deepcopy(sizing_record(base))
+    if not re.fullmatch(r"[A-Za-z_]\w*", name) or name in names():
+        raise ValueError(f"{name}: a narrower case takes a new cell name")
+    if not record.get("wiring"):
+        raise ValueError(f"{name}: {base} has no recorded wiring to draw again")
+    cell["name"] = record["cell"] = name
+    least, grid = template.rules["Act.a"], template.grid
+    stages = {stage.output: stage for stage in logic.stages(cell)}
+    generator = random.Random(choice["seed"]) if isinstance(choice, dict) and set(choice) == {"seed"} else None
+    named = choice if isinstance(choice, dict) and generator is None else {}
+    if choice not in ("least", "half") and generator is None and not named:
+        raise ValueError(f"{name}: we expect least, half, {{seed: N}} or device widths, not {choice!r}")
+    unknown = sorted(set(named) - {device["name"] for device in record["devices"]})
+    if unknown:
+        raise ValueError(f"{name}: {base} has no device {', '.join(unknown)}")
+    for device in record["devices"]:
+        count = device["fingers"]
+        device["wired"] = device.get("wired", device["width"])
+        wired = area.nanometres(str(device["wired"])) // count
+        chains = stages[device["stage"]].chains(device["type"])
+        longest = max(range(len(chains)), key=lambda index: (len(chains[index]), -index))
+        if choice == "least":
+            finger = least
+        elif choice == "half":
+            finger = wired if device["chain"] == longest else max(sizing.snap(Decimal(wired) / 2, grid), least)
+        elif generator is not None:
+            finger = least + grid * generator.randint(0, (wired - least) // grid)
+        elif device["name"] in named:
+            finger = area.nanometres(str(named[device["name"]])) // count
+        else:
+            finger = wired
+        device["width"] = finger * count / NM_PER_UM
+    record["sites"] = None
+    record["reuse"] = True
+    return cell, record
 
 
 def write(cell, sizing, drawing, template, out, source=None):
@@ -262,5 +327,11 @@ def build_variants(path, template, out):
         if cell["name"] in misses:
             print(f"bbs: listed miss {cell['name']}, not drawn: {misses[cell['name']]}")
             continue
-        write(cell, record, draw_sized(cell, record, template), template, out, source)
+        if record.get("reuse"):
+            devices = placement.transistors(views.devices(cell, record))
+            drawing = layout.reused(cell["name"], template, devices, ports(cell), record["placement"],
+                                    record["wiring"], frame_of(cell, record))
+        else:
+            drawing = draw_sized(cell, record, template)
+        write(cell, record, drawing, template, out, source)
     write_site(template, out)

@@ -8,6 +8,10 @@ from bbs import placement, wiring
 from bbs.template import GDS_PRECISION, GDS_TIMESTAMP, GDS_UNIT
 
 
+class ReuseError(ValueError):
+    pass
+
+
 class Box(NamedTuple):
     left: int
     bottom: int
@@ -112,17 +116,26 @@ class Cell:
     """The fixed shapes of a placed plan: diffusion, contacts with their Metal1, gate
     poly, and the terminals by which the wiring grid reaches them."""
 
-    def __init__(self, name, template, plan, devices, ports):
+    def __init__(self, name, template, plan, devices, ports, frame=None):
         self.name, self.template, self.plan = name, template, plan
         self.devices = {d.name: d for d in devices}
         self.ports = set(ports)
+        self.frame = dict(frame) if frame is not None else {d.name: d.width for d in devices}
         for device in devices:
             check_width(name, template, device.kind, device.width)
+            if device.name not in self.frame:
+                raise ReuseError(f"{name}: the drawing has no width for {device.name}")
+            check_width(name, template, device.kind, self.frame[device.name])
+            if device.width > self.frame[device.name]:
+                raise ReuseError(f"{name}: {device.name} at {template.micron(device.width)[0]} um is "
+                                 f"wider than the drawing's {template.micron(self.frame[device.name])[0]} um")
         self.extent = {kind: {} for kind in placement.KINDS}
+        self.reach = {kind: {} for kind in placement.KINDS}
         for kind in placement.KINDS:
             for slot, token in enumerate(plan.row(kind)):
                 if isinstance(token, placement.Contact):
-                    self.extent[kind][slot] = self._extent(kind, slot)
+                    self.extent[kind][slot] = self._extent(kind, slot, self.width_of)
+                    self.reach[kind][slot] = self._extent(kind, slot, self.frame_of)
         self.x = self._positions()
         r = template.rules
         self.margin = max(r["Cnt.a"] // 2 + r["Cnt.c"] + template.side_active,
@@ -138,6 +151,11 @@ class Cell:
     def width_of(self, kind, slot):
         token = self.plan.row(kind)[slot] if 0 <= slot < self.plan.slots else None
         return self.devices[token.device].width if isinstance(token, placement.Gate) else None
+
+    def frame_of(self, kind, slot):
+        """The width that the drawing was wired for, of the gate at slot."""
+        token = self.plan.row(kind)[slot] if 0 <= slot < self.plan.slots else None
+        return self.frame[token.device] if isinstance(token, placement.Gate) else None
 
     def _window(self, kind, extent, net):
         """Where contacts may sit on a column of this extent. A column off the rail keeps
@@ -156,13 +174,13 @@ class Cell:
                 (max(low, t.pmos_bottom + room), high)
         return low, high
 
-    def _extent(self, kind, slot):
+    def _extent(self, kind, slot, width_of):
         """Height of a contact column's diffusion: its widest neighbour, or more where
         that leaves no room for a contact."""
         t = self.template
         r = t.rules
         net = self.plan.row(kind)[slot].net
-        sides = [w for w in (self.width_of(kind, slot - 1), self.width_of(kind, slot + 1)) if w]
+        sides = [w for w in (width_of(kind, slot - 1), width_of(kind, slot + 1)) if w]
         extent = max(sides, default=r["Act.a"])
         most = t.nmos_max if kind == "nmos" else t.pmos_max
         while extent < most:
@@ -173,7 +191,10 @@ class Cell:
         return extent
 
     def _gap(self, left, right):
-        """Least centre distance from slot left to slot right."""
+        """Least centre distance from slot left to slot right, for every set of widths
+        up to the drawing's. Every width of the sizing loop reaches Act.a, where a
+        contact's diffusion is taller than its gate and two tapered gates differ, so
+        the gaps are those of unequal neighbours whatever the widths."""
         t = self.template
         r = t.rules
         gate, node = (left, right) if left % 2 else (right, left)
@@ -181,18 +202,16 @@ class Cell:
         shared, contacted = [], False
         for kind in placement.KINDS:
             token = self.plan.row(kind)[node]
-            width = self.width_of(kind, gate)
             if isinstance(token, placement.Contact):
                 contacted = True
-                if width and self.extent[kind][node] > width:
+                if self.width_of(kind, gate):
                     gap = max(gap, t.gate_to_widened_contact)
             elif isinstance(token, placement.Shared):
                 shared.append(kind)
         if shared and not contacted:
-            # Gates beside a node without contact close up to Gat.b, or to the drain
-            # extension of the wider one and Gat.d where their widths differ.
-            even = all(self.width_of(k, node - 1) == self.width_of(k, node + 1) for k in shared)
-            pitch = r["Gat.a"] + (r["Gat.b"] if even else r["Act.c"] + r["Gat.d"])
+            # Gates beside a node without contact keep the drain extension of the wider
+            # one and Gat.d from the other's end cap.
+            pitch = r["Gat.a"] + r["Act.c"] + r["Gat.d"]
             gap = -(-pitch // (2 * t.grid)) * t.grid
         return gap
 
@@ -223,6 +242,8 @@ class Cell:
                     self.diffusion.append(Box(x - reach, low, x + reach, high))
 
     def _contacts(self):
+        """Each contact column's contacts from its anchored end at the least pitch, as
+        many as its own diffusion holds, under the Metal1 of the drawing's widths."""
         t = self.template
         r = t.rules
         half = r["Cnt.a"] // 2
@@ -232,11 +253,14 @@ class Cell:
                 if not isinstance(token, placement.Contact):
                     continue
                 x = self.x[slot]
+                inward = (kind == "nmos") == (self.plan.anchor[kind] == "rail")
+                drawn = anchored_contacts(t, x, *self._window(kind, self.reach[kind][slot], token.net), inward)
                 low, high = self._window(kind, self.extent[kind][slot], token.net)
-                placed = column_of_contacts(t, x, low, high)
-                for box in placed:
-                    self.add(token.net, "Cont", box)
-                bottom, top = placed[0].bottom - cap, placed[-1].top + cap
+                for box in drawn:
+                    if low <= box.bottom and box.top <= high:
+                        self.add(token.net, "Cont", box)
+                bottom = min(box.bottom for box in drawn) - cap
+                top = max(box.top for box in drawn) + cap
                 if token.net == placement.RAILS[kind]:
                     bottom, top = (-t.rail_half, top) if kind == "nmos" else (bottom, t.height + t.rail_half)
                     self.add(token.net, "Metal1", (x - half, bottom, x + half, top))
@@ -255,7 +279,7 @@ class Cell:
             for kind, net in zip(placement.KINDS, (lower, upper)):
                 if net is None:
                     continue
-                low, high = span(t, kind, self.width_of(kind, slot), self.plan.anchor[kind])
+                low, high = span(t, kind, self.frame_of(kind, slot), self.plan.anchor[kind])
                 stubs.append((net, max(low - r["Gat.c"], t.poly_margin),
                               min(high + r["Gat.c"], t.height - t.poly_margin)))
             if len(stubs) == 2 and lower == upper:
@@ -268,6 +292,20 @@ class Cell:
     def nets(self):
         """Nets that the wiring joins: every net but the rails."""
         return sorted({net for _, net, _, _ in self.terminals} | (self.ports - set(placement.RAILS.values())))
+
+
+def anchored_contacts(template, centre, low, high, upward):
+    """Boxes of contacts at the least pitch in [low, high], from low where upward is
+    set and from high where not, so that a shorter window keeps a subset of them."""
+    t = template
+    size = t.rules["Cnt.a"]
+    count = (high - low + t.rules["Cnt.b"]) // t.contact_pitch
+    if count < 1:
+        raise ValueError(f"no room for a contact in {low}..{high}")
+    half = size // 2
+    starts = [low + index * t.contact_pitch if upward else high - size - index * t.contact_pitch
+              for index in range(count)]
+    return sorted(Box(centre - half, start, centre + half, start + size) for start in starts)
 
 
 def column_of_contacts(template, centre, low, high):
@@ -449,13 +487,13 @@ def search(name, template, devices, ports, limits):
     return drawing
 
 
-def recorded(name, template, devices, ports, rows, text, limits, fresh=True):
-    """The drawing of a recorded placement and wiring. Where an element of the wiring
-    is unknown, meets diffusion or comes too near another net, as when the widths
-    changed since, the recorded placement is wired again, and where that fails the
-    drawer searches afresh if fresh is set."""
+def recorded(name, template, devices, ports, rows, text, limits, fresh=True, frame=None):
+    """The drawing of a recorded placement and wiring, at the widths of frame where it
+    gives them. Where an element of the wiring is unknown, meets diffusion or comes too
+    near another net, as when the widths changed since, the recorded placement is wired
+    again, and where that fails the drawer searches afresh if fresh is set."""
     plan = placement.decode(rows, devices, ports)
-    cell = Cell(name, template, plan, devices, ports)
+    cell = Cell(name, template, plan, devices, ports, frame)
     grid = grid_of(cell)
     try:
         routes = recorded_routes(cell, grid, text)
@@ -494,6 +532,23 @@ def recorded_routes(cell, grid, text):
                 raise wiring.WiringError(f"recorded wiring of {net} comes too near {other} at "
                                          f"{sorted(hit)[0]}")
     return routes
+
+
+def reused(name, template, devices, ports, rows, text, frame):
+    """A drawing wired for the widths of frame, drawn again at narrower widths without
+    routing. ReuseError where a device is wider than the drawing or the wiring no
+    longer holds."""
+    plan = placement.decode(rows, devices, ports)
+    cell = Cell(name, template, plan, devices, ports, frame)
+    grid = grid_of(cell)
+    try:
+        routes = recorded_routes(cell, grid, text)
+        drawing = draw(cell, grid, routes)
+    except (wiring.WiringError, ValueError) as error:
+        raise ReuseError(f"{name}: the drawing does not hold at these widths: {error}") from None
+    drawing.choice = {"placement": placement.encode(plan), "wiring": dict(text)}
+    drawing.frame = dict(cell.frame)
+    return drawing
 
 
 def tap(drawing):

@@ -107,16 +107,29 @@ rows, then of split columns, then of split columns near each other whose nets sw
 then of the summed span of the nets over the slots. The search takes a split column only
 where its two devices leave room between their end caps for a poly to leave one of them.
 
-Gates and contacts take alternate columns. A contact stands 0.255 µm from a gate, or
-0.285 µm where its diffusion is wider than the gate's device. Two gates beside a node
-without a contact close up to 0.31 µm where their widths are equal and to 0.43 µm where
-they differ, as the wider one's drain extension and Gat.d need. Where both gates of a
+Gates and contacts take alternate columns. A drawing is wired for one set of widths and
+holds for every set in which no device is wider, so nothing that the wiring touches moves
+with a width. Gate poly reaches the end caps of the widths that the drawing was wired for,
+whatever the device's own width. Contacts fill each column from its anchored end at the
+least pitch, as many as the column's own diffusion holds, under the Metal1 of the wired
+widths, so a narrower column keeps a subset of them. Column positions do not follow the
+widths either. A contact stands 0.285 µm from a gate, the room for a poly end cap facing a
+contact's diffusion that is taller than the gate's device, and two gates beside a node
+without a contact stand 0.43 µm apart, as the wider one's drain extension and Gat.d need.
+The plan keeps the closer gaps of 0.255 and 0.31 µm for neighbours that are equal in every
+candidate, but every width of the sizing loop reaches Act.a, where a contact's diffusion is
+taller than its gate and two tapered gates differ, so no pair of neighbours qualifies and
+the drawer always takes the wider gaps. Where both gates of a
 column belong to one net, one poly runs through the band. Where they differ, the column is
 split, and each gate keeps its own poly stub with its end cap. Each device's diffusion is
 held to its rail's edge of the row, so a narrow device leaves room on the band side. A
 placement may instead hold a row's diffusion to the band's edge, which the record's anchor
 gives, but the search tries only the rail's edge so far. Contacts leave the template's free
 Metal1 tracks on the band side of each row, one in the NMOS row and two in the PMOS row.
+
+A record whose devices give a ``wired`` width is drawn on its placement and wiring at those
+widths, and each device's diffusion at its own width. A device wider than its wired width is
+refused for reuse, and the drawer searches a placement for it afresh.
 
 The wiring grid covers the whole cell. Its columns are the slot centres, the points halfway
 between them and the pin tracks, and its levels lie at the template's wiring pitch. Every node, segment, poly

@@ -1,7 +1,7 @@
 import pytest
 import yaml
 
-from bbs import build, rules, sizing, template
+from bbs import build, layout, placement, rules, sizing, template, views
 
 PLAN = template.load(table=rules.load())
 GRID = PLAN.grid
@@ -68,8 +68,6 @@ def test_garbled_starting_point_fails(start, message):
         sizing.start(description, PLAN)
 
 
-@pytest.mark.xfail(strict=True, reason="the swept record's placement does not wire at the starting "
-                   "widths, so a starting record on it is refused")
 def test_starting_record_keeps_the_committed_placement():
     """The starting record, which the sizing loop starts from, is written on the
     committed placement, which saves the placement search."""
@@ -84,8 +82,10 @@ def test_starting_record_keeps_the_committed_placement():
 
 def test_half_adder_start_wires_its_placement():
     """`bbs start bbs_ha0_1` wires the placement of the cell's description again, in the
-    sites of the swept record."""
+    sites that the placement's columns take."""
     record = yaml.safe_load(build.starting_record("bbs_ha0_1", PLAN))
-    assert record["swept"] is False and record["placement"]["nmos"] == \
-        build.description("bbs_ha0_1")["placement"]["nmos"]
-    assert record["sites"] == build.sizing_record("bbs_ha0_1")["sites"]
+    cell = build.description("bbs_ha0_1")
+    assert record["swept"] is False and record["placement"]["nmos"] == cell["placement"]["nmos"]
+    devices = placement.transistors(views.devices(cell, record))
+    plan = placement.decode(record["placement"], devices, build.ports(cell))
+    assert record["sites"] == layout.Cell("bbs_ha0_1", PLAN, plan, devices, build.ports(cell)).sites
