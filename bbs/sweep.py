@@ -18,6 +18,8 @@ SCALES = (0.5, 0.75, 1.0)
 FINGERS = (1, 2)
 LIMIT = 200
 COARSE = (Decimal(1), Decimal("0.75"), Decimal("0.5"))
+STAGE_STEP = Decimal(20)         # nm of a group's greatest top width
+INVERTERS = "inverters"
 LOOP = ROOT / "signoff" / "loop.toml"
 
 
@@ -29,7 +31,7 @@ class SweepError(RuntimeError):
 class Candidate:
     ratio: float                 # None where no chain has more than one device
     scale: float                 # None where no stage has two chains of a kind
-    level: Decimal               # share of the widest tops, from 0 to 1
+    level: dict                  # group -> share of its stages' widest tops, 0 to 1
     widths: dict                 # (stage, kind, chain, position) -> nm, all fingers
     delays: dict = field(default=None)   # figure -> ns, a figure as the bound names it
     sites: int = None            # of its own drawing
@@ -74,11 +76,64 @@ def arrangements(stages):
             for counts in itertools.product(FINGERS, repeat=len(stages))]
 
 
+def group_of(stage):
+    """The level group of a stage. The inverters that logic.stages adds for inverted
+    literals share one, and every other stage is a group of its own."""
+    base = stage.output.removesuffix(logic.INVERTED)
+    if stage.output.endswith(logic.INVERTED) and stage.inputs == (base,):
+        return INVERTERS
+    if stage.output == INVERTERS:
+        raise SweepError(f"stage {INVERTERS} takes the name of the inverters' level group")
+    return stage.output
+
+
+def groups(stages):
+    """The level groups in the order of the stage pass: the stages from the output back
+    to the inputs, and the inverters last."""
+    order = []
+    for stage in reversed(stages):
+        group = group_of(stage)
+        if group != INVERTERS:
+            order.append(group)
+    if any(group_of(stage) == INVERTERS for stage in stages):
+        order.append(INVERTERS)
+    return order
+
+
+def is_level(value):
+    """Whether a value is a level, a Decimal or an integer from 0 to 1."""
+    if isinstance(value, bool) or not isinstance(value, (Decimal, int)):
+        return False
+    return Decimal(value).is_finite() and 0 <= value <= 1
+
+
+def levels_of(stages, level):
+    """A level for each group, from a dict by group or from one level that every group
+    shares."""
+    names = groups(stages)
+    if not isinstance(level, dict):
+        level = dict.fromkeys(names, level)
+    if sorted(level) != sorted(names):
+        raise SweepError(f"levels are given for {sorted(level)}, and the groups are {sorted(names)}")
+    for group, value in level.items():
+        if not is_level(value):
+            raise SweepError(f"the level {value!r} of group {group} is no number from 0 to 1")
+    return {group: Decimal(level[group]) for group in names}
+
+
+def shared(candidate):
+    """The level that every group of a candidate shares."""
+    values = set(candidate.level.values())
+    if len(values) != 1:
+        raise SweepError(f"the groups of the candidate have levels {candidate.level}, not one")
+    return values.pop()
+
+
 def widths(stages, ratio, scale, tops, template, fingers=None):
-    """Every device's width in nm over all its fingers: each kind's longest chain
-    tapers by ratio from its top width, the other chains are scaled by scale, and each
-    finger's width is snapped to the grid and clamped to Act.a. None where a finger
-    passes its row."""
+    """Every device's width in nm over all its fingers: each kind's longest chain of a
+    stage tapers by ratio from that stage's top width, tops[stage][kind], the other
+    chains are scaled by scale, and each finger's width is snapped to the grid and
+    clamped to Act.a. None where a finger passes its row."""
     grid, least = template.grid, template.rules["Act.a"]
     most = {"nmos": template.nmos_max, "pmos": template.pmos_max}
     found = {}
@@ -90,7 +145,7 @@ def widths(stages, ratio, scale, tops, template, fingers=None):
             for chain, gates in enumerate(chains):
                 factor = Decimal(1) if chain == main else Decimal(str(scale or 1))
                 for position in range(len(gates)):
-                    width = Decimal(tops[kind]) * factor * Decimal(str(ratio or 1)) ** position
+                    width = Decimal(tops[stage.output][kind]) * factor * Decimal(str(ratio or 1)) ** position
                     width = max(sizing.snap(width, grid), least)
                     if width > most[kind]:
                         return None
@@ -99,28 +154,40 @@ def widths(stages, ratio, scale, tops, template, fingers=None):
 
 
 def widest_tops(stages, ratio, template):
-    """The greatest top widths at which every finger fits its row."""
+    """The greatest top widths of each stage, by stage and kind, at which every finger
+    of its chains fits its row, from its longest chain of each kind."""
     most = {"nmos": template.nmos_max, "pmos": template.pmos_max}
     tops = {}
-    for kind in ("nmos", "pmos"):
-        length = max(len(gates) for stage in stages for gates in stage.chains(kind))
-        tops[kind] = Decimal(most[kind]) / Decimal(str(ratio or 1)) ** (length - 1)
+    for stage in stages:
+        tops[stage.output] = {}
+        for kind in placement.KINDS:
+            length = max(len(gates) for gates in stage.chains(kind))
+            tops[stage.output][kind] = Decimal(most[kind]) / Decimal(str(ratio or 1)) ** (length - 1)
     return tops
 
 
 def at_level(stages, ratio, scale, level, template, fingers=None):
+    """The candidate at a level for each group, or at one level that every group
+    shares."""
+    level = levels_of(stages, level)
     widest = widest_tops(stages, ratio, template)
-    tops = {kind: widest[kind] * level for kind in widest}
+    tops = {stage.output: {kind: top * level[group_of(stage)] for kind, top in widest[stage.output].items()}
+            for stage in stages}
     found = widths(stages, ratio, scale, tops, template, fingers)
     if found is None:
-        raise SweepError(f"the widest candidate at r = {ratio}, s = {scale} passes its row")
+        raise SweepError(f"the candidate at r = {ratio}, s = {scale} and levels {level} passes its row")
     return Candidate(ratio, scale, level, found, fingers=dict(fingers) if fingers else None)
 
 
-def least_level(stages, ratio, template):
-    """The level at which the smaller top width reaches Act.a."""
+def least_level(stages, ratio, template, group=None):
+    """The level at which the smaller top width of a group reaches Act.a, or without a
+    group the shared level at which the smallest top width of the cell does."""
     widest = widest_tops(stages, ratio, template)
-    return Decimal(template.rules["Act.a"]) / min(widest.values())
+    tops = [widest[stage.output][kind] for stage in stages if group is None or group_of(stage) == group
+            for kind in placement.KINDS]
+    if not tops:
+        raise SweepError(f"the cell has no level group {group}")
+    return Decimal(template.rules["Act.a"]) / min(tops)
 
 
 def meets(candidate, bound):
@@ -154,28 +221,35 @@ def fastest(candidates, bound=None):
 
 
 class Budget:
-    """Evaluations by count. Identical widths are evaluated once."""
+    """Evaluations by count, the widest candidates of the arrangements apart from the
+    limit. Identical widths are evaluated once."""
 
     def __init__(self, evaluate, limit):
         self.evaluate, self.limit = evaluate, limit
         self.count = 0
+        self.widest = 0
         self.known = {}
         self.reached = False
 
-    def run(self, candidates):
+    def run(self, candidates, widest=False):
         """Delays of each candidate, in batches that evaluate may run side by side. A
-        candidate past the limit keeps no delays."""
+        candidate past the limit keeps no delays, and widest candidates pass it."""
         fresh = []
         for candidate in candidates:
             key = candidate.key()
             if key not in self.known and key not in [k for k, _ in fresh]:
-                if self.count + len(fresh) >= self.limit:
+                if not widest and self.count + len(fresh) >= self.limit:
                     self.reached = True
                     continue
                 fresh.append((key, candidate))
         if fresh:
-            results = self.evaluate([candidate for _, candidate in fresh])
-            self.count += len(fresh)
+            results = list(self.evaluate([candidate for _, candidate in fresh]))
+            if len(results) != len(fresh):
+                raise SweepError(f"the evaluator gave {len(results)} results for {len(fresh)} candidates")
+            if widest:
+                self.widest += len(fresh)
+            else:
+                self.count += len(fresh)
             for (key, candidate), delays in zip(fresh, results):
                 self.known[key] = (delays, candidate.sites)
         for candidate in candidates:
@@ -183,47 +257,73 @@ class Budget:
         return candidates
 
 
-def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None, folds=None):
-    """The smallest candidate that meets the bound in every figure. Returns (chosen,
-    status, evaluations, every candidate seen). status is meets_bound,
-    search_incomplete where the limit cut the search short, or misses_bound, where
-    chosen is then the fastest candidate.
+def no_ceiling(fingers, widest_at):
+    return Decimal(1)
 
-    The arrangements of fingers are walked in order of the site count of their widest
-    candidate, and the walk ends with the first arrangement that meets the bound."""
+
+def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None, folds=None, ceiling=no_ceiling):
+    """The smallest candidate that meets the bound in every figure. Returns (chosen,
+    status, counts, every candidate seen). status is meets_bound, search_incomplete
+    where the limit cut the search short, or misses_bound, where chosen is then the
+    fastest candidate. counts holds the evaluations counted against the limit, the
+    widest candidates evaluated apart from it, and the arrangements walked.
+
+    ceiling(fingers, widest_at) gives the highest shared level at which an arrangement
+    can be drawn, where widest_at(level) is its widest candidate at that level. The
+    arrangements of fingers are walked in order of the site count of their widest
+    candidate at the ceiling, and the walk ends with the first arrangement whose own
+    walk meets the bound."""
     pairs = list(pairs or pairs_of(stages))
     folds = list(folds or arrangements(stages))
     budget = Budget(evaluate, limit)
     seen = []
 
-    # The widest candidate of each arrangement, for its site count.
+    # Ceiling of each arrangement
     ratio = min((r for r, _ in pairs), key=lambda r: r or 1)
     scale = max((s for _, s in pairs), key=lambda s: s or 1)
-    widest = budget.run([at_level(stages, ratio, scale, Decimal(1), template, fingers)
-                         for fingers in folds])
+    ceilings = []
+    for fingers in folds:
+        def widest_at(level, fingers=fingers):
+            return at_level(stages, ratio, scale, level, template, fingers)
+        highest = ceiling(dict(fingers), widest_at)
+        if not is_level(highest):
+            raise SweepError(f"the ceiling {highest!r} of the arrangement {fingers} is no level from 0 to 1")
+        ceilings.append(Decimal(highest))
+
+    # The widest candidate of each arrangement, for its site count.
+    widest = budget.run([at_level(stages, ratio, scale, highest, template, fingers)
+                         for fingers, highest in zip(folds, ceilings)], widest=True)
     seen += widest
     order = sorted(range(len(folds)), key=lambda i: (widest[i].sites is None, widest[i].sites or 0,
                                                      sum(folds[i].values()), i))
+    walked = 0
     for index in order:
-        seen += explore(stages, template, bound, budget, pairs, folds[index])
-        if select(seen, bound) is not None or budget.reached:
+        # Another arrangement's widest candidate that meets the bound does not end the
+        # walk, as it has not been walked.
+        explored = explore(stages, template, bound, budget, pairs, folds[index], ceilings[index])
+        seen += explored
+        walked += 1
+        if select(explored, bound) is not None or budget.reached:
             break
 
+    counts = {"evaluations": budget.count, "widest": budget.widest, "arrangements": walked}
     chosen = select(seen, bound)
     if chosen is None:
-        return fastest(seen, bound), "misses_bound", budget.count, seen
-    return chosen, "search_incomplete" if budget.reached else "meets_bound", budget.count, seen
+        return fastest(seen, bound), "misses_bound", counts, seen
+    return chosen, "search_incomplete" if budget.reached else "meets_bound", counts, seen
 
 
-def explore(stages, template, bound, budget, pairs, fingers):
-    """Every candidate that one arrangement's walk evaluates: each pair at coarse levels
-    from the widest down until one meets the bound, so that a delay with its minimum
-    inside the range is not missed, and then the level of each passing pair bisected
-    between a failing and a passing candidate."""
+def explore(stages, template, bound, budget, pairs, fingers, ceiling=Decimal(1)):
+    """Every candidate that one arrangement's walk evaluates: each pair at one shared
+    level, at coarse levels under the ceiling from the widest down until one meets the
+    bound, so that a delay with its minimum inside the range is not missed, then the
+    level of each passing pair bisected between a failing and a passing candidate, and
+    then the stage pass for the best of them."""
     seen = []
     passing = {}
     remaining = list(pairs)
-    for level in COARSE:
+    for coarse in COARSE:
+        level = coarse * ceiling
         batch = budget.run([at_level(stages, r, s, level, template, fingers) for r, s in remaining])
         seen += batch
         for (r, s), candidate in zip(remaining, batch):
@@ -234,7 +334,7 @@ def explore(stages, template, bound, budget, pairs, fingers):
         return seen
 
     active = [passing[pair] for pair in pairs if pair in passing
-              and passing[pair].level > least_level(stages, pair[0], template)]
+              and shared(passing[pair]) > least_level(stages, pair[0], template)]
     lows = budget.run([at_level(stages, high.ratio, high.scale, least_level(stages, high.ratio, template),
                                 template, fingers) for high in active])
     seen += lows
@@ -247,10 +347,10 @@ def explore(stages, template, bound, budget, pairs, fingers):
     while brackets:
         steps = []
         for low, high in brackets:
-            widest_top = max(widest_tops(stages, high.ratio, template).values())
-            if (high.level - low.level) * widest_top <= grid:
+            widest_top = max(max(tops.values()) for tops in widest_tops(stages, high.ratio, template).values())
+            if (shared(high) - shared(low)) * widest_top <= grid:
                 continue
-            middle = at_level(stages, high.ratio, high.scale, (high.level + low.level) / 2, template, fingers)
+            middle = at_level(stages, high.ratio, high.scale, (shared(high) + shared(low)) / 2, template, fingers)
             steps.append((low, high, middle))
         if not steps:
             break
@@ -261,6 +361,49 @@ def explore(stages, template, bound, budget, pairs, fingers):
             if middle.delays is None:
                 continue
             brackets.append([low, middle] if meets(middle, bound) else [middle, high])
+
+    best = select(seen, bound)
+    if len(groups(stages)) > 1 and best is not None:
+        seen += stage_pass(stages, template, bound, budget, best)
+    return seen
+
+
+def stage_pass(stages, template, bound, budget, best):
+    """The candidates of one pass that lowers each group's level in turn, in the order
+    of groups(), with the others fixed. A group takes its least level where that meets
+    the bound, and otherwise bisects between it and its current level to STAGE_STEP of
+    its greatest top width. A middle candidate that does not draw ends its group."""
+    seen = []
+    widest = widest_tops(stages, best.ratio, template)
+    level = dict(best.level)
+    for group in groups(stages):
+        least = least_level(stages, best.ratio, template, group)
+        if budget.reached or least >= level[group]:
+            continue
+        greatest = max(widest[stage.output][kind] for stage in stages if group_of(stage) == group
+                       for kind in placement.KINDS)
+
+        # Least level
+        low = budget.run([at_level(stages, best.ratio, best.scale, {**level, group: least}, template,
+                                   best.fingers)])[0]
+        seen.append(low)
+        if low.delays is not None and meets(low, bound):
+            level[group] = least
+            continue
+
+        # Bisection
+        bottom, top = least, level[group]
+        while (top - bottom) * greatest > STAGE_STEP:
+            middle = budget.run([at_level(stages, best.ratio, best.scale, {**level, group: (top + bottom) / 2},
+                                          template, best.fingers)])[0]
+            seen.append(middle)
+            if middle.delays is None:
+                break
+            if meets(middle, bound):
+                top = middle.level[group]
+            else:
+                bottom = middle.level[group]
+        level[group] = top
     return seen
 
 
@@ -278,28 +421,52 @@ def record_devices(base, candidate):
     return found
 
 
-def candidate_record(cell, base, stages, candidate):
+@dataclass
+class Drawn:
+    """A placement and wiring searched at one candidate's widths, which every candidate
+    of its arrangement that is nowhere wider reuses without routing again."""
+    widths: dict                 # (stage, kind, chain, position) -> nm, all fingers
+    placement: dict
+    wiring: dict
+    sites: int
+    at: str                      # the candidate it was searched at: widest, chosen or between
+
+    def holds(self, candidate):
+        return candidate.widths.keys() == self.widths.keys() and \
+            all(candidate.widths[key] <= width for key, width in self.widths.items())
+
+
+def arrangement_of(candidate):
+    return tuple(sorted((candidate.fingers or {}).items()))
+
+
+def candidate_record(base, candidate, drawn=None):
     """The sizing record of a candidate: the library record with its widths, and the
-    placement that the cell's description gives, folded as the candidate is, where
-    it gives one. Without it the drawer searches afresh."""
+    placement and wiring of drawn with the widths it was wired for. Without drawn the
+    drawer searches afresh."""
     record = copy.deepcopy(base)
     record["devices"] = record_devices(base, candidate)
     record["sites"] = None
-    record.pop("wiring", None)
-    rows = cell.get("placement")
-    if rows is None:
+    for key in ("placement", "wiring", "searched"):
+        record.pop(key, None)
+    for device in record["devices"]:
+        device.pop("wired", None)
+    if drawn is None:
         record["variant"] = True
         return record
     record["variant"] = False
-    devices = placement.transistors(views.devices(cell, record))
-    record["placement"] = placement.folded(rows, devices)
+    record["placement"], record["wiring"] = dict(drawn.placement), dict(drawn.wiring)
+    for device in record["devices"]:
+        key = (device["stage"], device["type"], device["chain"], device["position"])
+        device["wired"] = float(Decimal(drawn.widths[key]) / NM_PER_UM)
     return record
 
 
 class Evaluator:
     """Draws, extracts and benches candidates, each in its own folder, side by side.
     figures maps each figure of the bound to its output, None for every output, and
-    its corner."""
+    its corner. Each candidate is drawn on the drawing with the fewest sites among
+    those searched at or above its widths in its arrangement."""
 
     def __init__(self, name, template, folder, inverter, workers, figures):
         self.name, self.template, self.folder = name, template, folder
@@ -308,39 +475,94 @@ class Evaluator:
         self.stages = logic.stages(self.cell)
         self.base = build.sizing_record(name)
         self.number = 0
+        self.drawings = {}           # arrangement -> [Drawn], in the order searched
+        self.tops = {}               # arrangement -> highest shared level that wires
+        self.searches = 0
+        self.evaluated = 0
+        self.drawn = 0
+        self.used = {}               # candidate key -> the Drawn it was simulated on
 
-    def outline(self, record):
-        """The sites of a candidate on its given placement, before any wiring, or None
-        where the drawer searches its placement."""
-        if record["variant"]:
+    def covering(self, candidate):
+        """The fewest-site drawing that holds for the candidate, of equals the one wired
+        for the least total width, as its poly and Metal1 load the cell the least, or
+        None."""
+        found = [drawn for drawn in self.drawings.get(arrangement_of(candidate), []) if drawn.holds(candidate)]
+        return min(found, key=lambda drawn: (drawn.sites, sum(drawn.widths.values()))) if found else None
+
+    # Searches
+    def searched(self, candidate):
+        record = candidate_record(self.base, candidate)
+        try:
+            drawing = build.draw_sized(self.cell, record, self.template)
+        except ValueError:
             return None
-        devices = placement.transistors(views.devices(self.cell, record))
-        plan = placement.decode(record["placement"], devices, build.ports(self.cell))
-        return layout.Cell(self.name, self.template, plan, devices, build.ports(self.cell)).sites
+        return Drawn(dict(candidate.widths), drawing.choice["placement"], drawing.choice["wiring"],
+                     drawing.sites, "")
 
-    def draw(self, candidate, out):
-        record = candidate_record(self.cell, self.base, self.stages, candidate)
-        candidate.sites = self.outline(record)
-        # A given placement is wired again and never searched past, as a search of a
-        # cell that needs one runs for hours.
-        drawing = build.draw_sized(self.cell, record, self.template, fresh=record["variant"])
-        record["sites"] = candidate.sites = drawing.sites
+    def search(self, candidates, at):
+        """A placement and wiring searched at each candidate's widths, side by side. The
+        drawings found join their arrangements, and None stands for a search that
+        found none."""
+        labels = [at] * len(candidates) if isinstance(at, str) else list(at)
+        fresh = [(candidate, label) for candidate, label in zip(candidates, labels) if not any(
+            drawn.widths == candidate.widths for drawn in self.drawings.get(arrangement_of(candidate), []))]
+        with ProcessPoolExecutor(max_workers=max(1, min(self.workers, len(fresh)))) as pool:
+            results = list(pool.map(self.searched, [candidate for candidate, _ in fresh]))
+        self.searches += len(fresh)
+        for (candidate, label), drawn in zip(fresh, results):
+            if drawn is not None:
+                drawn.at = label
+                self.drawings.setdefault(arrangement_of(candidate), []).append(drawn)
+        return [self.covering(candidate) for candidate in candidates]
+
+    def ceiling(self, fingers, widest_at):
+        """The highest shared level of an arrangement whose widest candidate wires: 1
+        where the widest wires, and otherwise bisected on wiring alone, with no
+        simulation, to STAGE_STEP of the greatest top width. 0 where not even the
+        least widths wire."""
+        key = tuple(sorted(fingers.items()))
+        if key in self.tops:
+            return self.tops[key]
+        if self.search([widest_at(Decimal(1))], "widest")[0] is not None:
+            self.tops[key] = Decimal(1)
+            return self.tops[key]
+        low, high = Decimal(0), Decimal(1)
+        if self.search([widest_at(low)], "widest")[0] is None:
+            self.tops[key] = low
+            return low
+        greatest = max(widest_at(Decimal(1)).widths.values())
+        while (high - low) * greatest > STAGE_STEP:
+            middle = (low + high) / 2
+            if self.search([widest_at(middle)], "widest")[0] is not None:
+                low = middle
+            else:
+                high = middle
+        self.tops[key] = low
+        return low
+
+    # Evaluation
+    def draw(self, candidate, drawn, out):
+        """The candidate's record on drawn, drawn under out without routing."""
+        record = candidate_record(self.base, candidate, drawn)
+        devices = placement.transistors(views.devices(self.cell, record))
+        drawing = layout.reused(self.name, self.template, devices, build.ports(self.cell),
+                                record["placement"], record["wiring"], build.frame_of(self.cell, record))
+        record["sites"] = drawing.sites
         record["layout"] = build.layout_lines(drawing)
         build.write(self.cell, record, drawing, self.template, out)
         build.write_site(self.template, out)
         return record
 
-    def one(self, candidate, out):
-        """The candidate's delays by figure, or None where it does not draw, and its
+    def one(self, candidate, drawn, out):
+        """The candidate's delays by figure, or None where it has no drawing, and its
         sites."""
         if out.exists():
             shutil.rmtree(out)
-        try:
-            self.draw(candidate, out)
-        except ValueError as error:
-            (out / "undrawn.txt").parent.mkdir(parents=True, exist_ok=True)
-            (out / "undrawn.txt").write_text(f"{error}\n")
-            return None, candidate.sites
+        if drawn is None:
+            out.mkdir(parents=True)
+            (out / "undrawn.txt").write_text("no drawing searched at or above these widths\n")
+            return None, None
+        self.draw(candidate, drawn, out)
         run = subprocess.run(["signoff", "extract", str(LOOP), self.name, "-D", f"candidate={out}",
                               "-D", f"cell={self.name}", "--to", str(out / "extracted"), "--out", str(out / "signoff")],
                              cwd=ROOT, capture_output=True, text=True)
@@ -354,20 +576,54 @@ class Evaluator:
             for figure, (output, at) in self.figures.items():
                 if at == corner:
                     delays[figure] = bench.worst_to(figures, output)
-        return delays, candidate.sites
+        return delays, drawn.sites
 
     def __call__(self, candidates):
-        """The delays of each candidate, drawn in processes side by side, as the drawer
-        holds the interpreter while it searches."""
+        """The delays of each candidate, each drawn and simulated in a process of its
+        own, side by side."""
+        drawings = [self.covering(candidate) for candidate in candidates]
         folders = []
-        for candidate in candidates:
+        for _ in candidates:
             folders.append(self.folder / f"candidate{self.number}")
             self.number += 1
         with ProcessPoolExecutor(max_workers=self.workers) as pool:
-            results = list(pool.map(self.one, candidates, folders))
+            results = list(pool.map(self.one, candidates, drawings, folders))
+        self.evaluated += len(candidates)
+        self.drawn += sum(drawn is not None for drawn in drawings)
+        for candidate, drawn in zip(candidates, drawings):
+            self.used[candidate.key()] = drawn
         for candidate, (_, sites) in zip(candidates, results):
             candidate.sites = sites
         return [delays for delays, _ in results]
+
+    def prepare(self, template):
+        """The widest candidate of every arrangement searched side by side, so that the
+        walk's ceilings need no search where the widest wires."""
+        pairs = pairs_of(self.stages)
+        ratio = min((r for r, _ in pairs), key=lambda r: r or 1)
+        scale = max((s for _, s in pairs), key=lambda s: s or 1)
+        self.search([at_level(self.stages, ratio, scale, Decimal(1), template, fingers)
+                     for fingers in arrangements(self.stages)], "widest")
+
+    def refine(self, chosen, seen):
+        """Searches at the chosen candidate and at one level between it and its
+        arrangement's top, and the candidates of that arrangement drawn again where
+        another drawing now covers them. Returns the candidates simulated again."""
+        top = self.tops.get(arrangement_of(chosen), Decimal(1))
+        between = at_level(self.stages, chosen.ratio, chosen.scale,
+                           {group: (level + top) / 2 for group, level in chosen.level.items()},
+                           self.template, chosen.fingers)
+        self.search([chosen, between], ["chosen", "between"])
+        again = [candidate for candidate in seen if arrangement_of(candidate) == arrangement_of(chosen)
+                 and candidate.delays is not None
+                 and self.covering(candidate) is not self.used.get(candidate.key())]
+        unique = list({candidate.key(): candidate for candidate in again}.values())
+        if unique:
+            for candidate, delays in zip(unique, self(unique)):
+                for same in again:
+                    if same.key() == candidate.key():
+                        same.delays, same.sites = delays, candidate.sites
+        return unique
 
 
 def bounds_of(name):
@@ -417,15 +673,25 @@ def sweep(name, template, folder, workers=None):
     new sizing record."""
     bound, figures, inverter = bounds_of(name)
     evaluator = Evaluator(name, template, folder, inverter, workers or os.cpu_count(), figures)
-    chosen, status, count, _ = walk(evaluator.stages, template, bound, evaluator)
+    evaluator.prepare(template)
+    chosen, status, counts, seen = walk(evaluator.stages, template, bound, evaluator,
+                                        ceiling=evaluator.ceiling)
     if chosen is None:
         raise SweepError(f"{name}: no candidate of the walk was drawn, see {folder}")
+
+    # Drawings at the chosen candidate and one level between, and the walk's choice again.
+    again = evaluator.refine(chosen, seen)
+    if status != "misses_bound":
+        chosen = select(seen, bound)
+    else:
+        chosen = fastest(seen, bound)
 
     # The chosen candidate is drawn once more and passes the kit's DRC deck.
     final = folder / "chosen"
     if final.exists():
         shutil.rmtree(final)
-    record = evaluator.draw(chosen, final)
+    drawn = evaluator.covering(chosen)
+    record = evaluator.draw(chosen, drawn, final)
     check = subprocess.run(["signoff", "run", str(LOOP), "--only", "drc", "-D", f"candidate={final}",
                             "-D", f"cell={name}", "--out", str(final / "signoff")],
                            cwd=ROOT, capture_output=True, text=True)
@@ -433,16 +699,26 @@ def sweep(name, template, folder, workers=None):
         raise SweepError(f"{name}: the chosen candidate fails DRC:\n{check.stdout[-3000:]}")
     bench_inverter = bench_inverter_widths(inverter)
     tapers, scales = used(evaluator.stages)
+    tops = ", ".join("{fingers: {" + ", ".join(f"{stage}: {count}" for stage, count in key) +
+                     f"}}, level: {level}}}" for key, level in sorted(evaluator.tops.items()))
     lines = [f"# Generated by `bbs size {name}`, the sizing loop. Swept.",
              f"cell: {name}", "swept: true", f"status: {status}"]
     lines += [f"ratio: {chosen.ratio}"] if tapers else []
     lines += [f"scale: {chosen.scale}"] if scales else []
-    lines += [f"bench_inverter: {{name: {inverter}, nmos: {bench_inverter['nmos']}, "
+    lines += ["levels: {" + ", ".join(f"{group}: {level:.4f}" for group, level in chosen.level.items()) + "}",
+              f"bench_inverter: {{name: {inverter}, nmos: {bench_inverter['nmos']}, "
               f"pmos: {bench_inverter['pmos']}}}",
               f"bound_ps: {figures_text(bound, figures)}",
               f"worst_ps: {figures_text(chosen.delays, figures)}",
-              f"evaluations: {count}", f"sites: {record['sites']}",
-             f"gds_sha256: {gds_hash(final / 'gds' / f'{name}.gds')}", "devices:"]
+              f"evaluations: {{walk: {counts['evaluations']}, widest: {counts['widest']}, "
+              f"again: {len(again)}}}",
+              f"drawn: {evaluator.drawn} of {evaluator.evaluated}",
+              f"arrangements: {{walked: {counts['arrangements']}, of: {len(arrangements(evaluator.stages))}}}",
+              f"tops: [{tops}]",
+              f"searches: {evaluator.searches}",
+              f"searched_at: {drawn.at}",
+              f"sites: {record['sites']}",
+              f"gds_sha256: {gds_hash(final / 'gds' / f'{name}.gds')}", "devices:"]
     for device in record["devices"]:
         fields = ", ".join(f"{key}: {value}" for key, value in device.items())
         lines.append(f"  - {{{fields}}}")

@@ -1,13 +1,16 @@
+from decimal import Decimal
+
 import pytest
 
 from bbs import bench, sweep
 from bbs.sweep import Candidate, fastest, select
 
 BOUND = {"tt": 0.100, "ss": 0.150}
+LEVEL = {"Y": Decimal(1)}
 
 
 def candidate(total, tt, ss):
-    return Candidate(1.5, 1.0, 1, {("Y", "nmos", 0, 0): total}, {"tt": tt, "ss": ss})
+    return Candidate(1.5, 1.0, LEVEL, {("Y", "nmos", 0, 0): total}, {"tt": tt, "ss": ss})
 
 
 CANDIDATES = [candidate(900, 0.099, 0.149), candidate(700, 0.100, 0.150), candidate(500, 0.1001, 0.140),
@@ -27,7 +30,7 @@ def test_just_past_the_bound_is_refused():
 
 
 def test_unevaluated_candidates_are_left_out():
-    unevaluated = Candidate(1.5, 1.0, 1, {("Y", "nmos", 0, 0): 100})
+    unevaluated = Candidate(1.5, 1.0, LEVEL, {("Y", "nmos", 0, 0): 100})
     assert select([unevaluated], BOUND) is None
     assert fastest([unevaluated]) is None
 
@@ -39,8 +42,8 @@ def test_fastest_in_both_orders(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_fewest_sites_wins_over_less_width_in_both_orders(order):
-    narrow = Candidate(1.5, 1.0, 1, {("Y", "nmos", 0, 0): 900}, {"tt": 0.099, "ss": 0.149}, 6)
-    wide = Candidate(1.5, 1.0, 1, {("Y", "nmos", 0, 0): 500}, {"tt": 0.090, "ss": 0.140}, 7)
+    narrow = Candidate(1.5, 1.0, LEVEL, {("Y", "nmos", 0, 0): 900}, {"tt": 0.099, "ss": 0.149}, 6)
+    wide = Candidate(1.5, 1.0, LEVEL, {("Y", "nmos", 0, 0): 500}, {"tt": 0.090, "ss": 0.140}, 7)
     assert select([narrow, wide][::order], BOUND) is narrow
 
 
@@ -74,8 +77,8 @@ def test_a_second_function_without_its_output_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("order", [1, -1])
 def test_fastest_by_its_share_of_the_bound_in_both_orders(order):
     bound = {"S tt": 0.1, "CO tt": 0.05}
-    slow_sum = Candidate(1.5, 1.0, 1, {("S", "nmos", 0, 0): 500}, {"S tt": 0.14, "CO tt": 0.05})
-    slow_carry = Candidate(1.5, 1.0, 1, {("S", "nmos", 0, 0): 600}, {"S tt": 0.10, "CO tt": 0.08})
+    slow_sum = Candidate(1.5, 1.0, LEVEL, {("S", "nmos", 0, 0): 500}, {"S tt": 0.14, "CO tt": 0.05})
+    slow_carry = Candidate(1.5, 1.0, LEVEL, {("S", "nmos", 0, 0): 600}, {"S tt": 0.10, "CO tt": 0.08})
     chosen = fastest([slow_sum, slow_carry][::order], bound)
     # 1.4 of its bound against 1.6: the raw delays alone would pick the other.
     assert chosen is slow_sum
