@@ -156,6 +156,8 @@ def placed_record(name, template):
             break
         if line.startswith("sites:"):
             line = f"sites: {drawing.sites}"
+        # The new drawing is wired for the record's own widths.
+        line = re.sub(r", wired: [0-9.]+}$", "}", line)
         kept.append(line)
     kept[0] = kept[0].split(" Placement and wiring from")[0] + \
         f" Placement and wiring from `bbs place {name}`."

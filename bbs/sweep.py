@@ -19,6 +19,9 @@ FINGERS = (1, 2)
 LIMIT = 200
 COARSE = (Decimal(1), Decimal("0.75"), Decimal("0.5"))
 STAGE_STEP = Decimal(20)         # nm of a group's greatest top width
+# Steps of the bisection of an arrangement's top on wiring alone. Each is a placement
+# search, which takes minutes where it finds no wiring.
+TOP_STEPS = 3
 INVERTERS = "inverters"
 LOOP = ROOT / "signoff" / "loop.toml"
 
@@ -268,41 +271,46 @@ def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None, folds=None,
     fastest candidate. counts holds the evaluations counted against the limit, the
     widest candidates evaluated apart from it, and the arrangements walked.
 
-    ceiling(fingers, widest_at) gives the highest shared level at which an arrangement
-    can be drawn, where widest_at(level) is its widest candidate at that level. The
-    arrangements of fingers are walked in order of the site count of their widest
-    candidate at the ceiling, and the walk ends with the first arrangement whose own
-    walk meets the bound."""
+    The arrangements of fingers are walked in order of the site count of their widest
+    candidate, those not drawn last, and the walk ends with the first arrangement whose
+    own walk meets the bound. ceiling(fingers, widest_at) gives the highest shared level
+    at which an arrangement can be drawn, where widest_at(level) is its widest candidate
+    at that level. It is asked of each arrangement as the walk reaches it, and an
+    arrangement whose ceiling is 0 is passed over."""
     pairs = list(pairs or pairs_of(stages))
     folds = list(folds or arrangements(stages))
     budget = Budget(evaluate, limit)
     seen = []
 
-    # Ceiling of each arrangement
+    # The widest candidate of each arrangement, for its site count.
+    def widest_of(fingers):
+        return lambda level: at_level(stages, ratio, scale, level, template, fingers)
+
     ratio = min((r for r, _ in pairs), key=lambda r: r or 1)
     scale = max((s for _, s in pairs), key=lambda s: s or 1)
-    ceilings = []
-    for fingers in folds:
-        def widest_at(level, fingers=fingers):
-            return at_level(stages, ratio, scale, level, template, fingers)
-        highest = ceiling(dict(fingers), widest_at)
-        if not is_level(highest):
-            raise SweepError(f"the ceiling {highest!r} of the arrangement {fingers} is no level from 0 to 1")
-        ceilings.append(Decimal(highest))
-
-    # The widest candidate of each arrangement, for its site count.
-    widest = budget.run([at_level(stages, ratio, scale, highest, template, fingers)
-                         for fingers, highest in zip(folds, ceilings)], widest=True)
+    widest = budget.run([widest_of(fingers)(Decimal(1)) for fingers in folds], widest=True)
     seen += widest
     order = sorted(range(len(folds)), key=lambda i: (widest[i].sites is None, widest[i].sites or 0,
                                                      sum(folds[i].values()), i))
     walked = 0
     for index in order:
+        # The ceiling is asked only of the arrangements walked, as finding one below 1
+        # takes several placement searches.
+        fingers = folds[index]
+        highest = ceiling(dict(fingers), widest_of(fingers))
+        if not is_level(highest):
+            raise SweepError(f"the ceiling {highest!r} of the arrangement {fingers} is no level from 0 to 1")
+        highest = Decimal(highest)
+        walked += 1
+        if highest == 0:
+            continue
+        if highest != 1:
+            seen += budget.run([widest_of(fingers)(highest)], widest=True)
+
         # Another arrangement's widest candidate that meets the bound does not end the
         # walk, as it has not been walked.
-        explored = explore(stages, template, bound, budget, pairs, folds[index], ceilings[index])
+        explored = explore(stages, template, bound, budget, pairs, fingers, highest)
         seen += explored
-        walked += 1
         if select(explored, bound) is not None or budget.reached:
             break
 
@@ -331,7 +339,7 @@ def explore(stages, template, bound, budget, pairs, fingers, ceiling=Decimal(1))
                 passing[(r, s)] = candidate
         remaining = [pair for pair in remaining if pair not in passing]
     if not passing:
-        return seen
+        return seen + speed_pass(stages, template, bound, budget, fastest(seen, bound), ceiling)
 
     active = [passing[pair] for pair in pairs if pair in passing
               and shared(passing[pair]) > least_level(stages, pair[0], template)]
@@ -365,6 +373,25 @@ def explore(stages, template, bound, budget, pairs, fingers, ceiling=Decimal(1))
     best = select(seen, bound)
     if len(groups(stages)) > 1 and best is not None:
         seen += stage_pass(stages, template, bound, budget, best)
+    return seen
+
+
+def speed_pass(stages, template, bound, budget, best, ceiling=Decimal(1)):
+    """Where no pair meets the bound, the candidates of one pass that tries each group
+    in turn at the other coarse levels with the others fixed, keeping whichever level
+    has the least worst share of the bound, as a stage whose gates load the one before
+    it less can make the cell faster."""
+    seen = []
+    if best is None or len(groups(stages)) < 2:
+        return seen
+    for group in groups(stages):
+        if budget.reached:
+            break
+        trials = budget.run([at_level(stages, best.ratio, best.scale, {**best.level, group: coarse * ceiling},
+                                      template, best.fingers)
+                             for coarse in COARSE if coarse * ceiling != best.level[group]])
+        seen += trials
+        best = fastest([best] + trials, bound)
     return seen
 
 
@@ -481,6 +508,7 @@ class Evaluator:
         self.evaluated = 0
         self.drawn = 0
         self.used = {}               # candidate key -> the Drawn it was simulated on
+        self.unwired = 0
 
     def covering(self, candidate):
         """The fewest-site drawing that holds for the candidate, of equals the one wired
@@ -518,8 +546,7 @@ class Evaluator:
     def ceiling(self, fingers, widest_at):
         """The highest shared level of an arrangement whose widest candidate wires: 1
         where the widest wires, and otherwise bisected on wiring alone, with no
-        simulation, to STAGE_STEP of the greatest top width. 0 where not even the
-        least widths wire."""
+        simulation, in TOP_STEPS steps. 0 where not even the least widths wire."""
         key = tuple(sorted(fingers.items()))
         if key in self.tops:
             return self.tops[key]
@@ -530,8 +557,7 @@ class Evaluator:
         if self.search([widest_at(low)], "widest")[0] is None:
             self.tops[key] = low
             return low
-        greatest = max(widest_at(Decimal(1)).widths.values())
-        while (high - low) * greatest > STAGE_STEP:
+        for _ in range(TOP_STEPS):
             middle = (low + high) / 2
             if self.search([widest_at(middle)], "widest")[0] is not None:
                 low = middle
@@ -588,8 +614,12 @@ class Evaluator:
             self.number += 1
         with ProcessPoolExecutor(max_workers=self.workers) as pool:
             results = list(pool.map(self.one, candidates, drawings, folders))
-        self.evaluated += len(candidates)
-        self.drawn += sum(drawn is not None for drawn in drawings)
+        # A widest candidate whose search found no wiring is not simulated, and its
+        # arrangement's top is bisected on wiring alone.
+        self.unwired += sum(drawn is None for drawn in drawings)
+        self.evaluated += sum(drawn is not None for drawn in drawings)
+        self.drawn += sum(drawn is not None and delays is not None
+                          for drawn, (delays, _) in zip(drawings, results))
         for candidate, drawn in zip(candidates, drawings):
             self.used[candidate.key()] = drawn
         for candidate, (_, sites) in zip(candidates, results):
@@ -712,7 +742,8 @@ def sweep(name, template, folder, workers=None):
               f"worst_ps: {figures_text(chosen.delays, figures)}",
               f"evaluations: {{walk: {counts['evaluations']}, widest: {counts['widest']}, "
               f"again: {len(again)}}}",
-              f"drawn: {evaluator.drawn} of {evaluator.evaluated}",
+              f"drawn: {{evaluated: {evaluator.evaluated}, drawn: {evaluator.drawn}, "
+              f"widest_without_wiring: {evaluator.unwired}}}",
               f"arrangements: {{walked: {counts['arrangements']}, of: {len(arrangements(evaluator.stages))}}}",
               f"tops: [{tops}]",
               f"searches: {evaluator.searches}",

@@ -301,6 +301,67 @@ whole-cell drawing". Issue 16 builds the drawer that they concern.
      - The tie cell is drawn from its device list
      - Not built, bbs_tie stays on the pending list
 
+Findings of the review of the drawings that serve the sizing loop
+-----------------------------------------------------------------
+
+"Design review of the architecture" adds findings 23 to 28 in its section "Review of the
+drawings that serve the sizing loop". Issue 22 builds the repair that they concern.
+
+.. list-table:: Findings of the review of the drawings that serve the sizing loop
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 23
+     - Gate poly and contacts follow the width, so a wiring found at the widest is left
+       open or too near at a narrower width
+     - blocks the mission
+     - Gate poly reaches the wired widths' end caps, and contacts fill each column from its
+       anchored end at the least pitch under the wired widths' Metal1
+     - In the tree. tests/test_reuse.py draws bbs_inv_1 at Act.a on its drawing with the
+       same Metal1 and poly and a subset of its contacts. The width run draws the recorded
+       drawings of bbs_csc0_1 and bbs_ha0_1 at Act.a, at half the shorter chains and at
+       three seeded sets through drc, lvs and pex
+   * - 24
+     - A narrower device can need a wider gap, as its end cap then faces a taller
+       contact's diffusion
+     - blocks the mission
+     - Gaps of 0.285 µm from a gate to a contact and 0.43 µm between uncontacted gates,
+       whatever the widths
+     - In the tree. tests/test_reuse.py holds the columns of bbs_inv_1 at its widths and
+       at Act.a equal, and the width run's narrower cases pass drc
+   * - 25
+     - Bisecting every stage level for every pair needs 400 to 780 evaluations for the
+       conventional boxes
+     - breaks a requirement
+     - The pairs are walked on one shared level, then one pass lowers each stage's level
+       for the best pair, and the widest candidates are counted apart
+     - In the tree, with tests/test_walk.py on three levels and twelve pairs, the stage
+       pass in both orders and a stage at its clamp. The conventional peers are not drawn
+       yet
+   * - 26
+     - A drawing searched at the widest alone gives every candidate its site count
+     - costs a rework
+     - The loop also searches at the chosen candidate and one level between and draws
+       each candidate on the fewest-site drawing at or above its widths
+     - In the tree, with tests/test_reuse.py on the choice of drawing in both orders and
+       the records of bbs_csc0_1 and bbs_ha0_1
+   * - 27
+     - The sweep budget left out the bench time of wide cells and the arrangements
+     - costs a rework
+     - A cell's budget is its arrangements times its searches plus its evaluations times
+       its bench time, and the search is measured on three cells
+     - The page "Run times" gives the search times and the sweeps' times
+   * - 28
+     - The half adder's miss was called the circuit's after six arrangements at one level
+     - minor
+     - The sweep with a level per stage settles it
+     - bbs_ha0_1's record and the page "The sizing loop"
+
 Cases of the second review
 --------------------------
 

@@ -19,6 +19,11 @@ after tapering and scaling. The top widths of the two kinds move together as one
 between 0 and 1, where level 1 puts the rail device of each critical chain at its row's
 one-finger maximum. The split between NMOS and PMOS is therefore that of the rows.
 
+Each stage has a level of its own, and the inverters that bbs.logic adds for inverted
+literals share one. Level 1 of a stage is its own widest, from its own longest chain of
+each kind, so bbs_ha0_1's input inverters reach the rows' maxima at level 1 while its
+output stages taper from them.
+
 An arrangement gives each stage one or two fingers. Each finger of a folded stage is a
 copy of its chains at the widths above, so a device's width is the finger's width times
 the count, and level 1 puts each finger at the row's maximum.
@@ -28,36 +33,58 @@ extracted with ``signoff extract signoff/loop.toml CELL -D candidate=FOLDER -D c
 into its own folder. The bench then runs on that netlist at both corners. The candidates of
 one step run side by side, each in a process of its own.
 
-A cell whose description gives a placement, as bbs_csc0_1 and bbs_ha0_1 do, is drawn on
-it. For a folded arrangement each chain of a folded stage is doubled in place, its mirrored
-copy sharing the contact at one end, and the other row takes empty columns of the same
-length. The placement is wired again at the candidate's widths and never searched past, as
-a search at widths near the rows' maxima takes many minutes for bbs_csc0_1 and hours for
-bbs_ha0_1. A candidate whose placement does not wire keeps its outline's site count and no
-delays, and the walk goes on without it. Its folder holds undrawn.txt with the reason.
+Drawings
+--------
+
+A drawing holds for every set of widths in which no device is wider than the set it was
+wired for, as the page "The branch cells" describes, so the loop searches few placements
+and draws every candidate on one of them without routing again.
+
+1. Before the walk, the loop searches a placement and wiring at the widest candidate of
+   every arrangement, side by side. Where that search finds none and the walk reaches the
+   arrangement, its top level is bisected on wiring alone, with no simulation, in three
+   steps between level 0, where every device is at Act.a, and level 1. The walk stays at
+   or under that top, which the record gives under ``tops``. An arrangement that does not
+   wire even at level 0 is passed over.
+2. Each candidate is drawn on the drawing with the fewest sites among those of its
+   arrangement that were wired for widths at or above its own, and of equals on the one
+   wired for the least total width. Its site count is read from that drawing.
+3. After the walk, the loop searches again at the chosen candidate and at one level
+   between it and its arrangement's top. Every evaluated candidate of that arrangement
+   whose drawing then changes is drawn and simulated again, and the choice is made again.
+
+Each search runs the drawer's placement search with the counts of bbs.build, which the
+page "The branch cells" gives.
 
 The walk
 --------
 
 1. The widest candidate of each arrangement, at the least ratio and the greatest scale, is
-   evaluated first, and the arrangements are walked in order of its site count, then of
-   their fingers. The walk ends with the first arrangement in which a candidate meets the
-   bound.
-2. In each arrangement, each pair of r and s is tried at level 1, then those that fail at
-   level 0.75, then those that still fail at level 0.5. The coarse levels find a passing
-   candidate where the delay has its minimum inside the range, as with a wide gate that
-   slows the bench inverter driving it.
-3. Each pair that met the bound is tried at the level where its smaller top width reaches
-   Act.a.
-4. Where that least level fails, the walk bisects the level between the failing and the
-   passing candidate until the step is under one grid step of the top width. A middle
-   candidate that does not draw ends its pair's bisection.
-5. Of every candidate that meets the bound, the fewest sites win, then the least total
-   width, then the least worst delay. The record holds the chosen candidate's own
-   placement and wiring.
+   evaluated first, and the arrangements are walked in order of its site count, those that
+   did not wire last, then of their fingers. These candidates, and the widest at a top
+   under 1, are counted apart from the limit. The walk ends with the first arrangement
+   whose own walk meets the bound.
+2. In each arrangement, each pair of r and s is tried with every stage at one shared level,
+   level 1, then those that fail at level 0.75, then those that still fail at level 0.5,
+   each scaled by the arrangement's top. The coarse levels find a passing candidate where
+   the delay has its minimum inside the range, as with a wide gate that slows the bench
+   inverter driving it.
+3. Each pair that met the bound is tried at the shared level where its smaller top width
+   reaches Act.a.
+4. Where that least level fails, the walk bisects the shared level between the failing and
+   the passing candidate until the step is under one grid step of the top width.
+5. For the best passing candidate of the arrangement, one pass lowers each stage's level in
+   turn with the others fixed, from the output stages back to the inputs and the inverters
+   last. A stage takes its least level where that meets the bound, and otherwise bisects
+   between it and its current level to 20 nm of its greatest top width.
+6. Where no pair of an arrangement meets the bound, one pass instead tries each stage in
+   turn at the other two coarse levels with the others fixed, from the fastest candidate
+   so far, and keeps whichever is fastest by its greatest share of a bound.
+7. Of every candidate that meets the bound, the fewest sites win, then the least total
+   width, then the least worst delay. The record holds the chosen candidate's drawing.
 
 Candidates with the same widths and fingers are evaluated once. A cell evaluates at most
-200 candidates. When the limit cuts the walk short, the smallest passing candidate is kept
+200 candidates besides the widest of each arrangement. When the limit cuts the walk short, the smallest passing candidate is kept
 and marked ``search_incomplete``. When no candidate meets the bound, the fastest is kept and
 marked ``misses_bound``, where a cell of several bounded outputs counts each delay as its
 share of its own bound and the fastest has the least greatest share. The chosen candidate is
@@ -86,25 +113,31 @@ Records
      - Content
    * - status
      - meets_bound, search_incomplete or misses_bound
-   * - ratio, scale
-     - r and s of the chosen candidate, each only where the cell uses it
+   * - ratio, scale, levels
+     - r and s of the chosen candidate, each only where the cell uses it, and the level
+       of each stage group
    * - bench_inverter
      - The bench inverter's name and its NMOS and PMOS widths in µm
    * - bound_ps, worst_ps
      - The bound and the chosen candidate's worst delay at each corner, by output for a
        cell of several bounded outputs
    * - evaluations
-     - Candidates evaluated
+     - Candidates evaluated in the walk against the limit, widest candidates evaluated
+       apart from it, and candidates simulated again on a new drawing
+   * - drawn
+     - Candidates evaluated on a drawing, those of them that drew and simulated, and the
+       widest candidates whose search found no wiring, which are not simulated
+   * - arrangements, tops
+     - Arrangements walked of all, and the top level of each
+   * - searches, searched_at
+     - Placement searches run, and the candidate whose search gave the chosen drawing
    * - sites, gds_sha256
      - The site count, and the hash of the GDS that the sweep's figures came from
    * - devices
-     - Every device with its stage, chain, position, gate, fingers and width over all its
-       fingers
-   * - placement, wiring, searched
-     - The chosen candidate's rows with their anchor, each net's wiring elements, and the
-       placements that the drawer's search routed. ``bbs place NAME`` searches them again
-       at the record's widths and keeps every other field, and the first line then says
-       so.
+     - Every device with its stage, chain, position, gate, fingers, width over all its
+       fingers and the width that its drawing was wired for
+   * - placement, wiring
+     - The chosen drawing's rows with their anchor and each net's wiring elements
 
 Results
 -------

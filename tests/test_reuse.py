@@ -214,14 +214,16 @@ def test_the_ceiling_is_one_where_the_widest_wires():
     assert evaluator.asked == [1000]
 
 
-@pytest.mark.parametrize("limit", [615, 620, 905])
+@pytest.mark.parametrize("limit", [124, 125, 620, 905])
 def test_the_ceiling_is_bisected_on_wiring(limit):
     evaluator = Wiring(limit)
     top = evaluator.ceiling({"Y": 1}, widest_at)
-    assert 0 < top < 1
+    assert 0 <= top < 1
     assert max(widest_at(top).widths.values()) <= limit
-    assert limit - 1000 * top <= sweep.STAGE_STEP
+    assert limit - 1000 * top < 1000 / 2 ** sweep.TOP_STEPS
+    assert len(evaluator.asked) == 2 + sweep.TOP_STEPS
     assert evaluator.ceiling({"Y": 1}, widest_at) == top
+    assert len(evaluator.asked) == 2 + sweep.TOP_STEPS
 
 
 def test_an_arrangement_that_never_wires_has_a_ceiling_of_zero():

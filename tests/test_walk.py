@@ -257,8 +257,9 @@ def test_widest_candidates_are_counted_apart_from_the_limit():
         return [{"tt": 2.0 + 1 / c.total, "ss": 3.0 + 1 / c.total} for c in candidates]
     chosen, status, counts, seen = sweep.walk(HALF, PLAN, BOUND, slow)
     assert status == "misses_bound"
-    # 35 evaluations an arrangement, past the widest, so the sixth is cut short.
-    assert counts == {"evaluations": sweep.LIMIT, "widest": 16, "arrangements": 6}
+    # 35 evaluations an arrangement past the widest, and 6 of the speed pass, so the
+    # fifth is cut short.
+    assert counts == {"evaluations": sweep.LIMIT, "widest": 16, "arrangements": 5}
     assert len({candidate.key() for candidate in seen if candidate.delays}) == sweep.LIMIT + 16
 
 
@@ -274,16 +275,32 @@ def test_ceiling_scales_the_levels_of_its_arrangement():
         return [{"tt": 2.0 + 1 / c.total, "ss": 3.0 + 1 / c.total} for c in candidates]
     _, _, _, seen = sweep.walk(STAGES, PLAN, BOUND, slow, ceiling=ceiling)
     assert asked == [({"Y": 1}, 1.25, 1.0, {"Y": Decimal(1)}), ({"Y": 2}, 1.25, 1.0, {"Y": Decimal(1)})]
+    # The widest at level 1 gives the order of the arrangements, and the walk of the
+    # first stays at or under its ceiling.
     levels = {sweep.shared(candidate) for candidate in seen if candidate.fingers == {"Y": 1}}
-    assert levels == {Decimal("0.5"), Decimal("0.375"), Decimal("0.25")}
+    assert levels == {Decimal(1), Decimal("0.5"), Decimal("0.375"), Decimal("0.25")}
     levels = {sweep.shared(candidate) for candidate in seen if candidate.fingers == {"Y": 2}}
     assert levels == set(sweep.COARSE)
 
 
 @pytest.mark.parametrize("value", [Decimal(0), Decimal(1)])
 def test_ceiling_at_either_end_is_taken(value):
-    _, _, counts, _ = sweep.walk(STAGES, PLAN, BOUND, falling, ceiling=lambda fingers, widest_at: value)
+    _, status, counts, seen = sweep.walk(STAGES, PLAN, BOUND, falling, ceiling=lambda fingers, widest_at: value)
     assert counts["widest"] == 2
+    # An arrangement that does not draw at all is passed over.
+    assert (counts["evaluations"] == 0) == (value == 0)
+    assert counts["arrangements"] == (2 if value == 0 else 1)
+
+
+def test_the_ceiling_is_asked_only_of_arrangements_walked():
+    asked = []
+
+    def ceiling(fingers, widest_at):
+        asked.append(fingers)
+        return Decimal(1)
+    _, status, counts, _ = sweep.walk(STAGES, PLAN, BOUND, drawn, ceiling=ceiling)
+    assert status == "meets_bound" and counts["arrangements"] == 1
+    assert asked == [{"Y": 1}]
 
 
 @pytest.mark.parametrize("value", [Decimal("1.01"), Decimal("-0.01"), Decimal("NaN"), 0.5, None])
@@ -347,3 +364,24 @@ def test_late_passing_arrangement_ends_under_the_limit():
     chosen, status, counts, _ = sweep.walk(HALF, PLAN, BOUND, folded_inverters)
     assert status == "meets_bound" and counts["evaluations"] < sweep.LIMIT
     assert chosen.fingers == {"A_n": 2, "B_n": 2, "S": 1, "CO": 1}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_speed_pass_lowers_a_group_that_loads_the_cell(order):
+    """No pair meets the bound. The inverters at half their widest are fastest, as they
+    load the input less, and the speed pass finds that whichever order the pairs come."""
+    def loaded(candidates):
+        results = []
+        for candidate in candidates:
+            delay = 2.0 + abs(float(candidate.level["inverters"]) - 0.5) - 0.1 * float(candidate.level["S"])
+            results.append({f"{output} {corner}": delay * factor for output in ("S", "CO")
+                            for corner, factor in (("tt", 1.0), ("ss", 1.5))})
+        return results
+    bound = {f"{output} {corner}": factor for output in ("S", "CO")
+             for corner, factor in (("tt", 1.0), ("ss", 1.5))}
+    pairs = list(itertools.product(sweep.RATIOS, sweep.SCALES))[::order]
+    chosen, status, _, seen = sweep.walk(HALF, PLAN, bound, loaded, pairs=pairs,
+                                         folds=[dict.fromkeys([s.output for s in HALF], 1)])
+    assert status == "misses_bound"
+    assert chosen.level["inverters"] == Decimal("0.5") and chosen.level["S"] == 1
+    assert min(c.worst(bound) for c in seen if c.delays) == chosen.worst(bound)
