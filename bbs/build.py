@@ -193,6 +193,8 @@ def variant(name, base, device_widths):
     # A width case starts from its base's placement, wired again at its own widths.
     sizing["sites"] = None
     sizing.pop("wiring", None)
+    for device in sizing["devices"]:
+        device.pop("wired", None)
     return cell, sizing
 
 

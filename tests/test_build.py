@@ -121,20 +121,20 @@ def test_widened_diffusion_meets_its_device():
             assert column.right > gate.left and column.left < gate.right
 
 
-def test_widened_diffusion_moves_the_gate_off_the_drain():
+def test_the_gate_keeps_off_a_widened_drain_at_every_width():
+    """A drawing holds for every narrower width, where the drain's diffusion may widen
+    past the gate's, so the gate stands gate_to_widened_contact from it at any width."""
     plain, wide = cell(PLAN.nmos_max, PLAN.pmos_max), cell(LEAST, PLAN.pmos_max)
-    assert wide.x[1] - plain.x[1] == 30
+    assert wide.x == plain.x
     assert PLAN.gate_to_widened_contact - PLAN.gate_to_contact == 30
 
 
-@pytest.mark.parametrize("nmos, pmos, space", [
-    (MOST["nmos"], MOST["pmos"], PLAN.gate_to_contact),
-    (LEAST, MOST["pmos"], PLAN.gate_to_widened_contact),
-    (MOST["nmos"], LEAST, PLAN.gate_to_widened_contact),
+@pytest.mark.parametrize("nmos, pmos", [
+    (MOST["nmos"], MOST["pmos"]), (LEAST, MOST["pmos"]), (MOST["nmos"], LEAST),
 ])
-def test_gate_space_widens_for_either_row(nmos, pmos, space):
+def test_gate_space_is_the_widened_one_for_either_row(nmos, pmos):
     shapes = cell(nmos, pmos)
-    assert shapes.x[1] - shapes.x[0] == space
+    assert shapes.x[1] - shapes.x[0] == PLAN.gate_to_widened_contact
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
@@ -177,7 +177,8 @@ def test_variants_of_the_list():
 
 def test_signoff_configuration_names_every_variant():
     configuration = tomllib.loads((ROOT / "signoff" / "widths.toml").read_text())
-    found = build.variants(WIDTHS)[1] + build.variants(CHAINS)[1]
+    found = [case for path in (WIDTHS, CHAINS, CASES / "reuse_csc0.yaml", CASES / "reuse_ha0.yaml")
+             for case in build.variants(path)[1]]
     assert sorted(configuration["library"]["cells"]) == sorted(cell["name"] for cell, _ in found)
 
 

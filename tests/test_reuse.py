@@ -153,14 +153,6 @@ def test_a_narrower_case_takes_a_new_name():
         build.narrower("bbs_csc0_1", "bbs_inv_1", "least")
 
 
-def test_the_width_run_lists_every_narrower_case():
-    import tomllib
-    listed = set(tomllib.loads((ROOT / "signoff" / "widths.toml").read_text())["library"]["cells"])
-    for name in ("reuse_csc0.yaml", "reuse_ha0.yaml"):
-        cases = yaml.safe_load((CASES / name).read_text())["reuse"]
-        assert set(cases) <= listed
-
-
 # Drawings of the sizing loop
 
 def drawn(sites, **widths):
