@@ -13,9 +13,10 @@ CELLS = ROOT / "cells"
 SIZING = ROOT / "sizing"
 
 # Search limits of the drawer, by count: placements, gate pitches by which the rows may
-# shift, empty columns added, ways of adding them to each placement, orders of the nets
-# and rounds of negotiation.
-LIMITS = {"placements": 40, "shifts": 2, "empty": 2, "openings": 8, "orders": 4, "rounds": 60}
+# shift, empty columns added, ways of adding them to each placement, orders of the nets,
+# rounds of negotiation, and pairs of rows costed before the placements are chosen.
+LIMITS = {"placements": 40, "shifts": 2, "empty": 2, "openings": 8, "orders": 4, "rounds": 60,
+          "options": 30000}
 
 
 def description(name):

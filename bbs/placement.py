@@ -3,6 +3,8 @@ bbs.layout gives the slots their lengths."""
 
 import heapq
 import itertools
+import math
+import random
 from dataclasses import dataclass, field
 
 KINDS = ("nmos", "pmos")
@@ -158,23 +160,51 @@ def arrangements(chain_list):
     return [row for row in found if len(row) == shortest]
 
 
-def options(devices, ports):
+def options(devices, ports, most=None):
     """Every pair of rows from the groups in every order, with each group's
-    arrangements in both rows. A pair and its mirror image come once."""
+    arrangements in both rows. A pair and its mirror image come once. Where there are
+    more than most, most of them drawn with a fixed seed, as folded chains of one
+    stage give millions."""
     gathered = groups(devices, ports)
     per_group = [{kind: arrangements(group[kind]) or [[]] for kind in KINDS} for group in gathered]
     seen = set()
-    for order in itertools.permutations(range(len(gathered))):
-        for nmos in itertools.product(*(per_group[g]["nmos"] for g in order)):
-            row_n = join(nmos)
-            for pmos in itertools.product(*(per_group[g]["pmos"] for g in order)):
-                row_p = join(pmos)
-                key = (tuple(row_n), tuple(row_p))
-                if key in seen:
-                    continue
-                seen.add(key)
-                seen.add((tuple(reversed(row_n)), tuple(reversed(row_p))))
-                yield row_n, row_p
+
+    def fresh(row_n, row_p):
+        key = (tuple(row_n), tuple(row_p))
+        if key in seen:
+            return False
+        seen.add(key)
+        seen.add((tuple(reversed(row_n)), tuple(reversed(row_p))))
+        return True
+
+    total = math.factorial(len(gathered)) * math.prod(
+        len(group[kind]) for group in per_group for kind in KINDS)
+    if most is None or total <= most:
+        for order in itertools.permutations(range(len(gathered))):
+            for nmos in itertools.product(*(per_group[g]["nmos"] for g in order)):
+                row_n = join(nmos)
+                for pmos in itertools.product(*(per_group[g]["pmos"] for g in order)):
+                    row_p = join(pmos)
+                    if fresh(row_n, row_p):
+                        yield row_n, row_p
+        return
+
+    draw = random.Random(SEED)
+    found = 0
+    for _ in range(DRAWS * most):
+        order = draw.sample(range(len(gathered)), len(gathered))
+        row_n = join([draw.choice(per_group[g]["nmos"]) for g in order])
+        row_p = join([draw.choice(per_group[g]["pmos"]) for g in order])
+        if fresh(row_n, row_p):
+            yield row_n, row_p
+            found += 1
+            if found == most:
+                return
+
+
+# Seed and tries of the drawn pairs of rows, where there are too many to take them all.
+SEED = 1
+DRAWS = 4
 
 
 ANCHORS = ("rail", "band")
@@ -257,13 +287,13 @@ def cost(nmos, pmos, shift, widths=None, room=None):
     return slots, skewed, len(split), crossings, sum(high - low for low, high in ends.values())
 
 
-def candidates(devices, ports, shifts, limit, room=None):
+def candidates(devices, ports, shifts, limit, room=None, most=None):
     """Placed rows in order of slots, then of skewed joins, then of split columns, then
     of near crossings, then of the nets' summed span, then of shift, at most limit of
     them. A split column whose devices together are wider than room is left out."""
     kept, counter = [], itertools.count()
     widths = {d.name: d.width for d in devices}
-    for nmos, pmos in options(devices, ports):
+    for nmos, pmos in options(devices, ports, most):
         for shift in range(-shifts, shifts + 1):
             found = cost(nmos, pmos, shift, widths, room)
             if found is None:

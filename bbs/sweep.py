@@ -19,9 +19,10 @@ FINGERS = (1, 2)
 LIMIT = 200
 COARSE = (Decimal(1), Decimal("0.75"), Decimal("0.5"))
 STAGE_STEP = Decimal(20)         # nm of a group's greatest top width
-# Steps of the bisection of an arrangement's top on wiring alone. Each is a placement
-# search, which takes minutes where it finds no wiring.
-TOP_STEPS = 3
+# Levels at which an arrangement's top is searched on wiring alone where its widest
+# candidate does not wire. Each is a placement search, which takes minutes where it finds
+# no wiring, so they run side by side.
+TOP_LEVELS = 8
 INVERTERS = "inverters"
 LOOP = ROOT / "signoff" / "loop.toml"
 
@@ -545,26 +546,20 @@ class Evaluator:
 
     def ceiling(self, fingers, widest_at):
         """The highest shared level of an arrangement whose widest candidate wires: 1
-        where the widest wires, and otherwise bisected on wiring alone, with no
-        simulation, in TOP_STEPS steps. 0 where not even the least widths wire."""
+        where the widest wires, and otherwise the highest of TOP_LEVELS levels from 0 up,
+        searched side by side on wiring alone, with no simulation. 0 where not even the
+        least widths wire."""
         key = tuple(sorted(fingers.items()))
         if key in self.tops:
             return self.tops[key]
         if self.search([widest_at(Decimal(1))], "widest")[0] is not None:
             self.tops[key] = Decimal(1)
             return self.tops[key]
-        low, high = Decimal(0), Decimal(1)
-        if self.search([widest_at(low)], "widest")[0] is None:
-            self.tops[key] = low
-            return low
-        for _ in range(TOP_STEPS):
-            middle = (low + high) / 2
-            if self.search([widest_at(middle)], "widest")[0] is not None:
-                low = middle
-            else:
-                high = middle
-        self.tops[key] = low
-        return low
+        levels = [Decimal(step) / TOP_LEVELS for step in range(TOP_LEVELS)]
+        found = self.search([widest_at(level) for level in levels], "top")
+        self.tops[key] = max((level for level, drawn in zip(levels, found) if drawn is not None),
+                             default=Decimal(0))
+        return self.tops[key]
 
     # Evaluation
     def draw(self, candidate, drawn, out):

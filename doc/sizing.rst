@@ -42,10 +42,12 @@ and draws every candidate on one of them without routing again.
 
 1. Before the walk, the loop searches a placement and wiring at the widest candidate of
    every arrangement, side by side. Where that search finds none and the walk reaches the
-   arrangement, its top level is bisected on wiring alone, with no simulation, in three
-   steps between level 0, where every device is at Act.a, and level 1. The walk stays at
-   or under that top, which the record gives under ``tops``. An arrangement that does not
-   wire even at level 0 is passed over.
+   arrangement, its top is found on wiring alone, with no simulation. The loop searches
+   the levels 0, 1/8 and so on to 7/8 side by side, where level 0 puts every device at
+   Act.a, and the highest that wires is the top. This gives the resolution of three steps
+   of bisection in the time of one search. The walk stays at or under that top, which the
+   record gives under ``tops``. An arrangement that does not wire even at level 0 is passed
+   over.
 2. Each candidate is drawn on the drawing with the fewest sites among those of its
    arrangement that were wired for widths at or above its own, and of equals on the one
    wired for the least total width. Its site count is read from that drawing.

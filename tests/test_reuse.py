@@ -207,15 +207,15 @@ def test_the_ceiling_is_one_where_the_widest_wires():
 
 
 @pytest.mark.parametrize("limit", [124, 125, 620, 905])
-def test_the_ceiling_is_bisected_on_wiring(limit):
+def test_the_top_is_the_highest_level_that_wires(limit):
     evaluator = Wiring(limit)
     top = evaluator.ceiling({"Y": 1}, widest_at)
     assert 0 <= top < 1
     assert max(widest_at(top).widths.values()) <= limit
-    assert limit - 1000 * top < 1000 / 2 ** sweep.TOP_STEPS
-    assert len(evaluator.asked) == 2 + sweep.TOP_STEPS
+    assert limit - 1000 * top < 1000 / sweep.TOP_LEVELS
+    assert len(evaluator.asked) == 1 + sweep.TOP_LEVELS
     assert evaluator.ceiling({"Y": 1}, widest_at) == top
-    assert len(evaluator.asked) == 2 + sweep.TOP_STEPS
+    assert len(evaluator.asked) == 1 + sweep.TOP_LEVELS
 
 
 def test_an_arrangement_that_never_wires_has_a_ceiling_of_zero():
