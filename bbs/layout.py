@@ -455,7 +455,7 @@ def search(name, template, devices, ports, limits):
     limits["placements"] of them are routed. Where none wires, each gets up to
     limits["empty"] empty columns, at most limits["openings"] ways for each count."""
     plans = list(placement.candidates(devices, ports, limits["shifts"], limits["placements"],
-                                      split_room(template)))
+                                      split_room(template), limits.get("options")))
     best, routed = None, 0
     for empty in range(limits["empty"] + 1):
         for base in plans:
@@ -524,7 +524,7 @@ def recorded_routes(cell, grid, text):
             keys.add(key)
             keys.update(grid.node_key(node) for node in grid.elements[key].nodes)
         routes[net] = sorted(keys)
-    claims = {net: {grid.keys[i] for i in grid.near(grid.boxes_of(keys))} for net, keys in routes.items()}
+    claims = {net: {grid.keys[i] for i in grid.neighbours(keys)} for net, keys in routes.items()}
     for net, keys in routes.items():
         for other, near in claims.items():
             hit = near & set(keys)

@@ -4,6 +4,7 @@ import itertools
 import os
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from decimal import Decimal
@@ -538,6 +539,8 @@ class Evaluator:
         with ProcessPoolExecutor(max_workers=max(1, min(self.workers, len(fresh)))) as pool:
             results = list(pool.map(self.searched, [candidate for candidate, _ in fresh]))
         self.searches += len(fresh)
+        print(f"bbs size {self.name}: {len(fresh)} searches, {sum(r is not None for r in results)} wired, "
+              f"{self.searches} in all", file=sys.stderr, flush=True)
         for (candidate, label), drawn in zip(fresh, results):
             if drawn is not None:
                 drawn.at = label
@@ -609,6 +612,8 @@ class Evaluator:
             self.number += 1
         with ProcessPoolExecutor(max_workers=self.workers) as pool:
             results = list(pool.map(self.one, candidates, drawings, folders))
+        print(f"bbs size {self.name}: {len(candidates)} candidates, {self.number} in all",
+              file=sys.stderr, flush=True)
         # A widest candidate whose search found no wiring is not simulated, and its
         # arrangement's top is bisected on wiring alone.
         self.unwired += sum(drawn is None for drawn in drawings)

@@ -3,12 +3,13 @@ node, segment, poly contact and pin landing is an element with its own boxes, an
 element is free for a net while none of its boxes comes within the kit's spacing of
 another net's boxes."""
 
-import heapq
 import itertools
 from dataclasses import dataclass, field
 
 import gdstk
 import numpy
+from scipy.sparse import csr_matrix
+from scipy.sparse.csgraph import dijkstra
 
 from bbs.template import NM_PER_UM
 
@@ -66,6 +67,115 @@ def too_near(boxes, others, space):
     return ((gap_x < space) & (gap_y < space)).any(axis=1)
 
 
+# Candidate pairs per block of the conflict table's sweep, which bounds its memory.
+SWEEP_BLOCK = 1 << 22
+
+
+def conflicts(layers, count):
+    """Per owner, the owners whose boxes on some layer come within that layer's space
+    of its boxes there, in the sense of too_near, as CSR arrays (starts, members) over
+    count owners. layers holds (owners, boxes, space) for each layer. The boxes are
+    swept in order of their left edge, so each box meets only those to its right that
+    start within space of its right edge."""
+    found = []
+    for owners, boxes, space in layers:
+        owners = numpy.asarray(owners, dtype=numpy.int64).reshape(-1)
+        boxes = numpy.asarray(boxes, dtype=numpy.int64)
+        if boxes.ndim != 2 or boxes.shape[1] != 4 or len(boxes) != len(owners):
+            raise ValueError(f"conflicts need one box of four edges per owner, got "
+                             f"{boxes.shape} boxes for {len(owners)} owners")
+        if len(boxes) and ((boxes[:, 2] < boxes[:, 0]) | (boxes[:, 3] < boxes[:, 1])).any():
+            raise ValueError("conflicts need boxes whose edges are in order")
+        if space <= 0:
+            raise ValueError(f"conflicts need a positive space, got {space}")
+        if len(owners) and (owners.min() < 0 or owners.max() >= count):
+            raise ValueError(f"conflicts need owners in 0..{count - 1}")
+        found.append(pairs(owners, boxes, space, count))
+    return table(numpy.concatenate(found) if found else numpy.zeros(0, dtype=numpy.int64), count)
+
+
+def pairs(owners, boxes, space, count):
+    """Codes first << shift | second of the owners whose boxes come within space, in
+    both orders and unsorted, where shift is the bit length of count."""
+    shift = numpy.int64(max(1, int(count).bit_length()))
+    order = numpy.argsort(boxes[:, 0], kind="stable")
+    owners = owners[order]
+    left, bottom, right, top = (numpy.ascontiguousarray(boxes[order, k]) for k in range(4))
+    sizes = numpy.searchsorted(left, right + space, side="left") - numpy.arange(len(left))
+    found = []
+    start = 0
+    while start < len(left):
+        stop = min(len(left), start + max(1, int(numpy.searchsorted(
+            numpy.cumsum(sizes[start:]), SWEEP_BLOCK))))
+        block = sizes[start:stop]
+        first = numpy.repeat(numpy.arange(start, stop), block)
+        second = numpy.arange(len(first)) + numpy.repeat(
+            numpy.arange(start, stop) - (numpy.cumsum(block) - block), block)
+        near = numpy.maximum(bottom[second] - top[first], bottom[first] - top[second]) < space
+        first, second = owners[first[near]], owners[second[near]]
+        found += [(first << shift) | second, (second << shift) | first]
+        start = stop
+    return numpy.concatenate(found) if found else numpy.zeros(0, dtype=numpy.int64)
+
+
+def table(codes, count):
+    """CSR arrays (starts, members) of codes row << shift | member, each pair once."""
+    shift = numpy.int64(max(1, int(count).bit_length()))
+    codes = numpy.sort(codes)
+    if len(codes):
+        codes = codes[numpy.concatenate([[True], codes[1:] != codes[:-1]])]
+    rows, members = codes >> shift, codes & ((numpy.int64(1) << shift) - 1)
+    starts = numpy.zeros(count + 1, dtype=numpy.int64)
+    starts[1:] = numpy.cumsum(numpy.bincount(rows, minlength=count))
+    return starts, members
+
+
+def bit_rows(starts, members):
+    """The CSR rows as rows of bits, 64 members to a word, so that a union of rows is
+    an or of words."""
+    count = len(starts) - 1
+    width = (count + 63) // 64
+    rows = numpy.repeat(numpy.arange(count), numpy.diff(starts))
+    words = rows * width + members // 64
+    values = numpy.left_shift(numpy.uint64(1), (members % 64).astype(numpy.uint64))
+    bits = numpy.zeros(count * width, dtype=numpy.uint64)
+    if len(words):
+        first = numpy.flatnonzero(numpy.concatenate([[True], words[1:] != words[:-1]]))
+        bits[words[first]] = numpy.bitwise_or.reduceat(values, first)
+    return bits.reshape(count, width)
+
+
+def rows_of(bits, indices):
+    """Per member, whether it is in the union of the rows indices of bit_rows."""
+    words = numpy.bitwise_or.reduce(bits[numpy.asarray(indices, dtype=numpy.int64)], axis=0)
+    return numpy.unpackbits(words.view(numpy.uint8), bitorder="little")[:len(bits)].view(bool)
+
+
+@dataclass
+class Search:
+    """A net's graph: its nodes by grid number, the grid's node and edge numbers mapped
+    to its own (-1 where it has none), per edge its element, reached node's element
+    and base cost, the graph as CSR, and per element whether the fixed shapes leave it
+    to the net."""
+    nodes: numpy.ndarray
+    local: numpy.ndarray
+    edges: numpy.ndarray
+    element: numpy.ndarray
+    end_element: numpy.ndarray
+    step: numpy.ndarray
+    graph: object
+    allowed: numpy.ndarray
+
+    def __post_init__(self):
+        self.node_list = self.nodes.tolist()
+
+
+# The options of a node on the tree
+JOINED = [(0, [])]
+# The largest finite cost
+REACH = numpy.finfo(float).max
+
+
 class Grid:
     """Nodes on columns xs and levels ys in both layers, with the cell's fixed
     shapes: boxes by net and layer, and the diffusion that poly keeps clear of."""
@@ -99,6 +209,8 @@ class Grid:
                       for net, layers in fixed.items()}
         for net, layers in fixed.items():
             self.claim(net, layers)
+        self._conflicts()
+        self._graphs()
         self.reset()
 
     def reset(self):
@@ -106,14 +218,12 @@ class Grid:
         self.history = numpy.zeros(len(self.keys))
         self.pressure = 1
         self.strict = False
+        self.previous = {}
+        self.kept_groups = {}
 
     # Elements
     def node(self, layer, i, j):
         return (layer, i, j)
-
-    def _box(self, layer, x0, y0, x1, y1):
-        h = self.half[layer]
-        return (min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
 
     def _build_nodes(self):
         t = self.template
@@ -122,20 +232,24 @@ class Grid:
         pad = cont + r["Cnt.d"]
         cap = cont + r["M1.c1"]
         nx, ny = len(self.xs), len(self.ys)
+        xs, ys, elements = self.xs, self.ys, self.elements
         for layer in (METAL, POLY):
+            code, h = layer[0], self.half[layer]
             for i in range(nx):
+                x = xs[i]
                 for j in range(ny):
-                    x, y = self.xs[i], self.ys[j]
-                    self._add(Element(f"n{layer[0]}.{i}.{j}", {layer: [self._box(layer, x, y, x, y)]},
-                                      ((layer, i, j),)))
+                    y = ys[j]
+                    here = (layer, i, j)
+                    key = f"n{code}.{i}.{j}"
+                    elements[key] = Element(key, {layer: [(x - h, y - h, x + h, y + h)]}, (here,))
                     if i + 1 < nx:
-                        self._add(Element(f"h{layer[0]}.{i}.{j}",
-                                          {layer: [self._box(layer, x, y, self.xs[i + 1], y)]},
-                                          ((layer, i, j), (layer, i + 1, j))))
+                        key = f"h{code}.{i}.{j}"
+                        elements[key] = Element(key, {layer: [(x - h, y - h, xs[i + 1] + h, y + h)]},
+                                                (here, (layer, i + 1, j)))
                     if j + 1 < ny:
-                        self._add(Element(f"v{layer[0]}.{i}.{j}",
-                                          {layer: [self._box(layer, x, y, x, self.ys[j + 1])]},
-                                          ((layer, i, j), (layer, i, j + 1))))
+                        key = f"v{code}.{i}.{j}"
+                        elements[key] = Element(key, {layer: [(x - h, y - h, x + h, ys[j + 1] + h)]},
+                                                (here, (layer, i, j + 1)))
         for i in range(nx):
             for j in range(ny):
                 x, y = self.xs[i], self.ys[j]
@@ -152,15 +266,28 @@ class Grid:
         self.position = {key: index for index, key in enumerate(self.keys)}
         self.mask = numpy.zeros(len(self.keys), dtype=numpy.int64)
         self.forbidden = numpy.zeros(len(self.keys), dtype=bool)
-        self.boxes = {}
-        for layer in LAYERS:
-            owners, boxes = [], []
-            for index, key in enumerate(self.keys):
-                for box in self.elements[key].boxes.get(layer, []):
-                    owners.append(index)
-                    boxes.append(box)
-            self.boxes[layer] = (numpy.asarray(owners, dtype=numpy.int64),
-                                 numpy.asarray(boxes, dtype=numpy.int64).reshape(-1, 4))
+        found = {layer: ([], []) for layer in LAYERS}
+        for index, element in enumerate(self.elements.values()):
+            for layer, boxes in element.boxes.items():
+                owners, kept = found[layer]
+                owners += [index] * len(boxes)
+                kept += boxes
+        self.boxes = {layer: (numpy.asarray(owners, dtype=numpy.int64),
+                              numpy.asarray(kept, dtype=numpy.int64).reshape(-1, 4))
+                      for layer, (owners, kept) in found.items()}
+
+    def _conflicts(self):
+        """The conflict table of the elements that some net may use. An element that
+        is forbidden or taken by two nets' fixed shapes is in no route, so no count of
+        it is ever read."""
+        taken = numpy.zeros(len(self.keys), dtype=numpy.int64)
+        for bit in self.bit.values():
+            taken += (self.mask & bit) != 0
+        self.open = ~self.forbidden & (taken <= 1)
+        layers = [(owners[self.open[owners]], boxes[self.open[owners]], self.space[layer])
+                  for layer, (owners, boxes) in self.boxes.items()]
+        self.conflict_starts, self.conflict_members = conflicts(layers, len(self.keys))
+        self.conflict_bits = bit_rows(self.conflict_starts, self.conflict_members)
 
     def _forbid(self, diffusion):
         """Poly keeps Gat.d from diffusion, and every layer keeps half its spacing
@@ -194,6 +321,18 @@ class Grid:
             return numpy.zeros(0, dtype=numpy.int64)
         return numpy.unique(numpy.concatenate(found))
 
+    def neighbours(self, keys):
+        """Indices of the elements that some net may use and that the boxes of these
+        elements come too near, from the conflict table. Joining touching boxes of one
+        width, as boxes_of does, changes nothing here, since a box too near a union is
+        too near one of its parts."""
+        return numpy.flatnonzero(self.claims([self.position[key] for key in keys]))
+
+    def claims(self, indices):
+        """Per element, whether some net may use it and the elements indices come too
+        near it."""
+        return rows_of(self.conflict_bits, indices)
+
     def claim(self, net, layers):
         """Mark every element that the fixed boxes of net come too near as taken by net."""
         self.mask[self.near(layers)] |= self.bit[net]
@@ -213,134 +352,304 @@ class Grid:
         return (self.history[index] + 1) * (1 + self.pressure * self.count[index]) - 1
 
     # Search
-    def moves(self, node):
-        layer, i, j = node
-        code = layer[0]
-        if i + 1 < len(self.xs):
-            yield f"h{code}.{i}.{j}", (layer, i + 1, j), self.xs[i + 1] - self.xs[i]
-        if i > 0:
-            yield f"h{code}.{i - 1}.{j}", (layer, i - 1, j), self.xs[i] - self.xs[i - 1]
-        if j + 1 < len(self.ys):
-            yield f"v{code}.{i}.{j}", (layer, i, j + 1), self.ys[j + 1] - self.ys[j]
-        if j > 0:
-            yield f"v{code}.{i}.{j - 1}", (layer, i, j - 1), self.ys[j] - self.ys[j - 1]
-        other = POLY if layer == METAL else METAL
-        yield f"c.{i}.{j}", (other, i, j), None
-
     def node_key(self, node):
         layer, i, j = node
         return f"n{layer[0]}.{i}.{j}"
 
     def _adjacency(self):
-        """For each node, its moves as (element, next node, its element, base cost)."""
-        self.node_index = {}
-        for layer in (METAL, POLY):
-            for i in range(len(self.xs)):
-                for j in range(len(self.ys)):
-                    node = (layer, i, j)
-                    self.node_index[node] = self.position[self.node_key(node)]
-        self.adjacent = {}
-        for node in self.node_index:
-            found = []
-            for key, following, length in self.moves(node):
-                step = CONTACT_COST if length is None else length * COST[node[0]]
-                found.append((self.position[key], following, self.node_index[following], step))
-            self.adjacent[node] = found
+        """The moves between nodes as directed edges, each with its element and base
+        cost, ordered by the node that it leaves.
+
+        Every cost of the search is whole, so a tie-break that adds up to less than one
+        over any path changes no choice between paths of unequal cost. Among equal ones
+        it takes the vertical steps at the highest column and the horizontal steps at
+        the highest level that it can. That gives one bend where a path could also run
+        as a staircase of one-level jogs, each a notch that tidy must fill."""
+        nx, ny = len(self.xs), len(self.ys)
+        self.node_keys = [(layer, i, j) for layer in (METAL, POLY)
+                          for i in range(nx) for j in range(ny)]
+        self.node_number = {node: number for number, node in enumerate(self.node_keys)}
+        self.node_names = [self.node_key(node) for node in self.node_keys]
+        self.node_element = numpy.asarray([self.position[name] for name in self.node_names],
+                                          dtype=numpy.int64)
+
+        # Moves of each node right, left, up, down and to the other layer, in that order
+        position = self.position
+        shape = (2, nx, ny)
+        layer, i, j = numpy.indices(shape)
+        number = numpy.arange(2 * nx * ny).reshape(shape)
+        across = numpy.asarray([[position[f"h{code}.{a}.{b}"] if a + 1 < nx else -1
+                                 for a in range(nx) for b in range(ny)]
+                                for code in "MG"]).reshape(shape)
+        upward = numpy.asarray([[position[f"v{code}.{a}.{b}"] if b + 1 < ny else -1
+                                 for a in range(nx) for b in range(ny)]
+                                for code in "MG"]).reshape(shape)
+        contact = numpy.asarray([position[f"c.{a}.{b}"]
+                                 for a in range(nx) for b in range(ny)]).reshape(nx, ny)
+        xs, ys = numpy.asarray(self.xs), numpy.asarray(self.ys)
+        gap_x = numpy.diff(xs)[:, None]
+        gap_y = numpy.diff(ys)[None, :]
+        layer_cost = numpy.asarray([COST[METAL], COST[POLY]])[:, None, None]
+        bend = 0.5 / (2 * nx * ny * (2 * nx + ny))
+        moves = numpy.full(shape + (5,), -1, dtype=numpy.int64)
+        ends = numpy.full(shape + (5,), -1, dtype=numpy.int64)
+        steps = numpy.zeros(shape + (5,))
+        moves[:, :-1, :, 0], ends[:, :-1, :, 0] = across[:, :-1, :], number[:, 1:, :]
+        steps[:, :-1, :, 0] = gap_x * layer_cost + bend * (ny - j[:, :-1, :])
+        moves[:, 1:, :, 1], ends[:, 1:, :, 1] = across[:, :-1, :], number[:, :-1, :]
+        steps[:, 1:, :, 1] = gap_x * layer_cost + bend * (ny - j[:, 1:, :])
+        moves[:, :, :-1, 2], ends[:, :, :-1, 2] = upward[:, :, :-1], number[:, :, 1:]
+        steps[:, :, :-1, 2] = gap_y * layer_cost + bend * 2 * (nx - i[:, :, :-1])
+        moves[:, :, 1:, 3], ends[:, :, 1:, 3] = upward[:, :, :-1], number[:, :, :-1]
+        steps[:, :, 1:, 3] = gap_y * layer_cost + bend * 2 * (nx - i[:, :, 1:])
+        moves[:, :, :, 4], ends[:, :, :, 4] = contact[None], number[::-1]
+        steps[:, :, :, 4] = CONTACT_COST
+        kept = moves.reshape(-1) >= 0
+        self.edge_begin = numpy.repeat(number.reshape(-1), 5)[kept]
+        self.edge_end = ends.reshape(-1)[kept]
+        self.edge_element = moves.reshape(-1)[kept]
+        self.edge_step = steps.reshape(-1)[kept]
+        self.move = dict(zip(zip(self.edge_begin.tolist(), self.edge_end.tolist()),
+                             range(len(self.edge_end))))
+        self.element_keys = [self.keys[index] for index in self.edge_element.tolist()]
+
+    def _graphs(self):
+        """For each net, the graph of the nodes and moves that its fixed shapes leave it,
+        as CSR over its own numbering of those nodes. Its last node has an edge to every
+        node, by which a search starts from its sources. The search runs on this smaller
+        graph, as the time of a search grows with the nodes of its graph."""
+        self.graphs = {}
+        for net in self.nets:
+            allowed = ~self.forbidden & ((self.mask & ~numpy.int64(self.bit[net])) == 0)
+            kept = allowed[self.node_element]
+            nodes = numpy.flatnonzero(kept)
+            local = numpy.full(len(self.node_keys), -1, dtype=numpy.int64)
+            local[nodes] = numpy.arange(len(nodes))
+            edges = numpy.flatnonzero(allowed[self.edge_element] & kept[self.edge_begin]
+                                      & kept[self.edge_end])
+            count = len(nodes)
+            pointers = numpy.zeros(count + 2, dtype=numpy.int32)
+            pointers[1:count + 1] = numpy.cumsum(numpy.bincount(local[self.edge_begin[edges]],
+                                                                minlength=count))
+            pointers[count + 1] = pointers[count] + count
+            ends = numpy.concatenate([local[self.edge_end[edges]],
+                                      numpy.arange(count)]).astype(numpy.int32)
+            graph = csr_matrix((numpy.zeros(len(ends)), ends, pointers),
+                               shape=(count + 1, count + 1))
+            numbering = numpy.full(len(self.edge_element), -1, dtype=numpy.int64)
+            numbering[edges] = numpy.arange(len(edges))
+            self.graphs[net] = Search(nodes, local, numbering, self.edge_element[edges],
+                                      self.node_element[self.edge_end[edges]],
+                                      self.edge_step[edges], graph, allowed)
 
     def usable(self, net):
         """Per element, whether net may use it."""
         allowed = ~self.forbidden & ((self.mask & ~numpy.int64(self.bit[net])) == 0)
         if self.strict:
             allowed &= self.count == 0
-        return allowed.tolist()
+        return allowed
 
-    def connect(self, net, sources, targets):
+    def weights(self, net):
+        """Per element whether net may use it now, and per edge of its graph the cost
+        for net now: the base cost and the penalties of its element and of the node that
+        it reaches, infinite where either is taken while strict. What the fixed shapes
+        forbid is left out of the graph when the grid is built. The costs are written
+        into the graph, so they hold until the next call for net."""
+        search = self.graphs[net]
+        # (history + 1) * (1 + pressure * count) - 1, in fewer steps and exact in whole numbers
+        extra = self.count * float(self.pressure)
+        extra *= self.history + 1
+        extra += self.history
+        extra *= CROWD_COST
+        costs = search.graph.data[:len(search.step)]
+        numpy.add(search.step, extra[search.element], out=costs)
+        costs += extra[search.end_element]
+        if not self.strict:
+            return search.allowed, costs
+        busy = self.count > 0
+        costs[busy[search.element] | busy[search.end_element]] = numpy.inf
+        return search.allowed & ~busy, costs
+
+    def connect(self, net, sources, targets, weights=None, limit=numpy.inf):
         """The cheapest path for net from any source to any target. sources and targets
         map a node to the list of (cost, elements) by which it joins. Returns (target
-        node, elements) or None."""
-        usable = self.usable(net)
-        extra = (CROWD_COST * ((self.history + 1) * (1 + self.pressure * self.count) - 1)).tolist()
-        cost, back, heap = {}, {}, []
-        counter = itertools.count()
-        for node, ways in sources.items():
-            for spent, elements in ways:
-                if spent < cost.get(node, float("inf")) and usable[self.node_index[node]]:
-                    cost[node] = spent
-                    back[node] = (None, elements)
-                    heapq.heappush(heap, (spent, next(counter), node))
-        while heap:
-            spent, _, node = heapq.heappop(heap)
-            if spent > cost[node]:
-                continue
-            if node in targets:
-                path = []
-                at = node
-                while at is not None:
-                    previous, elements = back[at]
-                    path += elements + [self.node_key(at)]
-                    at = previous
-                return node, path
-            for edge, following, target, step in self.adjacent[node]:
-                if not usable[edge] or not usable[target]:
-                    continue
-                total = spent + step + extra[edge] + extra[target]
-                if total < cost.get(following, float("inf")):
-                    cost[following] = total
-                    back[following] = (node, [self.keys[edge]])
-                    heapq.heappush(heap, (total, next(counter), following))
-        return None
+        node, elements) or None. Equal costs go to the target that comes first. weights
+        are those of net as weights() gives them now, found again where not given. The
+        search stops at limit, which must be no less than the cost of some path to a
+        target."""
+        number = self.node_number
+        try:
+            starts = {number[node]: options for node, options in sources.items()}
+            ends = {number[node]: options for node, options in targets.items()}
+        except KeyError as error:
+            raise WiringError(f"node {error.args[0]} is not on the grid") from None
+        weights = self.weights(net) if weights is None else weights
+        self._start(net, weights, {node: min(cost for cost, _ in options)
+                                   for node, options in starts.items()}, True)
+        found = self._search(net, starts, ends, limit)
+        return None if found is None else (self.node_keys[found[0]], found[1])
 
-    def route(self, net, terminals, landing):
-        """Every terminal of net joined into one tree, with a pin landing where landing
-        is set. Returns the list of element keys, or None."""
-        if not terminals:
-            return []
+    def _start(self, net, weights, spent, fresh):
+        """Set the edges of net's graph to weights, where fresh, and the edges of its last
+        node to the nodes spent with their start costs and one more, so that none weighs
+        zero. A node that net may not use is left out of reach."""
+        usable, costs = weights
+        search = self.graphs[net]
+        data = search.graph.data
+        if fresh:
+            if not numpy.shares_memory(costs, data):
+                data[:len(costs)] = costs
+            data[len(costs):] = numpy.inf
+        starts = numpy.fromiter(spent, dtype=numpy.int64, count=len(spent))
+        local = search.local[starts]
+        kept = local >= 0
+        kept[kept] = usable[self.node_element[starts[kept]]]
+        data[len(costs) + local[kept]] = numpy.fromiter(spent.values(), dtype=float,
+                                                        count=len(spent))[kept] + 1.0
+
+    def _search(self, net, sources, targets, limit=numpy.inf):
+        """connect() on node numbers, from the start costs that _start set. Returns
+        (target, elements, nodes of the path) or None. The costs that it reached stay
+        in reached, and the path's first node, target and edges in found."""
+        search = self.graphs[net]
+        count = len(search.nodes)
+        self.reached = None
+        data = search.graph.data
+        if numpy.isinf(data[len(data) - count:]).all():
+            return None
+        # Under an infinite limit the search would also queue every node that an
+        # infinite edge reaches, and then scan them all.
+        distance, previous = dijkstra(search.graph, directed=True, indices=count,
+                                      return_predecessors=True, limit=min(limit, REACH))
+
+        # Nearest target and its path. A node outside the graph reads the last entry,
+        # the start, which is set out of reach.
+        distance[count] = numpy.inf
+        ends = numpy.fromiter(targets, dtype=numpy.int64, count=len(targets))
+        cost = distance[search.local[ends]]
+        best = int(numpy.argmin(cost))
+        if not numpy.isfinite(cost[best]):
+            # A bound summed in another order may fall just short.
+            return None if limit == numpy.inf else self._search(net, sources, targets)
+        self.reached = (search, distance)
+        nodes, move = search.node_list, self.move
+        at = int(search.local[ends[best]])
+        node = nodes[at]
+        chain, edges = [], []
+        while True:
+            chain.append(node)
+            before = int(previous[at])
+            if before == count:
+                break
+            edges.append(move[nodes[before], node])
+            at, node = before, nodes[before]
+        path = [self.node_names[n] for n in chain] + [self.element_keys[e] for e in edges]
+        path += min(sources[node], key=lambda option: option[0])[1]
+        end = int(ends[best])
+        self.found = (node, end, edges)
+        return end, path, chain
+
+    def _bound(self, net, groups, sources, spent, targets, weights):
+        """The least cost now of the paths by which net's last route joined these
+        groups, each where it still starts on the tree and ends on a target, which
+        bounds a search for them now, or infinity."""
+        usable, costs = weights
+        least = numpy.inf
+        for group in groups:
+            if (net, group) not in self.previous:
+                continue
+            start, end, edges = self.previous[net, group]
+            if start in sources and end in targets and usable[self.node_element[start]]:
+                least = min(least, spent[start] + 1.0 + costs[self.graphs[net].edges[edges]].sum())
+        # A margin keeps a cost summed in another order inside.
+        return least * (1 + 1e-9) + 1 if numpy.isfinite(least) else numpy.inf
+
+    def _groups(self, net, terminals, landing, usable):
+        """Per terminal, and for the landing where landing is set, the nodes by which a
+        route reaches it with their options and least costs. They change only while
+        strict, so they are kept for each net otherwise."""
+        kept = self.kept_groups.get((net, landing))
+        if not self.strict and kept is not None and kept[0] is terminals:
+            return kept[1]
+        number = self.node_number
 
         def ways(entries):
             found = {}
             for node, element in entries:
                 if element is None:
-                    found.setdefault(node, []).append((0, []))
-                elif self.free(element.key, net):
-                    found.setdefault(node, []).append((self._length(element), [element.key]))
+                    found.setdefault(number[node], []).append((0, []))
+                elif usable[self.position[element.key]]:
+                    found.setdefault(number[node], []).append((self._length(element), [element.key]))
             return found
 
         groups = [ways(t.entries) for t in terminals]
         if landing:
             spots = {}
             for node, element in self.landings.get(net, []):
-                if self.free(element.key, net):
-                    spots.setdefault(node, []).append((0, [element.key]))
+                if usable[self.position[element.key]]:
+                    spots.setdefault(number[node], []).append((0, [element.key]))
             groups.append(spots)
-        if any(not group for group in groups):
+        groups = [(group, {n: min(c for c, _ in o) for n, o in group.items()}) for group in groups]
+        if not self.strict:
+            self.kept_groups[(net, landing)] = (terminals, groups)
+        return groups
+
+    def route(self, net, terminals, landing):
+        """Every terminal of net joined into one tree, with a pin landing where landing
+        is set. Returns the list of element keys, or None."""
+        if not terminals:
+            return []
+        weights = self.weights(net)
+        groups = self._groups(net, terminals, landing, weights[0])
+        if any(not group for group, _ in groups):
             return None
 
         used = []
-        tree = dict(groups[0])
-        waiting = groups[1:]
+        tree, spent = dict(groups[0][0]), dict(groups[0][1])
+        self._start(net, weights, spent, True)
+        waiting = [group for group, _ in groups[1:]]
+        costs = [least for _, least in groups[1:]]
+        numbers = list(range(1, len(groups)))
+        limit = numpy.inf
         while waiting:
             targets = {}
             for index, group in enumerate(waiting):
                 for node, options in group.items():
                     targets.setdefault(node, []).append((index, options))
-            found = self.connect(net, tree, targets)
+            limit = min(limit, self._bound(net, numbers, tree, spent, targets, weights))
+            found = self._search(net, tree, targets, limit)
             if found is None:
                 return None
-            node, path = found
+            node, path, joined = found
             index, options = min(targets[node], key=lambda item: min(c for c, _ in item[1]))
+            self.previous[net, numbers[index]] = self.found
             _, extra = min(options, key=lambda option: option[0])
             used += path + extra
-            for key in path:
-                for joined in self.elements[key].nodes:
-                    tree[joined] = [(0, [])]
+            added = {}
+            for joint in joined:
+                tree[joint] = JOINED
+                added[joint] = 0
             # A terminal's other entries join through its own shape, and a landing's
             # other spots are only alternatives.
-            if landing and waiting[index] is groups[-1]:
-                pass
-            else:
-                tree.update({n: o for n, o in waiting[index].items() if n not in tree})
-            tree[node] = [(0, [])]
+            if not (landing and waiting[index] is groups[-1][0]):
+                for n, o in waiting[index].items():
+                    if n not in tree:
+                        tree[n] = o
+                        added[n] = costs[index][n]
+            tree[node] = JOINED
+            added[node] = 0
+            spent.update(added)
+            self._start(net, weights, added, False)
             del waiting[index]
+            del costs[index]
+            del numbers[index]
+
+            # The tree only grew, so the cost that reached a waiting target bounds the
+            # next search. A margin keeps a cost summed in another order inside.
+            search, distance = self.reached
+            remaining = [n for group in waiting for n in group]
+            nearest = distance[search.local[remaining]].min() if remaining else numpy.inf
+            limit = nearest * (1 + 1e-9) + 1 if numpy.isfinite(nearest) else numpy.inf
         return used
 
     def _length(self, element):
@@ -597,12 +906,12 @@ def polish(grid, order, nets, pins, routes, claims):
     grid.history[:] = 0
     for _ in range(POLISH_PASSES):
         for net in order:
-            grid.count[claims[net]] -= 1
+            grid.count -= claims[net]
             keys = grid.route(net, nets[net], net in pins)
             if keys is not None:
                 routes[net] = sorted(set(keys))
-                claims[net] = grid.near(grid.boxes_of(routes[net]))
-            grid.count[claims[net]] += 1
+                claims[net] = grid.claims([grid.position[key] for key in routes[net]])
+            grid.count += claims[net]
     grid.strict = False
     return routes
 
@@ -623,25 +932,27 @@ def finish(grid, routes):
 def negotiate(grid, order, nets, pins, rounds):
     """The element keys by net of the first round with no crowding, or None."""
     grid.reset()
-    routes, claims = {}, {}
+    routes, claims, used = {}, {}, {}
     for _ in range(rounds):
         for net in order:
             if net in claims:
-                grid.count[claims[net]] -= 1
+                grid.count -= claims[net]
             keys = grid.route(net, nets[net], net in pins)
             if keys is None:
                 return None
-            routes[net] = sorted(set(keys))
-            claims[net] = grid.near(grid.boxes_of(routes[net]))
-            grid.count[claims[net]] += 1
-        crowded = []
-        for net, keys in routes.items():
-            own = numpy.zeros(len(grid.keys), dtype=numpy.int64)
-            own[claims[net]] = 1
-            used = numpy.asarray([grid.position[k] for k in keys], dtype=numpy.int64)
-            crowded += list(used[(grid.count - own)[used] > 0])
-        if not crowded:
+            keys = sorted(set(keys))
+            if keys != routes.get(net):
+                routes[net] = keys
+                used[net] = numpy.asarray([grid.position[key] for key in keys], dtype=numpy.int64)
+                claims[net] = grid.claims(used[net])
+            grid.count += claims[net]
+
+        # Every element that a route uses is in its own claims, so it is crowded where
+        # the count of claims on it passes one.
+        crowded = [used[net][grid.count[used[net]] > 1] for net in routes]
+        crowded = numpy.concatenate(crowded) if crowded else numpy.zeros(0, dtype=numpy.int64)
+        if not len(crowded):
             return polish(grid, order, nets, pins, routes, claims)
-        grid.history[numpy.asarray(crowded)] += 1
+        grid.history[crowded] += 1
         grid.pressure = grid.pressure * 3 // 2 + 1
     return None

@@ -1,5 +1,7 @@
+import itertools
 from pathlib import Path
 
+import numpy
 import pytest
 import yaml
 
@@ -14,6 +16,7 @@ CARRY = build.description("bbs_csc0_1")
 RECORD = build.sizing_record("bbs_csc0_1")
 DEVICES = placement.transistors(views.devices(CARRY, RECORD))
 PORTS = build.ports(CARRY)
+FRAME = build.frame_of(CARRY, RECORD)
 WIDE = Box(0, 0, 400, 400)
 
 # A placement of bbs_csc0_1 that does not wire within one order of the nets and 20
@@ -124,14 +127,14 @@ def test_a_join_between_gates_needs_an_empty_column():
 # Recorded wiring
 def test_recorded_carry_box_draws_at_its_record():
     drawing = layout.recorded("bbs_csc0_1", PLAN, DEVICES, PORTS, RECORD["placement"],
-                              RECORD["wiring"], build.LIMITS)
+                              RECORD["wiring"], build.LIMITS, frame=FRAME)
     assert drawing.sites == RECORD["sites"]
     assert drawing.choice == {"placement": RECORD["placement"], "wiring": RECORD["wiring"]}
 
 
 def recorded_grid():
     plan = placement.decode(RECORD["placement"], DEVICES, PORTS)
-    cell = layout.Cell("bbs_csc0_1", PLAN, plan, DEVICES, PORTS)
+    cell = layout.Cell("bbs_csc0_1", PLAN, plan, DEVICES, PORTS, FRAME)
     return cell, layout.grid_of(cell)
 
 
@@ -169,3 +172,173 @@ def test_no_order_wires_nothing():
         wiring.wire(grid, nets, {"A", "Y"}, 0, build.LIMITS["rounds"])
     routes, tried = wiring.wire(grid, nets, {"A", "Y"}, 1, build.LIMITS["rounds"])
     assert tried == 1 and set(routes) == {"A", "Y"}
+
+
+# Conflict table
+def small_grid(xs, ys, closed=()):
+    """A grid with fixed shapes only of net B, a small square on Metal1 and on poly at
+    each of the nodes closed, so that net A may use every element not near them."""
+    spots = [(xs[i] - 5, ys[j] - 5, xs[i] + 5, ys[j] + 5) for i, j in closed]
+    fixed = {"A": {"Metal1": []}, "B": {"Metal1": spots, "GatPoly": list(spots)}}
+    return wiring.Grid(PLAN, xs, ys, xs[-1] + 400, fixed, [], [], {})
+
+
+def pairwise(grid, a, b):
+    """Whether element a comes too near element b by the pairwise check."""
+    first, second = grid.elements[grid.keys[a]].boxes, grid.elements[grid.keys[b]].boxes
+    return any(wiring.too_near(first[layer], second[layer], grid.space[layer]).any()
+               for layer in first if layer in second)
+
+
+def test_conflict_table_matches_the_pairwise_check():
+    grid = small_grid([400, 560, 800, 1500], [700, 840, 980, 1400])
+    opened = numpy.flatnonzero(grid.open)
+    assert len(opened) > 60
+    checked = {True: 0, False: 0}
+    for a in opened:
+        row = set(grid.neighbours([grid.keys[a]]).tolist())
+        for b in opened:
+            expected = pairwise(grid, a, b)
+            assert (b in row) == expected, (grid.keys[a], grid.keys[b])
+            assert expected == pairwise(grid, b, a)
+            checked[expected] += 1
+    assert checked[True] and checked[False]
+
+
+def test_conflict_table_of_a_route_is_the_union_of_its_elements():
+    grid = small_grid([400, 560, 800, 1500], [700, 840, 980, 1400])
+    keys = ["hM.0.0", "nM.1.0", "vM.1.0", "c.3.3"]
+    union = set()
+    for key in keys:
+        union |= set(grid.neighbours([key]).tolist())
+    assert set(grid.neighbours(keys).tolist()) == union
+    found = grid.near(grid.boxes_of(keys))
+    assert set(found[grid.open[found]].tolist()) == union
+
+
+@pytest.mark.parametrize("block", [1, 2, 1 << 22])
+def test_conflict_table_does_not_depend_on_the_sweep_block(monkeypatch, block):
+    boxes = [(0, 0, 100, 100), (150, 0, 250, 100), (500, 0, 600, 100), (0, 150, 40, 250),
+             (50, 50, 80, 80)]
+    owners = [0, 1, 2, 3, 0]
+    monkeypatch.setattr(wiring, "SWEEP_BLOCK", block)
+    starts, members = wiring.conflicts([(owners, boxes, 60)], 4)
+    rows = [set(members[starts[k]:starts[k + 1]].tolist()) for k in range(4)]
+    assert rows == [{0, 1, 3}, {0, 1}, {2}, {0, 3}]
+
+
+@pytest.mark.parametrize("gap, found", [(59, True), (60, False)])
+@pytest.mark.parametrize("first", [0, 1])
+def test_conflict_at_the_space(gap, found, first):
+    boxes = [(0, 0, 100, 100), (100 + gap, 0, 200 + gap, 100)]
+    starts, members = wiring.conflicts([([first, 1 - first], boxes, 60)], 2)
+    assert (1 in members[starts[0]:starts[1]]) == found
+    assert (0 in members[starts[1]:starts[2]]) == found
+
+
+@pytest.mark.parametrize("owners, boxes, space, match", [
+    ([0], [(0, 0, 100)], 60, "one box of four edges"),
+    ([0, 1], [(0, 0, 100, 100)], 60, "one box of four edges"),
+    ([0], [(100, 0, 0, 100)], 60, "edges are in order"),
+    ([2], [(0, 0, 100, 100)], 60, "owners in 0..1"),
+    ([0], [(0, 0, 100, 100)], 0, "positive space"),
+])
+def test_conflict_table_refuses_a_garbled_input(owners, boxes, space, match):
+    with pytest.raises(ValueError, match=match):
+        wiring.conflicts([(owners, boxes, space)], 2)
+
+
+# Path search
+def detour_grid(closed=((1, 1),)):
+    """Three columns and three levels 0.6 um apart with the middle node closed, so that
+    a path from the left to the right goes over it or under it."""
+    return small_grid([400, 1000, 1600], [1000, 1600, 2200], closed)
+
+
+@pytest.mark.parametrize("dear, cheap", [("nM.1.2", "nM.1.0"), ("nM.1.0", "nM.1.2")])
+def test_path_search_takes_the_cheaper_way_round(dear, cheap):
+    grid = detour_grid()
+    grid.history[grid.position[dear]] = 1
+    node, path = grid.connect("A", {(wiring.METAL, 0, 1): [(0, [])]},
+                              {(wiring.METAL, 2, 1): [(0, [])]})
+    assert node == (wiring.METAL, 2, 1)
+    assert cheap in path and dear not in path
+    assert {"nM.0.1", "nM.2.1"} <= set(path)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_path_search_takes_the_nearer_target_and_the_cheaper_start(flip):
+    grid = detour_grid()
+    targets = [(wiring.METAL, 2, 0), (wiring.METAL, 0, 0)]
+    sources = [((wiring.METAL, 0, 2), 0), ((wiring.METAL, 2, 2), 5000)]
+    if flip:
+        targets.reverse()
+        sources.reverse()
+    node, path = grid.connect("A", {n: [(c, ["x"] if c else [])] for n, c in sources},
+                              {n: [(0, [])] for n in targets})
+    assert node == (wiring.METAL, 0, 0)
+    assert "x" not in path and "nM.0.2" in path and "nM.2.2" not in path
+
+
+def test_path_search_keeps_to_the_net_that_a_fixed_shape_leaves_free():
+    grid = detour_grid()
+    assert not grid.free("nM.1.1", "A") and grid.free("nM.1.1", "B")
+    node, path = grid.connect("B", {(wiring.METAL, 0, 1): [(0, [])]},
+                              {(wiring.METAL, 2, 1): [(0, [])]})
+    assert "nM.1.1" in path
+
+
+def test_path_search_keeps_off_what_others_use_while_strict():
+    grid = detour_grid()
+    grid.history[grid.position["nM.1.2"]] = 1
+    grid.count[grid.position["nM.1.0"]] = 1
+    grid.strict = True
+    node, path = grid.connect("A", {(wiring.METAL, 0, 1): [(0, [])]},
+                              {(wiring.METAL, 2, 1): [(0, [])]})
+    assert "nM.1.2" in path and "nM.1.0" not in path
+
+
+def test_path_search_finds_no_way_through_a_closed_wall():
+    grid = detour_grid(((1, 0), (1, 1), (1, 2)))
+    assert grid.connect("A", {(wiring.METAL, 0, 1): [(0, [])]},
+                        {(wiring.METAL, 2, 1): [(0, [])]}) is None
+
+
+def test_path_search_refuses_a_node_off_the_grid():
+    grid = detour_grid()
+    with pytest.raises(wiring.WiringError, match="is not on the grid"):
+        grid.connect("A", {(wiring.METAL, 0, 1): [(0, [])]}, {(wiring.METAL, 9, 1): [(0, [])]})
+    with pytest.raises(wiring.WiringError, match="is not on the grid"):
+        grid.connect("A", {("Metal2", 0, 1): [(0, [])]}, {(wiring.METAL, 2, 1): [(0, [])]})
+
+
+def test_path_search_without_a_usable_source_finds_nothing():
+    grid = detour_grid()
+    assert grid.connect("A", {}, {(wiring.METAL, 2, 1): [(0, [])]}) is None
+    assert grid.connect("A", {(wiring.METAL, 1, 1): [(0, [])]},
+                        {(wiring.METAL, 2, 1): [(0, [])]}) is None
+
+
+# A wiring that the negotiation accepts but tidy cannot mend
+PROBE = yaml.safe_load((ROOT / "tests" / "cases" / "probe.yaml").read_text())["cells"]
+
+
+def test_a_negotiated_wiring_of_the_multiplexer_tidies():
+    entry = next(cell for cell in PROBE if cell["name"] == "bbs_mux2_1")
+    record = {"cell": entry["name"], "devices": sizing.start(entry, PLAN)}
+    devices = placement.transistors(views.devices(entry, record))
+    ports = set(entry["pins"]) | set(placement.RAILS.values())
+    plan = list(placement.candidates(devices, ports, build.LIMITS["shifts"], 3,
+                                     layout.split_room(PLAN)))[2]
+    cell = layout.Cell(entry["name"], PLAN, plan, devices, ports)
+    grid = layout.grid_of(cell)
+    nets = {net: [t for t in grid.terminals if t.net == net] for net in cell.nets()}
+    pins = cell.ports - set(placement.RAILS.values())
+    names = sorted(nets, key=lambda n: (-len(nets[n]) - (n in pins), n))
+    order = list(itertools.islice(itertools.permutations(names), 3))[2]
+    routes = wiring.negotiate(grid, order, nets, pins, build.LIMITS["rounds"])
+    assert routes is not None
+    if wiring.finish(grid, routes) is None:
+        pytest.xfail("the negotiation stops at the first round without crowding, and its cost "
+                     "does not see a notch within a net, which another net's wire here leaves "
+                     "no room to fill")

@@ -30,14 +30,17 @@ def netlist(entry, plan):
 def probe(entry, plan, out, limits):
     devices = netlist(entry, plan)
     ports = set(entry["pins"]) | set(placement.RAILS.values())
-    start = time.time()
+    # The processor time shows what the search took where other work shares the machine.
+    start, used = time.perf_counter(), time.process_time()
     try:
         drawing = layout.search(entry["name"], plan, devices, ports, limits)
     except (wiring.WiringError, placement.PlacementError, ValueError) as error:
-        return len(devices), None, f"{error}", time.time() - start
+        return len(devices), None, f"{error}", \
+            (time.perf_counter() - start, time.process_time() - used)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     drawing.gds(out / "gds" / f"{entry['name']}.gds")
-    return len(devices), drawing.sites, drawing.choice["searched"], time.time() - start
+    return len(devices), drawing.sites, drawing.choice["searched"], \
+        (time.perf_counter() - start, time.process_time() - used)
 
 
 def main(argv=None):
@@ -53,9 +56,10 @@ def main(argv=None):
     for entry in entries:
         if args.names and entry["name"] not in args.names:
             continue
-        count, sites, searched, seconds = probe(entry, plan, args.out, limits)
+        count, sites, searched, (wall, processor) = probe(entry, plan, args.out, limits)
         result = f"{sites} sites" if sites else "no wiring"
-        print(f"{entry['name']:16} {count:3} devices  {result:10}  {searched}  {seconds:.0f} s", flush=True)
+        print(f"{entry['name']:16} {count:3} devices  {result:10}  {searched}  {wall:.0f} s, "
+              f"{processor:.0f} s of processor", flush=True)
     return 0
 
 
