@@ -281,11 +281,13 @@ Probe of three planned cells
 
 tools/probe_drawer.py draws cells of the plan that are not library cells yet, from
 tests/cases/probe.yaml, under build/probe. It is a probe of the drawer and gates nothing.
-The table gives the runs of ``tools/probe_drawer.py NAME --placements 6 --empty 1`` on the
-tree of commit 7cc8d72, one cell to a process. They took 825 s for bbs_mux2_1, 1,477 s for
-bbs_csc1_1 and 2,203 s for bbs_ha0_conv_1, on one core each.
+The table gives the runs of ``tools/probe_drawer.py NAME`` with the library's counts on the
+drawer code of commit a646811, one cell to a process, which the page "Run times" times.
+The first whole-cell drawer, probed on the tree of commit 7cc8d72 with six placements and
+one empty column at most, had found 10 sites for bbs_mux2_1, no wiring for bbs_csc1_1 and
+13 sites for bbs_ha0_conv_1.
 
-.. list-table:: Probe of the drawer, with six placements and one empty column at most
+.. list-table:: Probe of the drawer with the library's counts
    :header-rows: 1
    :widths: 22 12 22 44
 
@@ -295,15 +297,15 @@ bbs_csc1_1 and 2,203 s for bbs_ha0_conv_1, on one core each.
      - Kit's nearest cell
    * - bbs_mux2_1
      - 12
-     - 10 sites
+     - 8 sites
      - sg13g2_mux2_1, ten sites of the kit's 0.48 µm at 3.78 µm height
    * - bbs_csc1_1
      - 14
-     - no wiring
+     - 10 sites
      - none
    * - bbs_ha0_conv_1
      - 16
-     - 13 sites
+     - 12 sites
      - sg13g2_xor2_1 and sg13g2_and2_1, thirteen sites together
 
 Verification

@@ -243,3 +243,50 @@ jobs, spent 1,225 s in the width step and failed there, as signoff's logic check
 the missing case under an item that no pending row named. Later commits draw every width
 case and give each the placement that the search found, in tests/cases/chains.yaml, except
 the folded one, which searches.
+
+Placement search
+----------------
+
+The drawer's search is measured as a benchmark with tools/probe_drawer.py, which searches
+a placement and wiring for each cell of tests/cases/probe.yaml at its starting widths with
+the counts of bbs.build, on one core. The plan asks for two minutes or less for each of
+the three cells below. We ran ``.venv/bin/python tools/probe_drawer.py NAME`` for the three
+cells side by side on the drawer code of commit a646811, while a sweep of bbs_ha0_1 ran
+seven processes beside them, so the machine's eight cores were fully loaded.
+
+.. list-table:: Placement search of three cells on one core each
+   :header-rows: 1
+   :widths: 20 12 14 14 40
+
+   * - Cell
+     - Devices
+     - Whole-cell drawer before
+     - Now
+     - Result
+   * - bbs_mux2_1
+     - 12
+     - 825 s
+     - 8 s
+     - 8 sites, 4 placements routed
+   * - bbs_csc1_1
+     - 14
+     - 1,477 s, no wiring
+     - 191 s
+     - 10 sites, 40 placements routed
+   * - bbs_ha0_conv_1
+     - 16
+     - 2,203 s
+     - 205 s
+     - 12 sites, 40 placements routed
+
+Processor time was within 2 s of wall time in each run. bbs_csc1_1 alone, with the load
+falling from 6.7 to 2.5, took 138 s on a build of the drawer that differed only in two
+small changes and gave the same result. bbs_csc1_1 and bbs_ha0_conv_1 therefore still miss
+the two minutes. All 40 placements of each have the same site count, so the choice by
+fewest sites and then least poly routes every one of them. Only the third wires in each,
+and the other 37 each fail after four orders of 60 rounds, which is about 95% of the time.
+signoff/pending lists the miss.
+
+The wiring takes its conflicts from a table built once for each grid, in which each
+element lists the elements that its boxes come too near, and finds each shortest path with
+SciPy's Dijkstra on a sparse graph of the nodes that the net may use.
