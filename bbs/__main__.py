@@ -46,6 +46,8 @@ def main(argv=None):
     size.add_argument("name")
     size.add_argument("--out", default="build/loop")
     size.add_argument("--workers", type=int, default=None)
+    size.add_argument("--one-finger", action="store_true",
+                      help="walk only the arrangement of one finger in every stage")
     block = commands.add_parser("block", help="place and route a block of our cells with the flow")
     block.add_argument("name")
     block.add_argument("--out", default="build/block")
@@ -89,7 +91,7 @@ def main(argv=None):
             (out / "bounds.toml").write_text(bench.spec_rows(out, bench.ports))
         elif args.command == "size":
             folder = Path(args.out).resolve() / args.name
-            text = sweep.sweep(args.name, plan, folder, args.workers)
+            text = sweep.sweep(args.name, plan, folder, args.workers, args.one_finger)
             (build.SIZING / f"{args.name}.yaml").write_text(text)
         elif args.command == "block":
             flow.run_block(args.name, Path(args.out), args.jobs)

@@ -626,14 +626,14 @@ class Evaluator:
             candidate.sites = sites
         return [delays for delays, _ in results]
 
-    def prepare(self, template):
+    def prepare(self, template, folds):
         """The widest candidate of every arrangement searched side by side, so that the
         walk's ceilings need no search where the widest wires."""
         pairs = pairs_of(self.stages)
         ratio = min((r for r, _ in pairs), key=lambda r: r or 1)
         scale = max((s for _, s in pairs), key=lambda s: s or 1)
         self.search([at_level(self.stages, ratio, scale, Decimal(1), template, fingers)
-                     for fingers in arrangements(self.stages)], "widest")
+                     for fingers in folds], "widest")
 
     def refine(self, chosen, seen):
         """Searches at the chosen candidate and at one level between it and its
@@ -698,13 +698,17 @@ def gds_hash(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def sweep(name, template, folder, workers=None):
+def sweep(name, template, folder, workers=None, one_finger=False):
     """Size one cell against the bound of its function and return the text of its
-    new sizing record."""
+    new sizing record. one_finger walks only the arrangement of one finger in every
+    stage."""
     bound, figures, inverter = bounds_of(name)
     evaluator = Evaluator(name, template, folder, inverter, workers or os.cpu_count(), figures)
-    evaluator.prepare(template)
-    chosen, status, counts, seen = walk(evaluator.stages, template, bound, evaluator,
+    folds = arrangements(evaluator.stages)
+    if one_finger:
+        folds = [fingers for fingers in folds if set(fingers.values()) == {1}]
+    evaluator.prepare(template, folds)
+    chosen, status, counts, seen = walk(evaluator.stages, template, bound, evaluator, folds=folds,
                                         ceiling=evaluator.ceiling)
     if chosen is None:
         raise SweepError(f"{name}: no candidate of the walk was drawn, see {folder}")
@@ -744,7 +748,8 @@ def sweep(name, template, folder, workers=None):
               f"again: {len(again)}}}",
               f"drawn: {{evaluated: {evaluator.evaluated}, drawn: {evaluator.drawn}, "
               f"widest_without_wiring: {evaluator.unwired}}}",
-              f"arrangements: {{walked: {counts['arrangements']}, of: {len(arrangements(evaluator.stages))}}}",
+              f"arrangements: {{walked: {counts['arrangements']}, offered: {len(folds)}, "
+              f"of: {len(arrangements(evaluator.stages))}}}",
               f"tops: [{tops}]",
               f"searches: {evaluator.searches}",
               f"searched_at: {drawn.at}",

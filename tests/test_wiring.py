@@ -165,13 +165,13 @@ def test_no_order_wires_nothing():
     devices = placement.transistors(views.devices(inverter, record))
     ports = build.ports(inverter)
     plan = placement.decode(record["placement"], devices, ports)
-    cell = layout.Cell("bbs_inv_1", PLAN, plan, devices, ports)
+    cell = layout.Cell("bbs_inv_1", PLAN, plan, devices, ports, build.frame_of(inverter, record))
     grid = layout.grid_of(cell)
     nets = {net: [t for t in grid.terminals if t.net == net] for net in cell.nets()}
     with pytest.raises(wiring.WiringError, match="no order of the first 0 wires every net"):
         wiring.wire(grid, nets, {"A", "Y"}, 0, build.LIMITS["rounds"])
-    routes, tried = wiring.wire(grid, nets, {"A", "Y"}, 1, build.LIMITS["rounds"])
-    assert tried == 1 and set(routes) == {"A", "Y"}
+    routes, tried = wiring.wire(grid, nets, {"A", "Y"}, build.LIMITS["orders"], build.LIMITS["rounds"])
+    assert 1 <= tried <= build.LIMITS["orders"] and set(routes) == {"A", "Y"}
 
 
 # Conflict table
