@@ -27,14 +27,19 @@ def fold(widths, most, least, grid):
 
 def start(description, template):
     """The starting sizing of a cell from the ratio and top widths in its
-    description: every chain tapers from its top device by the ratio."""
+    description: every chain tapers from its top device by the ratio, and where the
+    description gives a scale, every chain but the longest of its kind in each stage
+    starts from the top width times the scale, as in the sizing loop."""
     name = description["name"]
     plan = description.get("start")
-    if not isinstance(plan, dict) or set(plan) != {"ratio", "nmos", "pmos"}:
-        raise ValueError(f"{name}: start gives ratio, nmos and pmos, not {plan!r}")
+    if not isinstance(plan, dict) or not {"ratio", "nmos", "pmos"} <= set(plan) <= {"ratio", "scale", "nmos", "pmos"}:
+        raise ValueError(f"{name}: start gives ratio, nmos and pmos, and may give scale, not {plan!r}")
     ratio = plan["ratio"]
     if not isinstance(ratio, (int, float)) or ratio < 1:
         raise ValueError(f"{name}: start ratio {ratio!r} is not a number of 1 or more")
+    scale = plan.get("scale", 1)
+    if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not 0 < scale <= 1:
+        raise ValueError(f"{name}: start scale {scale!r} is not a number above 0 and at most 1")
     grid, least = template.grid, template.rules["Act.a"]
     most = {"nmos": template.nmos_max, "pmos": template.pmos_max}
     devices = []
@@ -43,8 +48,10 @@ def start(description, template):
             top = plan[kind]
             if not isinstance(top, (int, float)) or top <= 0:
                 raise ValueError(f"{name}: start {kind} width {top!r} is not a positive number")
-            top_nm = Decimal(str(top)) * NM_PER_UM
-            for chain, gates in enumerate(stage.chains(kind)):
+            chains = stage.chains(kind)
+            longest = max(range(len(chains)), key=lambda index: (len(chains[index]), -index))
+            for chain, gates in enumerate(chains):
+                top_nm = Decimal(str(top)) * NM_PER_UM * (1 if chain == longest else Decimal(str(scale)))
                 widths = [tapered(top_nm, ratio, position, least, grid)
                           for position in range(len(gates))]
                 count, widths = fold(widths, most[kind], least, grid)

@@ -55,7 +55,23 @@ def test_fingers_stay_at_act_a():
     assert folded == [450, 1800]
 
 
+def test_a_scale_narrows_the_shorter_chains():
+    description = carry(1.5, 0.4, 0.6)
+    plain = widths(description)
+    description["start"]["scale"] = 0.5
+    scaled = widths(description)
+    # T0-CI and T0-G0 are the longest chains, and G0 alone and CI-G0 stand beside them.
+    assert scaled["Y_N00"] == plain["Y_N00"] and scaled["Y_N10"] == (1, 0.2)
+    assert scaled["Y_P00"] == plain["Y_P00"] and scaled["Y_P10"] == (1, 0.3)
+    description["start"]["scale"] = 0.2
+    assert widths(description)["Y_N10"] == (1, LEAST / 1000)
+
+
 @pytest.mark.parametrize("start, message", [
+    ({"ratio": 1.5, "nmos": 0.5, "pmos": 0.7, "scale": 0}, "start scale 0 is not a number above 0"),
+    ({"ratio": 1.5, "nmos": 0.5, "pmos": 0.7, "scale": 1.01}, "start scale 1.01 is not"),
+    ({"ratio": 1.5, "nmos": 0.5, "pmos": 0.7, "scale": "half"}, "start scale 'half' is not"),
+    ({"ratio": 1.5, "nmos": 0.5, "pmos": 0.7, "shape": 1}, "start gives ratio, nmos and pmos"),
     ({"ratio": 1.5, "nmos": 0.5}, "start gives ratio, nmos and pmos"),
     ({"ratio": 0.5, "nmos": 0.5, "pmos": 0.8}, "ratio 0.5 is not a number of 1 or more"),
     ({"ratio": 1.5, "nmos": "wide", "pmos": 0.8}, "nmos width 'wide' is not a positive number"),
