@@ -86,9 +86,10 @@ complement of Y from bbs_csc0_1's model, and checks bbs_ha0_1's model against Aâ
 every vector. ``make figure3`` runs it under Icarus Verilog with the models' specify
 delays, and ``make test`` runs that target.
 
-bbs_ha0_1 is drawn in fifteen sites at the widths of its sweep, which misses its bounds
-(page "The sizing loop"), and signoff/pending lists its missed spec rows. The section "The
-half adder" below gives how its placement was found.
+bbs_ha0_1 is drawn in sixteen sites at the widths of its earlier sweep, which missed its
+bounds. Its record is a starting point until its sweep on the drawings that hold for
+narrower widths runs to its end (page "The sizing loop"), and signoff/pending lists it.
+The section "The half adder" below gives how its placement was found.
 
 Drawing
 -------
@@ -267,7 +268,7 @@ the library's limits.
 .. figure:: bbs_ha0_1.png
    :alt: Layout of bbs_ha0_1 on the bbs8t template
 
-   The layout of bbs_ha0_1, fifteen sites wide, at its swept widths. ``make cells`` drew
+   The layout of bbs_ha0_1, sixteen sites wide, at the widths of its starting record. ``make cells`` drew
    build/gds/bbs_ha0_1.gds from its record, and tools/cell_picture.py rendered it as for
    bbs_csc0_1. The two empty columns with no diffusion carry the joins of S and CO.
 

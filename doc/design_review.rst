@@ -348,19 +348,25 @@ drawings that serve the sizing loop". Issue 22 builds the repair that they conce
      - costs a rework
      - The loop also searches at the chosen candidate and one level between and draws
        each candidate on the fewest-site drawing at or above its widths
-     - In the tree, with tests/test_reuse.py on the choice of drawing in both orders and
-       the records of bbs_csc0_1 and bbs_ha0_1
+     - In the tree, with tests/test_reuse.py on the choice of drawing in both orders.
+       bbs_csc0_1's record was drawn on the drawing searched between its choice and the
+       top. bbs_ha0_1 is not swept on the new drawings yet
    * - 27
      - The sweep budget left out the bench time of wide cells and the arrangements
      - costs a rework
      - A cell's budget is its arrangements times its searches plus its evaluations times
        its bench time, and the search is measured on three cells
-     - The page "Run times" gives the search times and the sweeps' times
+     - In part. The page "Run times" gives the search times of the three cells, two of
+       which miss the two minutes, and the page "The sizing loop" the sweeps' times. A
+       search at bbs_ha0_1's widest candidate ran for more than 18 minutes, so its sweep
+       did not run to its end
    * - 28
      - The half adder's miss was called the circuit's after six arrangements at one level
      - minor
      - The sweep with a level per stage settles it
-     - bbs_ha0_1's record and the page "The sizing loop"
+     - Not settled. The walk has a level per stage and a speed pass for a cell that
+       misses, but bbs_ha0_1's sweep did not run to its end, and its record is a starting
+       point on the pending list
 
 Cases of the second review
 --------------------------

@@ -144,11 +144,11 @@ Records
 Results
 -------
 
-The records come from runs of ``make size`` on this machine. bbs_inv_1 ran on the code of
-commit 0b58520 with eight workers. bbs_csc0_1 ran with four workers and bbs_ha0_1 with
-seven, side by side on the eight cores, on the code of commit 6fd34ea, which holds their
-records, after ``make views`` had written the bounds with the new bbs_inv_1 as commit
-97f6197 holds them.
+The records come from runs of ``bbs size`` on this machine, with the drawings that hold for
+narrower widths. bbs_inv_1 ran on the code of commit a646811 with six workers, and
+``make bounds`` then wrote the bounds with the new bbs_inv_1 as commit ac3cd46 holds them.
+bbs_csc0_1 ran on the code and bounds of commit ac3cd46 with two workers, beside a sweep of
+bbs_ha0_1 that we stopped.
 
 .. list-table:: Swept cells
    :header-rows: 1
@@ -156,50 +156,48 @@ records, after ``make views`` had written the bounds with the new bbs_inv_1 as c
 
    * - Cell
      - r, s
-     - Widths (µm)
+     - Widths (µm), wired for
      - Worst, tt (ps)
      - Worst, ss (ps)
      - Runs
      - Time
    * - bbs_inv_1
      - none
-     - NMOS 0.75, PMOS 1.125
-     - 30.7 of 30.8
-     - 46.2 of 46.3
-     - 11
-     - 51 s
+     - NMOS 0.81, PMOS 1.215, wired for 0.82 and 1.23
+     - 30.6 of 30.8
+     - 46.3 of 46.3
+     - 20, all drawn
+     - 49 s
    * - bbs_csc0_1
-     - 1.75, 1.0
-     - NMOS 0.375 and 0.66, PMOS 0.565 and 0.99
-     - 89.8 of 106.7
-     - 138.1 of 166.5
-     - 39, 7 drawn
-     - 125 s
-   * - bbs_ha0_1
-     - 1.5, 0.75
-     - one finger, the tops NMOS 0.44, PMOS 0.66
-     - S 155.5 of 101.9, CO 127.4 of 83.5
-     - S 246.3 of 160.9, CO 202.4 of 132.2
-     - 200, 32 drawn
-     - 32 min
+     - 2.0, 1.0
+     - NMOS 0.295 and 0.59, PMOS 0.445 and 0.885, wired for NMOS 0.445 and 0.665, PMOS
+       0.665 and 1.0
+     - 105.3 of 107.5
+     - 162.2 of 167.6
+     - 142, all drawn
+     - 17 min
 
-bbs_inv_1 came out 4% narrower than in the band drawer's sweep, 0.75 against 0.785 µm of
-NMOS, and it still sits just under its bound. We did not measure what in the new drawing
-makes it faster.
-bbs_csc0_1 meets its bound in six sites, but 17% under it rather than at it. Of its 39
-candidates only 7 wired on its placement, and the bisections ended at the first middle
-candidate that did not, so its widths are not the least that meet the bound.
+Both records say that every candidate evaluated was drawn. bbs_inv_1 came out 8% wider than
+in the earlier sweep, 0.81 against 0.75 µm of NMOS. Its contacts now stand 0.285 µm from
+its gate and fill from the rail's end, and its gate poly reaches the wired widths. We did
+not measure which of these costs it the speed. bbs_csc0_1 meets its bound in six sites and
+now sits 2% under it at tt, where the earlier sweep left it 17% under. The search at its
+folded arrangement's widest candidate found no wiring, and the walk ended in the arrangement
+of one finger before it asked that arrangement's top. The chosen drawing is the one
+searched at the level between the chosen candidate and the top, and 55 candidates were
+simulated again on it.
 
-bbs_ha0_1 meets no bound. The walk reached its limit of 200 candidates. 168 of them did not
-wire on their placements, and of the 32 that did, 11 had one finger, 12 had A_n folded, 5
-had both input inverters folded and 4 had CO folded. The record is the fastest of them by
-its greatest share of a bound, in one finger and 15 sites. It misses S by 53% and CO by
-53% at tt. Schematic-level runs of ours outside the tree, before commit af0a99f, on
-the netlists that bbs.views writes with no parasitics and the earlier bench inverter, put the fastest of six arrangements at
-120.2 ps for S and 105.9 ps for CO at tt, both input inverters folded at the widest level,
-so the miss is the circuit's and not only the drawer's. Finding 10 of the design review
-expected a miss of about 10%, against bounds that have since come from extracted kit
-cells. signoff/pending lists each missed spec row with the figure by which it misses.
+bbs_ha0_1 is not swept on the new drawings. Its sweep searches a drawing at the widest
+candidate of each of its 16 arrangements before the walk. In a probe of the first two
+placements of the arrangement of one finger at its widest, with and without an empty
+column, every one failed at once, as some net had no path. The search over all of its
+placements and openings ran for more than 18 minutes on one core before we stopped it. A sweep of the arrangement
+of one finger alone, ``bbs size bbs_ha0_1 --one-finger``, was stopped in the same search.
+Its record is therefore a starting point at the widths of its earlier sweep on the first
+whole-cell drawer, r = 1.5, s = 0.75 and tops of 0.44 and 0.66 µm in one finger, which
+missed S by 53% and CO by 53% at tt. Its description's placement wires at those widths in
+16 sites. signoff/pending lists it as plan:sizing:bbs_ha0_1, and its spec rows wait for the
+sweep.
 
 The cross-check
 ---------------
@@ -254,7 +252,21 @@ Checks
        fastest candidate, and widths are clamped and snapped. With a site count that grows
        with each folded stage, the walk folds where one finger cannot meet the bound and
        keeps one finger where it can, in both orders of the arrangements, and bbs_inv_1
-       uses neither r nor s
+       uses neither r nor s. On bbs_ha0_1's three level groups with twelve pairs the walk
+       ends under the limit, the stage pass ends within 20 nm of each stage's need in both
+       orders of two stages with unequal least levels, a stage whose least level meets
+       takes it at once, the widest candidates are counted apart, a top under 1 scales the
+       levels, the speed pass finds a faster level for a stage that loads the one before
+       it, and a garbled top or level fails
+   * - tests/test_reuse.py
+     - A drawing holds at Act.a with the same Metal1 and poly and a subset of its
+       contacts, a device one grid step wider is refused and goes to the search, columns
+       do not move with the widths, the fewest-site drawing that holds is chosen in both
+       orders, an arrangement's top is the highest level that wires, and the narrower
+       cases of the width run are read and garbled ones refused
+   * - ``make widths``, narrower cases
+     - The recorded drawings of bbs_csc0_1 and bbs_ha0_1 at Act.a, at half the shorter
+       chains and at three seeded sets, through drc, lvs and pex
    * - tests/test_selector.py, bounds by output
      - The fastest candidate of a cell of several outputs by its share of each bound, in
        both orders, the record's figures by output, and a second function that names no
@@ -274,10 +286,9 @@ Checks
 Known limits
 ------------
 
-The loop draws every candidate of bbs_csc0_1 and bbs_ha0_1 on the placement that the
-cell's description gives and never searches, and the router finds no wiring for most candidates on it, even at widths
-near the starting ones. A bisection then ends at the last candidate that drew, so a record
-can be wider than the least widths that meet its bound. The NMOS to PMOS split is that of
-the rows and is not searched, so the coarse search that the second review's first case asks
-for covers r, s, the level and the fingers but not the split. All of these stand in
-signoff/pending.
+bbs_ha0_1 waits for its sweep on the new drawings, as the section above says. The NMOS to
+PMOS split is that of the rows and is not searched, so the coarse search that the second
+review's first case asks for covers r, s, the levels and the fingers but not the split. An
+arrangement that misses the bound spends about 41 evaluations of the limit of 200, so a cell
+whose first passing arrangement comes fifth or later reaches the limit, which
+tests/test_walk.py holds as a listed miss. All of these stand in signoff/pending.

@@ -7,8 +7,8 @@ module bbs_csc0_1 (T0, CI, G0, Y);
   output Y;
   assign Y = ~(T0 & CI | G0);
   specify
-    (T0 => Y) = (0.271, 0.213);
-    (CI => Y) = (0.280, 0.209);
-    (G0 => Y) = (0.276, 0.174);
+    (T0 => Y) = (0.318, 0.247);
+    (CI => Y) = (0.328, 0.242);
+    (G0 => Y) = (0.322, 0.203);
   endspecify
 endmodule

@@ -5,6 +5,6 @@ module bbs_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.115, 0.102);
+    (A => Y) = (0.111, 0.099);
   endspecify
 endmodule
