@@ -511,6 +511,7 @@ class Evaluator:
         self.drawn = 0
         self.used = {}               # candidate key -> the Drawn it was simulated on
         self.unwired = 0
+        self.tried = set()           # keys of the candidates searched, wired or not
 
     def covering(self, candidate):
         """The fewest-site drawing that holds for the candidate, of equals the one wired
@@ -534,10 +535,10 @@ class Evaluator:
         drawings found join their arrangements, and None stands for a search that
         found none."""
         labels = [at] * len(candidates) if isinstance(at, str) else list(at)
-        fresh = [(candidate, label) for candidate, label in zip(candidates, labels) if not any(
-            drawn.widths == candidate.widths for drawn in self.drawings.get(arrangement_of(candidate), []))]
-        with ProcessPoolExecutor(max_workers=max(1, min(self.workers, len(fresh)))) as pool:
-            results = list(pool.map(self.searched, [candidate for candidate, _ in fresh]))
+        fresh = [(candidate, label) for candidate, label in zip(candidates, labels)
+                 if candidate.key() not in self.tried]
+        self.tried |= {candidate.key() for candidate, _ in fresh}
+        results = self.searched_side_by_side([candidate for candidate, _ in fresh])
         self.searches += len(fresh)
         print(f"bbs size {self.name}: {len(fresh)} searches, {sum(r is not None for r in results)} wired, "
               f"{self.searches} in all", file=sys.stderr, flush=True)
@@ -546,6 +547,10 @@ class Evaluator:
                 drawn.at = label
                 self.drawings.setdefault(arrangement_of(candidate), []).append(drawn)
         return [self.covering(candidate) for candidate in candidates]
+
+    def searched_side_by_side(self, candidates):
+        with ProcessPoolExecutor(max_workers=max(1, min(self.workers, len(candidates)))) as pool:
+            return list(pool.map(self.searched, candidates))
 
     def ceiling(self, fingers, widest_at):
         """The highest shared level of an arrangement whose widest candidate wires: 1
@@ -615,7 +620,7 @@ class Evaluator:
         print(f"bbs size {self.name}: {len(candidates)} candidates, {self.number} in all",
               file=sys.stderr, flush=True)
         # A widest candidate whose search found no wiring is not simulated, and its
-        # arrangement's top is bisected on wiring alone.
+        # arrangement's top is found on wiring alone.
         self.unwired += sum(drawn is None for drawn in drawings)
         self.evaluated += sum(drawn is not None for drawn in drawings)
         self.drawn += sum(drawn is not None and delays is not None

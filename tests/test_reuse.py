@@ -186,14 +186,16 @@ class Wiring(sweep.Evaluator):
 
     def __init__(self, limit):
         self.limit, self.drawings, self.tops, self.searches, self.asked = limit, {}, {}, 0, []
+        self.tried, self.name = set(), "bbs_test"
 
-    def search(self, candidates, at):
-        for item in candidates:
-            self.asked.append(max(item.widths.values()))
-            if max(item.widths.values()) <= self.limit:
-                self.drawings.setdefault(sweep.arrangement_of(item), []).append(
-                    sweep.Drawn(dict(item.widths), {}, {}, 6, at))
-        return [self.covering(item) for item in candidates]
+    def searched_side_by_side(self, candidates):
+        return [self.searched(item) for item in candidates]
+
+    def searched(self, item):
+        self.asked.append(max(item.widths.values()))
+        if max(item.widths.values()) <= self.limit:
+            return sweep.Drawn(dict(item.widths), {}, {}, 6, "")
+        return None
 
 
 def widest_at(level):
@@ -216,6 +218,16 @@ def test_the_top_is_the_highest_level_that_wires(limit):
     assert len(evaluator.asked) == 1 + sweep.TOP_LEVELS
     assert evaluator.ceiling({"Y": 1}, widest_at) == top
     assert len(evaluator.asked) == 1 + sweep.TOP_LEVELS
+
+
+def test_a_candidate_is_searched_once_whether_it_wired_or_not():
+    evaluator = Wiring(500)
+    evaluator.search([widest_at(Decimal(1))], "widest")
+    assert evaluator.ceiling({"Y": 1}, widest_at) < 1
+    assert evaluator.asked.count(1000) == 1
+    assert evaluator.search([widest_at(Decimal(1)), widest_at(Decimal("0.5"))], "top") == \
+        [None, evaluator.covering(widest_at(Decimal("0.5")))]
+    assert evaluator.asked.count(1000) == 1 and evaluator.asked.count(500) == 1
 
 
 def test_an_arrangement_that_never_wires_has_a_ceiling_of_zero():
