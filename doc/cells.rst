@@ -230,18 +230,20 @@ Area
      - sg13g2_a21o_1, whose delay sets the bound
      - 3.36 × 3.78 µm = 12.70 µm²
    * - bbs_ha0_1
-     - 15
-     - 24.19 µm²
+     - 16
+     - 25.80 µm²
      - sg13g2_xor2_1 with sg13g2_and2_1
      - (3.84 + 2.40) × 3.78 µm = 23.59 µm²
 
-Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` on the tree of
-commit 46f18ba, at the swept widths of all three cells. bbs_csc0_1 came down from the band
-drawer's seven sites to six. It is 7% larger than the kit's a21oi_1, which takes five
-sites, and 24% smaller than its a21o_1. Its placement, which cells/bbs_csc0_1.yaml gives
-for the sizing loop, takes nine slots and no split column. T0 sits over T0, CI over CI and
+Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` in the run of
+``.ci/run`` on a fresh clone of commit ab7000b, with bbs_inv_1 and bbs_csc0_1 at their swept
+widths and bbs_ha0_1 at its starting record. On the tree of commit 46f18ba bbs_ha0_1 took 15
+sites, 24.19 µm², and the gaps that hold for narrower widths cost it one site. bbs_csc0_1
+came down from the band drawer's seven sites to six. It is 7% larger than the kit's a21oi_1, which takes five
+sites, and 24% smaller than its a21o_1. Its placement, which the sizing loop's search found
+as cells/bbs_csc0_1.yaml gives it, takes nine slots and no split column. T0 sits over T0, CI over CI and
 G0 over G0 in three gate columns, and the PMOS row's second G0 stands in a fourth column
-over an empty NMOS slot. bbs_ha0_1 is 3% larger than the kit's two cells together. Its
+over an empty NMOS slot. bbs_ha0_1 is 9% larger than the kit's two cells together. Its
 placement takes 27 slots, four of them for the two empty columns.
 
 The half adder
