@@ -256,8 +256,7 @@ def narrower(name, base, choice, template=None):
         count = device["fingers"]
         device["wired"] = device.get("wired", device["width"])
         wired = area.nanometres(str(device["wired"])) // count
-        chains = stages[device["stage"]].chains(device["type"])
-        longest = max(range(len(chains)), key=lambda index: (len(chains[index]), -index))
+        longest = sizing.longest(stages[device["stage"]].chains(device["type"]))
         if choice == "least":
             finger = least
         elif choice == "half":

@@ -10,6 +10,11 @@ def snap(width_nm, grid):
     return int(steps) * grid
 
 
+def longest(chains):
+    """The index of the longest chain, the first of equals."""
+    return max(range(len(chains)), key=lambda index: (len(chains[index]), -index))
+
+
 def tapered(top_nm, ratio, position, least, grid):
     """Width of the device position steps from the output, grown by ratio from
     top_nm, snapped to the grid and clamped to least."""
@@ -49,9 +54,8 @@ def start(description, template):
             if not isinstance(top, (int, float)) or top <= 0:
                 raise ValueError(f"{name}: start {kind} width {top!r} is not a positive number")
             chains = stage.chains(kind)
-            longest = max(range(len(chains)), key=lambda index: (len(chains[index]), -index))
             for chain, gates in enumerate(chains):
-                top_nm = Decimal(str(top)) * NM_PER_UM * (1 if chain == longest else Decimal(str(scale)))
+                top_nm = Decimal(str(top)) * NM_PER_UM * (1 if chain == longest(chains) else Decimal(str(scale)))
                 widths = [tapered(top_nm, ratio, position, least, grid)
                           for position in range(len(gates))]
                 count, widths = fold(widths, most[kind], least, grid)

@@ -58,7 +58,7 @@ class Candidate:
 
 def critical(chains):
     """The longest chain, the first of equals."""
-    return max(range(len(chains)), key=lambda index: (len(chains[index]), -index))
+    return sizing.longest(chains)
 
 
 def used(stages):
