@@ -290,3 +290,45 @@ signoff/pending lists the miss.
 The wiring takes its conflicts from a table built once for each grid, in which each
 element lists the elements that its boxes come too near, and finds each shortest path with
 SciPy's Dijkstra on a sparse graph of the nodes that the net may use.
+
+Run with drawings that hold for narrower widths
+-----------------------------------------------
+
+We ran ``.ci/run`` in a fresh clone of commit 20828a8, with an empty HOME on this machine's
+eight cores, while one process of a stopped sweep of bbs_ha0_1 ran beside it. It exited 0,
+and ``signoff run signoff/bbs.toml`` ended SIGNOFF OPEN.
+
+.. list-table:: Step times of the run of commit 20828a8 on eight cores
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Step
+     - Wall time
+     - Content
+   * - lib
+     - 140 s
+     - extraction and characterisation of the four cells at tt and ss
+   * - bounds
+     - 120 s
+     - the sizing bench on the kit's references and our cells
+   * - block
+     - 83 s
+     - ripple8 through OpenROAD flow scripts, and its worst path in OpenSTA and ngspice
+   * - unit
+     - 198 s
+     - the unit tests
+   * - signoff
+     - 82 s
+     - ``signoff run signoff/bbs.toml``, whole, with the two planted faults
+   * - crosscheck
+     - 11 s
+     - tools/crosscheck.py
+   * - widths
+     - 104 s
+     - the 21 width and narrower cases and their checks
+   * - test, in all
+     - 794 s
+     - ``make test``, from its install to the list of open items
+
+We did not time this tree on two cores. The narrower cases add ten cells to the width run,
+which draw without routing.
