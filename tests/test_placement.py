@@ -1,5 +1,6 @@
 import copy
 import itertools
+import math
 
 import pytest
 
@@ -237,3 +238,21 @@ def test_fold_beside_a_neighbour_on_both_sides_breaks_the_row():
 def test_one_finger_rows_come_back_as_they_are():
     cell, devices = folded_devices("bbs_ha0_1", set())
     assert placement.folded(cell["placement"], devices) == dict(cell["placement"])
+
+
+def test_pairs_of_rows_are_drawn_past_the_limit():
+    every = list(placement.options(DEVICES, PORTS))
+    gathered = placement.groups(DEVICES, PORTS)
+    total = math.factorial(len(gathered)) * math.prod(
+        len(placement.arrangements(group[kind]) or [[]]) for group in gathered for kind in placement.KINDS)
+    assert list(placement.options(DEVICES, PORTS, total)) == every
+
+    # One under the count of combinations draws, with the same seed each time, pairs
+    # that full enumeration also gives, each once.
+    drawn = list(placement.options(DEVICES, PORTS, total - 1))
+    assert drawn == list(placement.options(DEVICES, PORTS, total - 1))
+    keys = [(tuple(n), tuple(p)) for n, p in drawn]
+    assert len(set(keys)) == len(keys) <= total - 1
+    assert set(keys) <= {(tuple(n), tuple(p)) for n, p in every} | \
+        {(tuple(reversed(n)), tuple(reversed(p))) for n, p in every}
+    assert len(list(placement.options(DEVICES, PORTS, 3))) == 3
