@@ -480,7 +480,7 @@ def greatest(labels):
 
 
 def spec_rows(out, ports_of):
-    """The decks and the text of signoff/bounds.toml for our drawn and swept cells: a
+    """The decks and the text of signoff/bounds.toml for our drawn cells, swept or not: a
     bench and one spec row per cell and corner, with the bound of the cell's function."""
     data = references()
     corners = list(liberty.corners())
@@ -496,9 +496,6 @@ def spec_rows(out, ports_of):
         inverter = entry.get("bench_inverter", BENCH_INVERTER)
         for cell in entry["cells"]:
             if cell not in build.names() or not build.drawn(cell):
-                continue
-            # A cell at its starting sizing is judged against its bound once it is swept.
-            if build.sizing_record(cell).get("swept") is not True:
                 continue
             if cell not in benched:
                 (decks / f"{cell}.sp").write_text(signoff_deck(cell, inverter, ports_of))

@@ -229,7 +229,6 @@ def test_spec_rows_take_each_corner_bound(tmp_path, monkeypatch):
 def test_a_cell_of_two_outputs_has_a_row_for_each(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "REFERENCES", CASES / "half_adder.yaml")
     monkeypatch.setattr(liberty, "CORNERS", CASES / "one_corner.toml")
-    monkeypatch.setattr(build, "sizing_record", lambda name: {"swept": True})
     (tmp_path / "bounds.yaml").write_text(
         "functions:\n  sum: {bound_ps: {tt: 102.5}}\n  half_carry: {bound_ps: {tt: 83.8}}\n")
     ports = fixed_ports({"bbs_inv_1": ["A", "Y", "VDD", "VSS"], "bbs_ha0_1": ["A", "B", "S", "CO", "VDD", "VSS"]})
@@ -242,6 +241,28 @@ def test_a_cell_of_two_outputs_has_a_row_for_each(tmp_path, monkeypatch):
     carry = [f"case{index}" for index, case in enumerate(cases) if case.output == "CO"]
     assert f".meas tran worst_CO_ps param='{bench.greatest(carry)}*1e12'" in deck
     assert "worst_S_ps" in deck and "worst_ps" in deck
+
+
+@pytest.mark.parametrize("record", [{"swept": False, "start": {"ratio": 1.5}}, {"swept": True}])
+def test_a_starting_point_is_judged_like_a_swept_record(tmp_path, monkeypatch, record):
+    monkeypatch.setattr(bench, "REFERENCES", CASES / "half_adder.yaml")
+    monkeypatch.setattr(liberty, "CORNERS", CASES / "one_corner.toml")
+    monkeypatch.setattr(build, "sizing_record", lambda name: record)
+    (tmp_path / "bounds.yaml").write_text(
+        "functions:\n  sum: {bound_ps: {tt: 102.5}}\n  half_carry: {bound_ps: {tt: 83.8}}\n")
+    ports = fixed_ports({"bbs_inv_1": ["A", "Y", "VDD", "VSS"], "bbs_ha0_1": ["A", "B", "S", "CO", "VDD", "VSS"]})
+    text = bench.spec_rows(tmp_path, ports)
+    assert 'deck = "bench/decks/bbs_ha0_1.sp"' in text
+    assert 'name = "bbs_ha0_1_S_tt"' in text and 'name = "bbs_ha0_1_CO_tt"' in text
+    assert (tmp_path / "decks" / "bbs_ha0_1.sp").is_file()
+
+
+def test_the_committed_rows_judge_the_half_adder_at_every_corner():
+    text = (bench.ROOT / "signoff" / "bounds.toml").read_text()
+    for corner in liberty.corners():
+        assert f'name = "bbs_ha0_1_S_{corner}"' in text
+        assert f'name = "bbs_ha0_1_CO_{corner}"' in text
+    assert (bench.ROOT / "bench" / "decks" / "bbs_ha0_1.sp").is_file()
 
 
 def test_greatest_nests_in_order():
