@@ -332,3 +332,65 @@ and ``signoff run signoff/bbs.toml`` ended SIGNOFF OPEN.
 
 We did not time this tree on two cores. The narrower cases add ten cells to the width run,
 which draw without routing.
+
+Run with the half adder's bounds judged
+---------------------------------------
+
+We ran ``.ci/run`` in a fresh clone of commit e3c3b74, in which ``make bounds`` writes
+bbs_ha0_1's bench deck and spec rows although its record is a starting point. It ran with
+an empty HOME, a copy of shared/ without write bits beside it and nothing else running, on this
+machine's eight cores. It exited 0 with 473 unit tests passed and 6 listed misses, and
+``signoff run signoff/bbs.toml`` ended SIGNOFF OPEN with routed, spec and goals open.
+
+.. list-table:: Step times of the run of commit e3c3b74 on eight cores
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Step
+     - Wall time
+     - Content
+   * - apt
+     - 7 s
+     - ``apt-get update`` and the Debian packages
+   * - install
+     - 38 s
+     - the virtual environment in .venv and the package's dependencies from PyPI
+   * - cells
+     - 7 s
+     - drawing the four cells from their records, with their views
+   * - lib
+     - 157 s
+     - extraction and characterisation of the four cells at tt and ss
+   * - models
+     - 5 s
+     - the Verilog models with specify delays from the tt Liberty
+   * - bounds
+     - 119 s
+     - the sizing bench on the kit's references and our cells, with bbs_ha0_1's deck and rows
+   * - block
+     - 80 s
+     - ripple8 through OpenROAD flow scripts, and its worst path in OpenSTA and ngspice
+   * - unit
+     - 220 s
+     - the unit tests
+   * - figure3
+     - 4 s
+     - tb/figure3_tb.v under Icarus Verilog
+   * - ripple8
+     - 6 s
+     - every input vector of ripple8 on the models
+   * - signoff
+     - 67 s
+     - ``signoff run signoff/bbs.toml``, whole, with bbs_ha0_1's four spec rows and the two
+       planted faults
+   * - crosscheck
+     - 10 s
+     - tools/crosscheck.py, 2 of 3 records passed and bbs_ha0_1's open
+   * - widths
+     - 116 s
+     - the 21 width and narrower cases and their checks
+   * - test, in all
+     - 833 s
+     - ``make test``, from its install to the list of open items
+
+We did not time this tree on two cores.

@@ -200,7 +200,7 @@ missed S by 53% and CO by 53% at tt. Its description's placement wires at those 
 
 A record that is a starting point is judged against its bounds like a swept one, so ``make
 bounds`` writes bbs_ha0_1's bench deck and its four spec rows, and signoff's spec check runs
-them. In ``signoff run signoff/bbs.toml`` on this starting point, S took 162.7 ps against
+them. In the signoff step of the CI run of commit e3c3b74 (page "Run times"), S took 162.7 ps against
 103.3 ps at tt and 258.2 against 162.9 ps at ss, and CO 126.0 against 84.1 ps at tt and
 200.5 against 133.2 ps at ss. That is 57% and 58% over on S and 50% over on CO, and
 signoff/pending lists each row with its margin.
