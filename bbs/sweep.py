@@ -56,11 +56,6 @@ class Candidate:
         return tuple(sorted(self.widths.items())), tuple(sorted((self.fingers or {}).items()))
 
 
-def critical(chains):
-    """The longest chain, the first of equals."""
-    return sizing.longest(chains)
-
-
 def used(stages):
     """Whether a cell's sizing uses the taper ratio, where a chain has more than one
     device, and the scale, where a stage has more than one chain of a kind."""
@@ -146,7 +141,7 @@ def widths(stages, ratio, scale, tops, template, fingers=None):
         count = (fingers or {}).get(stage.output, 1)
         for kind in ("nmos", "pmos"):
             chains = stage.chains(kind)
-            main = critical(chains)
+            main = sizing.longest(chains)
             for chain, gates in enumerate(chains):
                 factor = Decimal(1) if chain == main else Decimal(str(scale or 1))
                 for position in range(len(gates)):

@@ -132,7 +132,7 @@ def test_half_scales_the_shorter_chains():
     stage = logic.stages(build.description("bbs_csc0_1"))[0]
     for device in build.narrower("bbs_csc0_x", "bbs_csc0_1", "half")[1]["devices"]:
         wired, width = round(device["wired"] * 1000), round(device["width"] * 1000)
-        if device["chain"] == sweep.critical(stage.chains(device["type"])):
+        if device["chain"] == sizing.longest(stage.chains(device["type"])):
             assert width == wired
         else:
             assert width == max(sizing.snap(Decimal(wired) / 2, PLAN.grid), LEAST)

@@ -5,7 +5,7 @@ from decimal import Decimal
 
 import pytest
 
-from bbs import build, logic, rules, sweep, template
+from bbs import build, logic, rules, sizing, sweep, template
 
 PLAN = template.load(table=rules.load())
 STAGES = logic.stages(build.description("bbs_csc0_1"))
@@ -19,7 +19,7 @@ def falling(candidates):
     results = []
     for candidate in candidates:
         critical = sum(w for (stage, kind, chain, position), w in candidate.widths.items()
-                       if chain == sweep.critical(STAGES[0].chains(kind)))
+                       if chain == sizing.longest(STAGES[0].chains(kind)))
         others = candidate.total - critical
         delay = 2000 / critical * (1 + others / 4000)
         results.append({"tt": delay, "ss": 1.5 * delay})
@@ -161,7 +161,7 @@ NAND_LAST = two_stages("!A", "!(X * B)", "!(!A * B)")
 
 def top(candidate, stage):
     """The PMOS top width of a stage's critical chain, of one finger, in nm."""
-    chain = sweep.critical(stage.chains("pmos"))
+    chain = sizing.longest(stage.chains("pmos"))
     return candidate.widths[(stage.output, "pmos", chain, 0)] / (candidate.fingers or {}).get(stage.output, 1)
 
 
@@ -339,13 +339,13 @@ def test_widest_candidate_of_another_arrangement_does_not_end_the_walk():
         # 1.6 um of PMOS at the top of the critical chain, two fingers.
         results = []
         for candidate in candidates:
-            delay = 1600 / candidate.widths[("Y", "pmos", sweep.critical(STAGES[0].chains("pmos")), 0)]
+            delay = 1600 / candidate.widths[("Y", "pmos", sizing.longest(STAGES[0].chains("pmos")), 0)]
             results.append({"tt": delay, "ss": 1.5 * delay})
         return results
     chosen, status, counts, _ = sweep.walk(STAGES, PLAN, BOUND, folded)
     assert status == "meets_bound" and counts["arrangements"] == 2
     assert chosen.fingers == {"Y": 2} and sweep.shared(chosen) < 1
-    top = chosen.widths[("Y", "pmos", sweep.critical(STAGES[0].chains("pmos")), 0)]
+    top = chosen.widths[("Y", "pmos", sizing.longest(STAGES[0].chains("pmos")), 0)]
     assert 1600 <= top <= 1600 + 2 * PLAN.grid
 
 
