@@ -7,7 +7,7 @@ BBS = $(PYTHON) -m bbs
 TIMED = sh tools/timed
 VIEWS = spice lef verilog
 
-.PHONY: install installed cells lib models bounds size crosscheck views signoff widths figure3 ripple8 block pending unit test library template
+.PHONY: install installed cells arrangement lib models bounds size crosscheck views signoff widths figure3 ripple8 block pending unit test library template
 
 JOBS ?= $(shell nproc)
 
@@ -31,6 +31,13 @@ template: installed
 cells: installed
 	rm -rf $(addprefix build/,gds $(VIEWS))
 	$(BBS) cells --out build
+
+# Two rows that share a rail, with the drawn cells meeting at their corners, through
+# the kit's DRC. It needs the cells from `make cells`.
+arrangement: installed
+	rm -rf build/arrangement
+	$(BBS) arrangement tests/cases/arrangement/corner.yaml --cells build/gds --out build/arrangement
+	signoff run signoff/arrangement.toml --only drc,faults
 
 # Each part of a cell at a corner is one ngspice session on the netlist of `signoff
 # extract`, and `make lib -j` runs them side by side.
@@ -134,6 +141,7 @@ unit: installed
 test:
 	$(TIMED) install $(MAKE) --no-print-directory install
 	$(TIMED) cells $(MAKE) --no-print-directory cells
+	$(TIMED) arrangement $(MAKE) --no-print-directory arrangement
 	$(TIMED) lib $(MAKE) --no-print-directory -j$(JOBS) lib
 	$(TIMED) models $(MAKE) --no-print-directory models
 	$(TIMED) bounds $(MAKE) --no-print-directory -j$(JOBS) bounds

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from bbs import adder, bench, build, flow, kit, liberty, paths, rules, sweep, template
+from bbs import adder, arrangement, bench, build, flow, kit, liberty, paths, rules, sweep, template
 
 
 def main(argv=None):
@@ -17,6 +17,10 @@ def main(argv=None):
     start.add_argument("name")
     place = commands.add_parser("place", help="search a swept record's placement and wiring again")
     place.add_argument("name")
+    corner = commands.add_parser("arrangement", help="place drawn cells in two rows that share a rail")
+    corner.add_argument("case", help="YAML case, as tests/cases/arrangement/corner.yaml")
+    corner.add_argument("--cells", default="build/gds")
+    corner.add_argument("--out", default="build/arrangement")
     variants = commands.add_parser("variants", help="draw a library cell at other widths")
     variants.add_argument("list", help="YAML list of variants, as tests/cases/widths.yaml")
     variants.add_argument("--out", default="build/widths")
@@ -112,6 +116,9 @@ def main(argv=None):
             print(" ".join(liberty.parts()))
         elif args.command == "liberty":
             liberty.merge(args.corner, Path(args.out).resolve(), plan)
+        elif args.command == "arrangement":
+            for name in arrangement.write(Path(args.case), Path(args.cells), plan, Path(args.out)):
+                print(name)
         elif args.command == "variants":
             build.build_variants(Path(args.list).resolve(), plan, Path(args.out))
         else:

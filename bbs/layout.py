@@ -71,7 +71,7 @@ def frame(drawing, psd=True):
                 width + t.nwell_overhang, height + t.nwell_overhang)
     if psd:
         drawing.box("pSD", -t.psd_overhang, t.well_edge,
-                    width + t.psd_overhang, height + t.psd_overhang)
+                    width + t.psd_overhang, height + t.psd_rail_overhang)
     drawing.box("prBoundary", 0, 0, width, height)
 
 

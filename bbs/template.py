@@ -51,6 +51,7 @@ class Template:
     band_centre: int = 0
     nwell_overhang: int = 0
     psd_overhang: int = 0
+    psd_rail_overhang: int = 0
     contact_pitch: int = 0
     gate_to_contact: int = 0
     gate_to_widened_contact: int = 0
@@ -91,6 +92,7 @@ class Template:
             "well_edge_um": self.well_edge / NM_PER_UM,
             "nwell_overhang_um": self.nwell_overhang / NM_PER_UM,
             "psd_overhang_um": self.psd_overhang / NM_PER_UM,
+            "psd_past_vdd_edge_um": self.psd_rail_overhang / NM_PER_UM,
             "poly_end_margin_um": self.poly_margin / NM_PER_UM,
             "active_end_margin_um": self.active_margin / NM_PER_UM,
             "gate_to_contact_um": self.gate_to_contact / NM_PER_UM,
@@ -100,6 +102,16 @@ class Template:
             "pin_tracks_x_um": f"{self.track_x(0) / NM_PER_UM} + {self.site_width / NM_PER_UM} k",
             "rail_to_track1_landing_um": self.rail_space() / NM_PER_UM,
         }
+
+
+def corner_overhang(side, width, grid):
+    """The least overhang past a rail edge, on the grid, for which two cells of the
+    rows on either side of the rail, meeting at one corner with side overhang at their
+    sides, keep width across the neck between their inner corners."""
+    least = 0
+    while 4 * (side * side + least * least) < width * width:
+        least += grid
+    return least
 
 
 def derive(policy, table):
@@ -136,6 +148,15 @@ def derive(policy, table):
 
     side_active = r["Act.b"] // 2
     side_metal = r["M1.b"] // 2
+    psd_overhang = r["pSD.c"] - side_active
+    psd_rail_overhang = corner_overhang(psd_overhang, r["pSD.a"], grid)
+
+    # A flipped neighbour's pSD reaches past the VDD edge into the tap's NWell tie,
+    # whose contacts lie Cnt.c inside its diffusion.
+    psd_end = height - psd_rail_overhang
+    if psd_end - pmos_top < r["pSD.d1"] or psd_end - (pmos_top - r["Cnt.c"]) < r["Cnt.g1"]:
+        raise ValueError(f"pSD {psd_rail_overhang / NM_PER_UM} um past the VDD edge comes nearer "
+                         f"the tap's NWell tie than pSD.d1 or Cnt.g1")
 
     # Via1 landing in Metal1, long side across the rail direction.
     pad_width = r["V1.a"] + 2 * r["V1.c"]
@@ -154,7 +175,7 @@ def derive(policy, table):
         well_edge=well_edge, band_centre=well_edge,
         # Half a site, so that a one-site gap in a row closes.
         nwell_overhang=site_width // 2,
-        psd_overhang=r["pSD.c"] - side_active,
+        psd_overhang=psd_overhang, psd_rail_overhang=psd_rail_overhang,
         contact_pitch=r["Cnt.a"] + r["Cnt.b"],
         gate_to_contact=r["Cnt.f"] + (r["Cnt.a"] + r["Gat.a"]) // 2,
         # Widened diffusion beside a gate is field Activ facing the gate's poly.

@@ -246,6 +246,12 @@ G0 over G0 in three gate columns, and the PMOS row's second G0 stands in a fourt
 over an empty NMOS slot. bbs_ha0_1 is 9% larger than the kit's two cells together. Its
 placement takes 27 slots, four of them for the two empty columns.
 
+Every cell's pSD now reaches 0.14 µm past its VDD edge, for the corner that the page "The
+bbs8t template" describes. pSD adds no device and no wire. ``make views`` on the tree of
+that change wrote every committed view, the Liberty at tt and ss and the bounds byte for
+byte as before, and the signoff run on that tree measured the same areas, so no figure on
+this page moved.
+
 The half adder
 --------------
 

@@ -121,6 +121,11 @@ on the current tree, as printed, in µm. All lengths are on the kit's grid.
      - 0.075
      - pSD.c (0.18 µm) less half of Act.b (0.21 µm), how far pSD reaches past the left
        and right edges
+   * - psd_past_vdd_edge_um
+     - 0.14
+     - How far pSD reaches past the VDD edge. It is the least length on the grid for
+       which two cells that meet at one corner across a VDD rail keep pSD.a (0.31 µm)
+       across the neck between their inner corners, 2·√(0.075² + 0.14²) = 0.318 µm.
    * - poly_end_margin_um
      - 0.09
      - Half of Gat.b (0.18 µm), from the top and bottom edges to the end of any poly
@@ -164,6 +169,10 @@ pSD reaches past the left and right edges by pSD.c less half of Act.b. A PMOS ne
 edge is then enclosed by pSD.c within its own cell, and the pSD of two neighbouring logic
 cells overlaps into one band.
 
+pSD reaches 0.14 µm past the VDD edge, further than past the sides, for the corner that the
+next section describes. The pSD of the mirrored row across the rail then overlaps it by
+0.28 µm.
+
 Poly ends half of Gat.b inside the top and bottom edges. The poly of the mirrored row across
 the rail then keeps Gat.b, and active keeps Gat.c beyond that so that every gate has its end
 cap. NWell reaches as far past the top edge as past the sides and merges with the NWell of
@@ -187,8 +196,44 @@ every 30 µm in a block and fills any gap in a row wider than one site with bbs_
 comes with the first routed block.
 
 The tap draws no pSD in its PMOS row, so the pSD of a row of logic cells stops one pSD
-overhang into each tap. The substrate tie holds its contacts in a column because a row of two does
+overhang into each tap. The pSD of a logic cell in the mirrored row above reaches 0.14 µm
+into the tap's PMOS row. It ends 0.13 µm from the NWell tie's diffusion and 0.20 µm from
+its contacts, against pSD.d1 (0.03 µm, pSD to N+ Activ in NWell) and Cnt.g1 (0.09 µm).
+bbs.template refuses a rule table under which either would fail. The substrate tie holds its contacts in a column because a row of two does
 not fit between its inset pSD edges. Its contacts keep Cnt.b, like those of the NWell tie.
+
+Cells that meet at a corner
+---------------------------
+
+In a block, the rows on either side of a rail are mirrored about it. Where a cell ends at
+some x in one row and another cell starts at the same x in the row across the rail, and
+the two other places at that corner hold a tap or an empty site, the two cells' pSD meet at
+one corner only. With pSD 0.075 µm past every edge, the neck between their inner corners
+was 0.212 µm across, under pSD.a. ripple8's routed check found one such corner, next to a
+tap. One-site gaps stay open in a block, so an empty site makes the same corner, and no
+change to the tap alone closes it. pSD now reaches 0.14 µm past the VDD edge, which the
+template derives from pSD.a and the side overhang.
+
+``make arrangement`` guards this corner. ``bbs arrangement`` reads
+tests/cases/arrangement/corner.yaml and places the drawn cells of build/gds in pairs of
+rows that share a rail, each row a tap, two places and a tap. Every row cell of the
+library and an empty site take each of the two places on the diagonal through the corner,
+and the tap or an empty site each of the two places beside it. A row with two empty sites
+side by side is left out, as a block fills every gap wider than one site with taps. Each
+of the VDD and VSS rails and each order (the lower row's cell left of the corner, or right
+of it) gets one top cell of 81 groups. ``signoff run signoff/arrangement.toml --only drc,faults``
+runs the kit's DRC on the four, and ``make test`` runs it after ``make cells``. Its planted
+fault, tests/faults/psd_corner.patch, takes pSD only 0.075 µm past the VDD edge again, and
+the DRC of the copy must fail. A unit
+test fails where the case misses a row cell of the library.
+
+We ran the case once on the template of commit 13aa322, before pSD reached further past
+the VDD edge, as a probe that CI does not repeat. The deck reported 72 pSD.a markers in
+each of the two VDD top cells and nothing in the two VSS top cells. The three markers that
+signoff printed of each lay at x = 0, where the corners are. Each VDD top cell holds 36
+groups in which logic cells meet on the diagonal with a tap or an empty site in both places
+beside it. With pSD 0.14 µm past the VDD edge, the same case reported no error in any of
+the four top cells, and the planted fault gave the same 72 markers in each VDD top cell.
 
 The inverter
 ------------

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,3 +54,21 @@ def test_spacing_patch_lowers_the_contact_spacing(tmp_path):
     apply(tree, "rule_spacing.patch")
     text = (tree / "rules" / "sg13g2.yaml").read_text()
     assert "  Cnt.b:\n    value: 0.16\n" in text
+
+
+def psd_top(tree, out):
+    """Top of the pSD of bbs_inv_1 as the tree draws it, in nm."""
+    run = subprocess.run([sys.executable, "-m", "bbs", "cells", "bbs_inv_1", "--out", str(out)],
+                         cwd=tree, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    cell = gdstk.read_gds(str(out / "gds" / "bbs_inv_1.gds")).top_level()[0]
+    boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (14, 0)]
+    return round(max(box[1][1] for box in boxes) * 1000)
+
+
+def test_psd_corner_patch_takes_psd_back_to_the_side_overhang(tmp_path):
+    clean = psd_top(copy_of_tree(tmp_path / "clean"), tmp_path / "clean_out")
+    tree = copy_of_tree(tmp_path / "faulty")
+    apply(tree, "psd_corner.patch")
+    faulty = psd_top(tree, tmp_path / "faulty_out")
+    assert (clean, faulty) == (3360 + 140, 3360 + 75)

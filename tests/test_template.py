@@ -97,3 +97,43 @@ def test_command_prints_the_limits():
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(None, 1) for line in run.stdout.splitlines())
     assert printed == {key: str(value) for key, value in PLAN.limits().items()}
+
+
+def corner_neck(t, overhang):
+    """Width of the pSD neck between two cells that meet at one corner across a VDD rail."""
+    return 2 * (t.psd_overhang ** 2 + overhang ** 2) ** 0.5
+
+
+def test_psd_past_the_vdd_edge_is_the_least_that_keeps_psd_a():
+    assert PLAN.psd_rail_overhang == 140
+    assert corner_neck(PLAN, PLAN.psd_rail_overhang) >= PLAN.rules["pSD.a"]
+    assert corner_neck(PLAN, PLAN.psd_rail_overhang - PLAN.grid) < PLAN.rules["pSD.a"]
+
+
+@pytest.mark.parametrize("width, overhang", [(0.31, 140), (0.317, 140), (0.318, 145)])
+def test_psd_past_the_vdd_edge_follows_psd_a(width, overhang):
+    t = template.derive(yaml.safe_load(template.TEMPLATE.read_text()), raised("pSD.a", width - TABLE["pSD.a"]))
+    assert t.psd_rail_overhang == overhang
+
+
+@pytest.mark.parametrize("width, keeps", [(0.5, True), (0.505, False)])
+def test_psd_past_the_vdd_edge_keeps_psd_d1_from_the_tap_tie(width, keeps):
+    table = raised("pSD.a", width - TABLE["pSD.a"])
+    policy = yaml.safe_load(template.TEMPLATE.read_text())
+    if keeps:
+        t = template.derive(policy, table)
+        assert t.height - t.psd_rail_overhang - t.pmos_top >= t.rules["pSD.d1"]
+    else:
+        with pytest.raises(ValueError, match="nearer the tap's NWell tie than pSD.d1 or Cnt.g1"):
+            template.derive(policy, table)
+
+
+@pytest.mark.parametrize("space, keeps", [(0.2, True), (0.205, False)])
+def test_psd_past_the_vdd_edge_keeps_cnt_g1_from_the_tap_contacts(space, keeps):
+    table = raised("Cnt.g1", space - TABLE["Cnt.g1"])
+    policy = yaml.safe_load(template.TEMPLATE.read_text())
+    if keeps:
+        assert template.derive(policy, table).psd_rail_overhang == 140
+    else:
+        with pytest.raises(ValueError, match="nearer the tap's NWell tie than pSD.d1 or Cnt.g1"):
+            template.derive(policy, table)

@@ -19,7 +19,7 @@ RULES = [
     "M1.a", "M1.b", "M1.c1", "M1.d",
     "V1.a", "V1.c", "V1.c1",
     "NW.b", "NW.c", "NW.d", "NW.e", "NW.f",
-    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.i", "pSD.j",
+    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j",
     "LU.a", "LU.b",
 ]
 
