@@ -248,9 +248,9 @@ placement takes 27 slots, four of them for the two empty columns.
 
 Every cell's pSD now reaches 0.14 µm past its VDD edge, for the corner that the page "The
 bbs8t template" describes. pSD adds no device and no wire. ``make views`` on the tree of
-that change wrote every committed view, the Liberty at tt and ss and the bounds byte for
-byte as before, and the signoff run on that tree measured the same areas, so no figure on
-this page moved.
+commit 192b734, which made that change, wrote every committed view, the Liberty at tt and
+ss and the bounds byte for byte as before, and ``signoff run signoff/bbs.toml`` on that
+tree measured the same areas, so no figure on this page moved.
 
 The half adder
 --------------

@@ -232,8 +232,9 @@ the VDD edge, as a probe that CI does not repeat. The deck reported 72 pSD.a mar
 each of the two VDD top cells and nothing in the two VSS top cells. The three markers that
 signoff printed of each lay at x = 0, where the corners are. Each VDD top cell holds 36
 groups in which logic cells meet on the diagonal with a tap or an empty site in both places
-beside it. With pSD 0.14 µm past the VDD edge, the same case reported no error in any of
-the four top cells, and the planted fault gave the same 72 markers in each VDD top cell.
+beside it. With pSD 0.14 µm past the VDD edge, on the tree of commit 192b734, the same case
+reported no error in any of the four top cells, and the planted fault gave the same 72
+markers in each VDD top cell.
 
 The inverter
 ------------
