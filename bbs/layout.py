@@ -1,3 +1,4 @@
+import bisect
 import itertools
 from dataclasses import dataclass, field
 from typing import NamedTuple
@@ -331,19 +332,19 @@ def grid_of(cell):
     columns = sorted(set(cell.x) | middles | {t.track_x(k) for k in range(cell.sites)})
     levels = list(range(0, t.height + 1, t.wiring_pitch))
 
+    column_of = {x: i for i, x in enumerate(columns)}
     terminals = []
     for layer, net, name, box in cell.terminals:
         half = r["M1.a"] // 2 if layer == "Metal1" else r["Gat.a"] // 2
-        column = columns.index((box.left + box.right) // 2)
+        column = column_of[(box.left + box.right) // 2]
         terminal = wiring.Terminal(name, net)
         # A node whose square meets the shape is on it, and the nearest node beyond each
         # end joins it by an extension.
-        inside = [j for j, y in enumerate(levels) if box.bottom <= y + half and y - half <= box.top]
-        for j in inside:
+        low = bisect.bisect_left(levels, box.bottom - half)
+        high = bisect.bisect_right(levels, box.top + half)
+        for j in range(low, high):
             terminal.entries.append(((layer, column, j), None))
-        below = [j for j, y in enumerate(levels) if y + half < box.bottom]
-        above = [j for j, y in enumerate(levels) if y - half > box.top]
-        for j in below[-1:] + above[:1]:
+        for j in [low - 1] * (low > 0) + [high] * (high < len(levels)):
             y = levels[j]
             reach = (Box(box.left, y - half, box.right, box.bottom) if y < box.bottom
                      else Box(box.left, box.top, box.right, y + half))
@@ -353,18 +354,16 @@ def grid_of(cell):
 
     landings = {}
     wide, long = t.pad_width // 2, t.pad_length // 2
+    level_of = {y: j for j, y in enumerate(levels)}
+    spots = [(column_of[t.track_x(k)], level_of[t.track_y(track)], t.track_x(k), t.track_y(track))
+             for k in range(cell.sites) for track in range(t.first_pin_track, t.last_pin_track + 1)]
     for net in sorted(cell.ports - set(placement.RAILS.values())):
-        for k in range(cell.sites):
-            i = columns.index(t.track_x(k))
-            for track in range(t.first_pin_track, t.last_pin_track + 1):
-                y = t.track_y(track)
-                j = levels.index(y)
-                for turn, (half_x, half_y) in enumerate(((wide, long), (long, wide))):
-                    x = t.track_x(k)
-                    box = Box(x - half_x, y - half_y, x + half_x, y + half_y)
-                    element = wiring.Element(f"p.{net}.{i}.{j}.{turn}", {"Metal1": [box]},
-                                             (("Metal1", i, j),))
-                    landings.setdefault(net, []).append((("Metal1", i, j), element))
+        for i, j, x, y in spots:
+            for turn, (half_x, half_y) in enumerate(((wide, long), (long, wide))):
+                box = Box(x - half_x, y - half_y, x + half_x, y + half_y)
+                element = wiring.Element(f"p.{net}.{i}.{j}.{turn}", {"Metal1": [box]},
+                                         (("Metal1", i, j),))
+                landings.setdefault(net, []).append((("Metal1", i, j), element))
 
     fixed = {net: {layer: [tuple(b) for b in boxes] for layer, boxes in layers.items()}
              for net, layers in cell.shapes.items()}

@@ -3,7 +3,10 @@ node, segment, poly contact and pin landing is an element with its own boxes, an
 element is free for a net while none of its boxes comes within the kit's spacing of
 another net's boxes."""
 
+import bisect
+import functools
 import itertools
+from collections.abc import Mapping
 from dataclasses import dataclass, field
 
 import gdstk
@@ -170,10 +173,124 @@ class Search:
         self.node_list = self.nodes.tolist()
 
 
+class Elements(Mapping):
+    """A grid's elements by key. Those of nodes, segments and poly contacts are made
+    from the grid's arrays when first asked for, as a route reads few of them."""
+
+    def __init__(self, grid, extra):
+        self.grid = grid
+        self.made = dict(extra)
+
+    def __getitem__(self, key):
+        found = self.made.get(key)
+        if found is None:
+            found = self.made[key] = self.grid.element(self.grid.position[key])
+        return found
+
+    def __contains__(self, key):
+        return key in self.grid.position
+
+    def __iter__(self):
+        return iter(self.grid.keys)
+
+    def __len__(self):
+        return len(self.grid.keys)
+
+
 # The options of a node on the tree
 JOINED = [(0, [])]
 # The largest finite cost
 REACH = numpy.finfo(float).max
+
+
+@dataclass(frozen=True)
+class Lattice:
+    """What a grid takes from its counts of columns and levels alone: the order and
+    keys of its nodes, segments and poly contacts, and its moves between nodes. Grids
+    of equal counts share one, whatever their positions, so the openings of a
+    placement that keep its count of columns build none."""
+    columns: int
+    levels: int
+    kind: numpy.ndarray              # per node and segment: 0 node, 1 right, 2 up
+    at_x: numpy.ndarray
+    at_y: numpy.ndarray
+    place: numpy.ndarray             # per kind, column and level, the number, -1 for none
+    keys: tuple                      # of nodes and segments in Metal1, in poly, then contacts
+    position: dict
+    node_element: numpy.ndarray
+    moves: numpy.ndarray             # per node and direction, the element, -1 for none
+    ends: numpy.ndarray              # per node and direction, the node reached
+    kept: numpy.ndarray              # per node and direction, whether the move exists
+    edge_begin: numpy.ndarray
+    edge_end: numpy.ndarray
+    edge_element: numpy.ndarray
+    node_keys: list
+    node_number: dict
+    node_names: list
+    move: dict
+    element_keys: list
+
+    @property
+    def block(self):
+        return len(self.kind)
+
+
+# Lattices kept, by counts of columns and levels
+LATTICES = 8
+
+
+@functools.lru_cache(maxsize=LATTICES)
+def lattice(nx, ny):
+    """The lattice of nx columns and ny levels. Each place holds a node, a segment to
+    the right where a column follows and one upward where a level follows, in both
+    layers, and every place then a poly contact."""
+    column, level = (axis.reshape(-1) for axis in numpy.indices((nx, ny)))
+    present = numpy.stack([numpy.ones(nx * ny, dtype=bool), column + 1 < nx, level + 1 < ny],
+                          axis=1).reshape(-1)
+    kind = numpy.tile(numpy.arange(3), nx * ny)[present]
+    at_x = numpy.repeat(column, 3)[present]
+    at_y = numpy.repeat(level, 3)[present]
+    block = len(kind)
+    places = list(zip(kind.tolist(), at_x.tolist(), at_y.tolist()))
+    keys = [f"{'nhv'[k]}{code}.{a}.{b}" for code in "MG" for k, a, b in places]
+    keys += [f"c.{a}.{b}" for a, b in zip(column.tolist(), level.tolist())]
+    place = numpy.full((3, nx, ny), -1, dtype=numpy.int64)
+    place[kind, at_x, at_y] = numpy.arange(block)
+    offset = numpy.asarray([0, block])[:, None, None]
+
+    def elements(which):
+        found = place[which]
+        return numpy.where(found >= 0, found[None] + offset, -1)
+
+    # Moves of each node right, left, up, down and to the other layer, in that order
+    shape = (2, nx, ny)
+    number = numpy.arange(2 * nx * ny).reshape(shape)
+    across, upward = elements(1), elements(2)
+    contact = 2 * block + numpy.arange(nx * ny).reshape(nx, ny)
+    moves = numpy.full(shape + (5,), -1, dtype=numpy.int64)
+    ends = numpy.full(shape + (5,), -1, dtype=numpy.int64)
+    moves[:, :-1, :, 0], ends[:, :-1, :, 0] = across[:, :-1, :], number[:, 1:, :]
+    moves[:, 1:, :, 1], ends[:, 1:, :, 1] = across[:, :-1, :], number[:, :-1, :]
+    moves[:, :, :-1, 2], ends[:, :, :-1, 2] = upward[:, :, :-1], number[:, :, 1:]
+    moves[:, :, 1:, 3], ends[:, :, 1:, 3] = upward[:, :, :-1], number[:, :, :-1]
+    moves[:, :, :, 4], ends[:, :, :, 4] = contact[None], number[::-1]
+    kept = moves.reshape(-1) >= 0
+    edge_begin = numpy.repeat(number.reshape(-1), 5)[kept]
+    edge_end = ends.reshape(-1)[kept]
+    edge_element = moves.reshape(-1)[kept]
+
+    node_keys = [(layer, i, j) for layer in (METAL, POLY) for i in range(nx) for j in range(ny)]
+    found = Lattice(
+        nx, ny, kind, at_x, at_y, place, tuple(keys), {key: index for index, key in enumerate(keys)},
+        elements(0).reshape(-1), moves, ends, kept, edge_begin, edge_end, edge_element,
+        node_keys, {node: index for index, node in enumerate(node_keys)},
+        [f"n{layer[0]}.{i}.{j}" for layer, i, j in node_keys],
+        dict(zip(zip(edge_begin.tolist(), edge_end.tolist()), range(len(edge_end)))),
+        [keys[index] for index in edge_element.tolist()])
+    for value in vars(found).values():
+        if isinstance(value, numpy.ndarray):
+            value.flags.writeable = False
+    return found
 
 
 class Grid:
@@ -188,20 +305,18 @@ class Grid:
         self.space = {layer: r[rule] for layer, rule in SPACING.items()}
         self.nets = sorted({net for net in fixed} | {t.net for t in terminals} | set(landings))
         self.bit = {net: 1 << index for index, net in enumerate(self.nets)}
-        self.elements = {}
         self.terminals = terminals
-        self._build_nodes()
+        extra = {}
         for terminal in terminals:
             for _, element in terminal.entries:
                 if element is not None:
-                    self.elements[element.key] = element
+                    extra[element.key] = element
         self.landings = {}
         for net, spots in landings.items():
             for node, element in spots:
-                self.elements[element.key] = element
+                extra[element.key] = element
                 self.landings.setdefault(net, []).append((node, element))
-        self._index()
-        self._adjacency()
+        self._build_nodes(extra)
         self.strict = False
         self.diffusion = list(diffusion)
         self._forbid(diffusion)
@@ -209,6 +324,8 @@ class Grid:
                       for net, layers in fixed.items()}
         for net, layers in fixed.items():
             self.claim(net, layers)
+        self._moves()
+        self._adjacency()
         self._conflicts()
         self._graphs()
         self.reset()
@@ -225,56 +342,88 @@ class Grid:
     def node(self, layer, i, j):
         return (layer, i, j)
 
-    def _build_nodes(self):
+    def number(self, node):
+        """The number of a node of the grid, in the order of node_keys."""
+        layer, i, j = node
+        return ((layer == POLY) * len(self.xs) + i) * len(self.ys) + j
+
+    def _build_nodes(self, extra):
+        """Boxes by layer of every node, segment and poly contact, then of the
+        elements of terminals and landings, each layer's in the order of its owners."""
         t = self.template
         r = t.rules
         cont = r["Cnt.a"] // 2
         pad = cont + r["Cnt.d"]
         cap = cont + r["M1.c1"]
         nx, ny = len(self.xs), len(self.ys)
-        xs, ys, elements = self.xs, self.ys, self.elements
-        for layer in (METAL, POLY):
-            code, h = layer[0], self.half[layer]
-            for i in range(nx):
-                x = xs[i]
-                for j in range(ny):
-                    y = ys[j]
-                    here = (layer, i, j)
-                    key = f"n{code}.{i}.{j}"
-                    elements[key] = Element(key, {layer: [(x - h, y - h, x + h, y + h)]}, (here,))
-                    if i + 1 < nx:
-                        key = f"h{code}.{i}.{j}"
-                        elements[key] = Element(key, {layer: [(x - h, y - h, xs[i + 1] + h, y + h)]},
-                                                (here, (layer, i + 1, j)))
-                    if j + 1 < ny:
-                        key = f"v{code}.{i}.{j}"
-                        elements[key] = Element(key, {layer: [(x - h, y - h, x + h, ys[j + 1] + h)]},
-                                                (here, (layer, i, j + 1)))
-        for i in range(nx):
-            for j in range(ny):
-                x, y = self.xs[i], self.ys[j]
-                self._add(Element(f"c.{i}.{j}", {CONT: [(x - cont, y - cont, x + cont, y + cont)],
-                                                 POLY: [(x - pad, y - pad, x + pad, y + pad)],
-                                                 METAL: [(x - cont, y - cap, x + cont, y + cap)]},
-                                  ((METAL, i, j), (POLY, i, j))))
-
-    def _add(self, element):
-        self.elements[element.key] = element
-
-    def _index(self):
-        self.keys = list(self.elements)
-        self.position = {key: index for index, key in enumerate(self.keys)}
+        shared = self.lattice = lattice(nx, ny)
+        block = shared.block
+        self.contact_start = 2 * block
+        self.keys = list(shared.keys) + list(extra)
+        self.position = dict(shared.position)
+        self.position.update((key, index) for index, key in enumerate(extra, len(shared.keys)))
+        if len(self.position) != len(self.keys):
+            raise ValueError("the grid has two elements of one key")
         self.mask = numpy.zeros(len(self.keys), dtype=numpy.int64)
         self.forbidden = numpy.zeros(len(self.keys), dtype=bool)
-        found = {layer: ([], []) for layer in LAYERS}
-        for index, element in enumerate(self.elements.values()):
-            for layer, boxes in element.boxes.items():
-                owners, kept = found[layer]
-                owners += [index] * len(boxes)
-                kept += boxes
-        self.boxes = {layer: (numpy.asarray(owners, dtype=numpy.int64),
-                              numpy.asarray(kept, dtype=numpy.int64).reshape(-1, 4))
-                      for layer, (owners, kept) in found.items()}
+
+        xs = numpy.asarray(self.xs, dtype=numpy.int64)
+        ys = numpy.asarray(self.ys, dtype=numpy.int64)
+        kind, at_x, at_y = shared.kind, shared.at_x, shared.at_y
+        x0, y0 = xs[at_x], ys[at_y]
+        x1 = numpy.where(kind == 1, xs[numpy.minimum(at_x + 1, nx - 1)], x0)
+        y1 = numpy.where(kind == 2, ys[numpy.minimum(at_y + 1, ny - 1)], y0)
+        cx, cy = numpy.repeat(xs, ny), numpy.tile(ys, nx)
+        regular = numpy.arange(block)
+        contacts = numpy.arange(nx * ny) + 2 * block
+        found = {
+            METAL: [(regular, self._boxes(x0, y0, x1, y1, self.half[METAL], self.half[METAL])),
+                    (contacts, self._boxes(cx, cy, cx, cy, cont, cap))],
+            POLY: [(regular + block, self._boxes(x0, y0, x1, y1, self.half[POLY], self.half[POLY])),
+                   (contacts, self._boxes(cx, cy, cx, cy, pad, pad))],
+            CONT: [(contacts, self._boxes(cx, cy, cx, cy, cont, cont))]}
+        owners, boxes = {layer: [] for layer in LAYERS}, {layer: [] for layer in LAYERS}
+        for index, element in enumerate(extra.values(), len(shared.keys)):
+            for layer, kept in element.boxes.items():
+                owners[layer] += [index] * len(kept)
+                boxes[layer] += kept
+        for layer in LAYERS:
+            found[layer].append((numpy.asarray(owners[layer], dtype=numpy.int64),
+                                 numpy.asarray(boxes[layer], dtype=numpy.int64).reshape(-1, 4)))
+        self.boxes = {layer: (numpy.concatenate([owners for owners, _ in parts]),
+                              numpy.concatenate([boxes for _, boxes in parts]))
+                      for layer, parts in found.items()}
+        self.extra_boxes = {layer: parts[-1] for layer, parts in found.items()}
+        self.contact_number = contacts.reshape(nx, ny)
+        self.families = {METAL: [(0, self.half[METAL], self.half[METAL]), (None, cont, cap)],
+                         POLY: [(block, self.half[POLY], self.half[POLY]), (None, pad, pad)],
+                         CONT: [(None, cont, cont)]}
+        self.elements = Elements(self, extra)
+
+    @staticmethod
+    def _boxes(x0, y0, x1, y1, across, along):
+        return numpy.stack([x0 - across, y0 - along, x1 + across, y1 + along], axis=1)
+
+    def element(self, index):
+        """The element of a node, segment or poly contact, from the grid's arrays."""
+        ny = len(self.ys)
+        block = self.contact_start // 2
+        if index >= self.contact_start:
+            i, j = divmod(index - self.contact_start, ny)
+            layers, nodes = (CONT, POLY, METAL), ((METAL, i, j), (POLY, i, j))
+        else:
+            layer = METAL if index < block else POLY
+            shared = self.lattice
+            kind, i, j = (int(values[index % block]) for values in (shared.kind, shared.at_x, shared.at_y))
+            layers = (layer,)
+            ends = {0: (), 1: ((layer, i + 1, j),), 2: ((layer, i, j + 1),)}
+            nodes = ((layer, i, j),) + ends[kind]
+        boxes = {}
+        for layer in layers:
+            owners, kept = self.boxes[layer]
+            low, high = numpy.searchsorted(owners, [index, index + 1])
+            boxes[layer] = [tuple(box) for box in kept[low:high].tolist()]
+        return Element(self.keys[index], boxes, nodes)
 
     def _conflicts(self):
         """The conflict table of the elements that some net may use. An element that
@@ -296,8 +445,7 @@ class Grid:
         r = t.rules
         owners, boxes = self.boxes[POLY]
         if len(boxes):
-            near = too_near(boxes, diffusion, r["Gat.d"])
-            self.forbidden[owners[near]] = True
+            self.forbidden[self.near({POLY: diffusion}, r["Gat.d"])] = True
             margin = r["Gat.b"] // 2
             outside = ((boxes[:, 0] < margin) | (boxes[:, 2] > self.width - margin)
                        | (boxes[:, 1] < margin) | (boxes[:, 3] > t.height - margin))
@@ -308,18 +456,46 @@ class Grid:
             outside = (boxes[:, 0] < margin) | (boxes[:, 2] > self.width - margin)
             self.forbidden[owners[outside]] = True
 
-    def near(self, layers):
-        """Indices of the elements that these boxes come too near."""
+    def near(self, layers, space=None):
+        """Indices of the elements that these boxes come too near, within each layer's
+        spacing or within space where it is given, as too_near finds them. The nodes,
+        segments and poly contacts near a box lie in a range of columns and levels,
+        found by bisection, and only the elements of terminals and landings are tested
+        box by box."""
         found = []
         for layer, boxes in layers.items():
-            if not boxes or layer not in self.boxes:
+            boxes = numpy.asarray(boxes, dtype=numpy.int64).reshape(-1, 4)
+            if not len(boxes) or layer not in self.boxes:
                 continue
-            owners, candidates = self.boxes[layer]
+            apart = self.space[layer] if space is None else space
+            for first, half_x, half_y in self.families[layer]:
+                for box in boxes.tolist():
+                    found += self._in_reach(first, half_x, half_y, box, apart)
+            owners, candidates = self.extra_boxes[layer]
             if len(candidates):
-                found.append(owners[too_near(candidates, boxes, self.space[layer])])
-        if not found:
-            return numpy.zeros(0, dtype=numpy.int64)
-        return numpy.unique(numpy.concatenate(found))
+                found.append(owners[too_near(candidates, boxes, apart)])
+        hit = numpy.zeros(len(self.keys), dtype=bool)
+        if found:
+            hit[numpy.concatenate(found)] = True
+        return numpy.flatnonzero(hit)
+
+    def _in_reach(self, first, half_x, half_y, box, apart):
+        """The elements of one family that a box comes within apart of. A family is the
+        nodes and segments of a layer, first the number of its first element, or the
+        poly contacts where first is None. A segment right of column i reaches from
+        column i to i + 1, and one upward from level j to j + 1."""
+        left, bottom, right, top = box
+        low_x = bisect.bisect_right(self.xs, left - apart - half_x)
+        high_x = bisect.bisect_left(self.xs, right + apart + half_x)
+        low_y = bisect.bisect_right(self.ys, bottom - apart - half_y)
+        high_y = bisect.bisect_left(self.ys, top + apart + half_y)
+        if first is None:
+            return [self.contact_number[low_x:high_x, low_y:high_y].reshape(-1)]
+        place = self.lattice.place
+        found = [place[0, low_x:high_x, low_y:high_y].reshape(-1),
+                 place[1, max(low_x - 1, 0):high_x, low_y:high_y].reshape(-1),
+                 place[2, low_x:high_x, max(low_y - 1, 0):high_y].reshape(-1)]
+        return [part[part >= 0] + first for part in found]
 
     def neighbours(self, keys):
         """Indices of the elements that some net may use and that the boxes of these
@@ -356,7 +532,7 @@ class Grid:
         layer, i, j = node
         return f"n{layer[0]}.{i}.{j}"
 
-    def _adjacency(self):
+    def _moves(self):
         """The moves between nodes as directed edges, each with its element and base
         cost, ordered by the node that it leaves.
 
@@ -365,53 +541,36 @@ class Grid:
         it takes the vertical steps at the highest column and the horizontal steps at
         the highest level that it can. That gives one bend where a path could also run
         as a staircase of one-level jogs, each a notch that tidy must fill."""
+        shared = self.lattice
         nx, ny = len(self.xs), len(self.ys)
-        self.node_keys = [(layer, i, j) for layer in (METAL, POLY)
-                          for i in range(nx) for j in range(ny)]
-        self.node_number = {node: number for number, node in enumerate(self.node_keys)}
-        self.node_names = [self.node_key(node) for node in self.node_keys]
-        self.node_element = numpy.asarray([self.position[name] for name in self.node_names],
-                                          dtype=numpy.int64)
-
-        # Moves of each node right, left, up, down and to the other layer, in that order
-        position = self.position
         shape = (2, nx, ny)
         layer, i, j = numpy.indices(shape)
-        number = numpy.arange(2 * nx * ny).reshape(shape)
-        across = numpy.asarray([[position[f"h{code}.{a}.{b}"] if a + 1 < nx else -1
-                                 for a in range(nx) for b in range(ny)]
-                                for code in "MG"]).reshape(shape)
-        upward = numpy.asarray([[position[f"v{code}.{a}.{b}"] if b + 1 < ny else -1
-                                 for a in range(nx) for b in range(ny)]
-                                for code in "MG"]).reshape(shape)
-        contact = numpy.asarray([position[f"c.{a}.{b}"]
-                                 for a in range(nx) for b in range(ny)]).reshape(nx, ny)
         xs, ys = numpy.asarray(self.xs), numpy.asarray(self.ys)
         gap_x = numpy.diff(xs)[:, None]
         gap_y = numpy.diff(ys)[None, :]
         layer_cost = numpy.asarray([COST[METAL], COST[POLY]])[:, None, None]
         bend = 0.5 / (2 * nx * ny * (2 * nx + ny))
-        moves = numpy.full(shape + (5,), -1, dtype=numpy.int64)
-        ends = numpy.full(shape + (5,), -1, dtype=numpy.int64)
         steps = numpy.zeros(shape + (5,))
-        moves[:, :-1, :, 0], ends[:, :-1, :, 0] = across[:, :-1, :], number[:, 1:, :]
         steps[:, :-1, :, 0] = gap_x * layer_cost + bend * (ny - j[:, :-1, :])
-        moves[:, 1:, :, 1], ends[:, 1:, :, 1] = across[:, :-1, :], number[:, :-1, :]
         steps[:, 1:, :, 1] = gap_x * layer_cost + bend * (ny - j[:, 1:, :])
-        moves[:, :, :-1, 2], ends[:, :, :-1, 2] = upward[:, :, :-1], number[:, :, 1:]
         steps[:, :, :-1, 2] = gap_y * layer_cost + bend * 2 * (nx - i[:, :, :-1])
-        moves[:, :, 1:, 3], ends[:, :, 1:, 3] = upward[:, :, :-1], number[:, :, :-1]
         steps[:, :, 1:, 3] = gap_y * layer_cost + bend * 2 * (nx - i[:, :, 1:])
-        moves[:, :, :, 4], ends[:, :, :, 4] = contact[None], number[::-1]
         steps[:, :, :, 4] = CONTACT_COST
-        kept = moves.reshape(-1) >= 0
-        self.edge_begin = numpy.repeat(number.reshape(-1), 5)[kept]
-        self.edge_end = ends.reshape(-1)[kept]
-        self.edge_element = moves.reshape(-1)[kept]
-        self.edge_step = steps.reshape(-1)[kept]
-        self.move = dict(zip(zip(self.edge_begin.tolist(), self.edge_end.tolist()),
-                             range(len(self.edge_end))))
-        self.element_keys = [self.keys[index] for index in self.edge_element.tolist()]
+        self.node_element = shared.node_element
+        self.edge_begin, self.edge_end = shared.edge_begin, shared.edge_end
+        self.edge_element = shared.edge_element
+        self.edge_step = steps.reshape(-1)[shared.kept]
+
+    def _adjacency(self):
+        """The names of the nodes and moves, by which a path is read back."""
+        shared = self.lattice
+        self.node_keys, self.node_number = shared.node_keys, shared.node_number
+        self.node_names, self.move = shared.node_names, shared.move
+        self.element_keys = shared.element_keys
+
+    def allowed(self, net):
+        """Per element, whether the fixed shapes leave it to net."""
+        return ~self.forbidden & ((self.mask & ~numpy.int64(self.bit[net])) == 0)
 
     def _graphs(self):
         """For each net, the graph of the nodes and moves that its fixed shapes leave it,
@@ -420,7 +579,7 @@ class Grid:
         graph, as the time of a search grows with the nodes of its graph."""
         self.graphs = {}
         for net in self.nets:
-            allowed = ~self.forbidden & ((self.mask & ~numpy.int64(self.bit[net])) == 0)
+            allowed = self.allowed(net)
             kept = allowed[self.node_element]
             nodes = numpy.flatnonzero(kept)
             local = numpy.full(len(self.node_keys), -1, dtype=numpy.int64)
@@ -444,7 +603,7 @@ class Grid:
 
     def usable(self, net):
         """Per element, whether net may use it."""
-        allowed = ~self.forbidden & ((self.mask & ~numpy.int64(self.bit[net])) == 0)
+        allowed = self.allowed(net)
         if self.strict:
             allowed &= self.count == 0
         return allowed
