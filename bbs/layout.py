@@ -323,9 +323,11 @@ def column_of_contacts(template, centre, low, high):
                 start + index * t.contact_pitch + size) for index in range(count)]
 
 
-def grid_of(cell):
+def grid_of(cell, refuse=False):
     """The wiring grid of a cell: slot columns and pin columns, and levels at a pitch
-    that divides the pin tracks' pitch."""
+    that divides the pin tracks' pitch. Where refuse is set, a grid on which some
+    terminal has no path on the fixed shapes raises wiring.Unreachable before its
+    conflict table is built."""
     t = cell.template
     r = t.rules
     middles = {(a + b) // 2 // t.grid * t.grid for a, b in zip(cell.x, cell.x[1:])}
@@ -372,7 +374,7 @@ def grid_of(cell):
     for net, box in rails.items():
         fixed.setdefault(net, {}).setdefault("Metal1", []).append(box)
     return wiring.Grid(t, columns, levels, cell.width, fixed, [tuple(b) for b in cell.diffusion],
-                       terminals, landings)
+                       terminals, landings, refuse)
 
 
 def route(cell, grid, orders, rounds):

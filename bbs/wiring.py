@@ -11,8 +11,8 @@ from dataclasses import dataclass, field
 
 import gdstk
 import numpy
-from scipy.sparse import csr_matrix
-from scipy.sparse.csgraph import dijkstra
+from scipy.sparse import coo_matrix, csr_matrix
+from scipy.sparse.csgraph import connected_components, dijkstra
 
 from bbs.template import NM_PER_UM
 
@@ -31,6 +31,11 @@ POLISH_PASSES = 2
 
 class WiringError(ValueError):
     pass
+
+
+class Unreachable(WiringError):
+    """A terminal, or every landing of a pin, that no path on the fixed shapes joins to
+    the rest of its net."""
 
 
 @dataclass
@@ -297,7 +302,8 @@ class Grid:
     """Nodes on columns xs and levels ys in both layers, with the cell's fixed
     shapes: boxes by net and layer, and the diffusion that poly keeps clear of."""
 
-    def __init__(self, template, xs, ys, width, fixed, diffusion, terminals, landings):
+    def __init__(self, template, xs, ys, width, fixed, diffusion, terminals, landings,
+                 refuse=False):
         self.template = template
         r = template.rules
         self.xs, self.ys, self.width = list(xs), list(ys), width
@@ -325,6 +331,8 @@ class Grid:
         for net, layers in fixed.items():
             self.claim(net, layers)
         self._moves()
+        if refuse:
+            self.reachable()
         self._adjacency()
         self._conflicts()
         self._graphs()
@@ -571,6 +579,47 @@ class Grid:
     def allowed(self, net):
         """Per element, whether the fixed shapes leave it to net."""
         return ~self.forbidden & ((self.mask & ~numpy.int64(self.bit[net])) == 0)
+
+    def reachable(self):
+        """Refuse the grid, before its conflict table is built, where a terminal of some
+        net, or every landing of a pin, has no path to the net's first terminal on what
+        the fixed shapes leave to the net. A terminal's shape joins its entries, so each
+        terminal is one more node joined to them, and a landing is only one spot. The
+        first round of the wiring fails on such a grid in every order."""
+        count = 2 * len(self.xs) * len(self.ys)
+        by_net = {}
+        for terminal in self.terminals:
+            by_net.setdefault(terminal.net, []).append(terminal)
+        for net, terminals in sorted(by_net.items()):
+            allowed = self.allowed(net)
+            kept = allowed[self.node_element]
+            moves = allowed[self.edge_element] & kept[self.edge_begin] & kept[self.edge_end]
+            begin, end = [self.edge_begin[moves]], [self.edge_end[moves]]
+            for number, terminal in enumerate(terminals, count):
+                entries = [self.number(node) for node, element in terminal.entries
+                           if element is None or allowed[self.position[element.key]]]
+                entries = [entry for entry in entries if kept[entry]]
+                if not entries:
+                    raise Unreachable(f"terminal {terminal.name} of {net} has no free entry")
+                begin.append(numpy.full(len(entries), number))
+                end.append(numpy.asarray(entries, dtype=numpy.int64))
+            begin, end = numpy.concatenate(begin), numpy.concatenate(end)
+            size = count + len(terminals)
+            graph = coo_matrix((numpy.ones(len(begin), dtype=numpy.int8), (begin, end)),
+                               shape=(size, size))
+            _, label = connected_components(graph, directed=False)
+            first = label[count]
+            apart = [t.name for t, part in zip(terminals, label[count:].tolist()) if part != first]
+            if apart:
+                raise Unreachable(f"terminal {apart[0]} of {net} has no path to "
+                                  f"{terminals[0].name} on the fixed shapes")
+            if net in self.landings:
+                spots = [self.number(node) for node, element in self.landings[net]
+                         if allowed[self.position[element.key]]]
+                spots = numpy.asarray([spot for spot in spots if kept[spot]], dtype=numpy.int64)
+                if not (label[spots] == first).any():
+                    raise Unreachable(f"no landing of pin {net} has a path to its terminals "
+                                      f"on the fixed shapes")
 
     def _graphs(self):
         """For each net, the graph of the nodes and moves that its fixed shapes leave it,
