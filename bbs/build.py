@@ -14,9 +14,11 @@ SIZING = ROOT / "sizing"
 
 # Search limits of the drawer, by count: placements, gate pitches by which the rows may
 # shift, empty columns added, ways of adding them to each placement, orders of the nets,
-# rounds of negotiation, and pairs of rows costed before the placements are chosen.
+# rounds of negotiation, pairs of rows costed before the placements are chosen, and
+# placements routed in all. A placement that fails every order and round takes 5 to 9 s
+# at the widest candidates of bbs_ha0_1, so 12 routed keep such a search near two minutes.
 LIMITS = {"placements": 40, "shifts": 2, "empty": 2, "openings": 8, "orders": 4, "rounds": 60,
-          "options": 30000}
+          "options": 30000, "routed": 12}
 
 
 def description(name):
@@ -88,7 +90,8 @@ def draw_sized(cell, sizing, template, fresh=True):
         if drawing is None:
             drawing = layout.search(name, template, devices, ports(cell), LIMITS)
     except (placement.PlacementError, wiring.WiringError) as error:
-        raise ValueError(f"{name}: {error}") from None
+        said = str(error)
+        raise ValueError(said if said.startswith(f"{name}: ") else f"{name}: {said}") from None
     if sizing.get("sites") and drawing.sites != sizing["sites"]:
         raise ValueError(f"{name}: the drawing needs {drawing.sites} sites, its record says "
                          f"{sizing['sites']}")

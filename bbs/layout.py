@@ -13,6 +13,14 @@ class ReuseError(ValueError):
     pass
 
 
+class SearchError(wiring.WiringError):
+    """A search that found no wiring, with the counts that it reached."""
+
+    def __init__(self, message, searched):
+        super().__init__(message)
+        self.searched = searched
+
+
 class Box(NamedTuple):
     left: int
     bottom: int
@@ -429,18 +437,6 @@ def wiring_text(routes):
     return {net: " ".join(k for k in keys if not k.startswith("n")) for net, keys in routes.items()}
 
 
-def lengths(grid, routes):
-    """Total length of routed poly and of routed Metal1."""
-    found = {"GatPoly": 0, "Metal1": 0}
-    for keys in routes.values():
-        for key in keys:
-            if key[0] in "hv":
-                layer = "GatPoly" if key[1] == "G" else "Metal1"
-                x0, y0, x1, y1 = grid.elements[key].boxes[layer][0]
-                found[layer] += max(x1 - x0, y1 - y0)
-    return found["GatPoly"], found["Metal1"]
-
-
 def split_room(template):
     """The widest pair of devices that the search puts in a split column. One gate
     leaves its column by a poly of Gat.a that keeps Gat.d from its diffusion, and that
@@ -450,42 +446,87 @@ def split_room(template):
     return template.pmos_top - template.nmos_bottom - r["Gat.c"] - escape - r["Gat.b"]
 
 
-def search(name, template, devices, ports, limits):
-    """The drawing with the fewest sites, then the least poly wiring, then the least
-    Metal1, among the placements that wire. Placements come narrowest first, and at most
-    limits["placements"] of them are routed. Where none wires, each gets up to
-    limits["empty"] empty columns, at most limits["openings"] ways for each count."""
-    plans = list(placement.candidates(devices, ports, limits["shifts"], limits["placements"],
-                                      split_room(template), limits.get("options")))
-    best, routed = None, 0
-    for empty in range(limits["empty"] + 1):
-        for base in plans:
+def estimate(cell):
+    """The poly and Metal1 length that a cell's nets must span, weighted as the wiring
+    weighs them: for each net the width of the columns of its gates in poly, and the
+    width of the columns of its contacts and any gap between the two in Metal1. It
+    counts lengths across the cell only."""
+    spans = {}
+    for layer, net, _, box in cell.terminals:
+        centre = (box.left + box.right) // 2
+        low, high = spans.setdefault(net, {}).get(layer, (centre, centre))
+        spans[net][layer] = (min(low, centre), max(high, centre))
+    poly = metal = 0
+    for layers in spans.values():
+        gates, contacts = layers.get("GatPoly"), layers.get("Metal1")
+        poly += gates[1] - gates[0] if gates else 0
+        metal += contacts[1] - contacts[0] if contacts else 0
+        if gates and contacts:
+            metal += max(0, contacts[0] - gates[1], gates[0] - contacts[1])
+    return wiring.COST[wiring.POLY] * poly + wiring.COST[wiring.METAL] * metal
+
+
+def order_of(plan):
+    """Skewed joins, split columns and near crossings of a plan, the search's order
+    after its sites."""
+    return placement.cost(plan.nmos, plan.pmos, 0)[1:-1]
+
+
+def ranked(name, template, devices, ports, limits):
+    """Every placement and every opening of it, as (key, empty columns, cell) in the
+    order in which the search routes them: by sites, then order_of, then estimate,
+    then the order of the placements and of their openings."""
+    plans = placement.candidates(devices, ports, limits["shifts"], limits["placements"],
+                                 split_room(template), limits.get("options"))
+    found = []
+    for base in plans:
+        for empty in range(limits["empty"] + 1):
             variants = itertools.islice(placement.opened(base, empty), limits["openings"]) \
                 if empty else [base]
             for plan in variants:
                 cell = Cell(name, template, plan, devices, ports)
-                if best is not None and cell.sites > best[0][0]:
-                    continue
-                routed += 1
-                grid = grid_of(cell)
-                try:
-                    routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
-                except wiring.WiringError:
-                    continue
-                key = (cell.sites, *lengths(grid, routes))
-                if best is None or key < best[0]:
-                    best = (key, cell, grid, routes, empty)
-        if best is not None:
-            break
-    if best is None:
-        raise wiring.WiringError(f"none of the first {len(plans)} placements wires, with up to "
-                                 f"{limits['empty']} empty columns in {limits['openings']} "
-                                 f"ways each ({routed} routed)")
-    _, cell, grid, routes, empty = best
-    drawing = draw(cell, grid, routes)
-    drawing.choice = {"placement": placement.encode(cell.plan), "wiring": wiring_text(routes),
-                      "searched": {"placements": routed, "empty_columns": empty}}
-    return drawing
+                found.append(((cell.sites, *order_of(plan), estimate(cell)), empty, cell))
+    return sorted(found, key=lambda item: item[0])
+
+
+def search(name, template, devices, ports, limits):
+    """The drawing of the first placement or opening in the order of ranked that
+    wires, which has the fewest sites of those that wire. One in which some terminal
+    has no path on the fixed shapes is refused before its conflict table is built, and
+    at most limits["routed"] are routed. SearchError where none of those wires."""
+    most = limits.get("routed")
+    if isinstance(most, bool) or not isinstance(most, int) or most < 1:
+        raise ValueError(f"{name}: the search's limit of routed placements is {most!r}, "
+                         f"not a count of one or more")
+    order = ranked(name, template, devices, ports, limits)
+    routed = refused = 0
+    for rank, (_, empty, cell) in enumerate(order, 1):
+        # Grids of equal counts of columns and levels share one wiring.lattice, and that
+        # is all that an opening takes from its placement's grid. An empty column moves
+        # every shape right of it against the pin columns, which stay on the sites, so
+        # boxes, claims and conflicts are built again for each opening.
+        try:
+            grid = grid_of(cell, refuse=True)
+        except wiring.Unreachable:
+            refused += 1
+            continue
+        if routed == most:
+            raise SearchError(f"{name}: the search reaches its limit of {routed} routed placements "
+                              f"at rank {rank} of {len(order)}, with {refused} refused",
+                              {"ranked": len(order), "routed": routed, "refused": refused, "rank": rank})
+        routed += 1
+        try:
+            routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
+        except wiring.WiringError:
+            continue
+        drawing = draw(cell, grid, routes)
+        drawing.choice = {"placement": placement.encode(cell.plan), "wiring": wiring_text(routes),
+                          "searched": {"ranked": len(order), "routed": routed, "refused": refused,
+                                       "rank": rank, "empty_columns": empty}}
+        return drawing
+    raise SearchError(f"{name}: none of the {len(order)} placements and openings wires, "
+                      f"{routed} routed and {refused} refused",
+                      {"ranked": len(order), "routed": routed, "refused": refused, "rank": None})
 
 
 def recorded(name, template, devices, ports, rows, text, limits, fresh=True, frame=None):
@@ -493,7 +534,7 @@ def recorded(name, template, devices, ports, rows, text, limits, fresh=True, fra
     gives them. Where an element of the wiring is unknown, meets diffusion or comes too
     near another net, as when the widths changed since, the recorded placement is wired
     again, and where that fails the drawer searches afresh if fresh is set."""
-    plan = placement.decode(rows, devices, ports)
+    plan = decoded(name, rows, devices, ports)
     cell = Cell(name, template, plan, devices, ports, frame)
     grid = grid_of(cell)
     try:
@@ -508,6 +549,14 @@ def recorded(name, template, devices, ports, rows, text, limits, fresh=True, fra
     drawing = draw(cell, grid, routes)
     drawing.choice = {"placement": placement.encode(plan), "wiring": wiring_text(routes)}
     return drawing
+
+
+def decoded(name, rows, devices, ports):
+    """The plan of a recorded placement, refused with the cell's name."""
+    try:
+        return placement.decode(rows, devices, ports)
+    except placement.PlacementError as error:
+        raise placement.PlacementError(f"{name}: {error}") from None
 
 
 def recorded_routes(cell, grid, text):
@@ -539,7 +588,7 @@ def reused(name, template, devices, ports, rows, text, frame):
     """A drawing wired for the widths of frame, drawn again at narrower widths without
     routing. ReuseError where a device is wider than the drawing or the wiring no
     longer holds."""
-    plan = placement.decode(rows, devices, ports)
+    plan = decoded(name, rows, devices, ports)
     cell = Cell(name, template, plan, devices, ports, frame)
     grid = grid_of(cell)
     try:
