@@ -1,0 +1,202 @@
+from pathlib import Path
+
+import pytest
+import yaml
+
+from bbs import build, layout, placement, sizing, template, views, wiring
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PLAN = template.load()
+ONE_ORDER = dict(build.LIMITS, empty=0, orders=1)
+
+
+def case(name):
+    return yaml.safe_load((CASES / "search" / name).read_text())
+
+
+def probe_cell(name):
+    """The devices and ports of a cell of tests/cases/probe.yaml at its starting widths."""
+    entries = yaml.safe_load((CASES / "probe.yaml").read_text())["cells"]
+    entry = next(entry for entry in entries if entry["name"] == name)
+    record = {"cell": name, "devices": sizing.start(entry, PLAN)}
+    devices = placement.transistors(views.devices(entry, record))
+    return devices, set(entry["pins"]) | set(placement.RAILS.values())
+
+
+MUX = case("mux2.yaml")
+MUX_DEVICES, MUX_PORTS = probe_cell(MUX["cell"])
+
+
+def mux(name):
+    return placement.decode(MUX[name], MUX_DEVICES, MUX_PORTS)
+
+
+def mux_cell(name):
+    return layout.Cell(MUX["cell"], PLAN, mux(name), MUX_DEVICES, MUX_PORTS)
+
+
+def given(monkeypatch, plans):
+    """The search's placements, in this order, in place of those of the netlist."""
+    monkeypatch.setattr(placement, "candidates", lambda *args, **kwargs: iter(plans))
+
+
+def ranked_rows(name, devices, ports, limits):
+    return [placement.encode(cell.plan) for _, _, cell in
+            layout.ranked(name, PLAN, devices, ports, limits)]
+
+
+# Order
+def test_equal_sites_and_order_keep_the_lower_estimate_in_both_orders(monkeypatch):
+    spread, packed = mux_cell("spread"), mux_cell("packed")
+    assert spread.sites == packed.sites
+    assert layout.order_of(spread.plan) == layout.order_of(packed.plan)
+    assert layout.estimate(packed) < layout.estimate(spread)
+    layout.route(spread, layout.grid_of(spread), 1, build.LIMITS["rounds"])
+
+    for plans in ([spread.plan, packed.plan], [packed.plan, spread.plan]):
+        given(monkeypatch, plans)
+        drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER)
+        assert drawing.choice["placement"] == MUX["packed"]
+        assert drawing.choice["searched"] == {"ranked": 2, "routed": 1, "refused": 0, "rank": 1,
+                                              "empty_columns": 0}
+        assert drawing.sites == packed.sites
+
+
+def test_the_order_comes_before_the_estimate_in_both_orders(monkeypatch):
+    failing, crossed = mux_cell("failing"), mux_cell("crossed")
+    assert failing.sites == crossed.sites
+    assert layout.order_of(failing.plan) < layout.order_of(crossed.plan)
+    assert layout.estimate(crossed) < layout.estimate(failing)
+    for plans in ([failing.plan, crossed.plan], [crossed.plan, failing.plan]):
+        given(monkeypatch, plans)
+        assert ranked_rows(MUX["cell"], MUX_DEVICES, MUX_PORTS, ONE_ORDER) == \
+            [MUX["failing"], MUX["crossed"]]
+
+
+def xor_case():
+    found = yaml.safe_load((CASES / "drawer" / "xor.yaml").read_text())
+    description = found["description"]
+    record = {"cell": description["name"], "devices": sizing.start(description, PLAN)}
+    devices = placement.transistors(views.devices(description, record))
+    ports = build.ports(description)
+    return description["name"], devices, ports, placement.decode(found["placement"], devices, ports)
+
+
+def test_an_opening_of_fewer_sites_is_routed_before_a_shifted_placement(monkeypatch):
+    name, devices, ports, base = xor_case()
+    shifted = placement.aligned([token for token in base.nmos], base.pmos, 2)
+    sites = {plan: layout.Cell(name, PLAN, value, devices, ports).sites
+             for plan, value in (("base", base), ("shifted", shifted))}
+    assert sites == {"base": 8, "shifted": 11}
+    shifted_cell = layout.Cell(name, PLAN, shifted, devices, ports)
+    layout.route(shifted_cell, layout.grid_of(shifted_cell), build.LIMITS["orders"],
+                 build.LIMITS["rounds"])
+
+    limits = dict(build.LIMITS, empty=1, openings=5, orders=1)
+    orders = []
+    for plans in ([base, shifted], [shifted, base]):
+        given(monkeypatch, plans)
+        found = layout.ranked(name, PLAN, devices, ports, limits)
+        orders.append([placement.encode(cell.plan) for _, _, cell in found])
+        counts = [cell.sites for _, _, cell in found]
+        assert counts == sorted(counts) and counts[1] == 9
+    assert orders[0] == orders[1]
+
+    drawing = layout.search(name, PLAN, devices, ports, limits)
+    searched = drawing.choice["searched"]
+    assert drawing.sites < sites["shifted"] and searched["empty_columns"] == 1
+    shifted_rank = orders[0].index(placement.encode(shifted)) + 1
+    assert searched["rank"] < shifted_rank and searched["routed"] >= 2
+
+
+# Refusal
+UNREACHABLE = case("unreachable.yaml")
+
+
+def unreachable_cell():
+    found = UNREACHABLE
+    devices = [placement.Transistor(name, kind, gate, drain, source, round(width * 1000))
+               for name, kind, gate, drain, source, width in found["devices"]]
+    ports = set(found["pins"]) | set(placement.RAILS.values())
+    plan = placement.decode(found["placement"], devices, ports)
+    return devices, ports, layout.Cell(found["cell"], PLAN, plan, devices, ports)
+
+
+def test_a_terminal_without_a_path_is_refused_before_the_conflict_table(monkeypatch):
+    devices, ports, cell = unreachable_cell()
+
+    def built(grid):
+        raise AssertionError("the conflict table was built")
+
+    monkeypatch.setattr(wiring.Grid, "_conflicts", built)
+    with pytest.raises(wiring.Unreachable, match="of B has no path to"):
+        layout.grid_of(cell, refuse=True)
+
+    given(monkeypatch, [cell.plan])
+    with pytest.raises(layout.SearchError, match="^bbs_ha0_1: none of the 1 placements") as error:
+        layout.search(cell.name, PLAN, devices, ports, dict(build.LIMITS, empty=0))
+    assert error.value.searched == {"ranked": 1, "routed": 0, "refused": 1, "rank": None}
+
+
+def test_the_refusal_is_the_first_rounds_own_failure():
+    _, _, cell = unreachable_cell()
+    grid = layout.grid_of(cell)
+    terminals = [terminal for terminal in grid.terminals if terminal.net == "B"]
+    assert grid.route("B", terminals, True) is None
+    with pytest.raises(wiring.WiringError, match="no order of the first 1 wires every net"):
+        layout.route(cell, grid, 1, 1)
+
+
+def test_a_placement_that_wires_is_not_refused():
+    cell = mux_cell("wiring")
+    grid = layout.grid_of(cell, refuse=True)
+    layout.route(cell, grid, 1, build.LIMITS["rounds"])
+
+
+# Limits
+def test_a_search_just_past_its_limit_of_routed_placements_fails_with_its_name(monkeypatch):
+    given(monkeypatch, [mux("failing"), mux("wiring")])
+    with pytest.raises(layout.SearchError, match="^bbs_mux2_1: the search reaches its limit of 1 "
+                                                 "routed placements at rank 2 of 2") as error:
+        layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, dict(ONE_ORDER, routed=1))
+    assert error.value.searched == {"ranked": 2, "routed": 1, "refused": 0, "rank": 2}
+
+    drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, dict(ONE_ORDER, routed=2))
+    assert drawing.choice["placement"] == MUX["wiring"]
+    assert drawing.choice["searched"]["routed"] == 2
+
+
+@pytest.mark.parametrize("routed", [None, 0, -1, "2", 1.5, True])
+def test_a_garbled_limit_of_routed_placements_fails(monkeypatch, routed):
+    given(monkeypatch, [mux("wiring")])
+    limits = dict(ONE_ORDER, routed=routed)
+    if routed is None:
+        del limits["routed"]
+    with pytest.raises(ValueError, match="^bbs_mux2_1: the search's limit of routed placements"):
+        layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, limits)
+
+
+def garbled(kind, old, new):
+    rows = dict(MUX["wiring"])
+    assert old in rows[kind]
+    rows[kind] = rows[kind].replace(old, new, 1)
+    return rows
+
+
+@pytest.mark.parametrize("rows", [
+    garbled("nmos", "N_N10", "N_N99"),
+    garbled("pmos", "C:VDD X_P00", "C;VDD X_P00"),
+    garbled("nmos", " X_N00 C:X", ""),
+    {"nmos": MUX["wiring"]["nmos"]},
+    None,
+], ids=["unknown device", "garbled contact", "short row", "missing row", "missing"])
+def test_a_garbled_placement_is_refused_with_its_cells_name(rows):
+    with pytest.raises(placement.PlacementError, match="^bbs_mux2_1: "):
+        layout.recorded(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, rows, {}, build.LIMITS,
+                        fresh=False)
+
+
+def test_a_missing_case_fails():
+    with pytest.raises(FileNotFoundError):
+        case("absent.yaml")
