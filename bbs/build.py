@@ -15,10 +15,11 @@ SIZING = ROOT / "sizing"
 # Search limits of the drawer, by count: placements, gate pitches by which the rows may
 # shift, empty columns added, ways of adding them to each placement, orders of the nets,
 # rounds of negotiation, pairs of rows costed before the placements are chosen, and
-# placements routed in all. A placement that fails every order and round takes 5 to 9 s
-# at the widest candidates of bbs_ha0_1, so 12 routed keep such a search near two minutes.
+# placements routed in all. No probe cell or width case has needed more than 4 routed,
+# and a placement that fails every order and round takes up to 15 s at bbs_ha0_1's widest
+# candidates, so 6 keep a search that finds no wiring near two minutes.
 LIMITS = {"placements": 40, "shifts": 2, "empty": 2, "openings": 8, "orders": 4, "rounds": 60,
-          "options": 30000, "routed": 12}
+          "options": 30000, "routed": 6}
 
 
 def description(name):

@@ -77,6 +77,7 @@ def widest_one(name, number, limits):
     built and shared."""
     plan = template.load()
     fingers, devices, ports = list(widest_candidates(name, plan))[number]
+    wiring.lattice.cache_clear()
     found = timed(name, plan, devices, ports, limits)
     shared = wiring.lattice.cache_info()
     return (fingers, len(devices), *found, (shared.misses, shared.hits))
