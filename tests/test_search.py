@@ -154,6 +154,35 @@ def test_a_placement_that_wires_is_not_refused():
     layout.route(cell, grid, 1, build.LIMITS["rounds"])
 
 
+def pin_grid(closed, second=False):
+    """A grid of three columns and three levels on which net A has a terminal at the
+    bottom left node, with a second at the bottom right where second is set, and its
+    landing at the top right, and net B a small square on Metal1 and poly at each of
+    the nodes closed."""
+    xs, ys = [400, 1000, 1600], [1000, 1600, 2200]
+    spots = [(xs[i] - 5, ys[j] - 5, xs[i] + 5, ys[j] + 5) for i, j in closed]
+    fixed = {"A": {"Metal1": []}, "B": {"Metal1": spots, "GatPoly": list(spots)}}
+    terminals = [wiring.Terminal("first", "A", [((wiring.METAL, 0, 0), None)])]
+    if second:
+        terminals.append(wiring.Terminal("second", "A", [((wiring.METAL, 2, 0), None)]))
+    box = (xs[2] - 5, ys[2] - 5, xs[2] + 5, ys[2] + 5)
+    landing = wiring.Element("p.A.2.2.0", {wiring.METAL: [box]}, ((wiring.METAL, 2, 2),))
+    return wiring.Grid(PLAN, xs, ys, xs[-1] + 400, fixed, [], terminals,
+                       {"A": [((wiring.METAL, 2, 2), landing)]}, refuse=True)
+
+
+@pytest.mark.parametrize("closed, second, message", [
+    ([(0, 0)], False, "terminal first of A has no free entry"),
+    ([(2, 2)], False, "no landing of pin A has a path"),
+    ([(1, 0), (0, 1)], False, "no landing of pin A has a path"),
+    ([(1, 0), (1, 1), (1, 2)], True, "terminal second of A has no path to first"),
+])
+def test_a_grid_without_a_path_is_refused(closed, second, message):
+    pin_grid([], second)
+    with pytest.raises(wiring.Unreachable, match=message):
+        pin_grid(closed, second)
+
+
 # Limits
 def test_a_search_just_past_its_limit_of_routed_placements_fails_with_its_name(monkeypatch):
     given(monkeypatch, [mux("failing"), mux("wiring")])

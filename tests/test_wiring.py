@@ -216,6 +216,68 @@ def test_conflict_table_of_a_route_is_the_union_of_its_elements():
     assert set(found[grid.open[found]].tolist()) == union
 
 
+def brute_near(grid, layers, space=None):
+    """The elements that these boxes come too near, by the pairwise check on every box."""
+    found = set()
+    for layer, boxes in layers.items():
+        owners, candidates = grid.boxes[layer]
+        apart = grid.space[layer] if space is None else space
+        found |= set(owners[wiring.too_near(candidates, boxes, apart)].tolist())
+    return found
+
+
+@pytest.mark.parametrize("space", [None, PLAN.rules["Gat.d"]])
+def test_claims_by_range_match_the_pairwise_check(space):
+    cell, grid = recorded_grid()
+    checked = 0
+    for net, layers in sorted(grid.fixed.items()):
+        found = set(grid.near(layers, space).tolist())
+        assert found == brute_near(grid, layers, space), net
+        checked += len(found)
+    assert checked
+
+
+@pytest.mark.parametrize("gap, found", [(59, True), (60, False)])
+@pytest.mark.parametrize("side", ["left", "right", "below", "above"])
+def test_a_claim_at_the_space(gap, found, side):
+    grid = small_grid([400, 560, 800, 1500], [700, 840, 980, 1400])
+    x, y, half = grid.xs[1], grid.ys[1], grid.half[wiring.METAL]
+    space = grid.space[wiring.METAL]
+    reach = half + space - 60 + gap
+    box = {"left": (x - reach - 10, y - 5, x - reach, y + 5),
+           "right": (x + reach, y - 5, x + reach + 10, y + 5),
+           "below": (x - 5, y - reach - 10, x + 5, y - reach),
+           "above": (x - 5, y + reach, x + 5, y + reach + 10)}[side]
+    near = set(grid.near({wiring.METAL: [box]}).tolist())
+    assert (grid.position["nM.1.1"] in near) == found
+    assert near == brute_near(grid, {wiring.METAL: [box]})
+
+
+def test_elements_read_back_from_the_arrays():
+    _, grid = recorded_grid()
+    for index, key in enumerate(grid.keys):
+        element = grid.elements[key]
+        assert element.key == key
+        for layer, boxes in element.boxes.items():
+            owners, kept = grid.boxes[layer]
+            assert sorted(map(tuple, boxes)) == sorted(map(tuple, kept[owners == index].tolist()))
+        assert all(grid.node_key(node) in grid.position for node in element.nodes)
+    assert "hM.99.99" not in grid.elements
+    with pytest.raises(KeyError):
+        grid.elements["hM.99.99"]
+
+
+def test_grids_of_equal_counts_share_their_lattice():
+    first = small_grid([400, 560, 800, 1500], [700, 840, 980, 1400])
+    second = small_grid([300, 700, 900, 1200], [500, 840, 1000, 1500])
+    other = small_grid([400, 560, 800], [700, 840, 980, 1400])
+    assert first.lattice is second.lattice and first.lattice is not other.lattice
+    assert first.keys == second.keys and first.move == second.move
+    assert first.edge_step.tolist() != second.edge_step.tolist()
+    with pytest.raises(ValueError):
+        first.lattice.node_element[0] = 1
+
+
 @pytest.mark.parametrize("block", [1, 2, 1 << 22])
 def test_conflict_table_does_not_depend_on_the_sweep_block(monkeypatch, block):
     boxes = [(0, 0, 100, 100), (150, 0, 250, 100), (500, 0, 600, 100), (0, 150, 40, 250),
