@@ -394,3 +394,257 @@ machine's eight cores. It exited 0 with 473 unit tests passed and 6 listed misse
      - ``make test``, from its install to the list of open items
 
 We did not time this tree on two cores.
+
+Placement search ranked before routing
+--------------------------------------
+
+The drawer's search now ranks every placement and every opening by sites, then by skewed
+joins, split columns and near crossings, then by an estimate of the poly and Metal1 that
+its nets must span, and routes them in that order until one wires. A placement in which a
+terminal has no path on the fixed shapes is refused before its conflict table is built,
+and a search routes at most the count of bbs.build. Grids of equal counts of columns and
+levels share the keys, numbering and moves of their nodes. That is all that an opening
+shares with its placement, as an empty column moves every shape to its right against the
+pin columns, which stay on the sites.
+
+We ran ``.venv/bin/python tools/probe_drawer.py NAME`` for the three cells side by side on
+commit ad60c55, one core each, on this eight-core machine. The column before is the same
+probe of commit 13aa322, run side by side in the same way on the same day. Processor time
+was within 3 s of wall time in every run.
+
+.. list-table:: Placement search of three cells, commit ad60c55, one core each
+   :header-rows: 1
+   :widths: 18 10 12 10 10 10 30
+
+   * - Cell
+     - Devices
+     - Before
+     - Now
+     - Sites
+     - Rank
+     - Counts
+   * - bbs_mux2_1
+     - 12
+     - 9 s
+     - 5 s
+     - 8
+     - 2
+     - 584 ranked, 2 routed, none refused
+   * - bbs_csc1_1
+     - 14
+     - 197 s
+     - 6 s
+     - 10
+     - 2
+     - 464 ranked, 2 routed, none refused
+   * - bbs_ha0_conv_1
+     - 16
+     - 204 s
+     - 31 s
+     - 12
+     - 3
+     - 680 ranked, 3 routed, none refused
+
+All three end well within the two minutes that the plan asks for, which closes the miss
+of the section "Placement search" above, and signoff/pending no longer lists it. Each cell
+keeps the site count of the search before. On the same drawer, bbs_csc0_folded,
+the one width case that searches, wires at rank 1 in 7 sites as before. Searched afresh
+without its recorded placement, bbs_csc0_most wires in 7 s at rank 35, the fourth routed,
+with one empty column in 7 sites. The search before routed 171 placements for it over 18
+minutes, as tests/cases/chains.yaml says, and found the placement of 8 sites recorded
+there.
+
+We also ran ``tools/probe_drawer.py --widest bbs_ha0_1 --workers 3`` on the same commit,
+which searches bbs_ha0_1 at the widest candidate of each of its 16 finger arrangements,
+at r = 1.25 and s = 1, as the sizing loop's first searches do. Each search ran in a process
+of its own on one core, three at a time.
+
+.. list-table:: Searches at bbs_ha0_1's widest candidates, commit ad60c55, one core each
+   :header-rows: 1
+   :widths: 8 8 8 8 8 10 10 10 10 20
+
+   * - A_n
+     - B_n
+     - S
+     - CO
+     - Devices
+     - Ranked
+     - Refused
+     - Last rank
+     - Wall time
+     - Result
+   * - 1
+     - 1
+     - 1
+     - 1
+     - 16
+     - 668
+     - 12
+     - 19
+     - 50 s
+     - no wiring
+   * - 1
+     - 1
+     - 1
+     - 2
+     - 20
+     - 632
+     - 27
+     - 34
+     - 62 s
+     - no wiring
+   * - 1
+     - 1
+     - 2
+     - 1
+     - 24
+     - 680
+     - 37
+     - 44
+     - 84 s
+     - no wiring
+   * - 1
+     - 1
+     - 2
+     - 2
+     - 28
+     - 652
+     - 110
+     - 117
+     - 95 s
+     - no wiring
+   * - 1
+     - 2
+     - 1
+     - 1
+     - 18
+     - 631
+     - 5
+     - 12
+     - 52 s
+     - no wiring
+   * - 1
+     - 2
+     - 1
+     - 2
+     - 22
+     - 600
+     - 5
+     - 12
+     - 61 s
+     - no wiring
+   * - 1
+     - 2
+     - 2
+     - 1
+     - 26
+     - 661
+     - 34
+     - 41
+     - 78 s
+     - no wiring
+   * - 1
+     - 2
+     - 2
+     - 2
+     - 30
+     - 640
+     - 142
+     - 149
+     - 92 s
+     - no wiring
+   * - 2
+     - 1
+     - 1
+     - 1
+     - 18
+     - 629
+     - 40
+     - 47
+     - 50 s
+     - no wiring
+   * - 2
+     - 1
+     - 1
+     - 2
+     - 22
+     - 600
+     - 21
+     - 28
+     - 58 s
+     - no wiring
+   * - 2
+     - 1
+     - 2
+     - 1
+     - 26
+     - 654
+     - 114
+     - 121
+     - 75 s
+     - no wiring
+   * - 2
+     - 1
+     - 2
+     - 2
+     - 30
+     - 640
+     - 179
+     - 186
+     - 89 s
+     - no wiring
+   * - 2
+     - 2
+     - 1
+     - 1
+     - 20
+     - 600
+     - 13
+     - 20
+     - 39 s
+     - no wiring
+   * - 2
+     - 2
+     - 1
+     - 2
+     - 24
+     - 600
+     - 4
+     - 11
+     - 49 s
+     - no wiring
+   * - 2
+     - 2
+     - 2
+     - 1
+     - 28
+     - 640
+     - 114
+     - 121
+     - 76 s
+     - no wiring
+   * - 2
+     - 2
+     - 2
+     - 2
+     - 32
+     - 640
+     - 247
+     - 254
+     - 100 s
+     - no wiring
+
+The first four columns give the fingers of each stage. No arrangement wires at its
+widest candidate. Each search routed its six placements, all of which failed every order
+and round, and stopped at the rank in the table, where a seventh would have been routed.
+Every search ended within 100 s.
+
+A refused placement there takes 0.04 to 0.05 s, in a profile of the refused placements
+among the first 40 of the arrangements of one and of two fingers. On the drawer of commit
+13aa322 building the cell and grid of such a placement took about 0.6 s, half of it in the
+conflict table. Most of each search is now in the six placements that are routed and fail,
+from about 5 s each at 16 devices to about 15 s at 32. In three of them at 16 devices, the
+first, third and fourth orders of the nets gave the same counts of crowded elements in
+the first and last eight rounds and failed alike. We take this to be because the four
+orders differ only among the last three nets, CO, B and S, and only the order of B and S
+changes the negotiation there.

@@ -191,7 +191,10 @@ bbs_ha0_1 is not swept on the new drawings. Its sweep searches a drawing at the 
 candidate of each of its 16 arrangements before the walk. In a probe of the first two
 placements of the arrangement of one finger at its widest, with and without an empty
 column, every one failed at once, as some net had no path. The search over all of its
-placements and openings ran for more than 18 minutes on one core before we stopped it. A sweep of the arrangement
+placements and openings ran for more than 18 minutes on one core before we stopped it. The
+search now ranks them before it routes any and routes at most six, and at the widest
+candidate of each arrangement it ends without a wiring within 100 s, as the page "Run
+times" gives. A sweep of the arrangement
 of one finger alone, ``bbs size bbs_ha0_1 --one-finger``, was stopped in the same search.
 Its record is therefore a starting point at the widths of its earlier sweep on the first
 whole-cell drawer, r = 1.5, s = 0.75 and tops of 0.44 and 0.66 µm in one finger, which
