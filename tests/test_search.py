@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import pytest
@@ -229,3 +230,27 @@ def test_a_garbled_placement_is_refused_with_its_cells_name(rows):
 def test_a_missing_case_fails():
     with pytest.raises(FileNotFoundError):
         case("absent.yaml")
+
+
+# The probe's widest candidates
+sys.path.insert(0, str(ROOT / "tools"))
+import probe_drawer  # noqa: E402
+
+
+def test_the_probe_takes_every_arrangement_at_its_widest():
+    found = list(probe_drawer.widest_candidates("bbs_ha0_1", PLAN))
+    assert len(found) == 16
+    assert [len(devices) for _, devices, _ in found][:2] == [16, 20]
+    assert found[0][0] == {"A_n": 1, "B_n": 1, "S": 1, "CO": 1}
+    assert found[-1][0] == {"A_n": 2, "B_n": 2, "S": 2, "CO": 2} and len(found[-1][1]) == 32
+    listed = {device.name: device.width for device in found[0][1]}
+    assert listed == {name: round(width * 1000) for name, _, _, _, _, width in UNREACHABLE["devices"]}
+
+
+def test_the_probe_refuses_a_missing_cell_or_arrangement(capsys):
+    with pytest.raises(FileNotFoundError):
+        list(probe_drawer.widest_candidates("bbs_none_1", PLAN))
+    with pytest.raises(SystemExit):
+        probe_drawer.main(["--widest", "bbs_ha0_1", "--arrangements", "16"])
+    with pytest.raises(SystemExit):
+        probe_drawer.main(["bbs_none_1"])
