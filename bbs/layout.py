@@ -501,10 +501,11 @@ def search(name, template, devices, ports, limits):
     order = ranked(name, template, devices, ports, limits)
     routed = refused = 0
     for rank, (_, empty, cell) in enumerate(order, 1):
-        # Grids of equal counts of columns and levels share one wiring.lattice, and that
-        # is all that an opening takes from its placement's grid. An empty column moves
-        # every shape right of it against the pin columns, which stay on the sites, so
-        # boxes, claims and conflicts are built again for each opening.
+        # Grids of equal counts of columns and levels, as many placements and openings
+        # of one width are, share one wiring.lattice. An opening shares nothing else
+        # with its placement's grid, as an empty column moves every shape right of it
+        # against the pin columns, which stay on the sites, so its boxes, claims and
+        # conflicts are built again.
         try:
             grid = grid_of(cell, refuse=True)
         except wiring.Unreachable:

@@ -212,8 +212,7 @@ REACH = numpy.finfo(float).max
 class Lattice:
     """What a grid takes from its counts of columns and levels alone: the order and
     keys of its nodes, segments and poly contacts, and its moves between nodes. Grids
-    of equal counts share one, whatever their positions, so the openings of a
-    placement that keep its count of columns build none."""
+    of equal counts share one, whatever their positions."""
     columns: int
     levels: int
     kind: numpy.ndarray              # per node and segment: 0 node, 1 right, 2 up

@@ -403,9 +403,9 @@ joins, split columns and near crossings, then by an estimate of the poly and Met
 its nets must span, and routes them in that order until one wires. A placement in which a
 terminal has no path on the fixed shapes is refused before its conflict table is built,
 and a search routes at most the count of bbs.build. Grids of equal counts of columns and
-levels share the keys, numbering and moves of their nodes. That is all that an opening
-shares with its placement, as an empty column moves every shape to its right against the
-pin columns, which stay on the sites.
+levels, as many placements and openings of one width are, share the keys, numbering and
+moves of their nodes. An opening shares nothing else with its placement's grid, as an empty
+column moves every shape to its right against the pin columns, which stay on the sites.
 
 We ran ``.venv/bin/python tools/probe_drawer.py NAME`` for the three cells side by side on
 commit ad60c55, one core each, on this eight-core machine. The column before is the same
@@ -637,7 +637,8 @@ of its own on one core, three at a time.
 The first four columns give the fingers of each stage. No arrangement wires at its
 widest candidate. Each search routed its six placements, all of which failed every order
 and round, and stopped at the rank in the table, where a seventh would have been routed.
-Every search ended within 100 s.
+Every search ended within 100 s. Each built between 1 and 9 sets of node keys and moves
+for its 11 to 254 grids, and its other grids shared them.
 
 A refused placement there takes 0.04 to 0.05 s, in a profile of the refused placements
 among the first 40 of the arrangements of one and of two fingers. On the drawer of commit
