@@ -14,9 +14,12 @@ SIZING = ROOT / "sizing"
 
 # Search limits of the drawer, by count: placements, gate pitches by which the rows may
 # shift, empty columns added, ways of adding them to each placement, orders of the nets,
-# rounds of negotiation, and pairs of rows costed before the placements are chosen.
+# rounds of negotiation, pairs of rows costed before the placements are chosen, and
+# placements routed in all. No probe cell or width case has needed more than 4 routed,
+# and a placement that fails every order and round takes up to 15 s at bbs_ha0_1's widest
+# candidates, so 6 keep a search that finds no wiring near two minutes.
 LIMITS = {"placements": 40, "shifts": 2, "empty": 2, "openings": 8, "orders": 4, "rounds": 60,
-          "options": 30000}
+          "options": 30000, "routed": 6}
 
 
 def description(name):
@@ -88,7 +91,8 @@ def draw_sized(cell, sizing, template, fresh=True):
         if drawing is None:
             drawing = layout.search(name, template, devices, ports(cell), LIMITS)
     except (placement.PlacementError, wiring.WiringError) as error:
-        raise ValueError(f"{name}: {error}") from None
+        said = str(error)
+        raise ValueError(said if said.startswith(f"{name}: ") else f"{name}: {said}") from None
     if sizing.get("sites") and drawing.sites != sizing["sites"]:
         raise ValueError(f"{name}: the drawing needs {drawing.sites} sites, its record says "
                          f"{sizing['sites']}")
