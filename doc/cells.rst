@@ -143,16 +143,20 @@ or gap of a net that the grid leaves, grows a Metal1 piece under M1.d, and refus
 that still has a notch, a neck under the least width, or contacts under Cnt.b. Each pin
 gets a Via1 landing on a pin track as part of its net's wiring. No Metal2 is drawn in a cell.
 
-Among the placements that wire, the drawer keeps the one with the fewest sites, then the
-least poly wiring, then the least Metal1. It routes at most 40 placements, narrowest
-first. Where none wires, it adds up to two empty columns to each, in at most eight ways for
-each count. An empty column goes where both rows break or at an end, or it splits a
+The search takes the 40 narrowest placements and adds up to two empty columns to each, in
+at most eight ways for each count. It ranks all of them before it routes any, by sites,
+then by skewed joins, split columns and near crossings, then by an estimate of the poly and
+Metal1 that their nets must span, poly weighted three times Metal1. It routes them in that
+order, across every count of empty columns, and keeps the first that wires, which has the
+fewest sites of those that wire. A placement in which some terminal has no path on the
+fixed shapes is refused before its conflict table is built, and at most six placements
+are routed in all. An empty column goes where both rows break or at an end, or it splits a
 contact column in two, with a copy of the contacts beside each gate, so that the join of
 that net runs through the empty column and other nets pass it in poly. Joins of one net
 in both rows with gates on every side come first. Each placement is routed in up to four
 orders of the nets with up to 60 rounds each. Every limit is a count, in bbs.build. The sizing record keeps the placement and the wiring as
-text, with the count of placements that the search routed, and a build draws the record as
-it stands. Where the record's wiring no longer fits its widths, the build wires the
+text, with the counts of placements that the search ranked, routed and refused and the rank
+of the one that wired, and a build draws the record as it stands. Where the record's wiring no longer fits its widths, the build wires the
 recorded placement again, and where that fails it searches afresh. A width case starts from
 the placement that its list gives, or else its base's, in the same way, and one whose
 devices fold searches afresh.

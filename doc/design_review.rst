@@ -368,6 +368,74 @@ drawings that serve the sizing loop". Issue 22 builds the repair that they conce
        misses, but bbs_ha0_1's sweep did not run to its end, and its record is a starting
        point on the pending list
 
+Findings of the review of the pSD corner and the search
+-------------------------------------------------------
+
+"Design review of the architecture" adds findings 29 to 33 in its section "Review of the
+pSD corner and the search that stops at its first wiring". Issue 28 builds the repair that
+they concern.
+
+.. list-table:: Findings of the review of the pSD corner and the search
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 29
+     - Two cells that meet at one corner across a VDD rail, with a tap or an empty site
+       in both other places, leave a pSD neck of 0.212 µm, under pSD.a
+     - blocks the mission
+     - pSD reaches 0.14 µm past the VDD edge, so the inner corners lie 0.318 µm apart
+     - In the tree. ``make arrangement`` runs the kit's DRC on every row cell, the tap and
+       an empty site on the diagonal at both rails and in both orders, with a planted
+       fault that takes pSD back to 0.075 µm. ripple8's routed check passes, and
+       tests/test_template.py holds the extension at pSD.a and one step past it
+   * - 30
+     - A pSD band in the tap would need pSD.d1, which the rule table lacked
+     - costs a rework
+     - The tap gets no band, and pSD.d1 joins the rule table for the space from a flipped
+       neighbour's pSD to the tap's NWell tie
+     - In the tree. bbs.template refuses a rule table under which that pSD comes nearer
+       the tie than pSD.d1 or its contacts than Cnt.g1, and tests/test_template.py has a
+       case at each limit and one step past it. The rule-table test reads pSD.d1 from the
+       kit's deck again
+   * - 31
+     - Where nothing wires, as at bbs_ha0_1's widest candidate, stopping at the first
+       wiring never helps, and each of 680 placements took about 1.6 s to build and fail
+     - blocks the mission
+     - A placement with a terminal that has no path on the fixed shapes is refused before
+       its conflict table is built, grids share what their counts of columns and levels
+       fix, and a search routes at most six placements in all
+     - In the tree. tests/test_search.py refuses a terminal without a path with the
+       conflict table patched to fail, holds the refusal equal to the first round's own
+       failure, and fails a search one placement past its limit. An opening shares only
+       that part of its placement's grid, as an empty column moves the shapes beside it.
+       The page "Run times" gives the 16 searches at bbs_ha0_1's widest candidates, each
+       ended without a wiring within 100 s
+   * - 32
+     - An order by wiring length alone drops the present order of skewed joins, split
+       columns and crossings
+     - costs a rework
+     - The estimate of wiring breaks ties after the present order, and the record gives
+       the rank of the placement that wired
+     - In the tree. tests/test_search.py ranks a crossed placement of lower estimate after
+       one without the crossing, and keeps the lower estimate between equals, both in
+       both orders. bbs_csc1_1 wires at rank 2 in the probe on the page "Run times"
+   * - 33
+     - Stopping level by level can keep a wider cell, as a shifted placement of 11 sites
+       wires before an opening of 9 is routed
+     - breaks a requirement
+     - The sites of every placement and opening are known before routing, and all are
+       routed in order of sites, then order, then estimate
+     - In the tree. tests/test_search.py ranks the openings of the xor case before its
+       placement shifted by two gate pitches, in both input orders, and keeps an opening
+       narrower than the shifted placement. In the probe that the page "Run times" gives,
+       the width case bbs_csc0_most, searched afresh, wires in 7 sites, where the search
+       before kept 8
+
 Cases of the second review
 --------------------------
 
