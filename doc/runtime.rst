@@ -649,3 +649,70 @@ first, third and fourth orders of the nets gave the same counts of crowded eleme
 the first and last eight rounds and failed alike. We take this to be because the four
 orders differ only among the last three nets, CO, B and S, and only the order of B and S
 changes the negotiation there.
+
+Run with the cells in two rows and the ranked search
+----------------------------------------------------
+
+We ran ``.ci/run`` in a fresh clone of commit 25f95dc, the first with the arrangement step
+and the ranked search. It ran with an empty HOME, a copy of shared/ without write bits
+beside it and nothing else running, on this machine's eight cores. It exited 0 with 533
+unit tests passed and 6 listed misses, and ``signoff run signoff/bbs.toml`` ended SIGNOFF
+OPEN with spec and goals open and routed passed.
+
+.. list-table:: Step times of the run of commit 25f95dc on eight cores
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Step
+     - Wall time
+     - Content
+   * - apt
+     - 6 s
+     - ``apt-get update`` and the Debian packages
+   * - install
+     - 41 s
+     - the virtual environment in .venv and the package's dependencies from PyPI
+   * - cells
+     - 7 s
+     - drawing the four cells from their records, with their views
+   * - arrangement
+     - 107 s
+     - the four top cells of two rows through the kit's DRC, 44 s, and their planted
+       fault, 56 s
+   * - lib
+     - 154 s
+     - extraction and characterisation of the four cells at tt and ss
+   * - models
+     - 5 s
+     - the Verilog models with specify delays from the tt Liberty
+   * - bounds
+     - 117 s
+     - the sizing bench on the kit's references and our cells
+   * - block
+     - 94 s
+     - ripple8 through OpenROAD flow scripts, and its worst path in OpenSTA and ngspice
+   * - unit
+     - 212 s
+     - the unit tests
+   * - figure3
+     - 4 s
+     - tb/figure3_tb.v under Icarus Verilog
+   * - ripple8
+     - 6 s
+     - every input vector of ripple8 on the models
+   * - signoff
+     - 65 s
+     - ``signoff run signoff/bbs.toml``, whole, with its two planted faults
+   * - crosscheck
+     - 10 s
+     - tools/crosscheck.py, 2 of 3 records passed and bbs_ha0_1's open
+   * - widths
+     - 49 s
+     - the 21 width and narrower cases and their checks
+   * - test, in all
+     - 875 s
+     - ``make test``, from its install to the list of open items
+
+The width step took 104 to 126 s in the runs before. Its one case that searches afresh,
+bbs_csc0_folded, now wires at the first rank of the ranked search. We did not time that
+search alone, and we did not time this tree on two cores.

@@ -234,7 +234,8 @@ signoff printed of each lay at x = 0, where the corners are. Each VDD top cell h
 groups in which logic cells meet on the diagonal with a tap or an empty site in both places
 beside it. With pSD 0.14 µm past the VDD edge, on the tree of commit 192b734, the same case
 reported no error in any of the four top cells, and the planted fault gave the same 72
-markers in each VDD top cell.
+markers in each VDD top cell. The CI run of commit 25f95dc, which the page "Run times"
+gives, passed the case and its fault.
 
 The inverter
 ------------
