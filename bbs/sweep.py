@@ -70,6 +70,19 @@ def pairs_of(stages):
     return list(itertools.product(RATIOS if tapers else (None,), SCALES if scales else (None,)))
 
 
+def widest_pair(pairs):
+    """The least ratio and the greatest scale of the pairs, which give every
+    arrangement its widest candidate."""
+    return (min((r for r, _ in pairs), key=lambda r: r or 1),
+            max((s for _, s in pairs), key=lambda s: s or 1))
+
+
+def widest_candidates(stages, template, folds):
+    """The widest candidate of each arrangement, at level 1 of the widest pair."""
+    ratio, scale = widest_pair(pairs_of(stages))
+    return [at_level(stages, ratio, scale, Decimal(1), template, fingers) for fingers in folds]
+
+
 def arrangements(stages):
     """Finger counts by stage, every combination of FINGERS, one finger first."""
     return [dict(zip([stage.output for stage in stages], counts))
@@ -283,8 +296,7 @@ def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None, folds=None,
     def widest_of(fingers):
         return lambda level: at_level(stages, ratio, scale, level, template, fingers)
 
-    ratio = min((r for r, _ in pairs), key=lambda r: r or 1)
-    scale = max((s for _, s in pairs), key=lambda s: s or 1)
+    ratio, scale = widest_pair(pairs)
     widest = budget.run([widest_of(fingers)(Decimal(1)) for fingers in folds], widest=True)
     seen += widest
     order = sorted(range(len(folds)), key=lambda i: (widest[i].sites is None, widest[i].sites or 0,
@@ -629,11 +641,7 @@ class Evaluator:
     def prepare(self, template, folds):
         """The widest candidate of every arrangement searched side by side, so that the
         walk's ceilings need no search where the widest wires."""
-        pairs = pairs_of(self.stages)
-        ratio = min((r for r, _ in pairs), key=lambda r: r or 1)
-        scale = max((s for _, s in pairs), key=lambda s: s or 1)
-        self.search([at_level(self.stages, ratio, scale, Decimal(1), template, fingers)
-                     for fingers in folds], "widest")
+        self.search(widest_candidates(self.stages, template, folds), "widest")
 
     def refine(self, chosen, seen):
         """Searches at the chosen candidate and at one level between it and its

@@ -332,7 +332,6 @@ class Grid:
         self._moves()
         if refuse:
             self.reachable()
-        self._adjacency()
         self._conflicts()
         self._graphs()
         self.reset()
@@ -568,9 +567,7 @@ class Grid:
         self.edge_element = shared.edge_element
         self.edge_step = steps.reshape(-1)[shared.kept]
 
-    def _adjacency(self):
-        """The names of the nodes and moves, by which a path is read back."""
-        shared = self.lattice
+        # names of the nodes and moves, by which a path is read back
         self.node_keys, self.node_number = shared.node_keys, shared.node_number
         self.node_names, self.move = shared.node_names, shared.move
         self.element_keys = shared.element_keys

@@ -8,7 +8,6 @@ import argparse
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from decimal import Decimal
 from pathlib import Path
 
 import yaml
@@ -63,11 +62,8 @@ def widest_candidates(name, plan):
     cell = build.description(name)
     stages = logic.stages(cell)
     base = build.sizing_record(name)
-    pairs = sweep.pairs_of(stages)
-    ratio = min((r for r, _ in pairs), key=lambda r: r or 1)
-    scale = max((s for _, s in pairs), key=lambda s: s or 1)
-    for fingers in sweep.arrangements(stages):
-        candidate = sweep.at_level(stages, ratio, scale, Decimal(1), plan, fingers)
+    folds = sweep.arrangements(stages)
+    for fingers, candidate in zip(folds, sweep.widest_candidates(stages, plan, folds)):
         record = sweep.candidate_record(base, candidate)
         yield fingers, placement.transistors(views.devices(cell, record)), build.ports(cell)
 
