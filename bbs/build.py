@@ -75,7 +75,7 @@ def draw_sized(cell, sizing, template, fresh=True):
             try:
                 drawing = layout.recorded(name, template, devices, ports(cell), sizing["placement"],
                                           sizing.get("wiring") or {}, LIMITS, fresh,
-                                          frame_of(cell, sizing))
+                                          frame_of(cell, sizing), cell.get("placement"))
             except layout.ReuseError:
                 # A device wider than the recorded drawing needs a drawing of its own.
                 if not fresh:
@@ -89,7 +89,7 @@ def draw_sized(cell, sizing, template, fresh=True):
                 else:
                     raise
         if drawing is None:
-            drawing = layout.search(name, template, devices, ports(cell), LIMITS)
+            drawing = layout.search(name, template, devices, ports(cell), LIMITS, cell.get("placement"))
     except (placement.PlacementError, wiring.WiringError) as error:
         said = str(error)
         raise ValueError(said if said.startswith(f"{name}: ") else f"{name}: {said}") from None

@@ -489,18 +489,60 @@ def ranked(name, template, devices, ports, limits):
     return sorted(found, key=lambda item: item[0])
 
 
-def search(name, template, devices, ports, limits):
+class GivenError(ValueError):
+    """A cell description's placement that does not fit the devices drawn."""
+
+
+def given_cell(name, template, rows, devices, ports):
+    """The cell of a description's placement, its chains doubled where the devices come
+    in two fingers."""
+    if not isinstance(rows, dict) or not all(isinstance(rows.get(kind), str) for kind in placement.KINDS):
+        raise GivenError(f"{name}: the description's placement gives no rows of {' and '.join(placement.KINDS)}")
+    try:
+        plan = placement.decode(placement.folded(rows, devices), devices, ports)
+    except placement.PlacementError as error:
+        raise GivenError(f"{name}: the description's placement does not fit the devices: {error}") from None
+    return Cell(name, template, plan, devices, ports)
+
+
+def search(name, template, devices, ports, limits, rows=None):
     """The drawing of the first placement or opening in the order of ranked that
     wires, which has the fewest sites of those that wire. One in which some terminal
     has no path on the fixed shapes is refused before its conflict table is built, and
-    at most limits["routed"] are routed. SearchError where none of those wires."""
+    at most limits["routed"] are routed. SearchError where none of those wires.
+
+    rows is the placement that the cell's description gives. It is routed first, and
+    where it wires the search routes only placements of fewer sites and falls back on
+    it where none of those wires."""
     most = limits.get("routed")
     if isinstance(most, bool) or not isinstance(most, int) or most < 1:
         raise ValueError(f"{name}: the search's limit of routed placements is {most!r}, "
                          f"not a count of one or more")
+
+    # The description's placement
+    fallback = None
+    if rows is not None:
+        cell = given_cell(name, template, rows, devices, ports)
+        try:
+            grid = grid_of(cell, refuse=True)
+            routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
+        except wiring.WiringError:
+            pass
+        else:
+            fallback = draw(cell, grid, routes)
+            fallback.choice = {"placement": placement.encode(cell.plan), "wiring": wiring_text(routes)}
+
     order = ranked(name, template, devices, ports, limits)
     routed = refused = 0
+
+    def given():
+        fallback.choice["searched"] = {"ranked": len(order), "routed": routed, "refused": refused,
+                                       "placement": "description"}
+        return fallback
+
     for rank, (_, empty, cell) in enumerate(order, 1):
+        if fallback is not None and cell.sites >= fallback.sites:
+            return given()
         # Grids of equal counts of columns and levels, as many placements and openings
         # of one width are, share one wiring.lattice. An opening shares nothing else
         # with its placement's grid, as an empty column moves every shape right of it
@@ -512,6 +554,8 @@ def search(name, template, devices, ports, limits):
             refused += 1
             continue
         if routed == most:
+            if fallback is not None:
+                return given()
             raise SearchError(f"{name}: the search reaches its limit of {routed} routed placements "
                               f"at rank {rank} of {len(order)}, with {refused} refused",
                               {"ranked": len(order), "routed": routed, "refused": refused, "rank": rank})
@@ -525,16 +569,19 @@ def search(name, template, devices, ports, limits):
                           "searched": {"ranked": len(order), "routed": routed, "refused": refused,
                                        "rank": rank, "empty_columns": empty}}
         return drawing
+    if fallback is not None:
+        return given()
     raise SearchError(f"{name}: none of the {len(order)} placements and openings wires, "
                       f"{routed} routed and {refused} refused",
                       {"ranked": len(order), "routed": routed, "refused": refused, "rank": None})
 
 
-def recorded(name, template, devices, ports, rows, text, limits, fresh=True, frame=None):
+def recorded(name, template, devices, ports, rows, text, limits, fresh=True, frame=None, given=None):
     """The drawing of a recorded placement and wiring, at the widths of frame where it
     gives them. Where an element of the wiring is unknown, meets diffusion or comes too
     near another net, as when the widths changed since, the recorded placement is wired
-    again, and where that fails the drawer searches afresh if fresh is set."""
+    again, and where that fails the drawer searches afresh if fresh is set, from the
+    description's placement given."""
     plan = decoded(name, rows, devices, ports)
     cell = Cell(name, template, plan, devices, ports, frame)
     grid = grid_of(cell)
@@ -546,7 +593,7 @@ def recorded(name, template, devices, ports, rows, text, limits, fresh=True, fra
         except wiring.WiringError:
             if not fresh:
                 raise
-            return search(name, template, devices, ports, limits)
+            return search(name, template, devices, ports, limits, given)
     drawing = draw(cell, grid, routes)
     drawing.choice = {"placement": placement.encode(plan), "wiring": wiring_text(routes)}
     return drawing

@@ -532,6 +532,8 @@ class Evaluator:
         record = candidate_record(self.base, candidate)
         try:
             drawing = build.draw_sized(self.cell, record, self.template)
+        except layout.GivenError:
+            raise
         except ValueError:
             return None
         return Drawn(dict(candidate.widths), drawing.choice["placement"], drawing.choice["wiring"],

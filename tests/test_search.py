@@ -1,10 +1,11 @@
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
 import yaml
 
-from bbs import build, layout, placement, sizing, template, views, wiring
+from bbs import build, layout, logic, placement, sizing, sweep, template, views, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -225,6 +226,78 @@ def test_a_garbled_placement_is_refused_with_its_cells_name(rows):
     with pytest.raises(placement.PlacementError, match="^bbs_mux2_1: "):
         layout.recorded(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, rows, {}, build.LIMITS,
                         fresh=False)
+
+
+# The description's placement
+def test_a_placement_of_fewer_sites_wins_over_the_description_in_both_orders(monkeypatch):
+    assert (mux_cell("spread").sites, mux_cell("wiring").sites) == (10, 8)
+    for plans in ([mux("failing"), mux("wiring")], [mux("wiring"), mux("failing")]):
+        given(monkeypatch, plans)
+        drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER, MUX["spread"])
+        assert drawing.choice["placement"] == MUX["wiring"] and drawing.sites == 8
+        assert "placement" not in drawing.choice["searched"]
+
+
+def test_the_description_stands_where_no_placement_of_fewer_sites_wires(monkeypatch):
+    given(monkeypatch, [mux("failing"), mux("packed")])
+    drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER, MUX["spread"])
+    assert drawing.choice["placement"] == MUX["spread"] and drawing.sites == 10
+    # The packed placement has as many sites as the description's, so it is not routed.
+    assert drawing.choice["searched"] == {"ranked": 2, "routed": 1, "refused": 0, "placement": "description"}
+
+
+def test_no_placement_is_routed_past_a_description_of_the_fewest_sites(monkeypatch):
+    given(monkeypatch, [mux("failing"), mux("crossed")])
+    drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER, MUX["wiring"])
+    assert drawing.choice["placement"] == MUX["wiring"]
+    assert drawing.choice["searched"]["routed"] == 0
+
+
+def test_the_description_stands_at_the_limit_of_routed_placements(monkeypatch):
+    given(monkeypatch, [mux("failing"), mux("wiring")])
+    drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, dict(ONE_ORDER, routed=1),
+                            MUX["spread"])
+    assert drawing.choice["placement"] == MUX["spread"]
+    assert drawing.choice["searched"] == {"ranked": 2, "routed": 1, "refused": 0, "placement": "description"}
+    drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, dict(ONE_ORDER, routed=2),
+                            MUX["spread"])
+    assert drawing.choice["placement"] == MUX["wiring"]
+
+
+def test_a_description_that_does_not_wire_leaves_the_search_as_it_is(monkeypatch):
+    given(monkeypatch, [mux("wiring")])
+    drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER, MUX["failing"])
+    assert drawing.choice["placement"] == MUX["wiring"]
+    assert drawing.choice["searched"] == {"ranked": 1, "routed": 1, "refused": 0, "rank": 1,
+                                          "empty_columns": 0}
+    given(monkeypatch, [mux("failing")])
+    with pytest.raises(layout.SearchError, match="^bbs_mux2_1: none of the 1"):
+        layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER, MUX["failing"])
+
+
+@pytest.mark.parametrize("rows", [
+    garbled("nmos", "N_N10", "N_N99"),
+    garbled("nmos", " X_N00 C:X", ""),
+    {"nmos": MUX["wiring"]["nmos"]},
+    "C:S_n S_n_N00",
+], ids=["unknown device", "short row", "missing row", "no rows"])
+def test_a_description_that_does_not_fit_its_devices_fails_with_its_name(monkeypatch, rows):
+    given(monkeypatch, [mux("wiring")])
+    with pytest.raises(layout.GivenError, match="^bbs_mux2_1: the description's placement"):
+        layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER, rows)
+
+
+@pytest.mark.parametrize("name", [name for name in build.names() if build.description(name).get("placement")])
+def test_a_described_placement_fits_every_arrangement(name):
+    cell = build.description(name)
+    stages = logic.stages(cell)
+    base = build.sizing_record(name)
+    for fingers in sweep.arrangements(stages):
+        candidate = sweep.at_level(stages, 1.25, 1.0, Decimal("0.5"), PLAN, fingers)
+        devices = placement.transistors(views.devices(cell, sweep.candidate_record(base, candidate)))
+        drawn = layout.given_cell(name, PLAN, cell["placement"], devices, build.ports(cell))
+        gates = [token.device for token in drawn.plan.nmos + drawn.plan.pmos if isinstance(token, placement.Gate)]
+        assert sorted(gates) == sorted(device.name for device in devices)
 
 
 def test_a_missing_case_fails():

@@ -96,6 +96,27 @@ def test_interior_minimum():
     assert sweep.meets(chosen, BOUND) and chosen.total < 3000
 
 
+def split(candidate):
+    """The PMOS top of the critical chain over the NMOS top."""
+    nmos = candidate.widths[("Y", "nmos", sizing.longest(STAGES[0].chains("nmos")), 0)]
+    pmos = candidate.widths[("Y", "pmos", sizing.longest(STAGES[0].chains("pmos")), 0)]
+    return pmos / nmos
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the walk keeps the rows' NMOS to PMOS split of 1.5, "
+                   "so a delay that meets only at another split is never found")
+def test_minimum_at_another_split_is_found():
+    """Delay falls as the PMOS top grows against the NMOS top, which loads the output
+    on the rising edge, and meets from a split of 3. PMOS at 1.05 um over NMOS at
+    0.35 um fits both rows."""
+    def balanced(candidates):
+        return [{"tt": 3 / float(split(c)), "ss": 4.5 / float(split(c))} for c in candidates]
+    chosen, status, _, seen = sweep.walk(STAGES, PLAN, BOUND, balanced)
+    # The split moves only by snapping and clamping.
+    assert max(split(c) for c in seen) < Decimal("1.6")
+    assert status == "meets_bound" and split(chosen) >= 3
+
+
 def drawn(candidates):
     """falling, with a site count that grows by three for each folded stage."""
     for candidate in candidates:
