@@ -277,9 +277,10 @@ def no_ceiling(fingers, widest_at):
 def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None, folds=None, ceiling=no_ceiling):
     """The smallest candidate that meets the bound in every figure. Returns (chosen,
     status, counts, every candidate seen). status is meets_bound, search_incomplete
-    where the limit cut the search short, or misses_bound, where chosen is then the
-    fastest candidate. counts holds the evaluations counted against the limit, the
-    widest candidates evaluated apart from it, and the arrangements walked.
+    where the limit cut the search short, or misses_bound where every arrangement was
+    walked and none met it. Where none met it, chosen is the fastest candidate. counts
+    holds the evaluations counted against the limit, the widest candidates evaluated
+    apart from it, the arrangements walked, and those that the limit left out.
 
     The arrangements of fingers are walked in order of the site count of their widest
     candidate, those not drawn last, and the walk ends with the first arrangement whose
@@ -302,7 +303,8 @@ def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None, folds=None,
     order = sorted(range(len(folds)), key=lambda i: (widest[i].sites is None, widest[i].sites or 0,
                                                      sum(folds[i].values()), i))
     walked = 0
-    for index in order:
+    left_out = []
+    for place, index in enumerate(order):
         # The ceiling is asked only of the arrangements walked, as finding one below 1
         # takes several placement searches.
         fingers = folds[index]
@@ -320,14 +322,20 @@ def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None, folds=None,
         # walk, as it has not been walked.
         explored = explore(stages, template, bound, budget, pairs, fingers, highest)
         seen += explored
-        if select(explored, bound) is not None or budget.reached:
+        if select(explored, bound) is not None:
+            break
+        if budget.reached:
+            left_out = [dict(folds[later]) for later in order[place + 1:]]
             break
 
-    counts = {"evaluations": budget.count, "widest": budget.widest, "arrangements": walked}
+    counts = {"evaluations": budget.count, "widest": budget.widest, "arrangements": walked,
+              "left_out": left_out}
     chosen = select(seen, bound)
+    if budget.reached:
+        return chosen or fastest(seen, bound), "search_incomplete", counts, seen
     if chosen is None:
         return fastest(seen, bound), "misses_bound", counts, seen
-    return chosen, "search_incomplete" if budget.reached else "meets_bound", counts, seen
+    return chosen, "meets_bound", counts, seen
 
 
 def explore(stages, template, bound, budget, pairs, fingers, ceiling=Decimal(1)):
@@ -519,6 +527,7 @@ class Evaluator:
         self.used = {}               # candidate key -> the Drawn it was simulated on
         self.unwired = 0
         self.tried = set()           # keys of the candidates searched, wired or not
+        self.rows = []               # (folder, candidate, delays, sites) of every evaluation
 
     def covering(self, candidate):
         """The fewest-site drawing that holds for the candidate, of equals the one wired
@@ -638,7 +647,19 @@ class Evaluator:
             self.used[candidate.key()] = drawn
         for candidate, (_, sites) in zip(candidates, results):
             candidate.sites = sites
+        for folder, candidate, (delays, sites) in zip(folders, candidates, results):
+            self.rows.append((folder.name, candidate, delays, sites))
         return [delays for delays, _ in results]
+
+    def write_table(self, path, figures):
+        """Every evaluation of the run, one line each, with its delays in ps."""
+        lines = ["\t".join(["folder", "fingers", "ratio", "scale", "levels", "sites", *figures])]
+        for folder, candidate, delays, sites in self.rows:
+            levels = " ".join(f"{group}={level:.4f}" for group, level in candidate.level.items())
+            shown = [f"{delays[figure] * 1000:.1f}" if delays else "" for figure in figures]
+            lines.append("\t".join([folder, fingers_text(candidate.fingers or {}), str(candidate.ratio),
+                                    str(candidate.scale), levels, str(sites or ""), *shown]))
+        path.write_text("\n".join(lines) + "\n")
 
     def prepare(self, template, folds):
         """The widest candidate of every arrangement searched side by side, so that the
@@ -704,6 +725,10 @@ def figures_text(values, figures):
                                                  if figures[f][0] == output) for output in outputs) + "}"
 
 
+def fingers_text(fingers):
+    return "{" + ", ".join(f"{stage}: {count}" for stage, count in sorted(fingers.items())) + "}"
+
+
 def gds_hash(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
@@ -725,10 +750,8 @@ def sweep(name, template, folder, workers=None, one_finger=False):
 
     # Drawings at the chosen candidate and one level between, and the walk's choice again.
     again = evaluator.refine(chosen, seen)
-    if status != "misses_bound":
-        chosen = select(seen, bound)
-    else:
-        chosen = fastest(seen, bound)
+    chosen = select(seen, bound) or fastest(seen, bound)
+    evaluator.write_table(folder / "candidates.tsv", figures)
 
     # The chosen candidate is drawn once more and passes the kit's DRC deck.
     final = folder / "chosen"
@@ -743,8 +766,8 @@ def sweep(name, template, folder, workers=None, one_finger=False):
         raise SweepError(f"{name}: the chosen candidate fails DRC:\n{check.stdout[-3000:]}")
     bench_inverter = bench_inverter_widths(inverter)
     tapers, scales = used(evaluator.stages)
-    tops = ", ".join("{fingers: {" + ", ".join(f"{stage}: {count}" for stage, count in key) +
-                     f"}}, level: {level}}}" for key, level in sorted(evaluator.tops.items()))
+    tops = ", ".join(f"{{fingers: {fingers_text(dict(key))}, level: {level}}}"
+                     for key, level in sorted(evaluator.tops.items()))
     lines = [f"# Generated by `bbs size {name}`, the sizing loop. Swept.",
              f"cell: {name}", "swept: true", f"status: {status}"]
     lines += [f"ratio: {chosen.ratio}"] if tapers else []
@@ -759,8 +782,9 @@ def sweep(name, template, folder, workers=None, one_finger=False):
               f"drawn: {{evaluated: {evaluator.evaluated}, drawn: {evaluator.drawn}, "
               f"widest_without_wiring: {evaluator.unwired}}}",
               f"arrangements: {{walked: {counts['arrangements']}, offered: {len(folds)}, "
-              f"of: {len(arrangements(evaluator.stages))}}}",
+              f"of: {len(arrangements(evaluator.stages))}, left_out: {len(counts['left_out'])}}}",
               f"tops: [{tops}]",
+              "left_out: [" + ", ".join(fingers_text(fingers) for fingers in counts["left_out"]) + "]",
               f"searches: {evaluator.searches}",
               f"searched_at: {drawn.at}",
               f"sites: {record['sites']}",

@@ -59,7 +59,7 @@ def test_a_wider_record_goes_to_the_search(monkeypatch):
     cell, record = inverter_record(0.755, 1.125, wired=(0.75, 1.125))
     searched = []
 
-    def search(name, template, devices, ports, limits):
+    def search(name, template, devices, ports, limits, rows=None):
         searched.append({device.name: device.width for device in devices})
         raise layout.wiring.WiringError("stopped by the test")
 

@@ -71,7 +71,7 @@ def test_no_pair_meeting_the_bound_gives_the_fastest():
     folds = len(sweep.arrangements(STAGES))
     # The widest candidate of each arrangement is also its first pair at level 1.
     assert counts == {"evaluations": folds * (len(PAIRS) * len(sweep.COARSE) - 1), "widest": folds,
-                      "arrangements": folds}
+                      "arrangements": folds, "left_out": []}
     assert chosen.total == max(c.total for c in seen)
 
 
@@ -277,11 +277,33 @@ def test_widest_candidates_are_counted_apart_from_the_limit():
     def slow(candidates):
         return [{"tt": 2.0 + 1 / c.total, "ss": 3.0 + 1 / c.total} for c in candidates]
     chosen, status, counts, seen = sweep.walk(HALF, PLAN, BOUND, slow)
-    assert status == "misses_bound"
+    assert status == "search_incomplete"
     # 35 evaluations an arrangement past the widest, and 6 of the speed pass, so the
-    # fifth is cut short.
-    assert counts == {"evaluations": sweep.LIMIT, "widest": 16, "arrangements": 5}
+    # fifth is cut short and the eleven after it are left out.
+    assert counts["evaluations"] == sweep.LIMIT and counts["widest"] == 16 and counts["arrangements"] == 5
+    assert len(counts["left_out"]) == 11
     assert len({candidate.key() for candidate in seen if candidate.delays}) == sweep.LIMIT + 16
+    assert chosen is sweep.fastest(seen, BOUND)
+
+
+SLOW_PER_ARRANGEMENT = 41
+
+
+@pytest.mark.parametrize("limit, status, walked, left_out", [
+    (16 * SLOW_PER_ARRANGEMENT, "misses_bound", 16, 0),
+    (16 * SLOW_PER_ARRANGEMENT - 1, "search_incomplete", 16, 0),
+    (4 * SLOW_PER_ARRANGEMENT, "search_incomplete", 5, 11),
+    (4 * SLOW_PER_ARRANGEMENT + 1, "search_incomplete", 5, 11),
+    (3 * SLOW_PER_ARRANGEMENT, "search_incomplete", 4, 12),
+], ids=["every_arrangement", "one_short", "at_fourth", "past_fourth", "at_third"])
+def test_a_walk_that_misses_is_marked_by_whether_the_limit_cut_it(limit, status, walked, left_out):
+    def slow(candidates):
+        return [{"tt": 2.0 + 1 / c.total, "ss": 3.0 + 1 / c.total} for c in candidates]
+    chosen, found, counts, seen = sweep.walk(HALF, PLAN, BOUND, slow, limit=limit)
+    assert (found, counts["arrangements"], len(counts["left_out"])) == (status, walked, left_out)
+    assert chosen is sweep.fastest(seen, BOUND)
+    walked_folds = {sweep.arrangement_of(c) for c in seen if c.delays and c not in seen[:16]}
+    assert not walked_folds & {tuple(sorted(f.items())) for f in counts["left_out"]}
 
 
 def test_ceiling_scales_the_levels_of_its_arrangement():
@@ -351,7 +373,7 @@ def test_evaluator_that_loses_a_result_fails():
 def test_limit_under_the_arrangements_still_takes_every_widest_candidate():
     chosen, status, counts, seen = sweep.walk(HALF, PLAN, BOUND, stepped(HALF, HALF_NEEDS), limit=5)
     assert status == "search_incomplete"
-    assert counts == {"evaluations": 5, "widest": 16, "arrangements": 1}
+    assert counts == {"evaluations": 5, "widest": 16, "arrangements": 1, "left_out": []}
     assert sum(candidate.delays is not None for candidate in seen[:16]) == 16
 
 
