@@ -46,19 +46,46 @@ def test_one_grid_step_off_passes_and_two_fail(tmp_path):
     assert len(failures) == 1 and "in the record" in failures[0]
 
 
-def test_folded_fingers_are_summed():
+def folded_carry():
+    """bbs_csc0_1's record with the T0-CI chain in two fingers at the widths of the
+    case files."""
     cell, record = carry()
     folded = copy.deepcopy(record)
-    # The widths of the case file, in two fingers.
     for device in folded["devices"]:
         if device["type"] == "nmos" and device["chain"] == 0:
             device["fingers"] = 2
             device["width"] = {0: 0.58, 1: 0.87}[device["position"]]
-    devices = bench.transistors(CASES / "folded.spice")
+    return cell, folded
+
+
+@pytest.mark.parametrize("case", ["folded.spice", "folded_unnamed.spice"])
+def test_folded_fingers_are_summed(case):
+    cell, folded = folded_carry()
+    devices = bench.transistors(CASES / case)
     failures = crosscheck.check_widths(cell, folded, devices, PLAN.grid)
     # Only the chain in the case file is drawn, and the others are reported missing.
     assert not any("Y_N00" in text or "Y_N01" in text for text in failures)
     assert any("Y_N10" in text for text in failures)
+
+
+@pytest.mark.parametrize("steps, failing", [(1, False), (-1, False), (2, True), (-2, True)])
+def test_an_unnamed_finger_one_grid_step_off_passes_and_two_fail(tmp_path, steps, failing):
+    cell, folded = folded_carry()
+    width = 435 + steps * PLAN.grid
+    finger = "X3 net_5_310_1_40 CI VSS VSS sg13_lv_nmos w="
+    text = (CASES / "folded_unnamed.spice").read_text().replace(f"{finger}0.435u", f"{finger}{width / 1000}u")
+    (tmp_path / "shifted.spice").write_text(text)
+    failures = crosscheck.check_widths(cell, folded, bench.transistors(tmp_path / "shifted.spice"), PLAN.grid)
+    assert any("Y_N01" in text for text in failures) == failing
+
+
+def test_an_unnamed_device_on_a_wrong_gate_fails(tmp_path):
+    cell, folded = folded_carry()
+    text = (CASES / "folded_unnamed.spice").read_text().replace("X3 net_5_310_1_40 CI", "X3 net_5_310_1_40 G0")
+    (tmp_path / "wrong.spice").write_text(text)
+    failures = crosscheck.check_widths(cell, folded, bench.transistors(tmp_path / "wrong.spice"), PLAN.grid)
+    assert any("Y_N01" in text for text in failures)
+    assert any("on gate g0 that the record does not describe" in text for text in failures)
 
 
 def test_device_that_the_record_lacks_fails(tmp_path):

@@ -28,18 +28,36 @@ def expected_devices(cell, record):
     return by_device
 
 
+def anonymous(key, named):
+    model, gate, ends = key
+    return model, gate, frozenset(end if end in named else "?" for end in ends)
+
+
 def check_widths(cell, record, extracted, grid):
     """Failures where a device is more than one grid step off, is missing, or where
     the netlist holds a device that the record does not."""
+    expected = expected_devices(cell, record)
+
+    # The extracted netlist leaves the inner nodes of a folded chain unnamed, so a node
+    # named on one side only stands for any such node.
+    named = {end for fingers in expected.values() for (_, _, ends), _ in fingers for end in ends} & \
+        {end for _, _, ends in extracted for end in ends}
+    merged = {}
+    for key, width in extracted.items():
+        merged[anonymous(key, named)] = merged.get(anonymous(key, named), 0) + width
+    extracted = merged
+    expected = {device: [(anonymous(key, named), width) for key, width in fingers]
+                for device, fingers in expected.items()}
+
     failures = []
     used = set()
-    for device, fingers in expected_devices(cell, record).items():
-        expected = sum(width for _, width in fingers)
+    for device, fingers in expected.items():
+        wanted = sum(width for _, width in fingers)
         keys = {key for key, _ in fingers}
         used |= keys
         found = sum(extracted.get(key, 0) for key in keys)
-        if abs(found - expected) > grid:
-            failures.append(f"{device} is {found} nm wide in the netlist and {expected} nm in the record")
+        if abs(found - wanted) > grid:
+            failures.append(f"{device} is {found} nm wide in the netlist and {wanted} nm in the record")
     for key in sorted(set(extracted) - used, key=str):
         failures.append(f"the netlist has a {key[0]} on gate {key[1]} that the record does not describe")
     return failures
