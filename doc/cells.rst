@@ -86,10 +86,10 @@ complement of Y from bbs_csc0_1's model, and checks bbs_ha0_1's model against A�
 every vector. ``make figure3`` runs it under Icarus Verilog with the models' specify
 delays, and ``make test`` runs that target.
 
-bbs_ha0_1 is drawn in sixteen sites at the widths of its earlier sweep, which missed its
-bounds. Its record is a starting point until its sweep on the drawings that hold for
-narrower widths runs to its end (page "The sizing loop"), and signoff/pending lists it.
-The section "The half adder" below gives how its placement was found.
+bbs_ha0_1 is drawn in 21 sites at the widths of its sweep, which the limit of evaluations
+cut before it reached every arrangement, and which found no candidate that meets its bounds
+(page "The sizing loop"). signoff/pending lists it. The section "The half adder" below gives
+how its placement was found.
 
 Drawing
 -------
@@ -154,9 +154,21 @@ are routed in all. An empty column goes where both rows break or at an end, or i
 contact column in two, with a copy of the contacts beside each gate, so that the join of
 that net runs through the empty column and other nets pass it in poly. Joins of one net
 in both rows with gates on every side come first. Each placement is routed in up to four
-orders of the nets with up to 60 rounds each. Every limit is a count, in bbs.build. The sizing record keeps the placement and the wiring as
+orders of the nets with up to 60 rounds each. Every limit is a count, in bbs.build.
+
+Where the cell's description gives a placement, the search routes that one first, with its
+chains doubled for a stage of two fingers. Where it wires, the search then routes only
+placements and openings of fewer sites, within the same limit, and keeps the description's
+placement where none of them wires. bbs_ha0_1 needs this. In a sweep on commit 2c7f1c0, which
+we stopped, the search without it found no wiring at the widest candidate of any of the 16
+arrangements, nor at any of the eight levels of the first three arrangements that the walk
+reached. The description's placement wires at level 0.5 of one finger in 16 sites. A
+description's placement that does not fit the devices fails with the cell's name.
+
+The sizing record keeps the placement and the wiring as
 text, with the counts of placements that the search ranked, routed and refused and the rank
-of the one that wired, and a build draws the record as it stands. Where the record's wiring no longer fits its widths, the build wires the
+of the one that wired, or ``placement: description`` where the description's stood, and a
+build draws the record as it stands. Where the record's wiring no longer fits its widths, the build wires the
 recorded placement again, and where that fails it searches afresh. A width case starts from
 the placement that its list gives, or else its base's, in the same way, and one whose
 devices fold searches afresh.
@@ -201,10 +213,11 @@ sizing loop" describes. All three committed records are swept.
      - 0.88 µm
      - The widest top widths whose rail devices, at r = 1.5, stay in one finger
    * - bbs_ha0_1
-     - 1.5
-     - 0.35 µm
-     - 0.5 µm
-     - Narrow enough that the rows leave room for the six signal nets
+     - 1.5, with s = 0.75
+     - 0.44 µm
+     - 0.66 µm
+     - The widths of its sweep on the first whole-cell drawer, at which its
+       description's placement wires
 
 Area
 ----
@@ -234,21 +247,24 @@ Area
      - sg13g2_a21o_1, whose delay sets the bound
      - 3.36 × 3.78 µm = 12.70 µm²
    * - bbs_ha0_1
-     - 16
-     - 25.80 µm²
+     - 21
+     - 33.87 µm²
      - sg13g2_xor2_1 with sg13g2_and2_1
      - (3.84 + 2.40) × 3.78 µm = 23.59 µm²
 
 Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` in the run of
 ``.ci/run`` on a fresh clone of commit ab7000b, with bbs_inv_1 and bbs_csc0_1 at their swept
-widths and bbs_ha0_1 at its starting record. On the tree of commit 46f18ba bbs_ha0_1 took 15
-sites, 24.19 µm², and the gaps that hold for narrower widths cost it one site. bbs_csc0_1
+widths. bbs_ha0_1's is that of ``signoff run signoff/bbs.toml`` on the tree of its sweep's
+record, after ``make views``. At its starting record it took 16 sites, 25.80 µm², and on the
+tree of commit 46f18ba 15 sites, 24.19 µm², before the gaps that hold for narrower widths
+cost it one site. bbs_csc0_1
 came down from the band drawer's seven sites to six. It is 7% larger than the kit's a21oi_1, which takes five
 sites, and 24% smaller than its a21o_1. Its placement, which the sizing loop's search found
 as cells/bbs_csc0_1.yaml gives it, takes nine slots and no split column. T0 sits over T0, CI over CI and
 G0 over G0 in three gate columns, and the PMOS row's second G0 stands in a fourth column
-over an empty NMOS slot. bbs_ha0_1 is 9% larger than the kit's two cells together. Its
-placement takes 27 slots, four of them for the two empty columns.
+over an empty NMOS slot. bbs_ha0_1 is 44% larger than the kit's two cells together, and 31%
+slower than sg13g2_xor2_1 in the sizing bench. Its placement is the description's with B_n
+and CO in two fingers.
 
 Every cell's pSD now reaches 0.14 µm past its VDD edge, for the corner that the page "The
 bbs8t template" describes. pSD adds no device and no wire. ``make views`` on the tree of
@@ -266,21 +282,24 @@ on a poly track beside no gate of another net.
 
 The whole-cell drawer wires it once two empty columns split the joins of S and CO, so that
 the other nets pass those joins in poly. Two more things were needed. The rows are ranked
-so that a join's contacts share a column in both rows, and the start tops are narrower than
-bbs_csc0_1's, 0.35 µm for NMOS and 0.5 µm for PMOS, so that the rows leave room for the six
-signal nets. A search at the library's limits over the placements of bbs_ha0_1 runs for
+so that a join's contacts share a column in both rows, and the start tops were then
+narrower than bbs_csc0_1's, 0.35 µm for NMOS and 0.5 µm for PMOS, so that the rows left room
+for the six signal nets. A search at the library's limits over the placements of bbs_ha0_1 runs for
 hours, so we ran it from a script outside the tree, with the drawer's own code, four
 placements, up to two empty columns in twelve ways each, one order of the nets and 80
 rounds. It took 25 minutes on one core and found the placement in fifteen sites. That run
 kept a lone copy of a split contact beside the CO join, which the deck refused under Act.d,
 and the drawer now gives a split contact a copy only beside a gate. cells/bbs_ha0_1.yaml
 holds the placement without that copy, and ``bbs start bbs_ha0_1`` wires it again within
-the library's limits.
+the library's limits. The drawer's search routes it first at every width that the sizing
+loop asks for, folded where a stage has two fingers, and the record's drawing is that
+placement with B_n and CO folded.
 
 .. figure:: bbs_ha0_1.png
    :alt: Layout of bbs_ha0_1 on the bbs8t template
 
-   The layout of bbs_ha0_1, sixteen sites wide, at the widths of its starting record. ``make cells`` drew
+   The layout of bbs_ha0_1, 21 sites wide, at its swept widths, with B_n and CO in two
+   fingers. ``make cells`` drew
    build/gds/bbs_ha0_1.gds from its record, and tools/cell_picture.py rendered it as for
    bbs_csc0_1. The two empty columns with no diffusion carry the joins of S and CO.
 

@@ -350,7 +350,7 @@ drawings that serve the sizing loop". Issue 22 builds the repair that they conce
        each candidate on the fewest-site drawing at or above its widths
      - In the tree, with tests/test_reuse.py on the choice of drawing in both orders.
        bbs_csc0_1's record was drawn on the drawing searched between its choice and the
-       top. bbs_ha0_1 is not swept on the new drawings yet
+       top. bbs_ha0_1's record was drawn on its arrangement's top, as its choice lies there
    * - 27
      - The sweep budget left out the bench time of wide cells and the arrangements
      - costs a rework
@@ -364,9 +364,11 @@ drawings that serve the sizing loop". Issue 22 builds the repair that they conce
      - The half adder's miss was called the circuit's after six arrangements at one level
      - minor
      - The sweep with a level per stage settles it
-     - Not settled. The walk has a level per stage and a speed pass for a cell that
-       misses, but bbs_ha0_1's sweep did not run to its end, and its record is a starting
-       point on the pending list
+     - In part. bbs_ha0_1's sweep with a level per stage, on commit 3f95994, walked 7 of
+       16 arrangements before the limit cut it, and its fastest candidate is 31% over on S
+       at tt. The drawer wires no arrangement walked above level 0.625, where the delay
+       was still falling, so the sweep does not tell whether wider widths would meet the
+       bound. The record is on the pending list
 
 Findings of the review of the pSD corner and the search
 -------------------------------------------------------
@@ -462,10 +464,13 @@ project's pending list.
        and a passing point. tests/test_walk.py includes a delay model with an interior
        minimum.
      - Issue 6
-     - In part. Bisection runs only between a failing and a passing candidate, and one
-       finger is rejected only when no pair of r and s meets the bound at levels 1, 0.75
-       and 0.5. tests/test_walk.py covers a delay model with an interior minimum. The
-       NMOS/PMOS split is not searched and stays on the pending list
+     - In part. Bisection runs only between a failing and a passing candidate, and an
+       arrangement is left only when no pair of r and s meets the bound at levels 1, 0.75
+       and 0.5, nor in one pass that tries each stage group at the other coarse levels
+       from the fastest candidate.
+       tests/test_walk.py covers a delay model with an interior minimum. The NMOS/PMOS
+       split is not searched, tests/test_walk.py holds a delay model that meets only at
+       another split as a listed miss, and the case stays on the pending list
    * - 2
      - The energy drawn when an input switches and no output does is never characterised,
        which favours the conventional adder. In bbs_csc0_conv_1 with G0 = T0 = 1, a toggle
@@ -494,6 +499,8 @@ project's pending list.
        meets the bound. The limit is set from the number of independent widths, and the
        sweep's time budget follows from it.
      - Issue 6
-     - In part. The loop keeps the smallest passing candidate at the limit and marks it
-       ``search_incomplete``, and tests/test_walk.py covers it. The limit is a fixed 200,
-       not set from the number of independent widths, and stays on the pending list
+     - In part. At the limit the loop marks the record ``search_incomplete`` and keeps the
+       smallest passing candidate, or the fastest where none passed, and names the
+       arrangements left out. tests/test_walk.py covers both, at the limit and one past it.
+       The limit is a fixed 200, not set from the number of independent widths, and stays
+       on the pending list

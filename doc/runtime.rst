@@ -190,8 +190,16 @@ whole of ``.ci/run`` 20 minutes 43 seconds, against the budget of 60 minutes.
 Sizing
 ------
 
-The page "The sizing loop" gives the time of each record's sweep. bbs_ha0_1's took 32
-minutes for 200 candidates, most of it in wiring attempts that failed. CI does not sweep.
+The page "The sizing loop" gives the time of each record's sweep. CI does not sweep.
+
+We ran ``bbs size bbs_ha0_1 --workers 7`` on commit 3f95994, on this machine's eight cores
+with nothing else running. It took 32 minutes 19 seconds of wall time, against the 90
+minutes that a sweep of the half adder may take on eight cores. In that time it ran 72
+placement searches, 16 at the widest candidates and eight at the levels of each of the seven
+arrangements that the walk reached, and drew, extracted and simulated 205 candidates at both
+corners. The limit of 200 evaluations ended it, not the time. The first sweep of bbs_ha0_1,
+on the first whole-cell drawer, took the same 32 minutes for 200 candidates, most of it in
+wiring attempts that failed.
 
 Steps still to come
 -------------------

@@ -31,7 +31,9 @@ the count, and level 1 puts each finger at the row's maximum.
 Each candidate is drawn with the library's code under build/loop/CELL/candidateN and
 extracted with ``signoff extract signoff/loop.toml CELL -D candidate=FOLDER -D cell=CELL``
 into its own folder. The bench then runs on that netlist at both corners. The candidates of
-one step run side by side, each in a process of its own.
+one step run side by side, each in a process of its own. At the end of the run,
+build/loop/CELL/candidates.tsv lists every evaluation with its folder, fingers, r, s, levels,
+sites and worst delays.
 
 Drawings
 --------
@@ -86,10 +88,12 @@ The walk
    width, then the least worst delay. The record holds the chosen candidate's drawing.
 
 Candidates with the same widths and fingers are evaluated once. A cell evaluates at most
-200 candidates besides the widest of each arrangement. When the limit cuts the walk short, the smallest passing candidate is kept
-and marked ``search_incomplete``. When no candidate meets the bound, the fastest is kept and
-marked ``misses_bound``, where a cell of several bounded outputs counts each delay as its
-share of its own bound and the fastest has the least greatest share. The chosen candidate is
+200 candidates besides the widest of each arrangement. When the limit cuts the walk short,
+the record is marked ``search_incomplete`` and names the arrangements that the walk did not
+reach. It keeps the smallest passing candidate, or the fastest where none passed. When the
+walk reaches every arrangement and no candidate meets the bound, the fastest is kept and
+marked ``misses_bound``. A cell of several bounded outputs counts each delay as its share of
+its own bound, and the fastest has the least greatest share. The chosen candidate is
 drawn once more and must pass the kit's DRC deck through ``signoff run signoff/loop.toml
 --only drc`` before its record is written.
 
@@ -129,8 +133,9 @@ Records
    * - drawn
      - Candidates evaluated on a drawing, those of them that drew and simulated, and the
        widest candidates whose search found no wiring, which are not simulated
-   * - arrangements, tops
-     - Arrangements walked of all, and the top level of each
+   * - arrangements, tops, left_out
+     - Arrangements walked, offered and in all, and those that the limit left out, with
+       the top level of each arrangement walked
    * - searches, searched_at
      - Placement searches run, and the candidate whose search gave the chosen drawing
    * - sites, gds_sha256
@@ -148,7 +153,9 @@ The records come from runs of ``bbs size`` on this machine, with the drawings th
 narrower widths. bbs_inv_1 ran on the code of commit a646811 with six workers, and
 ``make bounds`` then wrote the bounds with the new bbs_inv_1 as commit ac3cd46 holds them.
 bbs_csc0_1 ran on the code and bounds of commit ac3cd46 with two workers, beside a sweep of
-bbs_ha0_1 that we stopped.
+bbs_ha0_1 that we stopped. bbs_ha0_1 ran on the code of commit 3f95994 and the bounds of
+ac3cd46 with seven workers on the machine's eight cores, with nothing else running, and took
+32 minutes.
 
 .. list-table:: Swept cells
    :header-rows: 1
@@ -176,8 +183,17 @@ bbs_ha0_1 that we stopped.
      - 162.2 of 167.6
      - 142, all drawn
      - 17 min
+   * - bbs_ha0_1
+     - 1.25, 1.0
+     - All stages at level 0.625, B_n and CO in two fingers. Tops NMOS 0.55 and PMOS
+       0.825 in each inverter finger, 0.44 and 0.66 in S, 0.55 and 0.66 in each CO finger,
+       each wired for its own width
+     - S 135.6 of 103.3, CO 103.6 of 84.1
+     - S 213.2 of 162.9, CO 164.8 of 133.2
+     - 205, all drawn
+     - 32 min
 
-Both records say that every candidate evaluated was drawn. bbs_inv_1 came out 8% wider than
+Every record says that every candidate evaluated was drawn. bbs_inv_1 came out 8% wider than
 in the earlier sweep, 0.81 against 0.75 µm of NMOS. Its contacts now stand 0.285 µm from
 its gate and fill from the rail's end, and its gate poly reaches the wired widths. We did
 not measure which of these costs it the speed. bbs_csc0_1 meets its bound in six sites and
@@ -187,26 +203,92 @@ of one finger before it asked that arrangement's top. The chosen drawing is the 
 searched at the level between the chosen candidate and the top, and 55 candidates were
 simulated again on it.
 
-bbs_ha0_1 is not swept on the new drawings. Its sweep searches a drawing at the widest
-candidate of each of its 16 arrangements before the walk. In a probe of the first two
-placements of the arrangement of one finger at its widest, with and without an empty
-column, every one failed at once, as some net had no path. The search over all of its
-placements and openings ran for more than 18 minutes on one core before we stopped it. The
-search now ranks them before it routes any and routes at most six, and at the widest
-candidate of each arrangement it ends without a wiring within 100 s, as the page "Run
-times" gives. A sweep of the arrangement
-of one finger alone, ``bbs size bbs_ha0_1 --one-finger``, was stopped in the same search.
-Its record is therefore a starting point at the widths of its earlier sweep on the first
-whole-cell drawer, r = 1.5, s = 0.75 and tops of 0.44 and 0.66 µm in one finger, which
-missed S by 53% and CO by 53% at tt. Its description's placement wires at those widths in
-16 sites. signoff/pending lists it as plan:sizing:bbs_ha0_1.
+bbs_csc0_1's record stands after the pSD change of commit 192b734. A fresh run of
+``tools/crosscheck.py bbs_csc0_1`` on the tree of commit 2c7f1c0 gave 105.3 ps at tt and
+162.2 ps at ss, as the record holds, and passed. Its gds_sha256 is that of the sweep's own
+drawing, from before pSD moved, so it no longer matches the GDS that ``make cells`` draws
+now.
 
-A record that is a starting point is judged against its bounds like a swept one, so ``make
-bounds`` writes bbs_ha0_1's bench deck and its four spec rows, and signoff's spec check runs
-them. In the signoff step of the CI run of commit e3c3b74 (page "Run times"), S took 162.7 ps against
-103.3 ps at tt and 258.2 against 162.9 ps at ss, and CO 126.0 against 84.1 ps at tt and
-200.5 against 133.2 ps at ss. That is 57% and 58% over on S and 50% over on CO, and
-signoff/pending lists each row with its margin.
+The half adder
+--------------
+
+bbs_ha0_1's sweep walked 7 of its 16 arrangements before the limit of 200 evaluations cut it,
+so its record is marked ``search_incomplete``. No candidate met the bound, and the record
+keeps the fastest, 31% over on S and 23% over on CO at tt, in 21 sites.
+
+The drawer decides most of this. The search found no wiring at the widest candidate of any
+arrangement, so the walk found each arrangement's top on wiring alone. The drawings at the
+tops take the site counts of the description's placement, folded where a stage has two
+fingers. No top of an arrangement walked lies above 0.625, and the two arrangements walked with S
+in two fingers do not wire at any of the eight levels. In each of the five arrangements
+explored, the fastest candidate has the least ratio, 1.25, and its inverters and CO at the
+top, so the delay was still falling where the drawings stopped.
+
+.. list-table:: Arrangements of bbs_ha0_1 in the order walked, from build/loop/bbs_ha0_1/candidates.tsv
+   :header-rows: 1
+   :widths: 30 10 14 14 16 16
+
+   * - Fingers of A_n, B_n, S, CO
+     - Top
+     - Evaluations
+     - Sites at the top
+     - Fastest, S at tt (ps)
+     - Fastest, CO at tt (ps)
+   * - 1, 1, 1, 1
+     - 0.625
+     - 42
+     - 16
+     - 144.2
+     - 129.3
+   * - 1, 1, 1, 2
+     - 0.625
+     - 42
+     - 20
+     - 152.7
+     - 118.5
+   * - 1, 1, 2, 1
+     - 0
+     - 0
+     - none
+     -
+     -
+   * - 1, 2, 1, 1
+     - 0.625
+     - 42
+     - 17
+     - 146.3
+     - 118.6
+   * - 2, 1, 1, 1
+     - 0.625
+     - 42
+     - 17
+     - 159.7
+     - 126.9
+   * - 1, 1, 2, 2
+     - 0
+     - 0
+     - none
+     -
+     -
+   * - 1, 2, 1, 2
+     - 0.625
+     - 37, cut
+     - 21
+     - 135.6
+     - 103.6
+
+The evaluations count the widest candidate at each top. The nine arrangements that the limit
+left out are every other one with two or more folded stages, among them all four with both
+inverters folded and the one with every stage folded. The record lists them.
+
+S limits the cell. Its worst arc is A rising with B at 0, 135.6 ps at tt in the fastest
+candidate, with B rising at A = 0 within 0.4 ps of it. S then rises through the PMOS chain
+of A_n and B, so that arc passes the inverter of A and the chain of two PMOS in series. CO's
+worst arc, A rising with B at 1, is 103.6 ps. At 31% over its bound the half adder stays
+slower than sg13g2_xor2_1 in the sizing bench, where its starting point was 57% over.
+
+signoff/pending lists bbs_ha0_1's four spec rows with their margins and the row
+plan:sizing:bbs_ha0_1 for the arrangements and levels not reached.
 
 The cross-check
 ---------------
@@ -218,6 +300,11 @@ device that the record does not describe, and a bench inverter whose widths diff
 the record's. It then runs the bench in a fresh ngspice session at each corner and fails a
 worst delay that differs from the record by more than 5% or 2 ps, whichever is larger, or
 that lies past the bound while the cell has no spec row in signoff/pending.
+
+The extracted netlist names the inner node of a chain after the schematic, but it leaves the
+inner nodes of a folded chain unnamed, as in bbs_ha0_1's CO stage. The cross-check therefore
+matches a node that is named on one side only with any such node, and sums the fingers that
+share a gate and their named ends.
 
 Planted faults
 --------------
@@ -286,7 +373,9 @@ Checks
        rows back as they are
    * - tests/test_crosscheck.py
      - A width one grid step off passes and two steps off fail, a folded device's fingers
-       are summed, a device that the record lacks fails, a delay just past 2 ps and just
+       are summed, also where the extracted netlist leaves the inner nodes of a folded
+       chain unnamed, with one such finger one grid step off passing and two failing, a
+       device that the record lacks fails, a delay just past 2 ps and just
        past 5% fails in both directions, a delay past the bound fails unless listed, and a
        missing or garbled netlist and a starting record fail
    * - ``make crosscheck``
@@ -295,9 +384,11 @@ Checks
 Known limits
 ------------
 
-bbs_ha0_1 waits for its sweep on the new drawings, as the section above says. The NMOS to
-PMOS split is that of the rows and is not searched, so the coarse search that the second
-review's first case asks for covers r, s, the levels and the fingers but not the split. An
-arrangement that misses the bound spends about 41 evaluations of the limit of 200, so a cell
-whose first passing arrangement comes fifth or later reaches the limit, which
-tests/test_walk.py holds as a listed miss. All of these stand in signoff/pending.
+The NMOS to PMOS split is that of the rows and is not searched, so the coarse search that
+the second review's first case asks for covers r, s, the levels and the fingers but not the
+split. tests/test_walk.py holds a delay model that meets only at another split as a listed
+miss. In a cell of three level groups, an arrangement that misses the bound spends 41
+evaluations of the limit of 200, so the limit cuts the walk in its fifth such arrangement.
+bbs_ha0_1's sweep ended that way, and tests/test_walk.py holds a cell whose first passing
+arrangement comes later as a listed miss. The drawer finds no wiring for bbs_ha0_1 above
+level 0.625 of the arrangements walked. All of these stand in signoff/pending.

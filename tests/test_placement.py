@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from bbs import build, placement, views
+from bbs import build, placement, sizing, template, views
 from bbs.placement import Contact, Gate, Plan, Shared, Transistor
 
 CARRY = build.description("bbs_csc0_1")
@@ -191,10 +191,12 @@ def test_transistors_refuse_an_unknown_model():
 
 
 def folded_devices(name, stages):
-    """The devices of a library cell with the chains of some stages in two fingers."""
+    """The devices of a library cell at its starting point, which has one finger in
+    every stage, with the chains of some stages in two fingers."""
     cell = build.description(name)
-    record = copy.deepcopy(build.sizing_record(name))
+    record = {"cell": name, "devices": copy.deepcopy(sizing.start(cell, template.load()))}
     for device in record["devices"]:
+        assert device["fingers"] == 1
         if device["stage"] in stages:
             device["fingers"], device["width"] = 2, round(2 * device["width"], 3)
     return cell, placement.transistors(views.devices(cell, record))

@@ -392,9 +392,10 @@ def test_widest_candidate_of_another_arrangement_does_not_end_the_walk():
     assert 1600 <= top <= 1600 + 2 * PLAN.grid
 
 
-@pytest.mark.xfail(strict=True, reason="each arrangement that misses the bound costs 35 evaluations of the "
-                   "limit, as its widest candidate missing does not end its walk, so a cell whose first "
-                   "passing arrangement comes sixth or later reaches the limit before its stage pass")
+@pytest.mark.xfail(strict=True, reason="listed miss: each arrangement that misses the bound costs 41 "
+                   "evaluations of the limit, 35 in the coarse walk and 6 in the speed pass, so the limit "
+                   "cuts the walk in its fifth arrangement and a cell whose first passing arrangement comes "
+                   "later is marked search_incomplete")
 def test_late_passing_arrangement_ends_under_the_limit():
     def folded_inverters(candidates):
         # The inverters meet only with 1.8 um of PMOS, two fingers.
