@@ -254,10 +254,10 @@ Area
 
 Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` in the run of
 ``.ci/run`` on a fresh clone of commit ab7000b, with bbs_inv_1 and bbs_csc0_1 at their swept
-widths. bbs_ha0_1's is that of ``signoff run signoff/bbs.toml`` on the tree of its sweep's
-record, after ``make views``. At its starting record it took 16 sites, 25.80 µm², and on the
-tree of commit 46f18ba 15 sites, 24.19 µm², before the gaps that hold for narrower widths
-cost it one site. bbs_csc0_1
+widths. bbs_ha0_1's is from the same figure in the run of ``.ci/run`` on a fresh clone of
+commit 1097cdd, at its swept record. At its starting record it took 16 sites, 25.80 µm², and
+on the tree of commit 46f18ba 15 sites, 24.19 µm², before the gaps that hold for narrower
+widths cost it one site. bbs_csc0_1
 came down from the band drawer's seven sites to six. It is 7% larger than the kit's a21oi_1, which takes five
 sites, and 24% smaller than its a21o_1. Its placement, which the sizing loop's search found
 as cells/bbs_csc0_1.yaml gives it, takes nine slots and no split column. T0 sits over T0, CI over CI and

@@ -416,7 +416,10 @@ they concern.
        failure, and fails a search one placement past its limit. An opening shares only
        that part of its placement's grid, as an empty column moves the shapes beside it.
        The page "Run times" gives the 16 searches at bbs_ha0_1's widest candidates, each
-       ended without a wiring within 100 s
+       ended without a wiring within 100 s. Within six routed placements the search found
+       no wiring for bbs_ha0_1 at any level of the first three arrangements of its sweep
+       either, so the search now routes the description's placement first, as the page
+       "The branch cells" gives, and tests/test_search.py covers it in both orders
    * - 32
      - An order by wiring length alone drops the present order of skewed joins, split
        columns and crossings

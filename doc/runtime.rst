@@ -724,3 +724,52 @@ OPEN with spec and goals open and routed passed.
 The width step took 104 to 126 s in the runs before. Its one case that searches afresh,
 bbs_csc0_folded, now wires at the first rank of the ranked search. We did not time that
 search alone, and we did not time this tree on two cores.
+
+Run with the half adder swept
+-----------------------------
+
+We ran ``.ci/run`` in a fresh clone of commit 1097cdd, the first with bbs_ha0_1's swept
+record, in 21 sites with two stages folded. It ran with an empty HOME, a copy of shared/
+without write bits beside it and nothing else running, on this machine's eight cores. It
+exited 0 with 555 unit tests passed and 7 listed misses, the cross-check passed all three
+records, and ``signoff run signoff/bbs.toml`` ended SIGNOFF OPEN with spec and goals open.
+
+.. list-table:: Step times of the run of commit 1097cdd on eight cores
+   :header-rows: 1
+   :widths: 30 15
+
+   * - Step
+     - Wall time
+   * - apt
+     - 6 s
+   * - install
+     - 40 s
+   * - cells
+     - 7 s
+   * - arrangement
+     - 114 s
+   * - lib
+     - 160 s
+   * - models
+     - 5 s
+   * - bounds
+     - 127 s
+   * - block
+     - 89 s
+   * - unit
+     - 222 s
+   * - figure3
+     - 4 s
+   * - ripple8
+     - 6 s
+   * - signoff
+     - 66 s
+   * - crosscheck
+     - 19 s
+   * - widths
+     - 52 s
+   * - test, in all
+     - 914 s
+
+The steps hold the same content as in the run of commit 25f95dc above. We did not time this
+tree on two cores.

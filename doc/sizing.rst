@@ -216,13 +216,13 @@ bbs_ha0_1's sweep walked 7 of its 16 arrangements before the limit of 200 evalua
 so its record is marked ``search_incomplete``. No candidate met the bound, and the record
 keeps the fastest, 31% over on S and 23% over on CO at tt, in 21 sites.
 
-The drawer decides most of this. The search found no wiring at the widest candidate of any
-arrangement, so the walk found each arrangement's top on wiring alone. The drawings at the
-tops take the site counts of the description's placement, folded where a stage has two
-fingers. No top of an arrangement walked lies above 0.625, and the two arrangements walked with S
-in two fingers do not wire at any of the eight levels. In each of the five arrangements
-explored, the fastest candidate has the least ratio, 1.25, and its inverters and CO at the
-top, so the delay was still falling where the drawings stopped.
+The drawer set how far the sweep could widen the cell. The search found no wiring at the
+widest candidate of any arrangement, so the walk found each arrangement's top on wiring
+alone. The drawings at the tops take the site counts of the description's placement, folded
+where a stage has two fingers. No top of an arrangement walked lies above 0.625, and the two
+arrangements walked with S in two fingers do not wire at any of the eight levels. In each of
+the five arrangements explored, the fastest candidate has the least ratio, 1.25, and its
+inverters and CO at the top, so the delay was still falling where the drawings stopped.
 
 .. list-table:: Arrangements of bbs_ha0_1 in the order walked, from build/loop/bbs_ha0_1/candidates.tsv
    :header-rows: 1
