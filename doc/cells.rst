@@ -162,8 +162,10 @@ placements and openings of fewer sites, within the same limit, and keeps the des
 placement where none of them wires. bbs_ha0_1 needs this. In a sweep on commit 2c7f1c0, which
 we stopped, the search without it found no wiring at the widest candidate of any of the 16
 arrangements, nor at any of the eight levels of the first three arrangements that the walk
-reached. The description's placement wires at level 0.5 of one finger in 16 sites. A
-description's placement that does not fit the devices fails with the cell's name.
+reached. In a probe with the library's code on that commit, at r = 1.25 and s = 1.0 in one
+finger, the description's placement wired at level 0.5 in 16 sites and not at levels 0,
+0.25, 0.75 or 1. A description's placement that does not fit the devices fails with the
+cell's name.
 
 The sizing record keeps the placement and the wiring as
 text, with the counts of placements that the search ranked, routed and refused and the rank
