@@ -505,13 +505,13 @@ def given_cell(name, template, rows, devices, ports):
     return Cell(name, template, plan, devices, ports)
 
 
-def search(name, template, devices, ports, limits, rows=None):
+def search(name, template, devices, ports, limits, described=None):
     """The drawing of the first placement or opening in the order of ranked that
     wires, which has the fewest sites of those that wire. One in which some terminal
     has no path on the fixed shapes is refused before its conflict table is built, and
     at most limits["routed"] are routed. SearchError where none of those wires.
 
-    rows is the placement that the cell's description gives. It is routed first, and
+    described is the placement that the cell's description gives. It is routed first, and
     where it wires the search routes only placements of fewer sites and falls back on
     it where none of those wires."""
     most = limits.get("routed")
@@ -521,8 +521,8 @@ def search(name, template, devices, ports, limits, rows=None):
 
     # The description's placement
     fallback = None
-    if rows is not None:
-        cell = given_cell(name, template, rows, devices, ports)
+    if described is not None:
+        cell = given_cell(name, template, described, devices, ports)
         try:
             grid = grid_of(cell, refuse=True)
             routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
@@ -535,14 +535,14 @@ def search(name, template, devices, ports, limits, rows=None):
     order = ranked(name, template, devices, ports, limits)
     routed = refused = 0
 
-    def given():
+    def kept():
         fallback.choice["searched"] = {"ranked": len(order), "routed": routed, "refused": refused,
                                        "placement": "description"}
         return fallback
 
     for rank, (_, empty, cell) in enumerate(order, 1):
         if fallback is not None and cell.sites >= fallback.sites:
-            return given()
+            return kept()
         # Grids of equal counts of columns and levels, as many placements and openings
         # of one width are, share one wiring.lattice. An opening shares nothing else
         # with its placement's grid, as an empty column moves every shape right of it
@@ -555,7 +555,7 @@ def search(name, template, devices, ports, limits, rows=None):
             continue
         if routed == most:
             if fallback is not None:
-                return given()
+                return kept()
             raise SearchError(f"{name}: the search reaches its limit of {routed} routed placements "
                               f"at rank {rank} of {len(order)}, with {refused} refused",
                               {"ranked": len(order), "routed": routed, "refused": refused, "rank": rank})
@@ -570,18 +570,18 @@ def search(name, template, devices, ports, limits, rows=None):
                                        "rank": rank, "empty_columns": empty}}
         return drawing
     if fallback is not None:
-        return given()
+        return kept()
     raise SearchError(f"{name}: none of the {len(order)} placements and openings wires, "
                       f"{routed} routed and {refused} refused",
                       {"ranked": len(order), "routed": routed, "refused": refused, "rank": None})
 
 
-def recorded(name, template, devices, ports, rows, text, limits, fresh=True, frame=None, given=None):
+def recorded(name, template, devices, ports, rows, text, limits, fresh=True, frame=None, described=None):
     """The drawing of a recorded placement and wiring, at the widths of frame where it
     gives them. Where an element of the wiring is unknown, meets diffusion or comes too
     near another net, as when the widths changed since, the recorded placement is wired
     again, and where that fails the drawer searches afresh if fresh is set, from the
-    description's placement given."""
+    description's placement where described gives it."""
     plan = decoded(name, rows, devices, ports)
     cell = Cell(name, template, plan, devices, ports, frame)
     grid = grid_of(cell)
@@ -593,7 +593,7 @@ def recorded(name, template, devices, ports, rows, text, limits, fresh=True, fra
         except wiring.WiringError:
             if not fresh:
                 raise
-            return search(name, template, devices, ports, limits, given)
+            return search(name, template, devices, ports, limits, described)
     drawing = draw(cell, grid, routes)
     drawing.choice = {"placement": placement.encode(plan), "wiring": wiring_text(routes)}
     return drawing

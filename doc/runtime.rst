@@ -658,6 +658,10 @@ the first and last eight rounds and failed alike. We take this to be because the
 orders differ only among the last three nets, CO, B and S, and only the order of B and S
 changes the negotiation there.
 
+These searches had no description's placement to start from. Since the search routes one
+first, ``--widest`` passes the cell's, as the sizing loop does, and the table above is the
+ranked search alone.
+
 Run with the cells in two rows and the ranked search
 ----------------------------------------------------
 

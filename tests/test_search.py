@@ -320,6 +320,18 @@ def test_the_probe_takes_every_arrangement_at_its_widest():
     assert listed == {name: round(width * 1000) for name, _, _, _, _, width in UNREACHABLE["devices"]}
 
 
+def test_the_probe_searches_from_the_description_as_the_sweep_does(monkeypatch):
+    asked = []
+
+    def search(name, template, devices, ports, limits, described=None):
+        asked.append(described)
+        raise layout.SearchError("stopped by the test", {"ranked": 0, "routed": 0, "refused": 0, "rank": None})
+
+    monkeypatch.setattr(layout, "search", search)
+    found = probe_drawer.widest_one("bbs_ha0_1", 0, build.LIMITS)
+    assert found[2] is None and asked == [build.description("bbs_ha0_1")["placement"]]
+
+
 def test_the_probe_refuses_a_missing_cell_or_arrangement(capsys):
     with pytest.raises(FileNotFoundError):
         list(probe_drawer.widest_candidates("bbs_none_1", PLAN))

@@ -30,13 +30,13 @@ def netlist(entry, plan):
     return placement.transistors(views.devices(entry, record))
 
 
-def timed(name, plan, devices, ports, limits, out=None):
+def timed(name, plan, devices, ports, limits, out=None, described=None):
     """The search's sites or None, its counts or error, and its wall and processor
     seconds. The processor time shows what the search took where other work shares
     the machine."""
     start, used = time.perf_counter(), time.process_time()
     try:
-        drawing = layout.search(name, plan, devices, ports, limits)
+        drawing = layout.search(name, plan, devices, ports, limits, described)
     except layout.SearchError as error:
         return None, error.searched, str(error), \
             (time.perf_counter() - start, time.process_time() - used)
@@ -69,12 +69,12 @@ def widest_candidates(name, plan):
 
 
 def widest_one(name, number, limits):
-    """One widest search, in a process of its own, with the lattices that its grids
-    built and shared."""
+    """One widest search, in a process of its own, from the description's placement as
+    the sizing loop's searches start, with the lattices that its grids built and shared."""
     plan = template.load()
     fingers, devices, ports = list(widest_candidates(name, plan))[number]
     wiring.lattice.cache_clear()
-    found = timed(name, plan, devices, ports, limits)
+    found = timed(name, plan, devices, ports, limits, described=build.description(name).get("placement"))
     shared = wiring.lattice.cache_info()
     return (fingers, len(devices), *found, (shared.misses, shared.hits))
 
