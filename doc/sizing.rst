@@ -281,8 +281,9 @@ The evaluations count the widest candidate at each top. The nine arrangements th
 left out are every other one with two or more folded stages, among them all four with both
 inverters folded and the one with every stage folded. The record lists them.
 
-S limits the cell. Its worst arc is A rising with B at 0, 135.6 ps at tt in the fastest
-candidate, with B rising at A = 0 within 0.4 ps of it. S then rises through the PMOS chain
+S limits the cell. We ran the bench at tt once more on the fastest candidate's extracted
+netlist from the sweep's run folder. Its worst arc is A rising with B at 0, 135.6 ps, with B
+rising at A = 0 within 0.4 ps of it. S then rises through the PMOS chain
 of A_n and B, so that arc passes the inverter of A and the chain of two PMOS in series. CO's
 worst arc, A rising with B at 1, is 103.6 ps. At 31% over its bound the half adder stays
 slower than sg13g2_xor2_1 in the sizing bench, where its starting point was 57% over.
