@@ -505,39 +505,73 @@ def given_cell(name, template, rows, devices, ports):
     return Cell(name, template, plan, devices, ports)
 
 
+def described_cells(name, template, rows, devices, ports, limits):
+    """The cells of a description's placement and of its openings, up to limits["empty"]
+    empty columns and limits["openings"] ways of adding each count, as (empty columns,
+    cell) in order of sites, then of empty columns, then as opened lists them."""
+    cell = given_cell(name, template, rows, devices, ports)
+    found = [(0, cell)]
+    for empty in range(1, limits["empty"] + 1):
+        for plan in itertools.islice(placement.opened(cell.plan, empty), limits["openings"]):
+            found.append((empty, Cell(name, template, plan, devices, ports)))
+    order = sorted(range(len(found)), key=lambda index: (found[index][1].sites, found[index][0], index))
+    return [found[index] for index in order]
+
+
+def wired(cell, limits):
+    """The drawing of a cell's placement where it wires, else None. Unreachable where
+    some terminal has no path on the fixed shapes, before its conflict table is built."""
+    grid = grid_of(cell, refuse=True)
+    try:
+        routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
+    except wiring.WiringError as error:
+        if isinstance(error, wiring.Unreachable):
+            raise
+        return None
+    drawing = draw(cell, grid, routes)
+    drawing.choice = {"placement": placement.encode(cell.plan), "wiring": wiring_text(routes)}
+    return drawing
+
+
 def search(name, template, devices, ports, limits, described=None):
     """The drawing of the first placement or opening in the order of ranked that
     wires, which has the fewest sites of those that wire. One in which some terminal
     has no path on the fixed shapes is refused before its conflict table is built, and
     at most limits["routed"] are routed. SearchError where none of those wires.
 
-    described is the placement that the cell's description gives. It is routed first, and
-    where it wires the search routes only placements of fewer sites and falls back on
-    it where none of those wires."""
+    described is the placement that the cell's description gives. It and its openings
+    are routed first, in order of sites, until one wires. Where one wires in N sites
+    the ranked search routes only placements of fewer than N sites, and the
+    description's drawing stands where none of those wires. Where none of them wires
+    the full ranked search runs. The record's searched names which wired."""
     most = limits.get("routed")
     if isinstance(most, bool) or not isinstance(most, int) or most < 1:
         raise ValueError(f"{name}: the search's limit of routed placements is {most!r}, "
                          f"not a count of one or more")
 
-    # The description's placement
+    # The description and its openings
     fallback = None
+    tried = refused = 0
     if described is not None:
-        cell = given_cell(name, template, described, devices, ports)
-        try:
-            grid = grid_of(cell, refuse=True)
-            routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
-        except wiring.WiringError:
-            pass
-        else:
-            fallback = draw(cell, grid, routes)
-            fallback.choice = {"placement": placement.encode(cell.plan), "wiring": wiring_text(routes)}
+        for empty, cell in described_cells(name, template, described, devices, ports, limits):
+            try:
+                drawing = wired(cell, limits)
+            except wiring.Unreachable:
+                refused += 1
+                continue
+            tried += 1
+            if drawing is not None:
+                fallback = drawing
+                fallback.choice["searched"] = {"placement": "description", "empty_columns": empty}
+                break
+    opened = {"described": tried, "described_refused": refused} if described is not None else {}
 
     order = ranked(name, template, devices, ports, limits)
     routed = refused = 0
 
     def kept():
-        fallback.choice["searched"] = {"ranked": len(order), "routed": routed, "refused": refused,
-                                       "placement": "description"}
+        fallback.choice["searched"] = {**fallback.choice["searched"], "ranked": len(order), "routed": routed,
+                                       "refused": refused, **opened}
         return fallback
 
     for rank, (_, empty, cell) in enumerate(order, 1):
@@ -558,7 +592,8 @@ def search(name, template, devices, ports, limits, described=None):
                 return kept()
             raise SearchError(f"{name}: the search reaches its limit of {routed} routed placements "
                               f"at rank {rank} of {len(order)}, with {refused} refused",
-                              {"ranked": len(order), "routed": routed, "refused": refused, "rank": rank})
+                              {"ranked": len(order), "routed": routed, "refused": refused, "rank": rank,
+                               **opened})
         routed += 1
         try:
             routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
@@ -566,14 +601,14 @@ def search(name, template, devices, ports, limits, described=None):
             continue
         drawing = draw(cell, grid, routes)
         drawing.choice = {"placement": placement.encode(cell.plan), "wiring": wiring_text(routes),
-                          "searched": {"ranked": len(order), "routed": routed, "refused": refused,
-                                       "rank": rank, "empty_columns": empty}}
+                          "searched": {"placement": "ranked", "ranked": len(order), "routed": routed,
+                                       "refused": refused, "rank": rank, "empty_columns": empty, **opened}}
         return drawing
     if fallback is not None:
         return kept()
     raise SearchError(f"{name}: none of the {len(order)} placements and openings wires, "
                       f"{routed} routed and {refused} refused",
-                      {"ranked": len(order), "routed": routed, "refused": refused, "rank": None})
+                      {"ranked": len(order), "routed": routed, "refused": refused, "rank": None, **opened})
 
 
 def recorded(name, template, devices, ports, rows, text, limits, fresh=True, frame=None, described=None):

@@ -60,8 +60,8 @@ def test_equal_sites_and_order_keep_the_lower_estimate_in_both_orders(monkeypatc
         given(monkeypatch, plans)
         drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER)
         assert drawing.choice["placement"] == MUX["packed"]
-        assert drawing.choice["searched"] == {"ranked": 2, "routed": 1, "refused": 0, "rank": 1,
-                                              "empty_columns": 0}
+        assert drawing.choice["searched"] == {"placement": "ranked", "ranked": 2, "routed": 1, "refused": 0,
+                                              "rank": 1, "empty_columns": 0}
         assert drawing.sites == packed.sites
 
 
@@ -139,6 +139,13 @@ def test_a_terminal_without_a_path_is_refused_before_the_conflict_table(monkeypa
     with pytest.raises(layout.SearchError, match="^bbs_ha0_1: none of the 1 placements") as error:
         layout.search(cell.name, PLAN, devices, ports, dict(build.LIMITS, empty=0))
     assert error.value.searched == {"ranked": 1, "routed": 0, "refused": 1, "rank": None}
+
+    # The description's own placement and its openings are refused alike.
+    given(monkeypatch, [])
+    with pytest.raises(layout.SearchError, match="^bbs_ha0_1: none of the 0 placements") as error:
+        layout.search(cell.name, PLAN, devices, ports, dict(build.LIMITS, empty=0), UNREACHABLE["placement"])
+    assert error.value.searched == {"ranked": 0, "routed": 0, "refused": 0, "rank": None,
+                                    "described": 0, "described_refused": 1}
 
 
 def test_the_refusal_is_the_first_rounds_own_failure():
@@ -235,7 +242,8 @@ def test_a_placement_of_fewer_sites_wins_over_the_description_in_both_orders(mon
         given(monkeypatch, plans)
         drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER, MUX["spread"])
         assert drawing.choice["placement"] == MUX["wiring"] and drawing.sites == 8
-        assert "placement" not in drawing.choice["searched"]
+        assert drawing.choice["searched"]["placement"] == "ranked"
+        assert drawing.choice["searched"]["described"] == 1
 
 
 def test_the_description_stands_where_no_placement_of_fewer_sites_wires(monkeypatch):
@@ -243,7 +251,8 @@ def test_the_description_stands_where_no_placement_of_fewer_sites_wires(monkeypa
     drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER, MUX["spread"])
     assert drawing.choice["placement"] == MUX["spread"] and drawing.sites == 10
     # The packed placement has as many sites as the description's, so it is not routed.
-    assert drawing.choice["searched"] == {"ranked": 2, "routed": 1, "refused": 0, "placement": "description"}
+    assert drawing.choice["searched"] == {"placement": "description", "empty_columns": 0, "ranked": 2,
+                                          "routed": 1, "refused": 0, "described": 1, "described_refused": 0}
 
 
 def test_no_placement_is_routed_past_a_description_of_the_fewest_sites(monkeypatch):
@@ -258,18 +267,64 @@ def test_the_description_stands_at_the_limit_of_routed_placements(monkeypatch):
     drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, dict(ONE_ORDER, routed=1),
                             MUX["spread"])
     assert drawing.choice["placement"] == MUX["spread"]
-    assert drawing.choice["searched"] == {"ranked": 2, "routed": 1, "refused": 0, "placement": "description"}
+    assert drawing.choice["searched"] == {"placement": "description", "empty_columns": 0, "ranked": 2,
+                                          "routed": 1, "refused": 0, "described": 1, "described_refused": 0}
     drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, dict(ONE_ORDER, routed=2),
                             MUX["spread"])
     assert drawing.choice["placement"] == MUX["wiring"]
 
 
-def test_a_description_that_does_not_wire_leaves_the_search_as_it_is(monkeypatch):
+def test_a_description_that_wires_only_with_an_empty_column_is_opened(monkeypatch):
+    name, devices, ports, base = xor_case()
+    cell = layout.Cell(name, PLAN, base, devices, ports)
+    with pytest.raises(wiring.WiringError):
+        layout.route(cell, layout.grid_of(cell), 1, build.LIMITS["rounds"])
+    given(monkeypatch, [])
+    described = placement.encode(base)
+
+    # Without empty columns nothing wires, and the ranked search has nothing to route.
+    with pytest.raises(layout.SearchError, match=f"^{name}: none of the 0 placements") as error:
+        layout.search(name, PLAN, devices, ports, dict(build.LIMITS, empty=0, orders=1), described)
+    assert error.value.searched["described"] == 1
+
+    drawing = layout.search(name, PLAN, devices, ports, dict(build.LIMITS, empty=1, orders=1), described)
+    searched = drawing.choice["searched"]
+    assert searched["placement"] == "description" and searched["empty_columns"] == 1
+    assert drawing.sites > cell.sites and searched["described"] >= 2
+    opened = [encode for encode in (placement.encode(plan) for plan in placement.opened(base, 1))]
+    assert drawing.choice["placement"] in opened
+
+
+def test_the_openings_of_a_description_are_routed_in_order_of_sites(monkeypatch):
+    name, devices, ports, base = xor_case()
+    found = layout.described_cells(name, PLAN, placement.encode(base), devices, ports,
+                                   dict(build.LIMITS, empty=2, openings=3))
+    assert [empty for empty, _ in found][0] == 0 and len(found) == 7
+    counts = [cell.sites for _, cell in found]
+    assert counts == sorted(counts) and counts[0] == 8
+    assert {empty for empty, _ in found} == {0, 1, 2}
+
+    routed = []
+
+    def wired(cell, limits):
+        routed.append(cell.sites)
+        return None
+
+    monkeypatch.setattr(layout, "wired", wired)
+    given(monkeypatch, [])
+    with pytest.raises(layout.SearchError):
+        layout.search(name, PLAN, devices, ports, dict(build.LIMITS, empty=2, openings=3), placement.encode(base))
+    assert routed == counts
+
+
+def test_a_description_that_never_wires_leaves_the_ranked_search_to_run(monkeypatch):
     given(monkeypatch, [mux("wiring")])
-    drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER, MUX["failing"])
+    drawing = layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, dict(ONE_ORDER, empty=2),
+                            MUX["failing"])
     assert drawing.choice["placement"] == MUX["wiring"]
-    assert drawing.choice["searched"] == {"ranked": 1, "routed": 1, "refused": 0, "rank": 1,
-                                          "empty_columns": 0}
+    searched = drawing.choice["searched"]
+    assert searched["placement"] == "ranked" and searched["rank"] == 1 and searched["described"] >= 2
+    assert searched["empty_columns"] == 0
     given(monkeypatch, [mux("failing")])
     with pytest.raises(layout.SearchError, match="^bbs_mux2_1: none of the 1"):
         layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER, MUX["failing"])
