@@ -363,10 +363,18 @@ def worst_to(figures, output):
     """The worst delay of a run, or of its arcs to one output."""
     if output is None:
         return figures["worst_ns"]
-    delays = [delay for label, delay in figures["cases"].items() if f" -> {output}," in label]
-    if not delays:
+    return worst_case_to(figures, output)[1]
+
+
+def worst_case_to(figures, output):
+    """The label and delay of the worst case of a run, or of its arcs to one output.
+    Ties keep the first."""
+    if output is None:
+        return figures["worst_case"], figures["worst_ns"]
+    cases = [(label, delay) for label, delay in figures["cases"].items() if f" -> {output}," in label]
+    if not cases:
         raise BenchError(f"{figures['subject']} has no arc to {output}")
-    return max(delays)
+    return max(cases, key=lambda case: case[1])
 
 
 def bounds(out):

@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from decimal import Decimal
@@ -17,7 +18,6 @@ from bbs.template import NM_PER_UM, ROOT
 RATIOS = (1.25, 1.5, 1.75, 2.0)
 SCALES = (0.5, 0.75, 1.0)
 FINGERS = (1, 2)
-LIMIT = 200
 COARSE = (Decimal(1), Decimal("0.75"), Decimal("0.5"))
 STAGE_STEP = Decimal(20)         # nm of a group's greatest top width
 # Levels at which an arrangement's top is searched on wiring alone where its widest
@@ -25,6 +25,11 @@ STAGE_STEP = Decimal(20)         # nm of a group's greatest top width
 # no wiring, so they run side by side.
 TOP_LEVELS = 8
 INVERTERS = "inverters"
+# A sweep whose own cost per candidate puts its limit past two hours on eight cores is
+# cut at the stated count.
+CUT_AFTER = 2 * 3600
+CUT_CORES = 8
+CUT = 200
 LOOP = ROOT / "signoff" / "loop.toml"
 
 
@@ -211,16 +216,16 @@ def select(candidates, bound):
     """The candidate with the fewest sites that meets the bound, then the least total
     width, then the least worst delay, or None."""
     best = None
-
-    def key(candidate):
-        return (candidate.sites or 0, candidate.total, candidate.worst())
-
     for candidate in candidates:
         if candidate.delays is None or not meets(candidate, bound):
             continue
-        if best is None or key(candidate) < key(best):
+        if best is None or select_key(candidate) < select_key(best):
             best = candidate
     return best
+
+
+def select_key(candidate):
+    return (candidate.sites or 0, candidate.total, candidate.worst())
 
 
 def fastest(candidates, bound=None):
@@ -235,7 +240,7 @@ def fastest(candidates, bound=None):
 
 class Budget:
     """Evaluations by count, the widest candidates of the arrangements apart from the
-    limit. Identical widths are evaluated once."""
+    limit, which None leaves open. Identical widths are evaluated once."""
 
     def __init__(self, evaluate, limit):
         self.evaluate, self.limit = evaluate, limit
@@ -244,6 +249,11 @@ class Budget:
         self.known = {}
         self.reached = False
 
+    @property
+    def spent(self):
+        """Whether the limit is reached, or a candidate was left out by it."""
+        return self.reached or (self.limit is not None and self.count >= self.limit)
+
     def run(self, candidates, widest=False):
         """Delays of each candidate, in batches that evaluate may run side by side. A
         candidate past the limit keeps no delays, and widest candidates pass it."""
@@ -251,7 +261,7 @@ class Budget:
         for candidate in candidates:
             key = candidate.key()
             if key not in self.known and key not in [k for k, _ in fresh]:
-                if not widest and self.count + len(fresh) >= self.limit:
+                if not widest and self.limit is not None and self.count + len(fresh) >= self.limit:
                     self.reached = True
                     continue
                 fresh.append((key, candidate))
@@ -274,20 +284,128 @@ def no_ceiling(fingers, widest_at):
     return Decimal(1)
 
 
-def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None, folds=None, ceiling=no_ceiling):
+def bisections(span, step):
+    """Halvings of span until it is no more than step."""
+    count = 0
+    while span > step:
+        span /= 2
+        count += 1
+    return count
+
+
+def coarse_count(stages, pairs):
+    """The most evaluations of one arrangement's coarse walk: every pair at every coarse
+    level but its widest candidate, which is counted apart, and the speed pass."""
+    passes = len(groups(stages)) * (len(COARSE) - 1) if len(groups(stages)) > 1 else 0
+    return len(pairs) * len(COARSE) - 1 + passes
+
+
+def fine_count(stages, pairs, template):
+    """The most evaluations of one arrangement's fine walk after its coarse walk: for
+    each pair its least level and the bisection to a grid step of its widest top, and
+    for each group of several its least level and the bisection to STAGE_STEP."""
+    grid = Decimal(template.grid)
+    count = 0
+    for ratio, _ in pairs:
+        widest = widest_tops(stages, ratio, template)
+        top = max(max(tops.values()) for tops in widest.values())
+        count += 1 + bisections((1 - least_level(stages, ratio, template)) * top, grid)
+    if len(groups(stages)) > 1:
+        for group in groups(stages):
+            ratio = min(r or 1 for r, _ in pairs)
+            widest = widest_tops(stages, ratio, template)
+            greatest = max(widest[stage.output][kind] for stage in stages if group_of(stage) == group
+                           for kind in placement.KINDS)
+            count += 1 + bisections((1 - least_level(stages, ratio, template, group)) * greatest, STAGE_STEP)
+    return count
+
+
+def limit_of(stages, pairs, template, arrangements, fine):
+    """The cell's limit of evaluations: the widest candidate and the coarse walk of
+    every arrangement, and the fine walks of fine of them."""
+    return arrangements * (1 + coarse_count(stages, pairs)) + fine * fine_count(stages, pairs, template)
+
+
+def gates_of(stage):
+    return {gate for kind in placement.KINDS for chain in stage.chains(kind) for gate in chain}
+
+
+def upstream(stages, output):
+    """The stages whose output reaches output through the gates, with it."""
+    by_output = {stage.output: stage for stage in stages}
+    found, todo = set(), [output]
+    while todo:
+        name = todo.pop()
+        if name in by_output and name not in found:
+            found.add(name)
+            todo += sorted(gates_of(by_output[name]))
+    return found
+
+
+def arc_stages(stages, pin, output):
+    """The stages on every path from an input pin to an output."""
+    return {name for name in upstream(stages, output) if pin in upstream_pins(stages, name)}
+
+
+def upstream_pins(stages, output):
+    """The input pins that reach output."""
+    by_output = {stage.output: stage for stage in stages}
+    return {name for inner in upstream(stages, output) for name in gates_of(by_output[inner])
+            if name not in by_output}
+
+
+def worst_arc(stages, candidate, bound, labels):
+    """The stages of a candidate's worst arc: those on every path from the input of
+    the bench case that gives its greatest share of the bound to that case's output.
+    labels gives each figure's worst case as the bench labels it."""
+    figure = max(bound, key=lambda name: (candidate.delays[name] / bound[name], name))
+    label = (labels or {}).get(figure)
+    if not isinstance(label, str) or " -> " not in label:
+        raise SweepError(f"the worst case of {figure} is {label!r}, not a bench case's label")
+    pin, rest = label.split(" -> ", 1)
+    output = rest.split(",", 1)[0]
+    found = arc_stages(stages, pin.strip(), output.strip())
+    if not found:
+        raise SweepError(f"no stage lies on the arc {label!r}")
+    return found
+
+
+def stated_cut(limit, seconds, cores=CUT_CORES, longest=CUT_AFTER, count=CUT):
+    """The stated count that cuts a sweep whose limit of evaluations, at seconds of one
+    worker each, takes it past longest seconds on cores, else None."""
+    for name, value in (("limit", limit), ("seconds", seconds)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, Decimal)) or not value > 0:
+            raise SweepError(f"the sweep's {name} is {value!r}, not a positive number")
+    return count if limit * seconds / cores > longest else None
+
+
+def folded_first(folds, indices, stages_of_arc):
+    """indices reordered so that the arrangements that fold more of the stages of the
+    worst arc come first, the order kept among equals."""
+    return sorted(indices, key=lambda index: -sum(folds[index].get(name, 1) > 1 for name in stages_of_arc))
+
+
+def walk(stages, template, bound, evaluate, limit=None, pairs=None, folds=None, ceiling=no_ceiling,
+         arc=None, cut=None):
     """The smallest candidate that meets the bound in every figure. Returns (chosen,
     status, counts, every candidate seen). status is meets_bound, search_incomplete
-    where the limit cut the search short, or misses_bound where every arrangement was
-    walked and none met it. Where none met it, chosen is the fastest candidate. counts
-    holds the evaluations counted against the limit, the widest candidates evaluated
-    apart from it, the arrangements walked, and those that the limit left out.
+    where some arrangement stopped short of its walk, or misses_bound where every
+    arrangement was walked and none met it. Where none met it, chosen is the fastest
+    candidate. counts holds the evaluations apart from the widest candidates, the
+    widest candidates, the arrangements walked, those that had the fine walk, and
+    those that stopped short with what stopped them.
 
-    The arrangements of fingers are walked in order of the site count of their widest
-    candidate, those not drawn last, and the walk ends with the first arrangement whose
-    own walk meets the bound. ceiling(fingers, widest_at) gives the highest shared level
-    at which an arrangement can be drawn, where widest_at(level) is its widest candidate
-    at that level. It is asked of each arrangement as the walk reaches it, and an
-    arrangement whose ceiling is 0 is passed over."""
+    Every arrangement gets its coarse walk, in order of the site count of its widest
+    candidate, and while none has met the bound those that fold more stages of the
+    worst arc of the fastest candidate so far come first. arc(candidate) gives those
+    stages. Then, in order of their best passing candidate, each arrangement that met
+    the bound gets its fine walk where the fewest sites of its own candidates is no
+    more than the sites of the best passing candidate so far. limit is a stated count
+    that cuts the walk. cut(limit) is asked after the first coarse or fine walk that
+    evaluated a candidate, with the cell's own limit for every coarse walk and one fine
+    walk, and may give such a count. ceiling(fingers, widest_at) gives the highest shared level
+    at which an arrangement can be drawn, where widest_at(level) is its widest
+    candidate at that level. An arrangement whose ceiling is 0 stops short."""
     pairs = list(pairs or pairs_of(stages))
     folds = list(folds or arrangements(stages))
     budget = Budget(evaluate, limit)
@@ -300,52 +418,94 @@ def walk(stages, template, bound, evaluate, limit=LIMIT, pairs=None, folds=None,
     ratio, scale = widest_pair(pairs)
     widest = budget.run([widest_of(fingers)(Decimal(1)) for fingers in folds], widest=True)
     seen += widest
-    order = sorted(range(len(folds)), key=lambda i: (widest[i].sites is None, widest[i].sites or 0,
-                                                     sum(folds[i].values()), i))
+    asked = cut is None
+
+    # The first walk that evaluates measures the cost of a candidate.
+    def ask():
+        nonlocal asked
+        if not asked and budget.count:
+            asked = True
+            stated = cut(limit_of(stages, pairs, template, len(folds), 1))
+            if stated is not None:
+                budget.limit = stated if budget.limit is None else min(budget.limit, stated)
+
+    # Coarse walks
+    remaining = sorted(range(len(folds)), key=lambda i: (widest[i].sites is None, widest[i].sites or 0,
+                                                         sum(folds[i].values()), i))
     walked = 0
-    left_out = []
-    for place, index in enumerate(order):
+    stopped = []
+    coarse = {}
+    while remaining:
+        if arc is not None and not any(select(found, bound) for found in coarse.values()):
+            leading = fastest(seen, bound)
+            if leading is not None:
+                remaining = folded_first(folds, remaining, arc(leading))
+        index = remaining.pop(0)
+        fingers = folds[index]
+        if budget.spent:
+            stopped.append((fingers, "limit"))
+            continue
         # The ceiling is asked only of the arrangements walked, as finding one below 1
         # takes several placement searches.
-        fingers = folds[index]
         highest = ceiling(dict(fingers), widest_of(fingers))
         if not is_level(highest):
             raise SweepError(f"the ceiling {highest!r} of the arrangement {fingers} is no level from 0 to 1")
         highest = Decimal(highest)
         walked += 1
         if highest == 0:
+            stopped.append((fingers, "no wiring"))
             continue
         if highest != 1:
             seen += budget.run([widest_of(fingers)(highest)], widest=True)
-
-        # Another arrangement's widest candidate that meets the bound does not end the
-        # walk, as it has not been walked.
-        explored = explore(stages, template, bound, budget, pairs, fingers, highest)
-        seen += explored
-        if select(explored, bound) is not None:
-            break
+        found = coarse_walk(stages, template, bound, budget, pairs, fingers, highest)
+        seen += found
+        coarse[index] = found
         if budget.reached:
-            left_out = [dict(folds[later]) for later in order[place + 1:]]
-            break
+            stopped.append((fingers, "limit"))
+        ask()
 
-    counts = {"evaluations": budget.count, "widest": budget.widest, "arrangements": walked,
-              "left_out": left_out}
+    # Fine walks
+    def best_key(index):
+        return select_key(select(coarse[index], bound))
+
+    met = sorted((index for index in coarse if select(coarse[index], bound) is not None), key=best_key)
+    fine = 0
+    for index in met:
+        fingers = folds[index]
+        best = select(seen, bound)
+        own = [candidate.sites for candidate in seen if candidate.delays is not None
+               and arrangement_of(candidate) == tuple(sorted(fingers.items())) and candidate.sites is not None]
+        if best is not None and best.sites is not None and own and min(own) > best.sites:
+            continue
+        if budget.spent:
+            if (fingers, "limit") not in stopped:
+                stopped.append((fingers, "limit"))
+            continue
+        fine += 1
+        seen += fine_walk(stages, template, bound, budget, pairs, fingers, coarse[index])
+        if budget.reached and (fingers, "limit") not in stopped:
+            stopped.append((fingers, "limit"))
+        ask()
+
+    if budget.count > len(folds) * coarse_count(stages, pairs) + fine * fine_count(stages, pairs, template):
+        raise SweepError(f"the walk took {budget.count} evaluations, past its own limit for {fine} fine walks")
+    counts = {"evaluations": budget.count, "widest": budget.widest, "arrangements": walked, "fine": fine,
+              "left_out": [{"fingers": dict(fingers), "stopped_by": why} for fingers, why in stopped]}
     chosen = select(seen, bound)
-    if budget.reached:
+    if stopped:
         return chosen or fastest(seen, bound), "search_incomplete", counts, seen
     if chosen is None:
         return fastest(seen, bound), "misses_bound", counts, seen
     return chosen, "meets_bound", counts, seen
 
 
-def explore(stages, template, bound, budget, pairs, fingers, ceiling=Decimal(1)):
-    """Every candidate that one arrangement's walk evaluates: each pair at one shared
-    level, at coarse levels under the ceiling from the widest down until one meets the
-    bound, so that a delay with its minimum inside the range is not missed, then the
-    level of each passing pair bisected between a failing and a passing candidate, and
-    then the stage pass for the best of them."""
+def coarse_walk(stages, template, bound, budget, pairs, fingers, ceiling=Decimal(1)):
+    """The candidates of one arrangement's coarse walk: each pair at one shared level,
+    at coarse levels under the ceiling from the widest down until one meets the bound,
+    so that a delay with its minimum inside the range is not missed, and the speed pass
+    where no pair meets it."""
     seen = []
-    passing = {}
+    passing = set()
     remaining = list(pairs)
     for coarse in COARSE:
         level = coarse * ceiling
@@ -353,11 +513,24 @@ def explore(stages, template, bound, budget, pairs, fingers, ceiling=Decimal(1))
         seen += batch
         for (r, s), candidate in zip(remaining, batch):
             if candidate.delays is not None and meets(candidate, bound):
-                passing[(r, s)] = candidate
+                passing.add((r, s))
         remaining = [pair for pair in remaining if pair not in passing]
     if not passing:
-        return seen + speed_pass(stages, template, bound, budget, fastest(seen, bound), ceiling)
+        seen += speed_pass(stages, template, bound, budget, fastest(seen, bound), ceiling)
+    return seen
 
+
+def fine_walk(stages, template, bound, budget, pairs, fingers, coarse):
+    """The candidates of one arrangement's fine walk after its coarse walk: the level
+    of each passing pair bisected between a failing and a passing candidate, and then
+    the stage pass for the best of them."""
+    seen = []
+    passing = {}
+    for candidate in coarse:
+        pair = (candidate.ratio, candidate.scale)
+        if candidate.delays is not None and meets(candidate, bound) and pair not in passing \
+                and len(set(candidate.level.values())) == 1:
+            passing[pair] = candidate
     active = [passing[pair] for pair in pairs if pair in passing
               and shared(passing[pair]) > least_level(stages, pair[0], template)]
     lows = budget.run([at_level(stages, high.ratio, high.scale, least_level(stages, high.ratio, template),
@@ -387,7 +560,7 @@ def explore(stages, template, bound, budget, pairs, fingers, ceiling=Decimal(1))
                 continue
             brackets.append([low, middle] if meets(middle, bound) else [middle, high])
 
-    best = select(seen, bound)
+    best = select(coarse + seen, bound)
     if len(groups(stages)) > 1 and best is not None:
         seen += stage_pass(stages, template, bound, budget, best)
     return seen
@@ -528,6 +701,9 @@ class Evaluator:
         self.unwired = 0
         self.tried = set()           # keys of the candidates searched, wired or not
         self.rows = []               # (folder, candidate, delays, sites) of every evaluation
+        self.labels = {}             # candidate key -> the worst bench case of each figure
+        self.seconds = []            # wall time of each drawn evaluation, one worker each
+        self.projection = None
 
     def covering(self, candidate):
         """The fewest-site drawing that holds for the candidate, of equals the one wired
@@ -601,14 +777,15 @@ class Evaluator:
         return record
 
     def one(self, candidate, drawn, out):
-        """The candidate's delays by figure, or None where it has no drawing, and its
-        sites."""
+        """The candidate's delays by figure, or None where it has no drawing, its sites,
+        the worst bench case of each figure and the seconds it took."""
+        start = time.perf_counter()
         if out.exists():
             shutil.rmtree(out)
         if drawn is None:
             out.mkdir(parents=True)
             (out / "undrawn.txt").write_text("no drawing searched at or above these widths\n")
-            return None, None
+            return None, None, None, None
         self.draw(candidate, drawn, out)
         run = subprocess.run(["signoff", "extract", str(LOOP), self.name, "-D", f"candidate={out}",
                               "-D", f"cell={self.name}", "--to", str(out / "extracted"), "--out", str(out / "signoff")],
@@ -616,14 +793,14 @@ class Evaluator:
         if run.returncode != 0:
             raise SweepError(f"{self.name}: signoff extract failed for the candidate in {out}:\n"
                              f"{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        delays = {}
+        delays, labels = {}, {}
         for corner in liberty.corners():
             figures = bench.run(self.name, corner, out / "bench" / corner, ROOT / "build" / "bench" / "kit",
                                 self.inverter, netlists=out / "extracted")
             for figure, (output, at) in self.figures.items():
                 if at == corner:
-                    delays[figure] = bench.worst_to(figures, output)
-        return delays, drawn.sites
+                    labels[figure], delays[figure] = bench.worst_case_to(figures, output)
+        return delays, drawn.sites, labels, time.perf_counter() - start
 
     def __call__(self, candidates):
         """The delays of each candidate, each drawn and simulated in a process of its
@@ -642,14 +819,28 @@ class Evaluator:
         self.unwired += sum(drawn is None for drawn in drawings)
         self.evaluated += sum(drawn is not None for drawn in drawings)
         self.drawn += sum(drawn is not None and delays is not None
-                          for drawn, (delays, _) in zip(drawings, results))
+                          for drawn, (delays, _, _, _) in zip(drawings, results))
         for candidate, drawn in zip(candidates, drawings):
             self.used[candidate.key()] = drawn
-        for candidate, (_, sites) in zip(candidates, results):
+        for folder, candidate, (delays, sites, labels, seconds) in zip(folders, candidates, results):
             candidate.sites = sites
-        for folder, candidate, (delays, sites) in zip(folders, candidates, results):
             self.rows.append((folder.name, candidate, delays, sites))
-        return [delays for delays, _ in results]
+            if delays is not None:
+                self.labels[candidate.key()] = labels
+                self.seconds.append(seconds)
+        return [delays for delays, _, _, _ in results]
+
+    def cut(self, limit):
+        """The stated count where the cell's limit at the measured cost of a candidate
+        takes the sweep past CUT_AFTER on CUT_CORES, else None."""
+        if not self.seconds:
+            raise SweepError(f"{self.name}: no candidate was drawn and simulated to measure its cost")
+        seconds = sum(self.seconds) / len(self.seconds)
+        stated = stated_cut(limit, seconds)
+        print(f"bbs size {self.name}: {seconds:.0f} s a candidate, {limit} evaluations at most, "
+              f"{'cut at ' + str(stated) if stated else 'not cut'}", file=sys.stderr, flush=True)
+        self.projection = {"limit": limit, "seconds_a_candidate": round(seconds), "cut": stated}
+        return stated
 
     def write_table(self, path, figures):
         """Every evaluation of the run, one line each, with its delays in ps."""
@@ -744,7 +935,9 @@ def sweep(name, template, folder, workers=None, one_finger=False):
         folds = [fingers for fingers in folds if set(fingers.values()) == {1}]
     evaluator.prepare(template, folds)
     chosen, status, counts, seen = walk(evaluator.stages, template, bound, evaluator, folds=folds,
-                                        ceiling=evaluator.ceiling)
+                                        ceiling=evaluator.ceiling, cut=evaluator.cut,
+                                        arc=lambda candidate: worst_arc(evaluator.stages, candidate, bound,
+                                                                        evaluator.labels.get(candidate.key())))
     if chosen is None:
         raise SweepError(f"{name}: no candidate of the walk was drawn, see {folder}")
 
@@ -782,9 +975,13 @@ def sweep(name, template, folder, workers=None, one_finger=False):
               f"drawn: {{evaluated: {evaluator.evaluated}, drawn: {evaluator.drawn}, "
               f"widest_without_wiring: {evaluator.unwired}}}",
               f"arrangements: {{walked: {counts['arrangements']}, offered: {len(folds)}, "
-              f"of: {len(arrangements(evaluator.stages))}, left_out: {len(counts['left_out'])}}}",
+              f"of: {len(arrangements(evaluator.stages))}, fine: {counts['fine']}, "
+              f"left_out: {len(counts['left_out'])}}}",
+              "projection: " + ("{" + ", ".join(f"{key}: {value}" for key, value in evaluator.projection.items())
+                                + "}" if evaluator.projection else "none"),
               f"tops: [{tops}]",
-              "left_out: [" + ", ".join(fingers_text(fingers) for fingers in counts["left_out"]) + "]",
+              "left_out: [" + ", ".join(f"{{fingers: {fingers_text(entry['fingers'])}, stopped_by: "
+                                        f"{entry['stopped_by']}}}" for entry in counts["left_out"]) + "]",
               f"searches: {evaluator.searches}",
               f"searched_at: {drawn.at}",
               f"sites: {record['sites']}",

@@ -48,8 +48,8 @@ and draws every candidate on one of them without routing again.
    the levels 0, 1/8 and so on to 7/8 side by side, where level 0 puts every device at
    Act.a, and the highest that wires is the top. This gives the resolution of three steps
    of bisection in the time of one search. The walk stays at or under that top, which the
-   record gives under ``tops``. An arrangement that does not wire even at level 0 is passed
-   over.
+   record gives under ``tops``. An arrangement that does not wire even at level 0 stops
+   short.
 2. Each candidate is drawn on the drawing with the fewest sites among those of its
    arrangement that were wired for widths at or above its own, and of equals on the one
    wired for the least total width. Its site count is read from that drawing.
@@ -64,38 +64,59 @@ The walk
 --------
 
 1. The widest candidate of each arrangement, at the least ratio and the greatest scale, is
-   evaluated first, and the arrangements are walked in order of its site count, those that
-   did not wire last, then of their fingers. These candidates, and the widest at a top
-   under 1, are counted apart from the limit. The walk ends with the first arrangement
-   whose own walk meets the bound.
-2. In each arrangement, each pair of r and s is tried with every stage at one shared level,
-   level 1, then those that fail at level 0.75, then those that still fail at level 0.5,
-   each scaled by the arrangement's top. The coarse levels find a passing candidate where
-   the delay has its minimum inside the range, as with a wide gate that slows the bench
-   inverter driving it.
-3. Each pair that met the bound is tried at the shared level where its smaller top width
-   reaches Act.a.
-4. Where that least level fails, the walk bisects the shared level between the failing and
-   the passing candidate until the step is under one grid step of the top width.
-5. For the best passing candidate of the arrangement, one pass lowers each stage's level in
+   evaluated first. These candidates, and the widest at a top under 1, are counted apart
+   from the walk's evaluations.
+2. Every arrangement gets its coarse walk. Each pair of r and s is tried with every stage
+   at one shared level, level 1, then those that fail at level 0.75, then those that still
+   fail at level 0.5, each scaled by the arrangement's top. The coarse levels find a
+   passing candidate where the delay has its minimum inside the range, as with a wide gate
+   that slows the bench inverter driving it.
+3. Where no pair of an arrangement meets the bound, one pass instead tries each stage in
+   turn at the other two coarse levels with the others fixed, from the fastest candidate
+   so far, and keeps whichever is fastest by its greatest share of a bound. This speed
+   pass ends the arrangement's coarse walk.
+4. The arrangements are walked in order of the site count of their widest candidate, those
+   that did not wire last, then of their fingers. Until one arrangement has met the bound,
+   those that fold more of the stages of the worst arc of the fastest candidate so far
+   come first. The worst arc is the bench case with the greatest share of its bound, and
+   its stages are those on every path from its input to its output, so A rising to S
+   names S and A_n.
+5. Each arrangement whose coarse walk met the bound then gets its fine walk, in order of
+   its best passing candidate, where the fewest sites among its own candidates is no more
+   than the sites of the best passing candidate so far. Each pair that met the bound is
+   tried at the shared level where its smaller top width reaches Act.a. Where that least
+   level fails, the walk bisects the shared level between the failing and the passing
+   candidate until the step is under one grid step of the top width.
+6. For the best passing candidate of the arrangement, one pass lowers each stage's level in
    turn with the others fixed, from the output stages back to the inputs and the inverters
    last. A stage takes its least level where that meets the bound, and otherwise bisects
    between it and its current level to 20 nm of its greatest top width.
-6. Where no pair of an arrangement meets the bound, one pass instead tries each stage in
-   turn at the other two coarse levels with the others fixed, from the fastest candidate
-   so far, and keeps whichever is fastest by its greatest share of a bound.
 7. Of every candidate that meets the bound, the fewest sites win, then the least total
    width, then the least worst delay. The record holds the chosen candidate's drawing.
 
-Candidates with the same widths and fingers are evaluated once. A cell evaluates at most
-200 candidates besides the widest of each arrangement. When the limit cuts the walk short,
-the record is marked ``search_incomplete`` and names the arrangements that the walk did not
-reach. It keeps the smallest passing candidate, or the fastest where none passed. When the
-walk reaches every arrangement and no candidate meets the bound, the fastest is kept and
-marked ``misses_bound``. A cell of several bounded outputs counts each delay as its share of
-its own bound, and the fastest has the least greatest share. The chosen candidate is
-drawn once more and must pass the kit's DRC deck through ``signoff run signoff/loop.toml
---only drc`` before its record is written.
+Candidates with the same widths and fingers are evaluated once. The walk's limit follows
+from the cell. A coarse walk takes at most every pair at the three coarse levels less the
+widest candidate, and the speed pass, which is 41 evaluations for bbs_ha0_1's 12 pairs and
+three level groups. A fine walk takes at most each pair's least level and its bisection to
+a grid step, and each group's least level and its bisection to 20 nm, which is 129 for
+bbs_ha0_1. The limit is the widest candidate and the coarse walk of every arrangement and
+the fine walks that the rule above allows, 672 for bbs_ha0_1 with none passing and 801
+with one, and a walk that passes it fails.
+
+After the first coarse walk, the sweep measures the wall time of a candidate, one worker
+each, and projects the limit for every coarse walk and one fine walk on eight cores. Where
+that passes two hours, as it would for CS-C2, whose candidates cost minutes each, the
+stated count of 200 evaluations cuts the walk. The record gives the projection.
+
+Whenever an arrangement stops short of its walk, whatever stopped it, the record is marked
+``search_incomplete`` and lists it under ``left_out`` with what stopped it: ``limit`` where
+the stated count cut it, and ``no wiring`` where the drawer found no wiring even at level
+0. It keeps the smallest passing candidate, or the fastest where none passed. When every
+arrangement was walked and no candidate meets the bound, the fastest is kept and marked
+``misses_bound``. A cell of several bounded outputs counts each delay as its share of its
+own bound, and the fastest has the least greatest share. The chosen candidate is drawn once
+more and must pass the kit's DRC deck through ``signoff run signoff/loop.toml --only drc``
+before its record is written.
 
 A cell of several functions is bounded output by output. bench/references.yaml lists
 bbs_ha0_1 under the function sum, whose reference sg13g2_xor2_1 bounds S, and under
@@ -128,14 +149,19 @@ Records
      - The bound and the chosen candidate's worst delay at each corner, by output for a
        cell of several bounded outputs
    * - evaluations
-     - Candidates evaluated in the walk against the limit, widest candidates evaluated
-       apart from it, and candidates simulated again on a new drawing
+     - Candidates evaluated in the walk, widest candidates evaluated apart from them, and
+       candidates simulated again on a new drawing
    * - drawn
      - Candidates evaluated on a drawing, those of them that drew and simulated, and the
        widest candidates whose search found no wiring, which are not simulated
    * - arrangements, tops, left_out
-     - Arrangements walked, offered and in all, and those that the limit left out, with
-       the top level of each arrangement walked
+     - Arrangements walked, offered and in all, those that had the fine walk and those
+       that stopped short, with the top level of each arrangement walked, and each
+       arrangement that stopped short with what stopped it
+   * - projection
+     - The walk's limit for every coarse walk and one fine walk, the measured seconds of
+       one candidate on one worker, and the stated count that cuts the walk where the
+       projection passes two hours on eight cores, else None
    * - searches, searched_at
      - Placement searches run, and the candidate whose search gave the chosen drawing
    * - sites, gds_sha256

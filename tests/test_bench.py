@@ -151,6 +151,15 @@ def test_worst_to_one_output():
         bench.worst_to(figures, "X")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_to_one_output_in_both_orders(order):
+    cases = [("B -> S, B falling, A=1", 0.25), ("A -> S, A rising, B=0", 0.3), ("A -> CO, A rising, B=1", 0.4)]
+    figures = {"subject": "bbs_ha0_1", "worst_ns": 0.4, "worst_case": "A -> CO, A rising, B=1",
+               "cases": dict(cases[::order])}
+    assert bench.worst_case_to(figures, "S") == ("A -> S, A rising, B=0", 0.3)
+    assert bench.worst_case_to(figures, None) == ("A -> CO, A rising, B=1", 0.4)
+
+
 def lookup(table, slew, load):
     """Bilinear interpolation in a 7 x 7 table of the library's index."""
     def index(value, axis):

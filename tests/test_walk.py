@@ -47,7 +47,7 @@ def test_walk_finds_the_optimum_in_both_orders():
     for order in (1, -1):
         chosen, status, counts, _ = sweep.walk(STAGES, PLAN, BOUND, falling, pairs=PAIRS[::order])
         assert status == "meets_bound"
-        assert counts["evaluations"] <= sweep.LIMIT
+        assert counts["evaluations"] <= sweep.limit_of(STAGES, PAIRS, PLAN, 2, 2)
         found.append((chosen.ratio, chosen.scale, chosen.total))
     assert found[0] == found[1]
 
@@ -71,7 +71,7 @@ def test_no_pair_meeting_the_bound_gives_the_fastest():
     folds = len(sweep.arrangements(STAGES))
     # The widest candidate of each arrangement is also its first pair at level 1.
     assert counts == {"evaluations": folds * (len(PAIRS) * len(sweep.COARSE) - 1), "widest": folds,
-                      "arrangements": folds, "left_out": []}
+                      "arrangements": folds, "fine": 0, "left_out": []}
     assert chosen.total == max(c.total for c in seen)
 
 
@@ -145,8 +145,11 @@ def test_walk_keeps_one_finger_where_it_meets_the_bound(order):
     chosen, status, _, seen = sweep.walk(STAGES, PLAN, BOUND, drawn, folds=folds)
     assert status == "meets_bound"
     assert chosen.fingers == {"Y": 1} and chosen.sites == 6
-    # Only the widest folded candidate is evaluated, for its site count.
-    assert sum(c.fingers == {"Y": 2} for c in seen) == 1
+    # The folded arrangement has its coarse walk, where every pair meets at level 1, and
+    # no fine walk, as its 9 sites cannot beat 6.
+    folded = {c.key() for c in seen if c.fingers == {"Y": 2}}
+    assert len(folded) == len(PAIRS)
+    assert all(sweep.shared(c) == 1 for c in seen if c.fingers == {"Y": 2})
 
 
 def test_folded_widths_are_whole_fingers():
@@ -226,22 +229,26 @@ def test_three_stage_levels_and_twelve_pairs_end_under_the_limit():
     assert len(sweep.pairs_of(HALF)) == 12
     chosen, status, counts, seen = sweep.walk(HALF, PLAN, BOUND, stepped(HALF, HALF_NEEDS))
     assert status == "meets_bound"
-    assert counts["evaluations"] < sweep.LIMIT
+    assert counts["evaluations"] <= sweep.limit_of(HALF, sweep.pairs_of(HALF), PLAN, 16, counts["fine"])
     assert counts["widest"] == len(sweep.arrangements(HALF)) == 16
-    assert counts["arrangements"] == 1
+    assert counts["arrangements"] == 16
     assert sorted(chosen.level) == ["CO", "S", "inverters"]
 
     # Each group ends within 20 nm of its need, and the pass takes at most 8 a group.
     for stage in HALF:
         assert HALF_NEEDS[sweep.group_of(stage)] <= top(chosen, stage) <= HALF_NEEDS[sweep.group_of(stage)] + 20
-    assert len({candidate.key() for candidate in passed(seen)}) <= 8 * 3
+    for fingers in sweep.arrangements(HALF):
+        own = {candidate.key() for candidate in passed(seen) if candidate.fingers == fingers}
+        assert len(own) <= 8 * 3
 
 
 @pytest.mark.parametrize("stages", [NAND_FIRST, NAND_LAST], ids=["nand_inner", "nand_outer"])
 @pytest.mark.parametrize("needs", [{"X": 700, "Y": 500}, {"X": 500, "Y": 700}], ids=["x_wider", "y_wider"])
 def test_stage_pass_ends_near_each_need_in_both_orders(stages, needs):
     chosen, status, counts, seen = sweep.walk(stages, PLAN, BOUND, stepped(stages, needs))
-    assert status == "meets_bound" and counts["evaluations"] < sweep.LIMIT
+    pairs = sweep.pairs_of(stages)
+    assert status == "meets_bound"
+    assert counts["evaluations"] <= sweep.limit_of(stages, pairs, PLAN, 4, counts["fine"])
     least = {group: sweep.least_level(stages, chosen.ratio, PLAN, group) for group in ("X", "Y")}
     assert least["X"] != least["Y"]
     for stage in stages:
@@ -277,24 +284,26 @@ def test_widest_candidates_are_counted_apart_from_the_limit():
     def slow(candidates):
         return [{"tt": 2.0 + 1 / c.total, "ss": 3.0 + 1 / c.total} for c in candidates]
     chosen, status, counts, seen = sweep.walk(HALF, PLAN, BOUND, slow)
-    assert status == "search_incomplete"
-    # 35 evaluations an arrangement past the widest, and 6 of the speed pass, so the
-    # fifth is cut short and the eleven after it are left out.
-    assert counts["evaluations"] == sweep.LIMIT and counts["widest"] == 16 and counts["arrangements"] == 5
-    assert len(counts["left_out"]) == 11
-    assert len({candidate.key() for candidate in seen if candidate.delays}) == sweep.LIMIT + 16
+    assert status == "misses_bound"
+    # 35 evaluations an arrangement past the widest, and 6 of the speed pass, for each of
+    # the 16 arrangements.
+    assert counts["evaluations"] == 16 * 41 and counts["widest"] == 16 and counts["arrangements"] == 16
+    assert counts["left_out"] == [] and counts["fine"] == 0
+    assert len({candidate.key() for candidate in seen if candidate.delays}) == 16 * 41 + 16
     assert chosen is sweep.fastest(seen, BOUND)
 
 
 SLOW_PER_ARRANGEMENT = 41
 
 
+# A stated count cuts the walk. Every arrangement that the count stops short is left
+# out, the one that it cuts in its coarse walk too.
 @pytest.mark.parametrize("limit, status, walked, left_out", [
     (16 * SLOW_PER_ARRANGEMENT, "misses_bound", 16, 0),
-    (16 * SLOW_PER_ARRANGEMENT - 1, "search_incomplete", 16, 0),
-    (4 * SLOW_PER_ARRANGEMENT, "search_incomplete", 5, 11),
-    (4 * SLOW_PER_ARRANGEMENT + 1, "search_incomplete", 5, 11),
-    (3 * SLOW_PER_ARRANGEMENT, "search_incomplete", 4, 12),
+    (16 * SLOW_PER_ARRANGEMENT - 1, "search_incomplete", 16, 1),
+    (4 * SLOW_PER_ARRANGEMENT, "search_incomplete", 4, 12),
+    (4 * SLOW_PER_ARRANGEMENT + 1, "search_incomplete", 5, 12),
+    (3 * SLOW_PER_ARRANGEMENT, "search_incomplete", 3, 13),
 ], ids=["every_arrangement", "one_short", "at_fourth", "past_fourth", "at_third"])
 def test_a_walk_that_misses_is_marked_by_whether_the_limit_cut_it(limit, status, walked, left_out):
     def slow(candidates):
@@ -302,8 +311,12 @@ def test_a_walk_that_misses_is_marked_by_whether_the_limit_cut_it(limit, status,
     chosen, found, counts, seen = sweep.walk(HALF, PLAN, BOUND, slow, limit=limit)
     assert (found, counts["arrangements"], len(counts["left_out"])) == (status, walked, left_out)
     assert chosen is sweep.fastest(seen, BOUND)
-    walked_folds = {sweep.arrangement_of(c) for c in seen if c.delays and c not in seen[:16]}
-    assert not walked_folds & {tuple(sorted(f.items())) for f in counts["left_out"]}
+    assert {entry["stopped_by"] for entry in counts["left_out"]} <= {"limit"}
+    complete = {sweep.arrangement_of(c) for c in seen if c.delays and c not in seen[:16]}
+    if left_out:
+        cut = tuple(sorted(counts["left_out"][0]["fingers"].items()))
+        complete -= {cut}
+    assert not complete & {tuple(sorted(entry["fingers"].items())) for entry in counts["left_out"]}
 
 
 def test_ceiling_scales_the_levels_of_its_arrangement():
@@ -329,10 +342,13 @@ def test_ceiling_scales_the_levels_of_its_arrangement():
 @pytest.mark.parametrize("value", [Decimal(0), Decimal(1)])
 def test_ceiling_at_either_end_is_taken(value):
     _, status, counts, seen = sweep.walk(STAGES, PLAN, BOUND, falling, ceiling=lambda fingers, widest_at: value)
-    assert counts["widest"] == 2
-    # An arrangement that does not draw at all is passed over.
+    assert counts["widest"] == 2 and counts["arrangements"] == 2
+    # An arrangement that does not draw at all stops short, and marks the walk.
     assert (counts["evaluations"] == 0) == (value == 0)
-    assert counts["arrangements"] == (2 if value == 0 else 1)
+    assert (status == "search_incomplete") == (value == 0)
+    if value == 0:
+        assert counts["left_out"] == [{"fingers": {"Y": 1}, "stopped_by": "no wiring"},
+                                      {"fingers": {"Y": 2}, "stopped_by": "no wiring"}]
 
 
 def test_the_ceiling_is_asked_only_of_arrangements_walked():
@@ -342,8 +358,15 @@ def test_the_ceiling_is_asked_only_of_arrangements_walked():
         asked.append(fingers)
         return Decimal(1)
     _, status, counts, _ = sweep.walk(STAGES, PLAN, BOUND, drawn, ceiling=ceiling)
-    assert status == "meets_bound" and counts["arrangements"] == 1
-    assert asked == [{"Y": 1}]
+    assert status == "meets_bound" and counts["arrangements"] == 2
+    assert asked == [{"Y": 1}, {"Y": 2}]
+
+    # A stated count that cuts the walk in its first arrangement asks no more.
+    asked.clear()
+    _, status, counts, _ = sweep.walk(STAGES, PLAN, BOUND, drawn, ceiling=ceiling, limit=3)
+    assert status == "search_incomplete" and asked == [{"Y": 1}]
+    assert counts["left_out"] == [{"fingers": {"Y": 1}, "stopped_by": "limit"},
+                                  {"fingers": {"Y": 2}, "stopped_by": "limit"}]
 
 
 @pytest.mark.parametrize("value", [Decimal("1.01"), Decimal("-0.01"), Decimal("NaN"), 0.5, None])
@@ -373,7 +396,8 @@ def test_evaluator_that_loses_a_result_fails():
 def test_limit_under_the_arrangements_still_takes_every_widest_candidate():
     chosen, status, counts, seen = sweep.walk(HALF, PLAN, BOUND, stepped(HALF, HALF_NEEDS), limit=5)
     assert status == "search_incomplete"
-    assert counts == {"evaluations": 5, "widest": 16, "arrangements": 1, "left_out": []}
+    assert counts["evaluations"] == 5 and counts["widest"] == 16 and counts["arrangements"] == 1
+    assert len(counts["left_out"]) == 16
     assert sum(candidate.delays is not None for candidate in seen[:16]) == 16
 
 
@@ -392,10 +416,6 @@ def test_widest_candidate_of_another_arrangement_does_not_end_the_walk():
     assert 1600 <= top <= 1600 + 2 * PLAN.grid
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: each arrangement that misses the bound costs 41 "
-                   "evaluations of the limit, 35 in the coarse walk and 6 in the speed pass, so the limit "
-                   "cuts the walk in its fifth arrangement and a cell whose first passing arrangement comes "
-                   "later is marked search_incomplete")
 def test_late_passing_arrangement_ends_under_the_limit():
     def folded_inverters(candidates):
         # The inverters meet only with 1.8 um of PMOS, two fingers.
@@ -406,7 +426,8 @@ def test_late_passing_arrangement_ends_under_the_limit():
             results.append({"tt": delay, "ss": 1.5 * delay})
         return results
     chosen, status, counts, _ = sweep.walk(HALF, PLAN, BOUND, folded_inverters)
-    assert status == "meets_bound" and counts["evaluations"] < sweep.LIMIT
+    assert status == "meets_bound" and counts["arrangements"] == 16
+    assert counts["evaluations"] <= sweep.limit_of(HALF, sweep.pairs_of(HALF), PLAN, 16, counts["fine"])
     assert chosen.fingers == {"A_n": 2, "B_n": 2, "S": 1, "CO": 1}
 
 
@@ -429,3 +450,155 @@ def test_speed_pass_lowers_a_group_that_loads_the_cell(order):
     assert status == "misses_bound"
     assert chosen.level["inverters"] == Decimal("0.5") and chosen.level["S"] == 1
     assert min(c.worst(bound) for c in seen if c.delays) == chosen.worst(bound)
+
+
+# The walk's limit from the cell
+def test_the_limit_of_sixteen_arrangements_of_three_groups():
+    # A coarse walk is 12 pairs at 3 levels less the widest candidate, and 2 levels of the
+    # speed pass for each of 3 groups: 41. A fine walk is each pair's least level and 8
+    # halvings of its span of the 1.32 um widest top to 5 nm, 12 x 9 = 108, and each
+    # group's least level and 6 halvings to 20 nm, 3 x 7 = 21: 129.
+    pairs = sweep.pairs_of(HALF)
+    assert sweep.coarse_count(HALF, pairs) == 41
+    assert sweep.fine_count(HALF, pairs, PLAN) == 129
+    assert [sweep.limit_of(HALF, pairs, PLAN, 16, fine) for fine in (0, 1, 4)] == [672, 801, 1188]
+
+
+def test_a_sweep_is_cut_only_past_two_hours_on_eight_cores():
+    # 800 candidates at 72 s on eight cores take 7,200 s.
+    assert sweep.stated_cut(800, 72) is None
+    assert sweep.stated_cut(801, 72) == sweep.CUT
+    assert sweep.stated_cut(800, 72.01) == sweep.CUT
+
+
+@pytest.mark.parametrize("limit, seconds", [(0, 60), (801, 0), (801, -1), (None, 60), (801, "60"), (True, 60)])
+def test_a_garbled_projection_fails(limit, seconds):
+    with pytest.raises(sweep.SweepError, match="not a positive number"):
+        sweep.stated_cut(limit, seconds)
+
+
+def slow_half(candidates):
+    return [{"tt": 2.0 + 1 / c.total, "ss": 3.0 + 1 / c.total} for c in candidates]
+
+
+@pytest.mark.parametrize("stated, status, evaluations", [
+    (None, "misses_bound", 16 * 41),
+    (16 * 41, "misses_bound", 16 * 41),
+    (16 * 41 - 1, "search_incomplete", 16 * 41 - 1),
+    (100, "search_incomplete", 100),
+])
+def test_the_cut_is_asked_once_after_the_first_coarse_walk(stated, status, evaluations):
+    asked = []
+
+    def cut(limit):
+        asked.append(limit)
+        return stated
+    _, found, counts, _ = sweep.walk(HALF, PLAN, BOUND, slow_half, cut=cut)
+    assert asked == [801]
+    assert (found, counts["evaluations"]) == (status, evaluations)
+
+
+def test_a_cut_past_the_first_coarse_walk_leaves_every_other_arrangement_out():
+    _, found, counts, _ = sweep.walk(HALF, PLAN, BOUND, slow_half, cut=lambda limit: 10)
+    assert found == "search_incomplete" and counts["evaluations"] == 41
+    assert counts["arrangements"] == 1 and len(counts["left_out"]) == 15
+
+
+def test_a_walk_at_its_own_limit_with_four_passing_arrangements():
+    """Four arrangements, those that fold both inverters, meet the bound, each with the
+    same sites, so each gets its fine walk."""
+    def inverters(candidates):
+        results = []
+        for candidate in candidates:
+            candidate.sites = 20
+            folded = all(candidate.fingers[stage.output] == 2 for stage in HALF[:2])
+            delay = 0.5 if folded else 2.0
+            results.append({"tt": delay + 1 / candidate.total, "ss": 1.5 * delay + 1 / candidate.total})
+        return results
+    chosen, status, counts, _ = sweep.walk(HALF, PLAN, BOUND, inverters)
+    assert status == "meets_bound" and counts["fine"] == 4 and counts["arrangements"] == 16
+    assert counts["evaluations"] <= sweep.limit_of(HALF, sweep.pairs_of(HALF), PLAN, 16, 4) - 16
+    assert chosen.fingers["A_n"] == chosen.fingers["B_n"] == 2
+
+    # A stated count at the walk's own count ends it complete, one under cuts it.
+    needed = counts["evaluations"]
+    _, status, counts, _ = sweep.walk(HALF, PLAN, BOUND, inverters, limit=needed)
+    assert status == "meets_bound" and counts["evaluations"] == needed
+    _, status, counts, _ = sweep.walk(HALF, PLAN, BOUND, inverters, limit=needed - 1)
+    assert status == "search_incomplete" and len(counts["left_out"]) == 1
+    assert counts["left_out"][0]["stopped_by"] == "limit"
+
+
+def test_an_arrangement_of_more_sites_than_the_best_passing_gets_no_fine_walk():
+    def sites_by_fold(candidates):
+        results = []
+        for candidate in candidates:
+            candidate.sites = 10 + sum(count > 1 for count in candidate.fingers.values())
+            delay = 0.5
+            results.append({"tt": delay + 1 / candidate.total, "ss": 1.5 * delay + 1 / candidate.total})
+        return results
+    chosen, status, counts, _ = sweep.walk(HALF, PLAN, BOUND, sites_by_fold)
+    assert status == "meets_bound" and counts["fine"] == 1
+    assert set(chosen.fingers.values()) == {1}
+
+
+FOLDS = [{"A_n": 1, "B_n": 1, "S": 1, "CO": 1}, {"A_n": 2, "B_n": 1, "S": 1, "CO": 1},
+         {"A_n": 1, "B_n": 1, "S": 1, "CO": 2}]
+
+
+@pytest.mark.parametrize("later", [FOLDS[1:], FOLDS[:0:-1]], ids=["inverter_first", "output_first"])
+@pytest.mark.parametrize("arc, first", [({"S", "A_n"}, {"A_n": 2}), ({"CO"}, {"CO": 2})],
+                         ids=["through_the_inverter", "output_only"])
+def test_the_arrangement_that_folds_the_worst_arc_is_walked_first(later, arc, first):
+    _, status, counts, seen = sweep.walk(HALF, PLAN, BOUND, slow_half, folds=[FOLDS[0]] + later,
+                                         arc=lambda candidate: arc)
+    assert status == "misses_bound" and counts["arrangements"] == 3
+
+    # The widest candidates come first, and the fastest of them gives the first worst arc.
+    # The coarse walks follow, the one that folds the arc first and the rest by fingers.
+    walked = []
+    for candidate in seen[3:]:
+        if sweep.arrangement_of(candidate) not in walked:
+            walked.append(sweep.arrangement_of(candidate))
+    folding = {**FOLDS[0], **first}
+    other = next(fingers for fingers in FOLDS[1:] if fingers != folding)
+    assert [dict(arrangement) for arrangement in walked] == [folding, FOLDS[0], other]
+
+
+def test_the_worst_arc_is_of_the_greatest_share_in_both_orders():
+    candidate = sweep.at_level(HALF, 1.5, 0.75, Decimal("0.5"), PLAN)
+    labels = {"S tt": "A -> S, A rising, B=0", "CO tt": "B -> CO, B falling, A=1"}
+    bound = {"S tt": 1.0, "CO tt": 0.5}
+    for delays, stages in (({"S tt": 1.2, "CO tt": 0.55}, {"S", "A_n"}), ({"S tt": 1.05, "CO tt": 0.6}, {"CO", "B_n"})):
+        for order in (1, -1):
+            candidate.delays = dict(list(delays.items())[::order])
+            assert sweep.worst_arc(HALF, candidate, dict(list(bound.items())[::order]), labels) == stages
+
+
+@pytest.mark.parametrize("labels", [None, {}, {"S tt": "A rising"}, {"S tt": "Q -> S, Q rising, B=0"}],
+                         ids=["missing", "empty", "garbled", "unknown_pin"])
+def test_a_garbled_worst_case_fails(labels):
+    candidate = sweep.at_level(HALF, 1.5, 0.75, Decimal("0.5"), PLAN)
+    candidate.delays = {"S tt": 1.2}
+    with pytest.raises(sweep.SweepError):
+        sweep.worst_arc(HALF, candidate, {"S tt": 1.0}, labels)
+
+
+def test_the_stages_of_an_arc():
+    assert sweep.arc_stages(HALF, "A", "S") == {"S", "A_n"}
+    assert sweep.arc_stages(HALF, "B", "CO") == {"CO", "B_n"}
+    assert sweep.arc_stages(STAGES, "CI", "Y") == {"Y"}
+
+
+def test_the_cut_is_asked_after_a_fine_walk_where_the_coarse_walks_evaluate_nothing():
+    """An inverter whose every arrangement meets at level 1 evaluates nothing in its coarse
+    walks past the widest candidates."""
+    stages = logic.stages(build.description("bbs_inv_1"))
+    asked = []
+
+    def cut(limit):
+        asked.append(limit)
+        return None
+    _, status, counts, _ = sweep.walk(stages, PLAN, BOUND, lambda c: [{"tt": 0.5, "ss": 0.7} for _ in c], cut=cut)
+    assert status == "meets_bound" and counts["fine"] == 2
+    assert asked == [sweep.limit_of(stages, [(None, None)], PLAN, 2, 1)]
