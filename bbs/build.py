@@ -123,10 +123,10 @@ def layout_lines(drawing):
 
 def starting_record(name, template, rows=None):
     """The text of sizing/NAME.yaml for a cell's starting sizing, with the placement
-    and wiring that the drawer's search finds, or on the placement rows wired again.
-    rows defaults to the placement that the cell's description gives, if any."""
+    and wiring that the drawer's search finds, from the description's placement and its
+    openings first where the description gives one, or on the placement rows wired
+    again."""
     cell = description(name)
-    rows = rows or cell.get("placement")
     stages = logic.stages(cell)
     logic.check(cell, stages)
     devices = sizing.start(cell, template)

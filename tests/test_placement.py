@@ -1,11 +1,15 @@
 import copy
 import itertools
 import math
+from pathlib import Path
 
 import pytest
+import yaml
 
 from bbs import build, placement, sizing, template, views
 from bbs.placement import Contact, Gate, Plan, Shared, Transistor
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CARRY = build.description("bbs_csc0_1")
 RECORD = build.sizing_record("bbs_csc0_1")
@@ -203,11 +207,14 @@ def folded_devices(name, stages):
 
 
 def test_fold_shares_a_contact_and_decodes():
+    # The half adder's description before the denser one, whose XOR gives each chain its
+    # own S contact.
+    described = yaml.safe_load((ROOT / "tests" / "cases" / "probe" / "ha0_today.yaml").read_text())
     cell, devices = folded_devices("bbs_ha0_1", {"S"})
-    rows = placement.folded(cell["placement"], devices)
+    rows = placement.folded(described, devices)
     plan = placement.decode(rows, devices, build.ports(cell))
     # The S chains of both rows fold over the same slots, four gates in all.
-    assert plan.slots == len(cell["placement"]["nmos"].split()) + 8
+    assert plan.slots == len(described["nmos"].split()) + 8
     assert rows["nmos"].split()[:11] == ["C:B_n", "B_n_N00", "C:VSS", "S_N11_f0", "S:S_n1_1_f0", "S_N10_f0",
                                          "C:S", "S_N10_f1", "S:S_n1_1_f1", "S_N11_f1", "C:VSS"]
 

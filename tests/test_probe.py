@@ -156,19 +156,13 @@ def test_the_highest_level_in_either_order(found, chosen):
 
 # Known misses of the dense placements
 @pytest.mark.xfail(strict=True, raises=layout.GivenError,
-                   reason="folded doubles CO's NMOS runs alone where CO follows the XOR on its rail "
-                          "contacts, and the filler cuts the PMOS chain of CO")
-def test_a_placement_with_co_on_the_xor_rails_folds():
-    rows = probe_drawer.read_placement(CASES / "ha0_co_on_rails.yaml")
-    layout.given_cell("bbs_ha0_1", PLAN, rows, *arrangement_devices(1))
-
-
-@pytest.mark.xfail(strict=True, raises=layout.GivenError,
-                   reason="folded doubles the XOR's NMOS runs alone where its PMOS row is one column "
-                          "to the right, and the filler cuts the PMOS chains")
-def test_a_placement_with_the_xor_rows_shifted_folds():
-    rows = probe_drawer.read_placement(CASES / "ha0_shifted.yaml")
-    layout.given_cell("bbs_ha0_1", PLAN, rows, *arrangement_devices(2))
+                   reason="folded doubles one row's runs alone where the other row's runs over the same "
+                          "columns span other slots, and the filler cuts the other row's chains")
+@pytest.mark.parametrize("case, arrangement", [("ha0_co_on_rails.yaml", 1), ("ha0_shifted.yaml", 2)],
+                         ids=["co_on_the_xor_rails", "xor_rows_shifted"])
+def test_a_placement_whose_rows_differ_in_their_runs_folds(case, arrangement):
+    rows = probe_drawer.read_placement(CASES / case)
+    layout.given_cell("bbs_ha0_1", PLAN, rows, *arrangement_devices(arrangement))
 
 
 # We take the cause to be the join of S, which Metal1 cannot cross, with no room for a poly

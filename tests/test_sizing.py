@@ -96,12 +96,17 @@ def test_starting_record_keeps_the_committed_placement():
     assert [d["width"] for d in record["devices"]] == [0.58, 0.87, 0.58, 0.88, 1.32, 0.88, 1.32]
 
 
-def test_half_adder_start_wires_its_placement():
-    """`bbs start bbs_ha0_1` wires the placement of the cell's description again, in the
-    sites that the placement's columns take."""
+def test_half_adder_start_wires_an_opening_of_its_placement():
+    """`bbs start bbs_ha0_1` searches from the placement of the cell's description, which
+    does not wire as written, and keeps the first of its openings that wires, in the sites
+    that the opening's columns take."""
     record = yaml.safe_load(build.starting_record("bbs_ha0_1", PLAN))
     cell = build.description("bbs_ha0_1")
-    assert record["swept"] is False and record["placement"]["nmos"] == cell["placement"]["nmos"]
+    assert record["swept"] is False
+    assert record["searched"]["placement"] == "description" and record["searched"]["empty_columns"] == 1
     devices = placement.transistors(views.devices(cell, record))
+    openings = layout.described_cells("bbs_ha0_1", PLAN, cell["placement"], devices, build.ports(cell),
+                                      build.LIMITS)
+    assert record["placement"] in [placement.encode(opened.plan) for empty, opened in openings if empty == 1]
     plan = placement.decode(record["placement"], devices, build.ports(cell))
     assert record["sites"] == layout.Cell("bbs_ha0_1", PLAN, plan, devices, build.ports(cell)).sites
