@@ -86,9 +86,8 @@ complement of Y from bbs_csc0_1's model, and checks bbs_ha0_1's model against A�
 every vector. ``make figure3`` runs it under Icarus Verilog with the models' specify
 delays, and ``make test`` runs that target.
 
-bbs_ha0_1 is drawn in 21 sites at the widths of its sweep, which the limit of evaluations
-cut before it reached every arrangement, and which found no candidate that meets its bounds
-(page "The sizing loop"). signoff/pending lists it. The section "The half adder" below gives
+bbs_ha0_1 is drawn in 20 sites at the widths of its sweep, which walked every arrangement and
+found no candidate that meets its bounds (page "The sizing loop"). signoff/pending lists it. The section "The half adder" below gives
 how its placement was found.
 
 Drawing
@@ -156,16 +155,69 @@ that net runs through the empty column and other nets pass it in poly. Joins of 
 in both rows with gates on every side come first. Each placement is routed in up to four
 orders of the nets with up to 60 rounds each. Every limit is a count, in bbs.build.
 
-Where the cell's description gives a placement, the search routes that one first, with its
-chains doubled for a stage of two fingers. Where it wires, the search then routes only
-placements and openings of fewer sites, within the same limit, and keeps the description's
-placement where none of them wires. bbs_ha0_1 needs this. In a sweep on commit 2c7f1c0, which
-we stopped, the search without it found no wiring at the widest candidate of any of the 16
-arrangements, nor at any of the eight levels of the first three arrangements that the walk
-reached. In a probe with the library's code on that commit, at r = 1.25 and s = 1.0 in one
-finger, the description's placement wired at level 0.5 in 16 sites and not at levels 0,
-0.25, 0.75 or 1. A description's placement that does not fit the devices fails with the
-cell's name.
+Where the cell's description gives a placement, the search routes that placement first,
+with its chains doubled for a stage of two fingers, and then its openings, the same
+placement with up to two empty columns added in at most eight ways for each count, in order
+of sites. Once one of them wires in N sites, the search routes only placements and openings
+of fewer than N sites, within the same limit of six, and keeps the description's drawing
+where none of them wires. Where neither the description nor any of its openings wires, the
+full ranked search runs, so a description never caps a cell's wiring. A description's
+placement that does not fit the devices fails with the cell's name. bbs_ha0_1 needs the
+description. In a sweep on commit 2c7f1c0, which we stopped, the ranked search alone found no
+wiring at the widest candidate of any of its 16 arrangements.
+
+bbs_ha0_1's description is drawn as a static XOR is drawn by hand. The two NMOS chains of
+S meet at one S contact, and the two PMOS chains likewise, with the columns of A_n and A
+split. The inverters share rail contacts with the XOR's chains, and CO's two chains share
+one. As written it does not wire, and each of its openings that wires splits the S
+contact again with an empty column. We take the cause to be the S join in both rows between
+two gate columns, which the other nets must cross and which leaves no room beside it for a
+poly contact, but we did not trace it. It still wires in fewer sites than the description
+before it, which gave each of the XOR's four chains its own output contact and spent 8 of
+its 27 columns in each row on empty columns.
+
+We chose it with ``tools/probe_drawer.py``. Its ``--start`` mode searches a cell at its
+starting widths, ``--widest`` at the widest candidate of each arrangement, ``--levels``
+also at the levels 0, 1/8 and so on to 7/8 where the widest does not wire, and
+``--placement FILE`` takes the description's placement from a file. Both descriptions are
+kept as tests/cases/probe/ha0_today.yaml and tests/cases/probe/ha0_dense.yaml. The probe ran
+with the search of commit 37ec8af, first on its uncommitted tree and then on commit 5fdb24e,
+four searches side by side. At the starting widths the description before wired as
+written in 16 sites, and the new one wired with one empty column in 14. None of the other
+orders of the same blocks that we probed at the starting widths wired in fewer than 15.
+
+.. list-table:: The highest of the eight levels at which each arrangement wires, and its sites there
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Fingers of A_n, B_n, S, CO
+     - Description before
+     - Description now
+   * - 1, 1, 1, 1
+     - 0.75, 18 sites
+     - 0.75, 15 sites
+   * - 1, 1, 1, 2
+     - 0.75, 22 sites
+     - 0.75, 19 sites
+   * - 1, 1, 2, 1
+     - 0.375, 23 sites
+     - 0.5, 21 sites
+   * - 1, 2, 1, 1
+     - 0.625, 17 sites
+     - 0.75, 15 sites
+   * - 2, 1, 1, 1
+     - 0.625, 17 sites
+     - 0.875, 17 sites
+   * - 2, 2, 2, 2
+     - 0.125, 31 sites
+     - 0.375, 26 sites
+
+No arrangement wired at its widest candidate under either description. The search refused
+the description before and all its openings there for a terminal without a path, and
+routed the new one and all its openings without a wiring. The other ten arrangements were
+not probed, and the record of the sweep gives their tops. Wiring is not monotonic in the level. Of
+the eight levels, the description before wired the arrangement with S in two fingers at
+0.375 alone, and the new one wired A_n in two fingers at 0.875 but not at 0.5 or 0.625.
 
 The sizing record keeps the placement and the wiring as
 text, with the counts of placements that the search ranked, routed and refused and the rank
@@ -196,9 +248,10 @@ description. Within each chain the width grows by the ratio r from the device ne
 output to the device nearest the rail, from the top width given for NMOS and for PMOS. Every
 width is snapped to the 5 nm grid and clamped to Act.a, and the record holds the clamped
 value. A chain whose widest device passes its row's one-finger maximum folds. The record
-says in its first line that it is a starting point and not swept. The sizing loop starts
-from this record's placement and replaces the record with a swept one, as the page "The
-sizing loop" describes. All three committed records are swept.
+says in its first line that it is a starting point and not swept. Its drawing is the
+drawer's search, which starts from the description's placement and its openings where the
+description gives one. The sizing loop replaces the record with a swept one, as the page
+"The sizing loop" describes. All three committed records are swept.
 
 .. list-table:: Starting points
    :header-rows: 1
@@ -249,8 +302,8 @@ Area
      - sg13g2_a21o_1, whose delay sets the bound
      - 3.36 × 3.78 µm = 12.70 µm²
    * - bbs_ha0_1
-     - 21
-     - 33.87 µm²
+     - 20
+     - 32.26 µm²
      - sg13g2_xor2_1 with sg13g2_and2_1
      - (3.84 + 2.40) × 3.78 µm = 23.59 µm²
 
@@ -264,9 +317,9 @@ came down from the band drawer's seven sites to six. It is 7% larger than the ki
 sites, and 24% smaller than its a21o_1. Its placement, which the sizing loop's search found
 as cells/bbs_csc0_1.yaml gives it, takes nine slots and no split column. T0 sits over T0, CI over CI and
 G0 over G0 in three gate columns, and the PMOS row's second G0 stands in a fourth column
-over an empty NMOS slot. bbs_ha0_1 is 44% larger than the kit's two cells together, and 31%
-slower than sg13g2_xor2_1 in the sizing bench. Its placement is the description's with B_n
-and CO in two fingers.
+over an empty NMOS slot. bbs_ha0_1 is 37% larger than the kit's two cells together, and 18%
+slower than sg13g2_xor2_1 in the sizing bench. Its placement is an opening of the
+description's, with B_n and CO in two fingers.
 
 Every cell's pSD now reaches 0.14 µm past its VDD edge, for the corner that the page "The
 bbs8t template" describes. pSD adds no device and no wire. ``make views`` on the tree of
@@ -291,19 +344,19 @@ hours, so we ran it from a script outside the tree, with the drawer's own code, 
 placements, up to two empty columns in twelve ways each, one order of the nets and 80
 rounds. It took 25 minutes on one core and found the placement in fifteen sites. That run
 kept a lone copy of a split contact beside the CO join, which the deck refused under Act.d,
-and the drawer now gives a split contact a copy only beside a gate. cells/bbs_ha0_1.yaml
-holds the placement without that copy, and ``bbs start bbs_ha0_1`` wires it again within
-the library's limits. The drawer's search routes it first at every width that the sizing
-loop asks for, folded where a stage has two fingers, and the record's drawing is that
-placement with B_n and CO folded.
+and the drawer now gives a split contact a copy only beside a gate. That placement, without
+the copy, was the description until the denser one of the section "Drawing" replaced it.
+The record's drawing is an opening of the denser description with B_n and CO folded, with
+one empty column that splits its S contact and one at its left end.
 
 .. figure:: bbs_ha0_1.png
    :alt: Layout of bbs_ha0_1 on the bbs8t template
 
-   The layout of bbs_ha0_1, 21 sites wide, at its swept widths, with B_n and CO in two
+   The layout of bbs_ha0_1, 20 sites wide, at its swept widths, with B_n and CO in two
    fingers. ``make cells`` drew
    build/gds/bbs_ha0_1.gds from its record, and tools/cell_picture.py rendered it as for
-   bbs_csc0_1. The two empty columns with no diffusion carry the joins of S and CO.
+   bbs_csc0_1. An empty column with no diffusion splits the S contact, and another stands
+   at the left end.
 
 Earlier probes, with empty columns only at the breaks and ends of the rows, found no wiring
 in eleven to fourteen sites at start tops of 0.3 and 0.45 µm, 0.4 and 0.6 µm, and 0.58 and

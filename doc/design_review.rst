@@ -4,8 +4,9 @@ Design review findings
 This page tracks what the reviews of our plan, "Architecture of the branch-based cell
 library", found and where each fix stands. The first table carries the seventeen findings
 of "Design review of the architecture" with the case that fails, its severity, the fix, the
-test or run that covers it and its status. The second table holds four cases from a second
-review of the plan, each with the rule that its part must keep.
+test or run that covers it and its status, and the later tables carry the findings of its
+later reviews. The last table holds four cases from a second review of the plan, each with
+the rule that its part must keep.
 
 Findings of the first review
 ----------------------------
@@ -364,11 +365,11 @@ drawings that serve the sizing loop". Issue 22 builds the repair that they conce
      - The half adder's miss was called the circuit's after six arrangements at one level
      - minor
      - The sweep with a level per stage settles it
-     - In part. bbs_ha0_1's sweep with a level per stage, on commit 3f95994, walked 7 of
-       16 arrangements before the limit cut it, and its fastest candidate is 31% over on S
-       at tt. The drawer wires no arrangement walked above level 0.625, where the delay
-       was still falling, so the sweep does not tell whether wider widths would meet the
-       bound. The record is on the pending list
+     - In part. bbs_ha0_1's sweep with a level per stage, on commit 5fdb24e, walked all 16
+       arrangements, and its fastest candidate is 18% over on S at tt. The drawer wires no
+       arrangement above level 0.875, where the delay was still falling, so the sweep does
+       not tell whether wider widths would meet the bound. The record is on the pending
+       list
 
 Findings of the review of the pSD corner and the search
 -------------------------------------------------------
@@ -441,6 +442,70 @@ they concern.
        the width case bbs_csc0_most, searched afresh, wires in 7 sites, where the search
        before kept 8
 
+Findings of the review of the described placements and the walk's limit
+------------------------------------------------------------------------
+
+"Design review of the architecture" adds findings 34 to 37 in its section "Review of the
+described placements, the walk's limit and the CI budget". Issue 38 builds the repair that
+34 and 35 concern. Findings 36 and 37 concern the characterisation of the carry boxes and
+the two-core CI budget, and later work covers them.
+
+.. list-table:: Findings of the review of the described placements and the walk's limit
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 34
+     - A described placement caps the wiring, since an opening of the description never
+       has fewer sites than it, so bbs_ha0_1 with S in two fingers wired at no level
+     - breaks a requirement
+     - The description and its openings are routed first, in order of sites, then only
+       placements of fewer sites, and the full ranked search where none of them wires.
+       The record names which wired
+     - In the tree. tests/test_search.py opens a description that wires only with one
+       empty column, runs the ranked search past a description that never wires, keeps
+       a smaller ranked placement over a description that wires at once, and routes the
+       openings in order of sites. With its openings, bbs_ha0_1's description wires S in
+       two fingers up to level 0.5, as the page "The branch cells" gives
+   * - 35
+     - The walk's fixed limit of 200 paid for five arrangements that miss, not for
+       sixteen, and the cut fell on the folded arrangements without a mark
+     - breaks a requirement
+     - Every arrangement gets its coarse walk, and the fine walk only where it can still
+       beat the fewest passing sites. Until one meets, the arrangements that fold the worst
+       arc come first. A stated count cuts only past two hours on eight cores, and any
+       arrangement stopped short marks the record
+     - In the tree. tests/test_walk.py gives the limit of 16 arrangements of three groups
+       with none, one and four passing as 672, 801 and 1,188, walks four passing
+       arrangements at a stated count equal to their own and one under it, orders two
+       arrangements by the folds of the worst arc in both orders, and cuts the projection
+       at two hours and one step past it. The review's 796 and 1,168 came from about 165
+       evaluations for a passing arrangement, where the count that bounds the fine walk
+       gives 170. bbs_ha0_1's sweep on commit 5fdb24e walked all 16 arrangements in 635
+       evaluations past the widest candidates, with none left out, as the page "The sizing
+       loop" gives
+   * - 36
+     - Characterisation grows with the conditional tables, about 83 to 163 CPU-minutes for
+       the two carry boxes alone at today's cost per table
+     - breaks a requirement
+     - The cost of one table is measured on bbs_csc1_1 when it is drawn and projected for
+       fourteen cells, and cut by measured means that keep every table and corner
+     - Not built. Covered by later work, the issue that draws bbs_csc1_1, and on the
+       pending list until then
+   * - 37
+     - CPU time hides the serial work of a two-core run, and three measured steps had no
+       line in the budget
+     - breaks a requirement
+     - CI is timed held to two CPUs and kept under 50 minutes, every step has a line with
+       how it grows, and the corner case is drawn once per distinct edge profile
+     - In part. The page "Run times" gives a two-core run of an earlier tree. Every later
+       landing that adds cells times it again, and the corner case by edge profile is
+       not built. Both are on the pending list
+
 Cases of the second review
 --------------------------
 
@@ -502,8 +567,8 @@ project's pending list.
        meets the bound. The limit is set from the number of independent widths, and the
        sweep's time budget follows from it.
      - Issue 6
-     - In part. At the limit the loop marks the record ``search_incomplete`` and keeps the
-       smallest passing candidate, or the fastest where none passed, and names the
-       arrangements left out. tests/test_walk.py covers both, at the limit and one past it.
-       The limit is a fixed 200, not set from the number of independent widths, and stays
-       on the pending list
+     - Now. The loop marks the record ``search_incomplete`` wherever an arrangement stops
+       short and keeps the smallest passing candidate, or the fastest where none passed,
+       with the arrangements left out and what stopped each. The limit follows from the
+       cell's arrangements, pairs and level groups, as finding 35 gives, and
+       tests/test_walk.py covers a walk at a stated count and one under it

@@ -192,14 +192,21 @@ Sizing
 
 The page "The sizing loop" gives the time of each record's sweep. CI does not sweep.
 
-We ran ``bbs size bbs_ha0_1 --workers 7`` on commit 3f95994, on this machine's eight cores
-with nothing else running. It took 32 minutes 19 seconds of wall time, against the 90
-minutes that a sweep of the half adder may take on eight cores. In that time it ran 72
-placement searches, 16 at the widest candidates and eight at the levels of each of the seven
-arrangements that the walk reached, and drew, extracted and simulated 205 candidates at both
-corners. The limit of 200 evaluations ended it, not the time. The first sweep of bbs_ha0_1,
-on the first whole-cell drawer, took the same 32 minutes for 200 candidates, most of it in
-wiring attempts that failed.
+We ran ``make size CELL=bbs_ha0_1 JOBS=7`` on commit 5fdb24e, on this machine's eight cores,
+with up to four searches of tools/probe_drawer.py beside it for its first 15 minutes. It
+took 69 minutes 16 seconds of wall time and 277 minutes of processor time. It ran 146
+placement searches, 16 at the widest candidates, eight at the levels of each of the 16
+arrangements and two after the walk, and drew, extracted and simulated 669 candidates at
+both corners. A candidate took 10 s on one worker, the mean that the record's projection
+gives, so the walk's limit of 801 evaluations came to about 17 minutes on eight cores and
+the stated count did not cut it. The searches took most of the rest. Each arrangement's eight
+levels ran side by side, and a search that finds no wiring routes the description and its
+16 openings and then six ranked placements, which took 66 to 197 s in the probe of the
+page "The branch cells".
+
+The sweep before, ``bbs size bbs_ha0_1 --workers 7`` on commit 3f95994, took 32 minutes 19
+seconds for 72 searches and 205 candidates, when the limit of 200 evaluations ended it
+after 7 arrangements.
 
 Steps still to come
 -------------------

@@ -78,9 +78,9 @@ The walk
 4. The arrangements are walked in order of the site count of their widest candidate, those
    that did not wire last, then of their fingers. Until one arrangement has met the bound,
    those that fold more of the stages of the worst arc of the fastest candidate so far
-   come first. The worst arc is the bench case with the greatest share of its bound, and
-   its stages are those on every path from its input to its output, so A rising to S
-   names S and A_n.
+   come first, and equals keep the order they had. The worst arc is the bench case with
+   the greatest share of its bound, and its stages are those on every path from its input
+   to its output, so A rising to S names S and A_n.
 5. Each arrangement whose coarse walk met the bound then gets its fine walk, in order of
    its best passing candidate, where the fewest sites among its own candidates is no more
    than the sites of the best passing candidate so far. Each pair that met the bound is
@@ -179,9 +179,10 @@ The records come from runs of ``bbs size`` on this machine, with the drawings th
 narrower widths. bbs_inv_1 ran on the code of commit a646811 with six workers, and
 ``make bounds`` then wrote the bounds with the new bbs_inv_1 as commit ac3cd46 holds them.
 bbs_csc0_1 ran on the code and bounds of commit ac3cd46 with two workers, beside a sweep of
-bbs_ha0_1 that we stopped. bbs_ha0_1 ran on the code of commit 3f95994 and the bounds of
-ac3cd46 with seven workers on the machine's eight cores, with nothing else running, and took
-32 minutes.
+bbs_ha0_1 that we stopped. bbs_ha0_1 ran as ``make size CELL=bbs_ha0_1 JOBS=7`` on the code
+of commit 5fdb24e and the bounds of ac3cd46, with seven workers on the machine's eight
+cores, and took 69 minutes. For its first 15 minutes up to four searches of tools/probe_drawer.py
+ran beside it.
 
 .. list-table:: Swept cells
    :header-rows: 1
@@ -211,13 +212,13 @@ ac3cd46 with seven workers on the machine's eight cores, with nothing else runni
      - 17 min
    * - bbs_ha0_1
      - 1.25, 1.0
-     - All stages at level 0.625, B_n and CO in two fingers. Tops NMOS 0.55 and PMOS
-       0.825 in each inverter finger, 0.44 and 0.66 in S, 0.55 and 0.66 in each CO finger,
-       each wired for its own width
-     - S 135.6 of 103.3, CO 103.6 of 84.1
-     - S 213.2 of 162.9, CO 164.8 of 133.2
-     - 205, all drawn
-     - 32 min
+     - Inverters and S at level 0.875 and CO at 0.656, B_n and CO in two fingers. Tops
+       NMOS 0.77 and PMOS 1.155 in each inverter finger, 0.615 and 0.925 in S, 0.58 and
+       0.695 in each CO finger, each wired for its own width
+     - S 122.0 of 103.3, CO 98.6 of 84.1
+     - S 192.2 of 162.9, CO 155.7 of 133.2
+     - 669, all drawn
+     - 69 min
 
 Every record says that every candidate evaluated was drawn. bbs_inv_1 came out 8% wider than
 in the earlier sweep, 0.81 against 0.75 µm of NMOS. Its contacts now stand 0.285 µm from
@@ -238,84 +239,168 @@ now.
 The half adder
 --------------
 
-bbs_ha0_1's sweep walked 7 of its 16 arrangements before the limit of 200 evaluations cut it,
-so its record is marked ``search_incomplete``. No candidate met the bound, and the record
-keeps the fastest, 31% over on S and 23% over on CO at tt, in 21 sites.
+bbs_ha0_1's sweep walked all 16 of its arrangements and found no candidate that meets the
+bound, so its record is marked ``misses_bound``. It keeps the fastest candidate, with B_n
+and CO in two fingers, r = 1.25 and s = 1.0, the inverters and S at level 0.875, which is
+that arrangement's top, and CO at 0.656, in 20 sites. S is 18% over its bound at tt and at
+ss, and CO is 17% over at both. The sweep before, which the limit of 200 evaluations cut
+after 7 arrangements, kept a candidate 31% over on S in 21 sites.
 
-The drawer set how far the sweep could widen the cell. The search found no wiring at the
-widest candidate of any arrangement, so the walk found each arrangement's top on wiring
-alone. The drawings at the tops take the site counts of the description's placement, folded
-where a stage has two fingers. No top of an arrangement walked lies above 0.625, and the two
-arrangements walked with S in two fingers do not wire at any of the eight levels. In each of
-the five arrangements explored, the fastest candidate has the least ratio, 1.25, and its
-inverters and CO at the top, so the delay was still falling where the drawings stopped.
+The S stage with its input inverters limits the cell. We ran the bench again at both
+corners on the kept candidate's extracted netlist from the sweep's run folder, with the
+same figures as the sweep. At tt S's worst arc is B rising at A = 0, 122.0 ps, which passes
+the inverter of B and the XOR, and A rising at B = 0 through the inverter of A is within
+0.3 ps of it. At ss A rising is the worst, at 192.2 ps. CO's worst arc at both corners is B
+rising at A = 1, through the inverter of B.
 
-.. list-table:: Arrangements of bbs_ha0_1 in the order walked, from build/loop/bbs_ha0_1/candidates.tsv
+Folding an inverter takes its arc off the top, and the other input's arc then limits S.
+With one finger in every stage, the fastest candidate at the top of 0.75 is 135.7 ps on S,
+through A_n, and 38% over on CO. Folding B_n alone, at the same top, brings S to 122.6 ps,
+now through A_n. Folding A_n alone, whose top is 0.875, leaves S at 135.6 ps, now through
+B_n. Folding both, whose top is 0.75, gives 124.6 ps. The kept candidate folds B_n and CO,
+whose top is 0.875, and there the arcs of both inputs meet. No arrangement with S in two
+fingers wires above level 0.5, and each is at least 58% over its bound.
+
+The order of the walk followed the worst arc. The fastest candidate of one finger was most
+over on CO, through B_n, so the walk took B_n and CO folded next, and that arrangement gave
+the kept candidate.
+
+The drawer still sets how far the sweep can widen the cell. No arrangement wires at its
+widest candidate, and no top lies above 0.875. In every arrangement, the fastest candidate
+has the least ratio, 1.25, and its inverters at the arrangement's top, so the delay was
+still falling where the drawings stopped.
+
+.. list-table:: Arrangements of bbs_ha0_1 in the order walked, from build/loop/bbs_ha0_1/candidates.tsv of the sweep on commit 5fdb24e
    :header-rows: 1
-   :widths: 30 10 14 14 16 16
+   :widths: 24 8 13 13 14 14 14
 
    * - Fingers of A_n, B_n, S, CO
      - Top
      - Evaluations
-     - Sites at the top
+     - Sites
      - Fastest, S at tt (ps)
      - Fastest, CO at tt (ps)
+     - Fastest, most over a bound
    * - 1, 1, 1, 1
-     - 0.625
+     - 0.75
      - 42
-     - 16
-     - 144.2
-     - 129.3
-   * - 1, 1, 1, 2
-     - 0.625
-     - 42
-     - 20
-     - 152.7
-     - 118.5
-   * - 1, 1, 2, 1
-     - 0
-     - 0
-     - none
-     -
-     -
-   * - 1, 2, 1, 1
-     - 0.625
-     - 42
-     - 17
-     - 146.3
-     - 118.6
-   * - 2, 1, 1, 1
-     - 0.625
-     - 42
-     - 17
-     - 159.7
-     - 126.9
-   * - 1, 1, 2, 2
-     - 0
-     - 0
-     - none
-     -
-     -
+     - 13 to 15
+     - 135.7
+     - 116.2
+     - 38%
    * - 1, 2, 1, 2
-     - 0.625
-     - 37, cut
-     - 21
+     - 0.875
+     - 60
+     - 19 to 20
+     - 122.0
+     - 98.6
+     - 18%
+   * - 2, 2, 2, 2
+     - 0.375
+     - 39
+     - 25 to 26
+     - 149.6
+     - 130.8
+     - 58%
+   * - 2, 1, 2, 2
+     - 0.375
+     - 39
+     - 23 to 25
+     - 192.6
+     - 154.2
+     - 93%
+   * - 2, 2, 2, 1
+     - 0.375
+     - 39
+     - 20
+     - 175.4
+     - 155.9
+     - 88%
+   * - 2, 1, 2, 1
+     - 0.375
+     - 39
+     - 19
+     - 197.6
+     - 167.2
+     - 102%
+   * - 1, 2, 2, 2
+     - 0.375
+     - 39
+     - 23
+     - 178.1
+     - 147.8
+     - 81%
+   * - 2, 2, 1, 2
+     - 0.5
+     - 42
+     - 20 to 23
+     - 146.9
+     - 115.9
+     - 42%
+   * - 1, 1, 2, 2
+     - 0.375
+     - 39
+     - 22 to 23
+     - 183.4
+     - 157.0
+     - 92%
+   * - 1, 2, 2, 1
+     - 0.375
+     - 39
+     - 19 to 20
+     - 180.7
+     - 167.8
+     - 101%
+   * - 2, 1, 1, 2
+     - 0.5
+     - 42
+     - 17 to 19
+     - 166.3
+     - 125.7
+     - 61%
+   * - 2, 2, 1, 1
+     - 0.75
+     - 42
+     - 16 to 18
+     - 124.6
+     - 110.9
+     - 32%
+   * - 1, 1, 2, 1
+     - 0.5
+     - 42
+     - 18 to 21
+     - 175.0
+     - 149.8
+     - 79%
+   * - 2, 1, 1, 1
+     - 0.875
+     - 42
+     - 17
      - 135.6
-     - 103.6
+     - 107.6
+     - 31%
+   * - 1, 1, 1, 2
+     - 0.75
+     - 42
+     - 17 to 19
+     - 143.5
+     - 114.0
+     - 39%
+   * - 1, 2, 1, 1
+     - 0.75
+     - 42
+     - 15
+     - 122.6
+     - 109.7
+     - 30%
 
-The evaluations count the widest candidate at each top. The nine arrangements that the limit
-left out are every other one with two or more folded stages, among them all four with both
-inverters folded and the one with every stage folded. The record lists them.
-
-S limits the cell. We ran the bench at tt once more on the fastest candidate's extracted
-netlist from the sweep's run folder. Its worst arc is A rising with B at 0, 135.6 ps, with B
-rising at A = 0 within 0.4 ps of it. S then rises through the PMOS chain
-of A_n and B, so that arc passes the inverter of A and the chain of two PMOS in series. CO's
-worst arc, A rising with B at 1, is 103.6 ps. At 31% over its bound the half adder stays
-slower than sg13g2_xor2_1 in the sizing bench, where its starting point was 57% over.
+The evaluations count the widest candidate at each top and, for the kept arrangement, the
+18 candidates simulated again on the drawing searched at the chosen candidate. An
+arrangement at a top of 0.375 has fewer than 42, as some of its candidates clamp to the
+same widths. The sites are those of the drawings that its candidates were drawn on.
 
 signoff/pending lists bbs_ha0_1's four spec rows with their margins and the row
-plan:sizing:bbs_ha0_1 for the arrangements and levels not reached.
+plan:sizing:bbs_ha0_1 for the bound that it misses.
 
 The cross-check
 ---------------
@@ -376,7 +461,13 @@ Checks
        with each folded stage, the walk folds where one finger cannot meet the bound and
        keeps one finger where it can, in both orders of the arrangements, and bbs_inv_1
        uses neither r nor s. On bbs_ha0_1's three level groups with twelve pairs the walk
-       ends under the limit, the stage pass ends within 20 nm of each stage's need in both
+       ends within its limit, which is 672, 801 and 1,188 evaluations with none, one and
+       four arrangements passing. Four passing arrangements of equal sites each get the
+       fine walk, an arrangement of more sites than the best passing gets none, a stated
+       count at the walk's own count ends it complete and one under marks it, a projection
+       one step past two hours on eight cores is cut and one at two hours is not, and the
+       arrangement that folds the worst arc is walked first in both orders. The stage pass
+       ends within 20 nm of each stage's need in both
        orders of two stages with unequal least levels, a stage whose least level meets
        takes it at once, the widest candidates are counted apart, a top under 1 scales the
        levels, the speed pass finds a faster level for a stage that loads the one before
@@ -414,8 +505,5 @@ Known limits
 The NMOS to PMOS split is that of the rows and is not searched, so the coarse search that
 the second review's first case asks for covers r, s, the levels and the fingers but not the
 split. tests/test_walk.py holds a delay model that meets only at another split as a listed
-miss. In a cell of three level groups, an arrangement that misses the bound spends 41
-evaluations of the limit of 200, so the limit cuts the walk in its fifth such arrangement.
-bbs_ha0_1's sweep ended that way, and tests/test_walk.py holds a cell whose first passing
-arrangement comes later as a listed miss. The drawer finds no wiring for bbs_ha0_1 above
-level 0.625 of the arrangements walked. All of these stand in signoff/pending.
+miss. The drawer finds no wiring for bbs_ha0_1 above level 0.875 in any arrangement. Both
+stand in signoff/pending.
