@@ -647,6 +647,7 @@ class Drawn:
     wiring: dict
     sites: int
     at: str                      # the candidate it was searched at: widest, chosen or between
+    searched: dict = None        # which placement wired, as the drawer's search gives it
 
     def holds(self, candidate):
         return candidate.widths.keys() == self.widths.keys() and \
@@ -722,7 +723,7 @@ class Evaluator:
         except ValueError:
             return None
         return Drawn(dict(candidate.widths), drawing.choice["placement"], drawing.choice["wiring"],
-                     drawing.sites, "")
+                     drawing.sites, "", drawing.choice.get("searched"))
 
     def search(self, candidates, at):
         """A placement and wiring searched at each candidate's widths, side by side. The
@@ -984,6 +985,7 @@ def sweep(name, template, folder, workers=None, one_finger=False):
                                         f"{entry['stopped_by']}}}" for entry in counts["left_out"]) + "]",
               f"searches: {evaluator.searches}",
               f"searched_at: {drawn.at}",
+              "searched: {" + ", ".join(f"{key}: {value}" for key, value in (drawn.searched or {}).items()) + "}",
               f"sites: {record['sites']}",
               f"gds_sha256: {gds_hash(final / 'gds' / f'{name}.gds')}", "devices:"]
     for device in record["devices"]:

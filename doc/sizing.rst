@@ -162,8 +162,10 @@ Records
      - The walk's limit for every coarse walk and one fine walk, the measured seconds of
        one candidate on one worker, and the stated count that cuts the walk where the
        projection passes two hours on eight cores, else None
-   * - searches, searched_at
-     - Placement searches run, and the candidate whose search gave the chosen drawing
+   * - searches, searched_at, searched
+     - Placement searches run, the candidate whose search gave the chosen drawing, and
+       which placement of that search wired, the description or an opening of it or a
+       ranked placement, with the search's counts
    * - sites, gds_sha256
      - The site count, and the hash of the GDS that the sweep's figures came from
    * - devices
@@ -260,6 +262,13 @@ now through A_n. Folding A_n alone, whose top is 0.875, leaves S at 135.6 ps, no
 B_n. Folding both, whose top is 0.75, gives 124.6 ps. The kept candidate folds B_n and CO,
 whose top is 0.875, and there the arcs of both inputs meet. No arrangement with S in two
 fingers wires above level 0.5, and each is at least 58% over its bound.
+
+The record's drawing was searched at the kept candidate's widths. The sweep of commit 5fdb24e
+did not yet write which placement of that search wired, so we ran the search again at those
+widths on commit bcc09f8, with the same drawer. It gave the record's placement, an opening
+of the description with two empty columns and the eleventh of the description's
+placements routed, and none of the six ranked placements of fewer sites that it routed
+after it wired.
 
 The order of the walk followed the worst arc. The fastest candidate of one finger was most
 over on CO, through B_n, so the walk took B_n and CO folded next, and that arrangement gave

@@ -233,3 +233,17 @@ def test_a_candidate_is_searched_once_whether_it_wired_or_not():
 def test_an_arrangement_that_never_wires_has_a_ceiling_of_zero():
     evaluator = Wiring(-1)
     assert evaluator.ceiling({"Y": 2}, widest_at) == 0
+
+
+def test_a_drawing_keeps_which_placement_of_its_search_wired(monkeypatch):
+    class Found:
+        sites = 9
+        choice = {"placement": {"nmos": "C:Y N0 C:VSS"}, "wiring": {"Y": ""},
+                  "searched": {"placement": "description", "empty_columns": 1}}
+
+    monkeypatch.setattr(sweep, "candidate_record", lambda base, item: {})
+    monkeypatch.setattr(build, "draw_sized", lambda cell, record, plan: Found())
+    evaluator = Wiring(1000)
+    evaluator.base = evaluator.cell = evaluator.template = None
+    drawn = sweep.Evaluator.searched(evaluator, widest_at(Decimal(1)))
+    assert drawn.searched == {"placement": "description", "empty_columns": 1} and drawn.sites == 9
