@@ -524,9 +524,7 @@ def wired(cell, limits):
     grid = grid_of(cell, refuse=True)
     try:
         routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
-    except wiring.WiringError as error:
-        if isinstance(error, wiring.Unreachable):
-            raise
+    except wiring.WiringError:
         return None
     drawing = draw(cell, grid, routes)
     drawing.choice = {"placement": placement.encode(cell.plan), "wiring": wiring_text(routes)}
@@ -564,14 +562,14 @@ def search(name, template, devices, ports, limits, described=None):
                 fallback = drawing
                 fallback.choice["searched"] = {"placement": "description", "empty_columns": empty}
                 break
-    opened = {"described": tried, "described_refused": refused} if described is not None else {}
+    first = {"described": tried, "described_refused": refused} if described is not None else {}
 
     order = ranked(name, template, devices, ports, limits)
     routed = refused = 0
 
     def kept():
         fallback.choice["searched"] = {**fallback.choice["searched"], "ranked": len(order), "routed": routed,
-                                       "refused": refused, **opened}
+                                       "refused": refused, **first}
         return fallback
 
     for rank, (_, empty, cell) in enumerate(order, 1):
@@ -593,7 +591,7 @@ def search(name, template, devices, ports, limits, described=None):
             raise SearchError(f"{name}: the search reaches its limit of {routed} routed placements "
                               f"at rank {rank} of {len(order)}, with {refused} refused",
                               {"ranked": len(order), "routed": routed, "refused": refused, "rank": rank,
-                               **opened})
+                               **first})
         routed += 1
         try:
             routes, _ = route(cell, grid, limits["orders"], limits["rounds"])
@@ -602,13 +600,13 @@ def search(name, template, devices, ports, limits, described=None):
         drawing = draw(cell, grid, routes)
         drawing.choice = {"placement": placement.encode(cell.plan), "wiring": wiring_text(routes),
                           "searched": {"placement": "ranked", "ranked": len(order), "routed": routed,
-                                       "refused": refused, "rank": rank, "empty_columns": empty, **opened}}
+                                       "refused": refused, "rank": rank, "empty_columns": empty, **first}}
         return drawing
     if fallback is not None:
         return kept()
     raise SearchError(f"{name}: none of the {len(order)} placements and openings wires, "
                       f"{routed} routed and {refused} refused",
-                      {"ranked": len(order), "routed": routed, "refused": refused, "rank": None, **opened})
+                      {"ranked": len(order), "routed": routed, "refused": refused, "rank": None, **first})
 
 
 def recorded(name, template, devices, ports, rows, text, limits, fresh=True, frame=None, described=None):

@@ -266,9 +266,9 @@ fingers wires above level 0.5, and each is at least 58% over its bound.
 The record's drawing was searched at the kept candidate's widths. The sweep of commit 5fdb24e
 did not yet write which placement of that search wired, so we ran the search again at those
 widths on commit bcc09f8, with the same drawer. It gave the record's placement, an opening
-of the description with two empty columns and the eleventh of the description's
-placements routed, and none of the six ranked placements of fewer sites that it routed
-after it wired.
+of the description with two empty columns, the eleventh that it routed of the description
+and its openings. None of the six ranked placements of fewer sites that it routed after it
+wired.
 
 The order of the walk followed the worst arc. The fastest candidate of one finger was most
 over on CO, through B_n, so the walk took B_n and CO folded next, and that arrangement gave
