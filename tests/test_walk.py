@@ -602,3 +602,16 @@ def test_the_cut_is_asked_after_a_fine_walk_where_the_coarse_walks_evaluate_noth
     _, status, counts, _ = sweep.walk(stages, PLAN, BOUND, lambda c: [{"tt": 0.5, "ss": 0.7} for _ in c], cut=cut)
     assert status == "meets_bound" and counts["fine"] == 2
     assert asked == [sweep.limit_of(stages, [(None, None)], PLAN, 2, 1)]
+
+
+def test_a_walk_past_its_own_limit_fails(monkeypatch):
+    _, status, counts, _ = sweep.walk(STAGES, PLAN, BOUND, drawn)
+    assert status == "meets_bound" and counts["fine"] == 1
+    fine = counts["evaluations"] - 2 * sweep.coarse_count(STAGES, PAIRS)
+    assert 0 < fine <= sweep.fine_count(STAGES, PAIRS, PLAN)
+
+    monkeypatch.setattr(sweep, "fine_count", lambda stages, pairs, template: fine)
+    assert sweep.walk(STAGES, PLAN, BOUND, drawn)[1] == "meets_bound"
+    monkeypatch.setattr(sweep, "fine_count", lambda stages, pairs, template: fine - 1)
+    with pytest.raises(sweep.SweepError, match="past its own limit for 1 fine walks"):
+        sweep.walk(STAGES, PLAN, BOUND, drawn)
