@@ -784,3 +784,55 @@ records, and ``signoff run signoff/bbs.toml`` ended SIGNOFF OPEN with spec and g
 
 The steps hold the same content as in the run of commit 25f95dc above. We did not time this
 tree on two cores.
+
+Run with the half adder swept over every arrangement
+----------------------------------------------------
+
+We ran ``.ci/run`` in a fresh clone of commit 86bd81a, the first with bbs_ha0_1's record from
+the sweep over all 16 arrangements, in 20 sites. It ran with an empty HOME and a copy of
+shared/ without write bits beside it, held to two of the machine's eight cores by ``taskset
+-c 0,1``, with nothing else on those two cores. It exited 0 with 613 unit tests passed and 9
+listed misses, the cross-check passed all three records, and ``signoff run
+signoff/bbs.toml`` ended SIGNOFF OPEN with spec and goals open. The whole of ``.ci/run`` took
+12 minutes 40 seconds.
+
+.. list-table:: Step times of the run of commit 86bd81a on two cores
+   :header-rows: 1
+   :widths: 30 15
+
+   * - Step
+     - Wall time
+   * - apt
+     - 3 s
+   * - install
+     - 19 s
+   * - cells
+     - 3 s
+   * - arrangement
+     - 45 s
+   * - lib
+     - 245 s
+   * - models
+     - 2 s
+   * - bounds
+     - 94 s
+   * - block
+     - 45 s
+   * - unit
+     - 155 s
+   * - figure3
+     - 2 s
+   * - ripple8
+     - 2 s
+   * - signoff
+     - 68 s
+   * - crosscheck
+     - 12 s
+   * - widths
+     - 62 s
+   * - test, in all
+     - 757 s
+
+The unit step holds a search of bbs_ha0_1 at its starting widths from its description and
+its openings, which ``bbs start`` now runs, and the probe's tests. The steps otherwise hold the
+same content as in the run of commit 25f95dc above.
