@@ -309,8 +309,8 @@ Area
 
 Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` in the run of
 ``.ci/run`` on a fresh clone of commit ab7000b, with bbs_inv_1 and bbs_csc0_1 at their swept
-widths. bbs_ha0_1's is from the same figure in the run of ``.ci/run`` on a fresh clone of
-commit 1097cdd, at its swept record. At its starting record it took 16 sites, 25.80 µm², and
+widths. bbs_ha0_1's is from the same figure in the two-core run of ``.ci/run`` on a fresh
+clone of commit 86bd81a, at the record of its sweep over every arrangement. At its starting record it took 16 sites, 25.80 µm², and
 on the tree of commit 46f18ba 15 sites, 24.19 µm², before the gaps that hold for narrower
 widths cost it one site. bbs_csc0_1
 came down from the band drawer's seven sites to six. It is 7% larger than the kit's a21oi_1, which takes five
@@ -318,7 +318,7 @@ sites, and 24% smaller than its a21o_1. Its placement, which the sizing loop's s
 as cells/bbs_csc0_1.yaml gives it, takes nine slots and no split column. T0 sits over T0, CI over CI and
 G0 over G0 in three gate columns, and the PMOS row's second G0 stands in a fourth column
 over an empty NMOS slot. bbs_ha0_1 is 37% larger than the kit's two cells together, and 18%
-slower than sg13g2_xor2_1 in the sizing bench. Its placement is an opening of the
+slower than sg13g2_xor2_1 in the sizing bench of that run. Its placement is an opening of the
 description's, with B_n and CO in two fingers.
 
 Every cell's pSD now reaches 0.14 µm past its VDD edge, for the corner that the page "The
