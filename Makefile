@@ -118,18 +118,23 @@ figure3:
 	iverilog -g2012 -gspecify -o build/tb/figure3 tb/figure3_tb.v verilog/bbs_csc0_1.v verilog/bbs_ha0_1.v
 	vvp -N build/tb/figure3
 
-# Every input vector of ripple8 on the committed models, with their specify delays.
+# Every input vector of ripple8 in each style on the committed models, with their
+# specify delays.
 ripple8: installed
 	mkdir -p build/tb
 	$(BBS) adder build/tb/ripple8.v
 	iverilog -g2012 -gspecify -o build/tb/ripple8 tb/ripple8_tb.v build/tb/ripple8.v verilog/bbs_ha0_1.v verilog/bbs_csc0_1.v verilog/bbs_inv_1.v
 	vvp -N build/tb/ripple8
+	$(BBS) adder --style conventional build/tb/ripple8_conventional.v
+	iverilog -g2012 -gspecify -o build/tb/ripple8_conventional tb/ripple8_tb.v build/tb/ripple8_conventional.v verilog/bbs_ha0_conv_1.v verilog/bbs_csc0_conv_1.v
+	vvp -N build/tb/ripple8_conventional
 
-# ripple8 placed and routed by OpenROAD flow scripts on the platform that bbs.flow writes
-# under build/platform from the drawn cells. signoff's routed check reads the result.
+# ripple8 in both styles, placed and routed in one die by OpenROAD flow scripts on the
+# platform that bbs.flow writes under build/platform from the drawn cells. signoff's
+# routed check reads the result.
 block: installed
-	$(BBS) block ripple8 --out build/block --jobs $(JOBS)
-	$(BBS) paths ripple8 --out build/block
+	$(BBS) block library --out build/block --jobs $(JOBS)
+	$(BBS) paths library --out build/block
 
 pending:
 	@echo "Open items (signoff/pending):"

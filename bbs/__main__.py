@@ -59,8 +59,9 @@ def main(argv=None):
     timing = commands.add_parser("paths", help="time a routed block's worst path in OpenSTA and ngspice")
     timing.add_argument("name")
     timing.add_argument("--out", default="build/block")
-    netlist = commands.add_parser("adder", help="write the netlist of ripple8")
+    netlist = commands.add_parser("adder", help="write the netlist of ripple8 in one style")
     netlist.add_argument("path")
+    netlist.add_argument("--style", choices=list(adder.STYLES), default="branch")
     commands.add_parser("corners", help="print the corners that the Liberty covers")
     commands.add_parser("characterised", help="print the cells that the Liberty holds")
     commands.add_parser("parts", help="print every part of the characterisation, as CORNER/NAME/PART")
@@ -100,12 +101,13 @@ def main(argv=None):
         elif args.command == "block":
             flow.run_block(args.name, Path(args.out), args.jobs)
         elif args.command == "paths":
-            for corner, found in paths.compare(args.name, Path(args.out).resolve() / args.name).items():
+            for (half, corner), found in paths.compare(args.name, Path(args.out).resolve() / args.name).items():
                 path = found["path"]
-                print(f"{corner}: {path.start} to {path.end} through {len(path.stages)} cells, OpenSTA "
-                      f"{found['sta'] * 1000:.1f} ps, ngspice {found['ngspice'] * 1000:.1f} ps")
+                print(f"{half or args.name} at {corner}: {path.start} to {path.end} through "
+                      f"{len(path.stages)} cells, OpenSTA {found['sta'] * 1000:.1f} ps, "
+                      f"ngspice {found['ngspice'] * 1000:.1f} ps")
         elif args.command == "adder":
-            adder.write(args.path)
+            adder.write(args.path, style=args.style)
         elif args.command == "corners":
             print(" ".join(liberty.corners()))
         elif args.command == "characterised":

@@ -64,8 +64,6 @@ def draw_sized(cell, sizing, template, fresh=True):
     the drawer's search where it has neither, where the placement does not wire and
     fresh is set, or where it is marked as a variant to search."""
     name = cell["name"]
-    if cell.get("style", "branch") != "branch":
-        raise ValueError(f"{name}: style {cell['style']!r} is not drawn yet, only branch")
     stages = logic.stages(cell)
     logic.check(cell, stages)
     devices = placement.transistors(views.devices(cell, sizing))

@@ -1,6 +1,8 @@
 import os
+import re
 import shutil
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 from bbs import adder, build, template
@@ -20,11 +22,42 @@ UTILISATION = 40
 STRAP_WIDTH_UM = 0.44
 STRAP_PITCH_UM = 30.72
 
-BLOCKS = {"ripple8": lambda: adder.ripple(8)}
+BLOCKS = {"library": lambda: adder.library(8)}
+
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\S+)\s*\(", re.MULTILINE)
 
 
 class FlowError(RuntimeError):
     pass
+
+
+def masters(netlist, expected):
+    """The cells of each half of a routed netlist by master, which must equal those of
+    the netlist given to the flow. An instance belongs to the half whose style's name
+    leads its name, and a half may hold only its own style's cells. The flow has one
+    list of cells that it may not use for the whole die, so this check keeps each
+    style out of the other's half."""
+    found, wanted = {}, {}
+    for text, counts in ((netlist, found), (expected, wanted)):
+        for master, name in INSTANCE.findall(text):
+            if master in ("module", "endmodule", "input", "output", "wire", "assign"):
+                continue
+            half = next((style for style in adder.STYLES if name.lstrip("\\").startswith(f"{style}_")), None)
+            counts.setdefault(half, Counter())[master] += 1
+    if not wanted:
+        raise FlowError("the block's netlist holds no instance")
+    for half, counts in found.items():
+        if half is None:
+            continue
+        foreign = sorted(set(counts) - set(adder.STYLES[half].values()))
+        if foreign:
+            raise FlowError(f"the {half} half of the routed block uses {', '.join(foreign)}, "
+                            f"cells of another style")
+    for half in wanted:
+        if half is not None and found.get(half) != wanted[half]:
+            raise FlowError(f"the {half} half of the routed block has cells {dict(found.get(half, {}))}, "
+                            f"its netlist {dict(wanted[half])}")
+    return found
 
 
 def flow_home():
@@ -204,3 +237,7 @@ def run_block(name, out, jobs=1):
         if not source.is_file():
             raise FlowError(f"the flow left no {final} for {name}")
         shutil.copy(source, folder / final)
+    counted = masters((folder / "6_final.v").read_text(), (folder / f"{name}.v").read_text())
+    lines = [f"{half or 'other'} {master} {count}" for half, counts in counted.items()
+             for master, count in sorted(counts.items())]
+    (folder / "masters.txt").write_text("\n".join(lines) + "\n")

@@ -194,7 +194,7 @@ def net_values(stages, levels):
     """Every net of a cell's stages under levels of its inputs."""
     values = dict(levels)
     for stage in stages:
-        values[stage.output] = not any(all(values[gate] for gate in gates) for gates in stage.nmos)
+        values[stage.output] = logic.level(stage, values)
     return values
 
 

@@ -27,16 +27,26 @@ class Device:
 
 @dataclass(frozen=True)
 class Stage:
+    """Chains of gates from their top net towards their bottom net. A branch chain runs
+    from the output to the rail. A conventional stage's chains may end on a node that
+    joins other chains, which ends gives for each kind."""
     output: str
     inputs: tuple
     nmos: tuple
     pmos: tuple
+    nmos_ends: tuple = ()
+    pmos_ends: tuple = ()
 
     def chains(self, kind):
         return self.nmos if kind == "nmos" else self.pmos
 
+    def ends(self, kind):
+        given = self.nmos_ends if kind == "nmos" else self.pmos_ends
+        return given or tuple((self.output, RAILS[kind]) for _ in self.chains(kind))
+
 
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
+STYLES = ("branch", "conventional")
 
 
 def parse(expression, names):
@@ -184,9 +194,81 @@ def chains(tree, variables, kind):
                                                   [order[g.removesuffix(INVERTED)] for g in gates])))
 
 
+def network(tree, kind):
+    """The series-parallel network of a conventional stage's kind, from the AND-OR tree
+    of the function that its NMOS network pulls low: ("device", net), ("series",
+    children) from the top down, or ("parallel", children). The PMOS network is the
+    dual."""
+    if tree[0] == "pin":
+        return ("device", tree[1])
+    if tree[0] not in ("*", "+"):
+        raise ValueError("a conventional stage is the complement of an AND-OR of nets")
+    series = "*" if kind == "nmos" else "+"
+    shape = "series" if tree[0] == series else "parallel"
+    children = []
+    for branch in tree[1:]:
+        child = network(branch, kind)
+        children += child[1] if child[0] == shape else [child]
+    return (shape, children)
+
+
+def network_chains(output, kind, tree):
+    """The chains of a series-parallel network with their top and bottom nets. Devices
+    in series with nothing else joined between them form one chain, and a node that
+    joins more than two devices is named OUTPUT_k_N."""
+    pieces = []
+    count = itertools.count(1)
+
+    def walk(part, top, bottom):
+        if part[0] == "device":
+            pieces.append([[part[1]], top, bottom])
+        elif part[0] == "parallel":
+            for child in part[1]:
+                walk(child, top, bottom)
+        else:
+            nodes = [top] + [("node", next(count)) for _ in part[1][1:]] + [bottom]
+            for index, child in enumerate(part[1]):
+                walk(child, nodes[index], nodes[index + 1])
+
+    walk(network(tree, kind), output, RAILS[kind])
+
+    # Chains that meet at a node of their own run on as one.
+    merged = True
+    while merged:
+        merged = False
+        for upper in pieces:
+            lower = [piece for piece in pieces if piece[1] == upper[2]]
+            joining = [piece for piece in pieces if upper[2] in (piece[1], piece[2])]
+            if isinstance(upper[2], tuple) and len(lower) == 1 and len(joining) == 2:
+                upper[0] += lower[0][0]
+                upper[2] = lower[0][2]
+                pieces.remove(lower[0])
+                merged = True
+                break
+
+    names = {}
+    for piece in pieces:
+        for end in (1, 2):
+            if isinstance(piece[end], tuple):
+                piece[end] = names.setdefault(piece[end], f"{output}_{kind[0]}_{len(names) + 1}")
+    return tuple(tuple(piece[0]) for piece in pieces), tuple((piece[1], piece[2]) for piece in pieces)
+
+
+def conventional_stage(output, tree, variables):
+    if tree[0] != "not":
+        raise ValueError("a conventional stage is the complement of an AND-OR of nets")
+    nmos, nmos_ends = network_chains(output, "nmos", tree[1])
+    pmos, pmos_ends = network_chains(output, "pmos", tree[1])
+    return Stage(output, tuple(variables), nmos, pmos, nmos_ends, pmos_ends)
+
+
 def stages(description):
-    """The stages of a cell, inverters for inverted literals first, in the order drawn."""
+    """The stages of a cell in the order drawn. A branch cell's inverters for inverted
+    literals come first, and a conventional cell's stages are as written."""
     name = description["name"]
+    style = description.get("style", "branch")
+    if style not in STYLES:
+        raise ValueError(f"{name}: style {style!r} is not one of {', '.join(STYLES)}")
     pins = description.get("pins") or {}
     inputs = [pin for pin, direction in pins.items() if direction == "input"]
     outputs = [pin for pin, direction in pins.items() if direction == "output"]
@@ -203,16 +285,21 @@ def stages(description):
             raise ValueError(f"{name}: stage output {output!r} is not a new net name")
         try:
             tree = parse(entry["function"], known)
+            variables = [v for v in known if v in used(tree)]
+            if style == "conventional":
+                built.append(conventional_stage(output, tree, variables))
+            else:
+                built.append(Stage(output, tuple(variables), chains(tree, variables, "nmos"),
+                                   chains(tree, variables, "pmos")))
         except ValueError as error:
             raise ValueError(f"{name}: stage {output}: {error}") from None
-        variables = [v for v in known if v in used(tree)]
-        built.append(Stage(output, tuple(variables), chains(tree, variables, "nmos"),
-                           chains(tree, variables, "pmos")))
         known.append(output)
 
     missing = [pin for pin in outputs if pin not in known[len(inputs):]]
     if missing:
         raise ValueError(f"{name}: no stage drives output {', '.join(missing)}")
+    if style == "conventional":
+        return built
 
     inverted = []
     for stage in built:
@@ -239,11 +326,11 @@ def devices(stage_list):
     found = []
     for stage in stage_list:
         for kind in ("nmos", "pmos"):
-            for chain, gates in enumerate(stage.chains(kind)):
+            for chain, (gates, (top_net, bottom_net)) in enumerate(zip(stage.chains(kind), stage.ends(kind))):
                 for position, gate in enumerate(gates):
-                    top = stage.output if position == 0 else node(stage, kind, chain, position)
+                    top = top_net if position == 0 else node(stage, kind, chain, position)
                     last = position == len(gates) - 1
-                    bottom = RAILS[kind] if last else node(stage, kind, chain, position + 1)
+                    bottom = bottom_net if last else node(stage, kind, chain, position + 1)
                     found.append(Device(stage.output, kind, chain, position, gate, top, bottom))
     return found
 
@@ -253,16 +340,38 @@ def node(stage, kind, chain, position):
     return f"{stage.output}_{kind[0]}{chain}_{position}"
 
 
+def conducts(stage, kind, nets):
+    """Whether the stage's network of kind joins its output to the rail, through chains
+    whose every device is on."""
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for gates, (top, bottom) in zip(stage.chains(kind), stage.ends(kind)):
+        # NMOS conducts on a high gate, PMOS on a low one.
+        if all(nets[gate] == (kind == "nmos") for gate in gates):
+            parent[root(top)] = root(bottom)
+    return root(stage.output) == root(RAILS[kind])
+
+
+def level(stage, nets):
+    """The output of a stage whose networks do not fight, from its pull-down."""
+    return not conducts(stage, "nmos", nets)
+
+
 def simulate(stage_list, inputs, values):
     """Every net's level for one input vector, stage by stage from the chains. A stage
-    whose chains both conduct or neither conducts is reported."""
+    whose networks both conduct or neither conducts is reported."""
     nets = dict(zip(inputs, values))
     for stage in stage_list:
-        low = any(all(nets[g] for g in gates) for gates in stage.nmos)
-        high = any(all(not nets[g] for g in gates) for gates in stage.pmos)
+        low = conducts(stage, "nmos", nets)
+        high = conducts(stage, "pmos", nets)
         if low == high:
             state = "fights" if low else "floats"
-            raise ValueError(f"stage {stage.output} {state} for {dict(zip(inputs, values))}")
+            raise ValueError(f"stage {stage.output} {state} for {dict(zip(inputs, map(int, values)))}")
         nets[stage.output] = high
     return nets
 
@@ -279,7 +388,10 @@ def check(description, stage_list):
         except ValueError as error:
             raise ValueError(f"{name}: output {output}: {error}") from None
     for values in itertools.product((False, True), repeat=len(inputs)):
-        nets = simulate(stage_list, inputs, values)
+        try:
+            nets = simulate(stage_list, inputs, values)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
         for output, tree in functions.items():
             if nets[output] != evaluate(tree, dict(zip(inputs, values))):
                 raise ValueError(f"{name}: the chains give {output} = {int(nets[output])} "

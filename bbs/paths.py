@@ -4,11 +4,14 @@ import shutil
 import subprocess
 from dataclasses import dataclass
 
-from bbs import liberty
+from bbs import adder, liberty
 from bbs.template import ROOT
 
 # The slew of every input of a block, one of the Liberty index's.
 INPUT_SLEW_NS = liberty.SLEWS[1]
+
+# Blocks whose halves are timed apart, each by the ports that its name leads.
+HALVES = {"library": tuple(adder.STYLES)}
 
 ROW = re.compile(r"^\s*(?:(?P<cap>[\d.]+)\s+)?(?P<slew>[\d.]+)\s+(?P<delay>[\d.]+)\s+(?P<time>[\d.]+)\s+"
                  r"(?P<edge>[\^v])\s+(?P<pin>\S+)\s+\((?P<cell>[^)]+)\)\s*$")
@@ -39,7 +42,7 @@ class Path:
     arrival: float     # ns
 
 
-def sta_script(block, corner, folder):
+def sta_script(block, corner, folder, half=None):
     return f"""read_liberty {ROOT / "lib" / f"bbs_{corner}.lib"}
 read_verilog {folder / "6_final.v"}
 link_design {block}
@@ -48,7 +51,7 @@ create_clock -name virtual -period 10.0
 set_input_delay 0 -clock virtual [all_inputs]
 set_output_delay 0 -clock virtual [all_outputs]
 set_input_transition {INPUT_SLEW_NS} [all_inputs]
-report_checks -path_delay max -fields {{slew cap input_pins}} -digits 5
+report_checks -path_delay max{f" -to [get_ports {half}_*]" if half else ""} -fields {{slew cap input_pins}} -digits 5
 """
 
 
@@ -79,17 +82,22 @@ def parse(report):
     return Path(rows[0]["pin"], rows[0]["edge"] == "^", rows[-1]["pin"], stages, arrival)
 
 
-def worst_path(block, corner, folder):
-    """OpenSTA's worst path from an input to an output of a routed block."""
+def worst_path(block, corner, folder, half=None):
+    """OpenSTA's worst path from an input to an output of a routed block, or to an
+    output of one of its halves."""
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
-    script = folder / f"sta_{corner}.tcl"
-    script.write_text(sta_script(block, corner, folder))
+    tag = f"{half}_{corner}" if half else corner
+    script = folder / f"sta_{tag}.tcl"
+    script.write_text(sta_script(block, corner, folder, half))
     run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
-    (folder / f"sta_{corner}.log").write_text(run.stdout + run.stderr)
+    (folder / f"sta_{tag}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "Error" in run.stdout + run.stderr:
-        raise PathError(f"sta failed on {block} at {corner}, see {folder / f'sta_{corner}.log'}")
-    return parse(run.stdout)
+        raise PathError(f"sta failed on {block} at {corner}, see {folder / f'sta_{tag}.log'}")
+    path = parse(run.stdout)
+    if half and not (path.start.startswith(f"{half}_") and path.end.startswith(f"{half}_")):
+        raise PathError(f"the worst path of half {half} of {block} runs from {path.start} to {path.end}")
+    return path
 
 
 def side_state(tables, stage, pin_rising):
@@ -162,7 +170,7 @@ def deck(path, corner, tables):
     return "\n".join(lines) + "\n"
 
 
-def simulate(path, corner_name, folder):
+def simulate(path, corner_name, folder, tag=None):
     """The path's delay in ns in ngspice."""
     corner = liberty.corners()[corner_name]
     tables = {}
@@ -171,7 +179,7 @@ def simulate(path, corner_name, folder):
         if not source.is_file():
             raise PathError(f"no {source.relative_to(ROOT)}, run `make lib` first")
         tables[stage.cell] = json.loads(source.read_text())
-    run_folder = folder / f"path_{corner_name}"
+    run_folder = folder / f"path_{tag or corner_name}"
     try:
         output = liberty.ngspice(run_folder, deck(path, corner, tables), f"the path at {corner_name}")
     except liberty.CharacterisationError as error:
@@ -188,11 +196,16 @@ def simulate(path, corner_name, folder):
 
 
 def compare(block, folder):
-    """OpenSTA's worst path and ngspice's delay of it, in ns, at every corner."""
+    """OpenSTA's worst path and ngspice's delay of it, in ns, at every corner, by
+    (half, corner) for each half of a block that has them and by (None, corner) for
+    another."""
     results = {}
-    for corner in liberty.corners():
-        path = worst_path(block, corner, folder)
-        results[corner] = {"path": path, "sta": path.arrival, "ngspice": simulate(path, corner, folder)}
+    for half in HALVES.get(block, (None,)):
+        for corner in liberty.corners():
+            path = worst_path(block, corner, folder, half)
+            tag = f"{half}_{corner}" if half else corner
+            results[half, corner] = {"path": path, "sta": path.arrival,
+                                     "ngspice": simulate(path, corner, folder, tag)}
     return results
 
 

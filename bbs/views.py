@@ -61,8 +61,8 @@ def fingers(description, sizing):
 
 
 def devices(description, sizing):
-    """Transistors of each stage's chains, from the output towards the rail, a copy of
-    a chain for each finger."""
+    """Transistors of each stage's chains, from the top of each chain towards its
+    bottom, a copy of a chain for each finger."""
     name = description["name"]
     if description.get("kind") == "tap":
         return []
@@ -70,7 +70,11 @@ def devices(description, sizing):
     nanometres = widths(sizing)
     folds = fingers(description, sizing)
     rows = []
-    for device in logic.devices(logic.stages(description)):
+    chained = logic.devices(logic.stages(description))
+    lengths = {}
+    for device in chained:
+        lengths[device.key[:3]] = max(lengths.get(device.key[:3], 0), device.position + 1)
+    for device in chained:
         if device.key not in found:
             raise ValueError(f"{name}: no width for stage {device.stage} {device.kind} chain "
                              f"{device.chain} position {device.position} in its sizing record")
@@ -86,8 +90,10 @@ def devices(description, sizing):
         model, _ = MODELS[device.kind]
         for finger in range(count):
             suffix = f"_f{finger}" if count > 1 else ""
+            # The copies of a folded chain share its end nets and nothing between.
+            last = device.position == lengths[device.key[:3]] - 1
             drain = device.drain if device.position == 0 else device.drain + suffix
-            source = device.source if device.source in logic.RAILS.values() else device.source + suffix
+            source = device.source if last else device.source + suffix
             rows.append((record["name"] + suffix, drain, device.gate, source,
                          logic.RAILS[device.kind], model, width // count, 1))
     if found:

@@ -2,7 +2,8 @@ The branch cells
 ================
 
 This page describes how the tool turns a cell's Boolean function into branches and draws
-them, and which cells of the plan it draws so far. The plan behind it is "Architecture of
+them, how it writes the conventional peers that the branch cells are compared with, and
+which cells of the plan it draws so far. The plan behind it is "Architecture of
 the branch-based cell library", section "Cells of the first release". Section numbers of the
 reference paper refer to "Design of a Branch-Based Carry-Select Adder IP Portable in 0.25 µm
 Bulk and Silicon-On-Insulator CMOS Technologies".
@@ -89,6 +90,77 @@ delays, and ``make test`` runs that target.
 bbs_ha0_1 is drawn in 20 sites at the widths of its sweep, which walked every arrangement and
 found no candidate that meets its bounds (page "The sizing loop"). signoff/pending lists it. The section "The half adder" below gives
 how its placement was found.
+
+The conventional peers
+----------------------
+
+A cell of style conventional describes each stage as a static CMOS gate of the inputs and
+earlier stages, written as the complement of an AND-OR expression of nets, such as
+``!(A * B)`` for a NAND2 or ``!(nor + A * B)`` for an AOI21. bbs.logic builds the stage's
+NMOS network from that expression, an AND as devices in series and an OR in parallel, with
+the first term nearest the output, and the PMOS network as its dual. Devices in series with
+nothing else joined between them form one chain, and a node that joins more than two
+devices is named OUTPUT_p_N or OUTPUT_n_N and contacted like an output. A conventional
+stage takes no inverted literal, so an inverter is a stage of its own. bbs.logic then
+simulates the networks on every input vector, as it does the branch chains, and refuses a
+cell whose stages do not give its function, with the cell's name.
+
+.. list-table:: Networks of the conventional peers, each from the output towards the rail
+   :header-rows: 1
+   :widths: 18 22 30 30
+
+   * - Cell
+     - Stage
+     - NMOS network
+     - PMOS network
+   * - bbs_csc0_conv_1
+     - and_n = NAND2(CI, T0)
+     - CI–T0
+     - CI, T0
+   * -
+     - G0_n = INV(G0)
+     - G0
+     - G0
+   * -
+     - X = NAND2(and_n, G0_n)
+     - and_n–G0_n
+     - and_n, G0_n
+   * - bbs_ha0_conv_1
+     - and_n = NAND2(A, B)
+     - A–B
+     - A, B
+   * -
+     - CO = INV(and_n)
+     - and_n
+     - and_n
+   * -
+     - nor = NOR2(A, B)
+     - A, B
+     - A–B
+   * -
+     - S = AOI21(A, B, nor)
+     - nor, A–B
+     - nor to S_p_1, then A and B from S_p_1 to VDD
+
+bbs_csc0_conv_1 has ten transistors in three stages and gives the carry at high polarity,
+X = T0·CI + G0. bbs_ha0_conv_1 has sixteen in four. Its AOI21 puts the parallel A and B
+devices at VDD and the nor device at the output, as the kit's sg13g2_xor2_1 does, so its
+PMOS node S_p_1 joins three devices. Both are drawn by the same drawer as the branch cells,
+from the netlist that the schematic view writes, and each cell's description gives the
+placement that the drawer's search routes first (section "Drawing").
+
+.. figure:: bbs_csc0_conv_1.png
+   :alt: Layout of bbs_csc0_conv_1 on the bbs8t template
+
+   The layout of bbs_csc0_conv_1, nine sites wide, at its starting widths. ``make cells``
+   drew build/gds/bbs_csc0_conv_1.gds from its record, and tools/cell_picture.py rendered
+   it as for bbs_csc0_1.
+
+.. figure:: bbs_ha0_conv_1.png
+   :alt: Layout of bbs_ha0_conv_1 on the bbs8t template
+
+   The layout of bbs_ha0_conv_1, twelve sites wide, at its starting widths, drawn and
+   rendered in the same way.
 
 Drawing
 -------
@@ -251,7 +323,14 @@ value. A chain whose widest device passes its row's one-finger maximum folds. Th
 says in its first line that it is a starting point and not swept. Its drawing is the
 drawer's search, which starts from the description's placement and its openings where the
 description gives one. The sizing loop replaces the record with a swept one, as the page
-"The sizing loop" describes. All three committed records are swept.
+"The sizing loop" describes. The records of bbs_inv_1, bbs_csc0_1 and bbs_ha0_1 are swept,
+and those of the two conventional peers are starting points until their sweep, which
+signoff/pending lists.
+
+A conventional cell's start section gives a unit width for NMOS and for PMOS instead. Each
+device takes its unit width times the number of devices in series on the longest path from
+the output to the rail through it, as a static gate is sized for equal drive, so a NAND2's
+NMOS and a NOR2's PMOS take twice the unit.
 
 .. list-table:: Starting points
    :header-rows: 1
@@ -273,6 +352,14 @@ description gives one. The sizing loop replaces the record with a swept one, as 
      - 0.66 µm
      - The widths of its sweep on the first whole-cell drawer, at which its
        description's placement wires
+   * - bbs_csc0_conv_1 and bbs_ha0_conv_1
+     - units
+     - 0.37 µm
+     - 0.56 µm
+     - Two devices in series then take 0.74 µm of NMOS and 1.12 µm of PMOS, the widths of
+       the kit's sg13g2_nand2_1 and sg13g2_nor2_1. At units of 0.44 and 0.66 µm the series
+       devices reach their rows' maxima, and neither the descriptions' placements nor six
+       ranked placements of either cell wired
 
 Area
 ----

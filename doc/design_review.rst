@@ -216,8 +216,13 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
        in place of the other inside an adder.
      - Costs a rework
      - The other style is DONT_USE in each adder, and the report counts cells by master.
-     - The master counts in the study report
-     - Later, the study
+     - The master counts of each half of the library block, in tests/test_flow.py
+     - In part. The library block holds ripple8 in both styles in one die, where the
+       flow's one list of cells it may not use would bar one half's cells from the other.
+       The resizer does not run (plan:flow:repair), and bbs.flow counts the routed
+       netlist's cells by master in each half and fails where a half holds the other
+       style's cells or its counts differ from the netlist's. The study's counts come
+       with the 16-bit adders
    * - 15
      - The cross-check test set the delay 6% off. For a 29 ps inverter that is 1.7 ps,
        inside the 2 ps floor, so the cross-check would accept it and the test would fail
@@ -285,8 +290,10 @@ whole-cell drawing". Issue 16 builds the drawer that they concern.
      - breaks a requirement
      - The drawer takes a transistor netlist, and a node joining three devices is
        contacted and wired like an output
-     - In the tree, with tests/test_placement.py on an AOI21. The conventional cells have
-       no description that writes their netlist yet
+     - Now. bbs.logic writes a conventional stage's series-parallel networks, and
+       bbs_ha0_conv_1's AOI21 has the PMOS node S_p_1 joining three devices. Both
+       conventional peers pass signoff lvs and the rest of the drawn checks. Their
+       cross-check waits for their sweep
    * - 21
      - A split column's two gate contacts need more room than the band gives
      - costs a rework

@@ -26,7 +26,8 @@ def drawn(folder, name, sites, height=None):
 
 @pytest.fixture
 def cells(tmp_path):
-    for name, sites in (("bbs_tap", 2), ("bbs_inv_1", 2), ("bbs_csc0_1", 6), ("bbs_ha0_1", 16)):
+    for name, sites in (("bbs_tap", 2), ("bbs_inv_1", 2), ("bbs_csc0_1", 6), ("bbs_ha0_1", 16),
+                        ("bbs_csc0_conv_1", 9), ("bbs_ha0_conv_1", 12)):
         drawn(tmp_path, name, sites)
     return tmp_path
 
@@ -55,7 +56,9 @@ def test_every_pair_meets_in_both_orders_but_two_empty_sites_side_by_side():
     found = list(arrangement.groups(held))
     for order in arrangement.ORDERS:
         ours = [(lower, upper) for kind, lower, upper in found if kind == order]
-        assert len(ours) == 25 * 4 - 19
+        # Seven places on the diagonal, four pairs beside, and less the rows with two
+        # empty sites side by side.
+        assert len(ours) == 49 * 4 - 27
         assert len(set(ours)) == len(ours)
         assert all(row != ("empty", "empty") for pair in ours for row in pair)
     rising = {(lower[0], upper[1]) for kind, lower, upper in found if kind == "rising"}
@@ -66,7 +69,8 @@ def test_every_pair_meets_in_both_orders_but_two_empty_sites_side_by_side():
 @pytest.mark.parametrize("rail, flipped", [("VDD", [False, True]), ("VSS", [True, False])])
 def test_rows_share_the_rail(cells, tmp_path, rail, flipped):
     top, used = arrangement.arrange(arrangement.read_case(CASE), cells, PLAN, rail, "rising")
-    assert {cell.name for cell in used} == {"bbs_tap", "bbs_inv_1", "bbs_csc0_1", "bbs_ha0_1"}
+    assert {cell.name for cell in used} == {"bbs_tap", "bbs_inv_1", "bbs_csc0_1", "bbs_ha0_1",
+                                            "bbs_csc0_conv_1", "bbs_ha0_conv_1"}
 
     # origins of the first group's two rows
     rows = sorted({(round(r.origin[1] * NM_PER_UM), r.x_reflection) for r in top.references

@@ -342,7 +342,16 @@ def test_a_description_that_does_not_fit_its_devices_fails_with_its_name(monkeyp
         layout.search(MUX["cell"], PLAN, MUX_DEVICES, MUX_PORTS, ONE_ORDER, rows)
 
 
-@pytest.mark.parametrize("name", [name for name in build.names() if build.description(name).get("placement")])
+# placement.folded doubles a run of series devices in one row where the other row holds
+# parallel devices over the same columns, so the conventional descriptions fold into no
+# placement wherever a NAND, NOR or AOI stage takes two fingers (plan:drawer:folded_runs).
+FOLDS_SERIES_RUNS = pytest.mark.xfail(strict=True, reason="plan:drawer:folded_runs: a folded series "
+                                                         "run of a conventional stage does not decode")
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=FOLDS_SERIES_RUNS)
+                                  if build.description(name).get("style") == "conventional" else name
+                                  for name in build.names() if build.description(name).get("placement")])
 def test_a_described_placement_fits_every_arrangement(name):
     cell = build.description(name)
     stages = logic.stages(cell)

@@ -110,3 +110,33 @@ def test_half_adder_start_wires_an_opening_of_its_placement():
     assert record["placement"] in [placement.encode(opened.plan) for empty, opened in openings if empty == 1]
     plan = placement.decode(record["placement"], devices, build.ports(cell))
     assert record["sites"] == layout.Cell("bbs_ha0_1", PLAN, plan, devices, build.ports(cell)).sites
+
+
+def test_conventional_devices_take_their_units_times_the_series_count():
+    found = widths(build.description("bbs_ha0_conv_1"))
+    # NAND2: NMOS in series, PMOS in parallel; INV and NOR2 NMOS alone
+    assert found["and_n_N00"] == found["and_n_N01"] == (1, 0.74)
+    assert found["and_n_P00"] == found["and_n_P10"] == (1, 0.56)
+    assert found["CO_N00"] == (1, 0.37) and found["CO_P00"] == (1, 0.56)
+    assert found["nor_N00"] == (1, 0.37) and found["nor_P01"] == (1, 1.12)
+    # AOI21: nor alone and A-B in series below S, and every PMOS on a path of two
+    assert found["S_N00"] == (1, 0.37) and found["S_N10"] == found["S_N11"] == (1, 0.74)
+    assert found["S_P00"] == found["S_P10"] == found["S_P20"] == (1, 1.12)
+
+
+def test_a_conventional_series_pair_past_the_row_folds():
+    description = build.description("bbs_csc0_conv_1")
+    description["start"] = {"nmos": 0.44, "pmos": 0.56}
+    assert widths(description)["X_N01"] == (1, 0.88)
+    description["start"] = {"nmos": 0.445, "pmos": 0.56}
+    assert widths(description)["X_N01"] == (2, 0.89)
+    assert widths(description)["G0_n_N00"] == (1, 0.445)
+
+
+@pytest.mark.parametrize("start", [{"ratio": 1.5, "nmos": 0.37, "pmos": 0.56}, {"nmos": 0.37},
+                                   {"nmos": 0.37, "pmos": True}, None])
+def test_garbled_conventional_start_fails(start):
+    description = build.description("bbs_csc0_conv_1")
+    description["start"] = start
+    with pytest.raises(ValueError, match="bbs_csc0_conv_1: start"):
+        sizing.start(description, PLAN)

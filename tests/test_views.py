@@ -1,3 +1,4 @@
+import copy
 from pathlib import Path
 
 import gdstk
@@ -111,3 +112,16 @@ def test_devices_refuses_a_second_record_for_one_device():
     sizing["devices"].append(dict(EXTRA, chain=0))
     with pytest.raises(ValueError):
         views.devices(description, sizing)
+
+
+def test_folded_conventional_chains_share_their_joined_node():
+    description = build.description("bbs_ha0_conv_1")
+    record = copy.deepcopy(build.sizing_record("bbs_ha0_conv_1"))
+    for device in record["devices"]:
+        if device["stage"] == "S" and device["type"] == "pmos":
+            device["fingers"] = 2
+    rows = {row[0]: row[1:4] for row in views.devices(description, record)}
+    # Each copy of a chain ends on the nets of the chain's ends, and S_p_1 stays one node.
+    assert rows["S_P00_f0"] == rows["S_P00_f1"] == ("S", "nor", "S_p_1")
+    assert rows["S_P10_f1"] == ("S_p_1", "A", "VDD")
+    assert not any("S_p_1_f" in net for row in rows.values() for net in row)

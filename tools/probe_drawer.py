@@ -25,11 +25,7 @@ CASES = ROOT / "tests" / "cases" / "probe.yaml"
 
 
 def netlist(entry, plan):
-    """The transistors of a probe cell: from its branch stages, or as listed."""
-    if "devices" in entry:
-        nanometres = {kind: round(entry["widths"][kind] * 1000) for kind in placement.KINDS}
-        return [placement.Transistor(name, kind, gate, drain, source, nanometres[kind])
-                for name, kind, gate, drain, source in entry["devices"]]
+    """The transistors of a probe cell from its stages at its starting widths."""
     record = {"cell": entry["name"], "devices": sizing.start(entry, plan)}
     return placement.transistors(views.devices(entry, record))
 

@@ -10,12 +10,14 @@ are laid out, extracted and routed.
 All cells sit on our own template of eight 0.42 µm tracks (3.36 µm high, site `bbs8t`),
 which the page "The bbs8t template" in doc/ describes. Every device width from Act.a to its
 row's one-finger maximum draws in one finger. The tool derives a branch cell's chains from
-its Boolean function and draws them, as the page "The branch cells" describes. The library
-holds bbs_inv_1, the carry box bbs_csc0_1, the half adder bbs_ha0_1 and the tap cell
-bbs_tap, each with Liberty at tt and ss from the extracted layout, as the page
-"Characterisation" describes. Each cell is sized against the kit's own cell of its function,
-as the page "The sizing loop" describes, and signoff/pending lists the bounds that bbs_ha0_1
-misses. Every other cell, block and fault of the plan stands in signoff/pending until it is
+its Boolean function and draws them, and writes the series-parallel networks of a
+conventional cell's static gates, as the page "The branch cells" describes. The library
+holds bbs_inv_1, the carry box bbs_csc0_1, the half adder bbs_ha0_1, their conventional
+peers bbs_csc0_conv_1 and bbs_ha0_conv_1, and the tap cell bbs_tap, each with Liberty at tt
+and ss from the extracted layout, as the page "Characterisation" describes. Each cell is
+sized against the kit's own cell of its function, as the page "The sizing loop" describes.
+The conventional peers are at their starting widths until their sweep, and signoff/pending
+lists the bounds that both half adders miss. Every other cell, block and fault of the plan stands in signoff/pending until it is
 built.
 
 ## Set-up and use
@@ -29,8 +31,8 @@ installed says so and stops. `.venv/bin/python -m bbs` runs the tool by hand.
 
 | Command | What it does |
 |---|---|
-| `make library` | installs the package, draws and characterises every cell with its views under build/, writes the bounds, routes ripple8 and runs `signoff run signoff/bbs.toml` |
-| `make test` | installs, draws every cell and runs the kit's DRC on them in two rows that share a rail, characterises every cell, times the kit's references and our cells in the sizing bench, places and routes ripple8, runs the unit tests, the Figure 3 and ripple8 benches, the whole sign-off with its planted faults, the cross-check and the width cases, and prints signoff/pending |
+| `make library` | installs the package, draws and characterises every cell with its views under build/, writes the bounds, routes ripple8 in both styles in one die and runs `signoff run signoff/bbs.toml` |
+| `make test` | installs, draws every cell and runs the kit's DRC on them in two rows that share a rail, characterises every cell, times the kit's references and our cells in the sizing bench, places and routes ripple8 in both styles in one die, runs the unit tests, the Figure 3 and ripple8 benches, the whole sign-off with its planted faults, the cross-check and the width cases, and prints signoff/pending |
 
 Other targets are `make cells` (draw under build/), `make arrangement` (place the drawn cells
 in two rows that share a rail, meeting at their corners as tests/cases/arrangement/corner.yaml
@@ -41,10 +43,10 @@ Verilog models with delays from the tt Liberty), `make bounds -j` (time the kit'
 reference cells and our drawn cells in the sizing bench and write the bounds, as the page
 "Delay bounds" describes), `make views` (all four, then copy the built schematic, LEF,
 Verilog, Liberty and bounds into spice/, lef/, verilog/, lib/ and bench/), `make signoff`, `make figure3` (run
-tb/figure3_tb.v under Icarus Verilog), `make ripple8` (run every input vector of ripple8 on
-the models), `make block` (place and route ripple8 with OpenROAD flow scripts under
-build/block and compare its worst path in OpenSTA and ngspice, as the page "Blocks"
-describes), `make widths` (draw bbs_inv_1 and bbs_csc0_1 at the
+tb/figure3_tb.v under Icarus Verilog), `make ripple8` (run every input vector of ripple8 in
+each style on the models), `make block` (place and route the library block, ripple8 in both
+styles in one die, with OpenROAD flow scripts under build/block and compare the worst path
+of each half in OpenSTA and ngspice, as the page "Blocks" describes), `make widths` (draw bbs_inv_1 and bbs_csc0_1 at the
 edges of their rows, bbs_csc0_1 folded and with its split column's devices at their row maxima, and the recorded drawings of bbs_csc0_1 and bbs_ha0_1 again at narrower widths, under build/widths and run drc, lvs, pex, lef and
 logic on them with signoff/widths.toml) and `make template` (print the template's derived
 limits). `.venv/bin/python -m bbs start NAME` writes a cell's starting sizing record, with the
@@ -65,7 +67,7 @@ else is. While items remain in signoff/pending, the best verdict is SIGNOFF OPEN
 
 | Folder | Contents |
 |---|---|
-| bbs/ | the tool: template, branches, starting sizing, placement, layout, views, characterisation, sizing bench and loop, rule table loader, the ripple8 netlist, the flow platform and the path timing |
+| bbs/ | the tool: template, branches, starting sizing, placement, layout, views, characterisation, sizing bench and loop, rule table loader, the ripple8 netlists and the library block, the flow platform and the path timing |
 | cells/ | one description per cell: pins, function, stages and starting point |
 | sizing/ | the widths and placement each cell is drawn with |
 | rules/ | the rule table, generated by tools/rules_from_deck.py |
