@@ -97,8 +97,10 @@ bbs_inv_1 of the page "The sizing loop".
 Our cells in one finger
 -----------------------
 
-Finding 10 asks for the one-finger result of every function. Two of our cells are drawn,
-both in one finger.
+Finding 10 asks for the one-finger result of every function. The figures of bbs_inv_1 and
+bbs_csc0_1 are from the runs that the paragraphs below name. Those of the conventional
+peers are from ``make bounds`` in the two-core run of ``.ci/run`` on a fresh clone of commit
+73e727e, at their starting widths, as bench/bounds.yaml of that commit holds them.
 
 .. list-table:: Worst delay of our drawn cells against their bounds
    :header-rows: 1
@@ -119,6 +121,21 @@ both in one finger.
      - 108.8
      - 168.1
      - Meets it
+   * - bbs_csc0_conv_1
+     - starting, units of 0.37 and 0.56 µm
+     - 104.6
+     - 164.2
+     - Meets it
+   * - bbs_ha0_conv_1, S
+     - starting, units of 0.37 and 0.56 µm
+     - 117.1
+     - 188.9
+     - 13% over at tt and 16% at ss
+   * - bbs_ha0_conv_1, CO
+     - starting, units of 0.37 and 0.56 µm
+     - 96.9
+     - 155.8
+     - 15% over at tt and 17% at ss
 
 With sg13g2_inv_1's own widths, 0.74 and 1.12 µm, bbs_inv_1 gave 31.1 ps at tt and 47.3 ps
 at ss in the same bench and missed the bound by 1%, in ``make bounds`` on the tree of
@@ -129,8 +146,13 @@ same on Y. The sweep widened it to meet the bound.
 bbs_csc0_1 inverts in one stage where sg13g2_a21o_1 takes two, which the adder absorbs, as
 the plan describes. Its worst edge is G0 falling with T0 = 1 and CI = 0, where Y rises
 through the PMOS chain CI–G0 with G0 at the rail end. The paper's pattern, T0 falling with
-CI = 1 and G0 = 0, gives 87.4 ps at tt and 131.7 ps at ss. The other functions have no
-drawn cell of ours yet.
+CI = 1 and G0 = 0, gives 87.4 ps at tt and 131.7 ps at ss.
+
+bbs_csc0_conv_1 takes two stages, as sg13g2_a21o_1 does, and meets the same bound at its
+starting widths. bbs_ha0_conv_1 has the topology of the kit's sg13g2_xor2_1 and
+sg13g2_and2_1, but its starting widths are narrower than theirs in every device that is
+not in series, so it misses both bounds until its sweep. The carry functions of two and
+three boxes, the multiplexer and the buffer have no drawn cell of ours yet.
 
 Checks
 ------

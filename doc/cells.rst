@@ -393,6 +393,16 @@ Area
      - 32.26 µm²
      - sg13g2_xor2_1 with sg13g2_and2_1
      - (3.84 + 2.40) × 3.78 µm = 23.59 µm²
+   * - bbs_csc0_conv_1
+     - 9
+     - 14.52 µm²
+     - sg13g2_a21o_1
+     - 3.36 × 3.78 µm = 12.70 µm²
+   * - bbs_ha0_conv_1
+     - 12
+     - 19.35 µm²
+     - sg13g2_xor2_1 with sg13g2_and2_1
+     - (3.84 + 2.40) × 3.78 µm = 23.59 µm²
 
 Our areas are the figures CELL.area_um2 of ``signoff run signoff/bbs.toml`` in the run of
 ``.ci/run`` on a fresh clone of commit ab7000b, with bbs_inv_1 and bbs_csc0_1 at their swept
@@ -407,6 +417,16 @@ G0 over G0 in three gate columns, and the PMOS row's second G0 stands in a fourt
 over an empty NMOS slot. bbs_ha0_1 is 37% larger than the kit's two cells together, and 18%
 slower than sg13g2_xor2_1 in the sizing bench of that run. Its placement is an opening of the
 description's, with B_n and CO in two fingers.
+
+The areas of the conventional peers are the same figures in the two-core run of ``.ci/run``
+on a fresh clone of commit 73e727e, at their starting widths, and that run's goals give the
+ratios that the library exists for. bbs_csc0_1 takes 0.667 of bbs_csc0_conv_1's area, six
+sites against nine, and bbs_ha0_1 takes 1.667 times bbs_ha0_conv_1's, twenty sites against
+twelve. The branch carry box holds seven devices in one stage against ten in three. The
+branch half adder holds 22 devices, with B_n and CO in two fingers at its swept widths,
+against sixteen. bbs_csc0_conv_1 is 14% larger than the kit's a21o_1, and bbs_ha0_conv_1
+18% smaller than the kit's two cells together. The sweep of the conventional peers may
+change their sites.
 
 Every cell's pSD now reaches 0.14 µm past its VDD edge, for the corner that the page "The
 bbs8t template" describes. pSD adds no device and no wire. ``make views`` on the tree of
@@ -459,7 +479,9 @@ The table gives the runs of ``tools/probe_drawer.py NAME`` with the library's co
 drawer code of commit a646811, one cell to a process, which the page "Run times" times.
 The first whole-cell drawer, probed on the tree of commit 7cc8d72 with six placements and
 one empty column at most, had found 10 sites for bbs_mux2_1, no wiring for bbs_csc1_1 and
-13 sites for bbs_ha0_conv_1.
+13 sites for bbs_ha0_conv_1. bbs_ha0_conv_1 has since become a library cell and left the probe's list. The
+probe listed its sixteen transistors at 0.5 and 0.75 µm, where the library draws it from
+its stages at its starting widths.
 
 .. list-table:: Probe of the drawer with the library's counts
    :header-rows: 1
@@ -485,7 +507,7 @@ one empty column at most, had found 10 sites for bbs_mux2_1, no wiring for bbs_c
 Verification
 ------------
 
-.. list-table:: Checks of the branch cells
+.. list-table:: Checks of the branch cells and their peers
    :header-rows: 1
    :widths: 35 65
 
@@ -494,10 +516,17 @@ Verification
    * - tests/test_logic.py
      - The chains of bbs_csc0_1 and bbs_ha0_1, minimal products in both orders of the
        terms, and a clear failure for an unknown pin, a garbled expression, a stage that
-       disagrees with the function and chains that fight
+       disagrees with the function and chains that fight. The networks of both
+       conventional peers on every input vector, the AOI21's node joining three devices,
+       and a clear failure for a conventional stage that names an unknown net, stages
+       that disagree with the function and a stage that is no static gate
    * - tests/test_sizing.py
      - The taper, the clamp to Act.a, the snap, folding one step past the row and the
-       committed starting record
+       committed starting record. A conventional device's unit width times its series
+       count, a series pair folding one step past its row, and a garbled conventional
+       start
+   * - tests/test_views.py
+     - The copies of a folded conventional chain share the node that joins three devices
    * - tests/test_placement.py
      - The recorded placement reads back, a damaged placement is refused, and chains and
        contacted nets come from a netlist
@@ -509,5 +538,9 @@ Verification
    * - ``make widths``
      - drc, lvs, pex, lef and logic of bbs_csc0_1 with every device at Act.a, at its
        row's maximum, at a mix of both, and folded
+   * - tests/test_search.py
+     - Each described placement fits every arrangement of its cell's fingers. The
+       conventional peers' descriptions do not fold where a stage with a series run takes
+       two fingers, two listed misses under plan:drawer:folded_runs
    * - ``signoff run signoff/bbs.toml``
      - drc, abutment, lvs, pex, lef, original, logic and rebuilt on every drawn cell

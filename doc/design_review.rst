@@ -185,8 +185,9 @@ Portable in 0.25 µm Bulk and Silicon-On-Insulator CMOS Technologies".
        power comparison takes activity from a timed simulation of one 4-bit group over 20
        vectors, within 30%.
      - tests/test_block.py for the path, the study's comparison tests for power
-     - In part. OpenSTA's worst path of the routed ripple8 and the same cells in ngspice
-       agree within 10% at tt and ss (page "Blocks"). The side state of each cell is the
+     - In part. OpenSTA's worst path of each half of the routed library block, ripple8 in
+       each style, and the same cells in ngspice agree within 10% at tt and ss (page
+       "Blocks"). The side state of each cell is the
        slowest group, at the middle of the index, that moves the path's input its way,
        as a non-unate arc's default may come from a group that moves it the other way.
        The power comparison comes with the study

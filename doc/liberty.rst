@@ -111,6 +111,19 @@ and the unit tests hold the code to it.
    * - bbs_ha0_1
      - A to CO, B to CO
      - one state each
+   * - bbs_csc0_conv_1
+     - T0 to X, CI to X
+     - one state each
+   * - bbs_csc0_conv_1
+     - G0 to X
+     - one of three states, !T0&!CI, !T0&CI and T0&!CI, as each holds and_n high and
+       leaves the same devices of the output NAND conducting
+   * - bbs_ha0_conv_1
+     - A to S, B to S
+     - two, the other input low and high
+   * - bbs_ha0_conv_1
+     - A to CO, B to CO
+     - one state each
 
 For each group and output edge, one session first simulates every member of the group at
 the middle point of the index, a slew of 329.4 ps and a load of 64.8 fF, where a group has

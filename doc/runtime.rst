@@ -836,3 +836,69 @@ signoff/bbs.toml`` ended SIGNOFF OPEN with spec and goals open. The whole of ``.
 The unit step holds a search of bbs_ha0_1 at its starting widths from its description and
 its openings, which ``bbs start`` now runs, and the probe's tests. The steps otherwise hold the
 same content as in the run of commit 25f95dc above.
+
+Run with the conventional peers
+-------------------------------
+
+We ran ``.ci/run`` in a fresh clone of commit 73e727e, the first with bbs_csc0_conv_1 and
+bbs_ha0_conv_1 drawn and with the library block, ripple8 in both styles in one die, in
+place of ripple8 alone. It ran with an empty HOME and a copy of shared/ without write bits
+beside it, held to two of the machine's eight cores by ``taskset -c 0,1``, while we edited
+documents on the other cores. It exited 0 with 650 unit tests passed and 11 listed misses,
+the cross-check passed the three swept records and left the two starting records open, and
+``signoff run signoff/bbs.toml`` ended SIGNOFF OPEN with spec and goals open. The whole of
+``.ci/run`` took 18 minutes 21 seconds.
+
+.. list-table:: Step times of the run of commit 73e727e on two cores
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Step
+     - Wall time
+     - Change against the run of commit 86bd81a
+   * - apt
+     - 3 s
+     -
+   * - install
+     - 22 s
+     -
+   * - cells
+     - 5 s
+     - two more cells
+   * - arrangement
+     - 98 s
+     - seven places on the diagonal instead of five, 169 groups at each rail and order
+       instead of 81
+   * - lib
+     - 453 s
+     - the 40 sessions of the two peers at tt and ss
+   * - models
+     - 2 s
+     -
+   * - bounds
+     - 106 s
+     - the bench on the two peers at tt and ss
+   * - block
+     - 70 s
+     - both halves in one die, and two worst paths at each corner
+   * - unit
+     - 189 s
+     -
+   * - figure3
+     - 2 s
+     -
+   * - ripple8
+     - 4 s
+     - the conventional ripple8 as well
+   * - signoff
+     - 76 s
+     -
+   * - crosscheck
+     - 11 s
+     -
+   * - widths
+     - 58 s
+     -
+   * - test, in all
+     - 1,098 s
+     -
