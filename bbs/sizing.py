@@ -58,7 +58,6 @@ def start(description, template):
         if not isinstance(plan, dict) or set(plan) != {"nmos", "pmos"}:
             raise ValueError(f"{name}: start gives the unit widths nmos and pmos of a conventional "
                              f"cell, not {plan!r}")
-        ratio = scale = 1
     else:
         if not isinstance(plan, dict) or not {"ratio", "nmos", "pmos"} <= set(plan) <= {"ratio", "scale", "nmos", "pmos"}:
             raise ValueError(f"{name}: start gives ratio, nmos and pmos, and may give scale, not {plan!r}")

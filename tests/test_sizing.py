@@ -133,6 +133,18 @@ def test_a_conventional_series_pair_past_the_row_folds():
     assert widths(description)["G0_n_N00"] == (1, 0.445)
 
 
+def test_conventional_widths_are_clamped_to_act_a():
+    description = build.description("bbs_csc0_conv_1")
+    description["start"] = {"nmos": 0.07, "pmos": 0.56}
+    found = widths(description)
+    # fold clamps every finger to Act.a, 0.15 um, a lone device and a series pair alike.
+    assert found["G0_n_N00"] == (1, LEAST / 1000)
+    assert found["X_N00"] == found["X_N01"] == (1, LEAST / 1000)
+    description["start"] = {"nmos": 0.08, "pmos": 0.56}
+    found = widths(description)
+    assert found["G0_n_N00"] == (1, LEAST / 1000) and found["X_N00"] == (1, 0.16)
+
+
 @pytest.mark.parametrize("start", [{"ratio": 1.5, "nmos": 0.37, "pmos": 0.56}, {"nmos": 0.37},
                                    {"nmos": 0.37, "pmos": True}, None])
 def test_garbled_conventional_start_fails(start):
