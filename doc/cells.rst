@@ -358,8 +358,9 @@ NMOS and a NOR2's PMOS take twice the unit.
      - 0.56 µm
      - Two devices in series then take 0.74 µm of NMOS and 1.12 µm of PMOS, the widths of
        the kit's sg13g2_nand2_1 and sg13g2_nor2_1. At units of 0.44 and 0.66 µm the series
-       devices reach their rows' maxima, and neither the descriptions' placements nor six
-       ranked placements of either cell wired
+       devices reach their rows' maxima, and ``bbs start`` on the drawer code of commit
+       73e727e wired neither cell within the library's limit of six routed placements,
+       nor placements of our own that we gave it then
 
 Area
 ----
