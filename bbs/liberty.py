@@ -81,6 +81,20 @@ class Case:
 
 
 @dataclass(frozen=True)
+class Event:
+    """An input edge of a case that moves more than one output, run for its energy
+    alone with every output that it moves at the point's load."""
+    case: Case
+    outputs: tuple      # ((output, rising), ...)
+
+    def label(self):
+        side = " ".join(f"{pin}={int(level)}" for pin, level in self.case.state) or "no other input"
+        edge = "rising" if self.case.rising else "falling"
+        targets = " and ".join(output for output, _ in self.outputs)
+        return f"{self.case.pin} -> {targets}, {self.case.pin} {edge}, {side}"
+
+
+@dataclass(frozen=True)
 class Group:
     """The side states of an arc that leave the same devices conducting in its
     switching stage."""
@@ -153,6 +167,19 @@ def cases(cell):
                 for rising in (True, False):
                     found.append(Case(output, pin, state, rising, high if rising else low))
     return found
+
+
+def moved(cell, case):
+    """Every output that a case's input edge moves, as (output, rising), in the order
+    of the cell's functions."""
+    levels = dict(case.state)
+    found = []
+    for output, tree in functions(cell).items():
+        before = logic.evaluate(tree, {**levels, case.pin: not case.rising})
+        after = logic.evaluate(tree, {**levels, case.pin: case.rising})
+        if before != after:
+            found.append((output, bool(after)))
+    return tuple(found)
 
 
 def quiet_cases(cell):
@@ -302,48 +329,70 @@ def deck(cell, corner, netlist, points, leakage=True):
     measured = set()
     numbers = {}
     for identity, case, slew, load in points:
-        tag = numbers.setdefault(case, len(numbers))
+        event = isinstance(case, Event)
+        edge = case.case if event else case
+        if event:
+            moving = case.outputs
+        else:
+            moving = ((case.output, case.output_rising),) if case.output is not None else ()
+        tag = numbers.setdefault(edge, len(numbers))
         ramp = slew / ((SLEW_HIGH - SLEW_LOW) / 100)
         i, j = SLEWS.index(slew), LOADS.index(load)
 
         # The output transition of the table's point at the next lighter load, or at the
-        # next faster slew, bounds this point's from below.
-        earlier = (case, i, j - 1) if j else (case, i - 1, j)
+        # next faster slew, bounds this point's from below. An event takes that of its
+        # case at the same point.
+        if event:
+            earlier = (edge, i, j)
+        else:
+            earlier = (case, i, j - 1) if j else (case, i - 1, j)
         step = [f"let step = {number(step_time(slew) * 1e-9)}"]
         if earlier in measured:
             step += [f"let seen = $seen_{tag}_{earlier[1]}_{earlier[2]} / {STEPS_PER_RAMP}",
                      "if seen < step", "let step = seen", "end"]
         stop = stop_time(slew, load)
-        levels = dict(case.state)
+        levels = dict(edge.state)
         lines.append(f"echo BEGIN {identity}")
         lines.append(f"alterparam ramp={number(ramp)}n")
         for pin in names:
-            if pin == case.pin:
-                begin, end = (0, vdd) if case.rising else (vdd, 0)
+            if pin == edge.pin:
+                begin, end = (0, vdd) if edge.rising else (vdd, 0)
             else:
                 begin = end = vdd if levels[pin] else 0
             lines.append(f"alterparam begin_{pin}={number(begin)}")
             lines.append(f"alterparam end_{pin}={number(end)}")
+        loaded = dict(moving)
         for output in outputs:
-            lines.append(f"alterparam load_{output}={number(load if output == case.output else LOADS[0])}p")
+            lines.append(f"alterparam load_{output}={number(load if output in loaded else LOADS[0])}p")
         lines.append("reset")
-        if case.output is not None:
-            # The run ends once the input has ramped and the output has settled, which
-            # shortens the runs at heavy loads most. The output may overshoot its rail
+        if moving:
+            # The run ends once the input has ramped and the outputs have settled, which
+            # shortens the runs at heavy loads most. An output may overshoot its rail
             # while the input ramps, so it must be within SETTLING on both sides.
-            target = vdd if case.output_rising else 0
-            lines.append(f"stop when v({case.output}) > {number(target - vdd * SETTLING)} "
-                         f"when v({case.output}) < {number(target + vdd * SETTLING)} "
-                         f"when time > {number(EDGE_NS + ramp)}n")
+            conditions = []
+            for output, rising in moving:
+                target = vdd if rising else 0
+                conditions.append(f"when v({output}) > {number(target - vdd * SETTLING)} "
+                                  f"when v({output}) < {number(target + vdd * SETTLING)}")
+            lines.append(f"stop {' '.join(conditions)} when time > {number(EDGE_NS + ramp)}n")
         lines += step + [f"tran $&step {number(stop)}n",
                          "let last = length(time) - 1",
                          "let finish = time[last]"]
-        if case.output is None:
+        if not moving:
             lines += [
                 f"meas tran supply integ i(vvdd) from={number(EDGE_NS)}n to=$&finish",
                 f"meas tran charge integ i(v{case.pin}) from={number(EDGE_NS)}n to=$&finish",
                 "echo POINT {identity} $&supply $&charge".replace("{identity}", identity),
             ]
+            continue
+        if event:
+            finals = []
+            for output, _ in moving:
+                lines.append(f"let final_{output} = v({output})[last]")
+                finals.append(f"$&final_{output}")
+            lines += [f"meas tran supply integ i(vvdd) from={number(EDGE_NS)}n to=$&finish",
+                      f"echo POINT {identity} $&supply {' '.join(finals)}",
+                      "delete all"]
             continue
         edge_in = "rise" if case.rising else "fall"
         edge_out = "rise" if case.output_rising else "fall"
@@ -404,7 +453,8 @@ def read(output, cell, corner, points, states):
         where = labels.get(identity, identity)
         raise CharacterisationError(f"{cell['name']} at {corner.name}: {where}: {why}")
 
-    counts = {identity: 5 if case.output else 2 for identity, case, _, _ in points}
+    counts = {identity: 1 + len(case.outputs) if isinstance(case, Event) else 5 if case.output else 2
+              for identity, case, _, _ in points}
     counts.update({f"leak{index}": 1 + len(inputs_of(cell)) for index in range(len(states))})
     current = None
     found = {}
@@ -440,7 +490,15 @@ def read(output, cell, corner, points, states):
 def measure(corner, values, case, load):
     """Delay and slew in ns, internal energy in pJ and input charge in pC of one
     point, or None where the output has not settled. The energy is drawn from VDD,
-    less the load's C V^2 where the output rises."""
+    less the load's C V^2 where the output rises. An event gives its energy alone, less
+    C V^2 for each output that rises."""
+    if isinstance(case, Event):
+        supply, *finals = values
+        for (_, rising), final in zip(case.outputs, finals):
+            if abs(final - (corner.vdd if rising else 0)) > SETTLED * corner.vdd:
+                return None
+        rises = sum(rising for _, rising in case.outputs)
+        return {"energy": (-supply * corner.vdd - rises * load * 1e-12 * corner.vdd ** 2) * 1e12}
     if case.output is None:
         supply, charge = values
         delay = width = None
@@ -529,16 +587,28 @@ def characterise(cell, corner, netlist, folder, task):
     else:
         picked = candidates[0]
     points = table_points(picked, "t")
-    results, _ = simulate(cell, corner, netlist, folder / "tables", points)
+
+    # Where the edge moves other outputs too, a power tool adds the internal energy of
+    # each, so the event is run once with all of them loaded and shared between them.
+    outputs = moved(cell, picked)
+    shared = len(outputs) > 1
+    events = table_points(Event(picked, outputs), "e") if shared else []
+    results, _ = simulate(cell, corner, netlist, folder / "tables", points + events)
     by_point = {(SLEWS.index(slew), LOADS.index(load)): results[identity]
                 for identity, _, slew, load in points}
     found = {"kind": "arc", "output": group.output, "pin": group.pin,
              "edge": "rise" if task.rising else "fall", "when": group.when(),
              "sdf_cond": group.sdf_cond(), "states": len(group.states),
              "member": picked.label(), "middle_ns": middle,
-             "charges": [[picked.pin, picked.rising, result["charge"]] for result in results.values()]}
+             "charges": [[picked.pin, picked.rising, results[identity]["charge"]]
+                         for identity, _, _, _ in points]}
     for figure in ("delay", "slew", "energy"):
         found[figure] = [[by_point[(i, j)][figure] for j in range(len(LOADS))] for i in range(len(SLEWS))]
+    if shared:
+        energy = {(SLEWS.index(slew), LOADS.index(load)): results[identity]["energy"]
+                  for identity, _, slew, load in events}
+        found["energy"] = [[energy[(i, j)] / len(outputs) for j in range(len(LOADS))]
+                           for i in range(len(SLEWS))]
     return found
 
 

@@ -50,6 +50,10 @@ come after them without an issue yet.
    * - Issue 17
      - bbs_ha0_1 sized, folded arrangements in the walk, conditional Liberty arcs and the
        characterisation in sessions
+   * - Issue 44
+     - Repair of the half adders' internal energy. An edge that moves S and CO is run
+       with both loaded and shared between their tables, where each table had held the
+       whole event
    * - Later
      - The 16-bit adders and the study
 

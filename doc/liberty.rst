@@ -49,7 +49,9 @@ the kit's can be compared point by point. The thresholds are the kit's as well.
      - From 20% to 80% of the output swing, not scaled
    * - Internal energy
      - The energy drawn from VDD from the input edge to the end of the run, less
-       C·VDD² of the load where the output rises
+       C·VDD² of the load where the output rises. Where the edge moves several outputs,
+       it is run with each of them at the load, less C·VDD² of each that rises, and
+       shared equally between their tables
    * - Input capacitance
      - The charge that the input's source delivers over the run, over VDD, averaged over
        every point of the pin's tables and of its edges that move no output, for rising
@@ -128,7 +130,10 @@ and the unit tests hold the code to it.
 For each group and output edge, one session first simulates every member of the group at
 the middle point of the index, a slew of 329.4 ps and a load of 64.8 fF, where a group has
 more than one member. It then simulates the slowest of them over the whole table. The
-transients therefore grow with the groups, not with the states. An arc with more than one
+transients therefore grow with the groups, not with the states. Where the slowest member's
+edge moves another output too, as A and B do in the half adders with the other input high,
+the session runs the table once more for its internal energy alone, as defined above, since
+a power tool adds the internal power of every output that toggles. An arc with more than one
 side state is written once for each group, with its ``when``, its ``sdf_cond`` and the
 timing sense of its own states, and once more without a condition. The default's tables
 are the envelope of the groups, the greatest value at each point, taken for delay,
@@ -247,7 +252,11 @@ Checks
    * - ``signoff run signoff/bbs.toml``, arcs
      - signoff simulates the same netlist again at one grid point of each table, with the
        slowest side state, and compares delay, transition, capacitance, leakage and
-       energy
+       energy. Its energy item for a half adder's output compares that output's share
+       with the whole event's energy from the supplies. ``signoff run signoff/bbs.toml
+       --only arcs`` on the committed Liberty passes bbs_ha0_1's CO at tt with
+       18.85 fJ against 37.81 fJ in ngspice, so tests/test_energy.py holds the
+       energy of the edges that move both outputs
    * - tests/test_liberty.py
      - The arcs and quiet edges of bbs_inv_1 and bbs_csc0_1, a missing point, an
        unreadable or incomplete measurement line, an ngspice error and an unsettled output
@@ -256,13 +265,20 @@ Checks
        two loads with the arcs in both orders. bbs_csc0_1's groups against the hand case,
        a device behind an off device left out of a group, a two-group arc in both orders
        with its delay and transition envelopes from different groups, a missing or
-       doubled part, and the conditional arcs written before their default. A CS-C2
-       stage's count of groups stays as a listed miss
+       doubled part, and the conditional arcs written before their default. A half
+       adder's edge that moves both outputs, with both loaded in its run, each final
+       level checked, C·VDD² taken for each rising output and the energy shared between
+       the two tables. A CS-C2 stage's count of groups stays as a listed miss
    * - tests/test_step.py
      - Half the step at the fastest slew and the least load for bbs_inv_1, and over the
        first column of bbs_ha0_1's CO arcs from B, within 1%, a fixed 10 ps step more
        than 5% off, a group's table against a fresh run of its member, and the parts of
        bbs_inv_1 joined the same whether they ran one after another or side by side
+   * - tests/test_energy.py
+     - For both half adders at tt, each of the four edges that move S and CO together,
+       at an input slew of 96.6 ps with both outputs at 23.4 fF, simulated on the
+       extracted netlist with a deck of its own. The sum of S's and CO's internal power
+       read from lib/bbs_tt.lib with liberty-parser is within 10% of the event
    * - tests/test_hand.py
      - bbs_inv_1's tt delays against half the swing over the mean of its drain currents at
        two DC operating points, within 15% each and 10% in their ratio of rise to fall.

@@ -311,3 +311,114 @@ def test_carry_two_stays_at_a_few_groups():
     arc = liberty.groups(cell)[("Y", "G2")]
     assert sum(len(group.states) for group in arc) == 43
     assert len(arc) <= 3
+
+
+def half_adder():
+    return build.description("bbs_ha0_1")
+
+
+def both_outputs(cell):
+    """The case of S's arc from B under A = 1 with S rising, which moves CO too."""
+    [case] = [c for c in liberty.cases(cell) if (c.output, c.pin) == ("S", "B")
+              and c.state == (("A", True),) and c.output_rising]
+    return case
+
+
+def test_edges_that_move_both_outputs():
+    cell = half_adder()
+    case = both_outputs(cell)
+    assert liberty.moved(cell, case) == (("S", True), ("CO", False))
+    [alone] = [c for c in liberty.cases(cell) if (c.output, c.pin) == ("S", "B")
+               and c.state == (("A", False),) and c.output_rising]
+    assert liberty.moved(cell, alone) == (("S", True),)
+    assert liberty.moved(inverter(), liberty.cases(inverter())[0]) == (("Y", False),)
+
+
+def test_an_event_loads_and_waits_for_every_output_it_moves(tmp_path):
+    cell = half_adder()
+    case = both_outputs(cell)
+    netlist = tmp_path / "bbs_ha0_1.spice"
+    netlist.write_text(".subckt bbs_ha0_1 A B S CO VDD VSS\n.ends\n")
+    event = liberty.Event(case, liberty.moved(cell, case))
+    point = ("e", event, liberty.SLEWS[1], liberty.LOADS[2])
+    text = liberty.deck(cell, TT, netlist, liberty.table_points(case, "t") + [point], False)
+    body = text.split("echo BEGIN e\n")[1]
+    assert "alterparam load_S=0.039p" in body and "alterparam load_CO=0.039p" in body
+    assert "when v(S) > 1.1988 when v(S) < 1.2012 when v(CO) > -0.0012 when v(CO) < 0.0012" in body
+    assert "echo POINT e $&supply $&final_S $&final_CO" in body
+    # The event's step comes from its case's transition at the same point.
+    assert "$seen_0_1_2" in body
+    timing = text.split("echo BEGIN ts1l2\n")[1].split("echo BEGIN ")[0]
+    assert "alterparam load_CO=0.001p" in timing and "v(CO)" not in timing
+
+
+def event_points(cell):
+    case = both_outputs(cell)
+    event = liberty.Event(case, liberty.moved(cell, case))
+    return liberty.table_points(case, "t") + liberty.table_points(event, "e")
+
+
+def test_an_event_line_needs_every_final():
+    cell = half_adder()
+    points = event_points(cell)
+    lines = []
+    for identity, case, _, _ in points:
+        values = "-2e-14 1.2 0" if identity.startswith("e") else "1e-10 2e-10 -3e-15 -2e-15 1.2"
+        lines += [f"BEGIN {identity}", f"POINT {identity} {values}"]
+    text = "\n".join(lines) + "\n"
+    assert len(liberty.read(text, cell, TT, points, [])) == len(points)
+    short = text.replace("POINT es0l0 -2e-14 1.2 0", "POINT es0l0 -2e-14 1.2")
+    with pytest.raises(liberty.CharacterisationError, match="cannot read the measurement"):
+        liberty.read(short, cell, TT, points, [])
+
+
+def test_an_event_energy_less_each_rising_load():
+    cell = half_adder()
+    case = both_outputs(cell)
+    load = liberty.LOADS[1]
+    event = liberty.Event(case, liberty.moved(cell, case))
+    result = liberty.measure(TT, [-30e-15, 1.2, 0.0], event, load)
+    assert result["energy"] == pytest.approx((30e-15 * 1.2 - load * 1e-12 * 1.2 ** 2) * 1e12)
+    both = liberty.Event(case, (("S", True), ("CO", True)))
+    result = liberty.measure(TT, [-80e-15, 1.2, 1.2], both, load)
+    assert result["energy"] == pytest.approx((80e-15 * 1.2 - 2 * load * 1e-12 * 1.2 ** 2) * 1e12)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_an_event_with_either_output_unsettled_fails(late):
+    cell = half_adder()
+    case = both_outputs(cell)
+    event = liberty.Event(case, liberty.moved(cell, case))
+    finals = [1.2, 0.0]
+    finals[late] += (-1 if late == 0 else 1) * 1.2 * liberty.SETTLED * 1.5
+    assert liberty.measure(TT, [-30e-15] + finals, event, liberty.LOADS[0]) is None
+    finals[late] = [1.2, 0.0][late] + (-1 if late == 0 else 1) * 1.2 * liberty.SETTLED * 0.5
+    assert liberty.measure(TT, [-30e-15] + finals, event, liberty.LOADS[0]) is not None
+
+
+def test_an_event_is_shared_between_the_outputs_it_moves(tmp_path, monkeypatch):
+    """The timing run's own energy, with the other output at the least load, is set
+    aside, and the input charge comes from the timing run alone."""
+    cell = half_adder()
+    [task] = [t for t in liberty.tasks(cell) if t.group and (t.group.output, t.group.pin) == ("S", "B")
+              and t.group.states == ((("A", True),),) and t.rising]
+
+    def simulate(cell, corner, netlist, folder, points, leakage=False):
+        results = {}
+        for identity, case, _, _ in points:
+            if isinstance(case, liberty.Event):
+                results[identity] = {"energy": 0.030}
+            else:
+                results[identity] = {"delay": 0.1, "slew": 0.05, "energy": 0.027, "charge": 0.002}
+        return results, []
+
+    monkeypatch.setattr(liberty, "simulate", simulate)
+    found = liberty.characterise(cell, TT, tmp_path / "x.spice", tmp_path, task)
+    assert all(value == pytest.approx(0.015) for row in found["energy"] for value in row)
+    assert len(found["charges"]) == len(liberty.SLEWS) * len(liberty.LOADS)
+    assert found["delay"][0][0] == 0.1
+
+    [alone] = [t for t in liberty.tasks(cell) if t.group and (t.group.output, t.group.pin) == ("S", "B")
+               and t.group.states == ((("A", False),),) and t.rising]
+    found = liberty.characterise(cell, TT, tmp_path / "x.spice", tmp_path, alone)
+    assert all(value == pytest.approx(0.027) for row in found["energy"] for value in row)
