@@ -902,3 +902,63 @@ the cross-check passed the three swept records and left the two starting records
    * - test, in all
      - 1,098 s
      -
+
+Run with the half adders' energy shared
+---------------------------------------
+
+We ran ``.ci/run`` in a fresh clone of commit ff0958d, in which each half adder's edge that
+moves S and CO is run a second time for its energy, with both outputs loaded. It ran with an
+empty HOME and a copy of shared/ without write bits beside it, held to two of the machine's
+eight cores by ``taskset -c 0,1``, with nothing else on those two cores. It exited 0 with 666
+unit tests passed and 11 listed misses, and ``signoff run signoff/bbs.toml`` ended SIGNOFF
+OPEN with spec and goals open. The whole of ``.ci/run`` took 24 minutes 42 seconds.
+
+.. list-table:: Step times of the run of commit ff0958d on two cores
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Step
+     - Wall time
+     - Change against the run of commit 73e727e
+   * - apt
+     - 4 s
+     -
+   * - install
+     - 28 s
+     - liberty-parser for the tests
+   * - cells
+     - 4 s
+     -
+   * - arrangement
+     - 80 s
+     -
+   * - lib
+     - 797 s
+     - a second table in 8 of the 13 sessions of each half adder at each corner
+   * - models
+     - 3 s
+     -
+   * - bounds
+     - 105 s
+     -
+   * - block
+     - 70 s
+     -
+   * - unit
+     - 216 s
+     - the half adders' events in tests/test_energy.py
+   * - signoff
+     - 87 s
+     -
+   * - crosscheck
+     - 15 s
+     -
+   * - widths
+     - 64 s
+     -
+   * - test, in all
+     - 1,478 s
+     -
+
+Each event is measured twice, once in a session of S and once in one of CO, as the parts
+run side by side and share nothing.
