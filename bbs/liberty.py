@@ -67,10 +67,10 @@ class Case:
     rising: bool        # the input's edge
     output_rising: bool
 
-    def label(self):
+    def label(self, target=None):
         side = " ".join(f"{pin}={int(level)}" for pin, level in self.state) or "no other input"
         edge = "rising" if self.rising else "falling"
-        target = self.output or "no output"
+        target = target or self.output or "no output"
         return f"{self.pin} -> {target}, {self.pin} {edge}, {side}"
 
     def when(self):
@@ -88,10 +88,7 @@ class Event:
     outputs: tuple      # ((output, rising), ...)
 
     def label(self):
-        side = " ".join(f"{pin}={int(level)}" for pin, level in self.case.state) or "no other input"
-        edge = "rising" if self.case.rising else "falling"
-        targets = " and ".join(output for output, _ in self.outputs)
-        return f"{self.case.pin} -> {targets}, {self.case.pin} {edge}, {side}"
+        return self.case.label(" and ".join(output for output, _ in self.outputs))
 
 
 @dataclass(frozen=True)
@@ -185,17 +182,15 @@ def moved(cell, case):
 def quiet_cases(cell):
     """Every input edge that moves no output, under each state of the other inputs."""
     names = inputs_of(cell)
-    trees = functions(cell)
     found = []
     for pin in names:
         others = [name for name in names if name != pin]
         for levels in itertools.product((False, True), repeat=len(others)):
-            values = dict(zip(others, levels))
-            if any(logic.evaluate(tree, {**values, pin: False}) != logic.evaluate(tree, {**values, pin: True})
-                   for tree in trees.values()):
+            state = tuple(zip(others, levels))
+            if moved(cell, Case(None, pin, state, True, None)):
                 continue
             for rising in (True, False):
-                found.append(Case(None, pin, tuple(zip(others, levels)), rising, None))
+                found.append(Case(None, pin, state, rising, None))
     return found
 
 

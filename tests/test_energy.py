@@ -3,16 +3,13 @@ the whole event. A power tool adds the internal_power of every output that toggl
 where an input edge moves S and CO together, the two outputs' entries must add up to
 the event's energy once."""
 
-import os
-import re
-import shutil
-import subprocess
-
 import pytest
 from liberty.parser import parse_liberty
 
-from bbs import kit, liberty
+from bbs import liberty
 from bbs.template import ROOT
+
+import ngspice_deck
 
 LIBERTY = ROOT / "lib" / "bbs_tt.lib"
 VDD = 1.2
@@ -63,8 +60,6 @@ def table_energy(library, cell, output, pin, state, kind):
 def event_energy(tmp_path, name, pin, rising, other):
     """Energy in fJ drawn from VDD by one input edge with both outputs at the load, less
     the C V^2 of each output that rises."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     path = netlist(name)
     order = liberty.ports(path.read_text(), name)
     ramp = liberty.SLEWS[SLEW] / ((liberty.SLEW_HIGH - liberty.SLEW_LOW) / 100)
@@ -78,15 +73,9 @@ def event_energy(tmp_path, name, pin, rising, other):
             "let last = length(time) - 1", "let s_end = v(S)[last]", "let co_end = v(CO)[last]",
             "echo VALUE supply $&supply", "echo VALUE S $&s_end", "echo VALUE CO $&co_end",
             "quit", ".endc"]
-    shutil.copy(kit.path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), tmp_path / ".spiceinit")
-    deck = ["* event energy", ".lib cornerMOSlv.lib mos_tt", f".include {path}", ".temp 25"] + body + [".end", ""]
-    (tmp_path / "event.sp").write_text("\n".join(deck))
-    run = subprocess.run(["ngspice", "-b", "event.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    found = dict(re.findall(r"^VALUE (\w+) (\S+)$", run.stdout, re.M))
-    if run.returncode != 0 or set(found) != {"supply", "S", "CO"}:
-        pytest.fail(f"the event deck failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    values = {key: float(value) for key, value in found.items()}
+    values = ngspice_deck.run(tmp_path, path, "\n".join(body), "event")
+    if set(values) != {"supply", "S", "CO"}:
+        pytest.fail(f"the event deck printed {sorted(values)}, not supply, S and CO")
 
     # With the other input high, the edge moves S against it and CO with it.
     s_rises, co_rises = not rising, rising

@@ -3,15 +3,13 @@ of the same extracted netlist. Each bound catches a factor of 2 and a swapped ri
 fall."""
 
 import json
-import os
-import re
-import shutil
-import subprocess
 
 import pytest
 
-from bbs import kit, liberty
+from bbs import liberty
 from bbs.template import ROOT
+
+import ngspice_deck
 
 CELL = "bbs_inv_1"
 NETLIST = liberty.EXTRACTED / f"{CELL}.spice"
@@ -33,18 +31,7 @@ def result():
 
 def simulate(tmp_path, body):
     """Run a deck on the extracted inverter at tt and return its NAME value lines."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    shutil.copy(kit.path("ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), tmp_path / ".spiceinit")
-    deck = "\n".join(["* hand check", ".lib cornerMOSlv.lib mos_tt", f".include {NETLIST}",
-                      ".temp 25", body, ".end", ""])
-    (tmp_path / "hand.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2"))
-    found = dict(re.findall(r"^VALUE (\w+) (\S+)$", run.stdout, re.M))
-    if run.returncode != 0 or not found:
-        pytest.fail(f"the hand-check deck failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return {key: float(value) for key, value in found.items()}
+    return ngspice_deck.run(tmp_path, NETLIST, body, "hand")
 
 
 def own_capacitance():
