@@ -171,12 +171,15 @@ Results
 -------
 
 The table compares our tt figures with the kit's Liberty for the nearest kit cells at an
-input slew of 96.6 ps and a load of 23.4 fF. Our figures are read from build/lib/tt of
-``make lib`` on the tree of commit a25fd58, whose Liberty signoff's rebuilt check found
-equal to the committed lib/bbs_tt.lib in the CI run of that commit. The kit's are read
-from its file sg13g2_stdcell_typ_1p20V_25C.lib. The kit's tables come from the kit's own
+input slew of 96.6 ps and a load of 23.4 fF. Our figures are read from lib/bbs_tt.lib and
+the cells' LEF on the tree of commit 7a9bb34. In the run of ``.ci/run`` on a fresh clone of
+that commit, signoff's rebuilt check passed on both, against the Liberty that ``make lib``
+and the LEF that ``make cells`` built in that run. The kit's figures are read from its file
+sg13g2_stdcell_typ_1p20V_25C.lib. The kit's tables come from the kit's own
 characterisation, not from our bench, so the two columns differ in method as well as in
-cell. The worst delay of each cell is the greatest of its default arcs.
+cell. The worst delay of each cell is the greatest of all its arcs at that point. Our
+default arcs are the envelope of the conditional ones, but the kit's are not, and
+sg13g2_xor2_1's worst is its conditional arc from A with B low.
 
 .. list-table:: tt figures against the kit's Liberty
    :header-rows: 1
@@ -190,10 +193,10 @@ cell. The worst delay of each cell is the greatest of its default arcs.
      - Input cap (fF)
    * - bbs_inv_1
      - 4.84
-     - 115.3
-     - 102.3
-     - 58.5
-     - 3.12
+     - 111.1
+     - 98.6
+     - 63.3
+     - 3.37
    * - sg13g2_inv_1
      - 5.44
      - 127.4
@@ -202,22 +205,40 @@ cell. The worst delay of each cell is the greatest of its default arcs.
      - 2.87
    * - bbs_csc0_1
      - 9.68
-     - 279.9
-     - 213.3
-     - 78.4
-     - 1.72 to 3.70
+     - 327.6
+     - 247.1
+     - 65.9
+     - 1.48 to 3.39
+   * - bbs_csc0_conv_1
+     - 14.52
+     - 230.2
+     - 212.4
+     - 139.4
+     - 1.93 to 2.59
    * - sg13g2_a21oi_1
      - 9.07
      - 219.6
      - 176.3
      - 114.5
      - 2.88 to 3.05
+   * - sg13g2_a21o_1
+     - 12.70
+     - 188.9
+     - 196.9
+     - 158.3
+     - 2.63 to 2.81
    * - bbs_ha0_1
-     - 24.19
-     - 378.8
-     - 313.2
-     - 197.9
-     - 3.65 to 5.31
+     - 32.26
+     - 258.4
+     - 218.3
+     - 414.6
+     - 5.94 to 9.06
+   * - bbs_ha0_conv_1
+     - 19.35
+     - 245.1
+     - 222.5
+     - 237.5
+     - 7.14 to 7.33
    * - sg13g2_xor2_1
      - 14.52
      - 241.8
@@ -231,12 +252,22 @@ cell. The worst delay of each cell is the greatest of its default arcs.
      - 137.6
      - 2.54
 
-All three of our cells carry their swept widths (page "The sizing loop"). bbs_csc0_1 was
-sized to meet its bound at the bench's load of two inverters, about 7 fF, and at 23.4 fF it
-is slower than sg13g2_a21oi_1, which has wider devices. Its G0 input drives a PMOS in each
-of the two PMOS chains, so its capacitance is about twice that of T0 and CI. bbs_ha0_1 is
-slower than sg13g2_xor2_1 on S and than sg13g2_and2_1 on CO, as it is in the sizing bench,
-where it misses both bounds.
+bbs_inv_1 and the branch cells carry their swept widths (page "The sizing loop"), and the
+conventional peers their starting widths, as they have not been swept yet. bbs_inv_1, whose
+sweep made it wider than sg13g2_inv_1, is faster and has more input capacitance, and it
+takes less area because our row is lower than the kit's.
+
+bbs_csc0_1 was sized to meet its bound at the bench's load of two inverters, about 7 fF.
+At 23.4 fF it is slower than sg13g2_a21oi_1, which has wider devices, and than
+bbs_csc0_conv_1. It leaks less than sg13g2_a21oi_1 and less than half as much as
+bbs_csc0_conv_1. Its G0 input drives a PMOS in each of the two PMOS chains, so its
+capacitance is about twice that of T0 and CI.
+
+bbs_ha0_1 is slower than sg13g2_xor2_1 on S at both edges. On CO it rises later than
+sg13g2_and2_1 and falls sooner. In the sizing bench it misses both bounds. Against
+bbs_ha0_conv_1 it is slower only on S rising, and it leaks more, with 22 devices against
+16. Its B input drives the inverter of B in two fingers, so its capacitance is about 1.5
+times that of A.
 
 Checks
 ------
